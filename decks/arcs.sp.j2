@@ -1,0 +1,51 @@
+* vaspread {{ cell }} {{ purpose }}{% if seed is not none %} seed {{ seed }}{% endif %}
+
+.lib cornerMOSlv.lib {{ model }}
+.temp {{ temperature }}
+.option noinit
+
+* CELL
+{{ netlist }}
+* BENCH
+vvdd vdd 0 {{ vdd }}
+vvss vss 0 0
+{% for pin in inputs %}
+v{{ pin|lower }} {{ pin|lower }} 0 pulse(0 0 0 1n 1n 1n 1)
+{% endfor %}
+xdut {{ ports|join(' ') }} {{ cell }}
+{% for output in outputs %}
+cload_{{ output|lower }} {{ output|lower }} 0 1f
+{% endfor %}
+
+.control
+set num_threads=1
+{% if seed is not none %}
+setseed {{ seed }}
+reset
+{% endif %}
+{% if devices %}
+echo "@@ PARAMETERS"
+{% for device in devices %}
+print {% for parameter in parameters %}@{{ device }}[{{ parameter }}] {% endfor %}
+
+{% endfor %}
+echo "@@ END PARAMETERS"
+{% endif %}
+{% for point in points %}
+
+* {{ point.tag }}
+{% for pin, wave in point.sources.items() %}
+alter @v{{ pin|lower }}[pulse] = [ {{ wave|join(' ') }} ]
+{% endfor %}
+{% for output, load in point.loads.items() %}
+alter cload_{{ output|lower }} {{ load }}
+{% endfor %}
+tran {{ point.step }} {{ point.stop }} 0 {{ point.step }}
+echo "@@ BEGIN {{ point.tag }} {{ point.measures|map(attribute='name')|join(' ') }}"
+{% for measure in point.measures %}
+meas tran {{ measure.name }} {{ measure.text }}
+{% endfor %}
+echo "@@ END {{ point.tag }}"
+{% endfor %}
+.endc
+.end

@@ -1,0 +1,199 @@
+import itertools
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .spec import ROOT
+
+CATALOG_PATH = ROOT / "cells" / "catalog.toml"
+
+
+class LogicError(Exception):
+    pass
+
+
+# FUNCTION PARSER
+
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^*+()'])|(\S))")
+
+
+def tokenize(text):
+    tokens = []
+    for name, operator, junk in TOKEN.findall(text):
+        if junk:
+            raise LogicError(f"function {text!r}: unexpected character {junk!r}")
+        tokens.append(name or operator)
+    return tokens
+
+
+class Parser:
+    def __init__(self, text):
+        self.text = text
+        self.tokens = tokenize(text)
+        self.position = 0
+
+    def peek(self):
+        return self.tokens[self.position] if self.position < len(self.tokens) else None
+
+    def take(self):
+        token = self.peek()
+        self.position += 1
+        return token
+
+    def parse(self):
+        if not self.tokens:
+            raise LogicError("empty function")
+        tree = self.parse_or()
+        if self.peek() is not None:
+            raise LogicError(f"function {self.text!r}: trailing {self.peek()!r}")
+        return tree
+
+    def parse_or(self):
+        tree = self.parse_xor()
+        while self.peek() in ("|", "+"):
+            self.take()
+            tree = ("or", tree, self.parse_xor())
+        return tree
+
+    def parse_xor(self):
+        tree = self.parse_and()
+        while self.peek() == "^":
+            self.take()
+            tree = ("xor", tree, self.parse_and())
+        return tree
+
+    def parse_and(self):
+        tree = self.parse_not()
+        while self.peek() in ("&", "*"):
+            self.take()
+            tree = ("and", tree, self.parse_not())
+        return tree
+
+    def parse_not(self):
+        if self.peek() == "!":
+            self.take()
+            return ("not", self.parse_not())
+        tree = self.parse_atom()
+        while self.peek() == "'":
+            self.take()
+            tree = ("not", tree)
+        return tree
+
+    def parse_atom(self):
+        token = self.take()
+        if token == "(":
+            tree = self.parse_or()
+            if self.take() != ")":
+                raise LogicError(f"function {self.text!r}: unbalanced parenthesis")
+            return tree
+        if token is None or not re.match(r"[A-Za-z_]", token):
+            raise LogicError(f"function {self.text!r}: expected a pin, found {token!r}")
+        return ("pin", token)
+
+
+def evaluate(tree, values):
+    kind = tree[0]
+    if kind == "pin":
+        if tree[1] not in values:
+            raise LogicError(f"pin {tree[1]} has no value")
+        return bool(values[tree[1]])
+    if kind == "not":
+        return not evaluate(tree[1], values)
+    left, right = evaluate(tree[1], values), evaluate(tree[2], values)
+    if kind == "and":
+        return left and right
+    if kind == "or":
+        return left or right
+    return left != right
+
+
+def pins_of(tree):
+    if tree[0] == "pin":
+        return {tree[1]}
+    return set().union(*(pins_of(branch) for branch in tree[1:]))
+
+
+# ARCS AND STATES
+
+@dataclass
+class State:
+    side: dict                       # side input -> 0 or 1
+
+    @property
+    def when(self):
+        return "&".join(pin if level else f"!{pin}" for pin, level in self.side.items())
+
+    @property
+    def sdf_cond(self):
+        return " && ".join(f"{pin} == 1'b{level}" for pin, level in self.side.items())
+
+    @property
+    def label(self):
+        return "".join(str(level) for level in self.side.values()) or "-"
+
+
+@dataclass
+class Arc:
+    cell: str
+    output: str
+    related_pin: str
+    timing_sense: str                # positive_unate or negative_unate
+    states: list = field(default_factory=list)
+
+    @property
+    def name(self):
+        sense = "pos" if self.timing_sense == "positive_unate" else "neg"
+        return f"{self.related_pin}_{self.output}_{sense}"
+
+
+@dataclass
+class Cell:
+    name: str
+    inputs: list
+    outputs: dict                    # output pin -> function text
+    pg_pins: dict
+    three_state: dict = field(default_factory=dict)
+
+    def arcs(self):
+        found = []
+        for output, function in self.outputs.items():
+            tree = Parser(function).parse()
+            unknown = pins_of(tree) - set(self.inputs)
+            if unknown:
+                raise LogicError(f"{self.name}: function of {output} names unknown pins {sorted(unknown)}")
+            for pin in self.inputs:
+                others = [other for other in self.inputs if other != pin]
+                by_sense = {"positive_unate": [], "negative_unate": []}
+                for levels in itertools.product((0, 1), repeat=len(others)):
+                    side = dict(zip(others, levels))
+                    low = evaluate(tree, {**side, pin: 0})
+                    high = evaluate(tree, {**side, pin: 1})
+                    if low == high:
+                        continue
+                    sense = "positive_unate" if high else "negative_unate"
+                    by_sense[sense].append(State(side))
+                for sense in ("positive_unate", "negative_unate"):
+                    if by_sense[sense]:
+                        found.append(Arc(self.name, output, pin, sense, by_sense[sense]))
+        return found
+
+
+def load_catalog(path=CATALOG_PATH):
+    path = Path(path)
+    if not path.is_file():
+        raise LogicError(f"cell catalog {path} is missing")
+    data = tomllib.loads(path.read_text())
+    for key in ("kit", "library", "header", "ci", "cell"):
+        if key not in data:
+            raise LogicError(f"cell catalog {path} has no {key}")
+    return data
+
+
+def cell(name, catalog=None):
+    catalog = catalog or load_catalog()
+    if name not in catalog["cell"]:
+        raise LogicError(f"cell {name} is not in the catalog")
+    entry = catalog["cell"][name]
+    return Cell(name, list(entry["inputs"]), dict(entry["outputs"]), dict(entry["pg_pins"]),
+                dict(entry.get("three_state", {})))

@@ -1,0 +1,226 @@
+import concurrent.futures
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .spec import ROOT
+
+BUILD = ROOT / "build"
+CACHE = BUILD / "cache"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class SimulationError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Job:
+    deck: str
+    tag: str = ""
+    files: tuple = ()                # (name, text) pairs written beside the deck
+
+
+@dataclass
+class Context:
+    """Everything besides the deck text that can change a result."""
+    kit_name: str
+    kit_root: str
+    spiceinit: bytes
+    digest: str = field(default="")
+
+    @classmethod
+    def of(cls, kit):
+        from .kit import file_digest
+        parts = {
+            "kit": kit.name,
+            "kit_version": kit.version(),
+            "spiceinit": hashlib.sha256(kit.spiceinit.read_bytes()).hexdigest(),
+            "models": {path.name: file_digest(path) for path in sorted(kit.models.glob("*.lib"))},
+            "osdi": {str(path): file_digest(path) for path in kit.osdi_files()},
+            "ngspice": ngspice_version(),
+        }
+        context = cls(kit.name, str(kit.root.parent), kit.spiceinit.read_bytes())
+        context.digest = hashlib.sha256(json.dumps(parts, sort_keys=True).encode()).hexdigest()
+        return context
+
+
+def ngspice_version():
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    match = re.search(r"ngspice-(\S+)", result.stdout)
+    if not match:
+        raise SimulationError(f"ngspice -v printed no version: {result.stdout[:200]!r}")
+    return match.group(1)
+
+
+def job_key(job, context):
+    digest = hashlib.sha256()
+    digest.update(context.digest.encode())
+    digest.update(job.deck.encode())
+    for name, text in job.files:
+        digest.update(b"\0" + name.encode() + b"\0" + text.encode())
+    return digest.hexdigest()
+
+
+# OUTPUT PARSING
+
+BEGIN = re.compile(r"^@@ BEGIN (\S+)((?: \S+)*)\s*$")
+END = re.compile(r"^@@ END (\S+)\s*$")
+MEASURE = re.compile(rf"^(\w+)\s+=\s+({NUMBER})(?:\s+targ=\s*({NUMBER})\s+trig=\s*({NUMBER}))?\s*$")
+PARAMETER = re.compile(rf"^@(\S+)\[(\w+)\]\s+=\s+({NUMBER})\s*$")
+
+
+def parse(stdout):
+    """Blocks of measurements between markers; a value or a failure text per expected name."""
+    blocks = {}
+    parameters = {}
+    current = None
+    in_parameters = False
+    for line in stdout.splitlines():
+        line = line.rstrip("\r")
+        if line.startswith("@@ PARAMETERS"):
+            in_parameters = True
+            continue
+        if line.startswith("@@ END PARAMETERS"):
+            in_parameters = False
+            continue
+        if in_parameters:
+            if line.startswith("@"):
+                match = PARAMETER.match(line)
+                if not match:
+                    raise SimulationError(f"parameter line does not parse: {line!r}")
+                parameters.setdefault(match.group(1), {})[match.group(2)] = float(match.group(3))
+            continue
+        if line.startswith("@@ BEGIN"):
+            match = BEGIN.match(line)
+            if not match or current is not None:
+                raise SimulationError(f"marker out of place or garbled: {line!r}")
+            current = match.group(1)
+            names = match.group(2).split()
+            blocks[current] = {name: {"failure": "no output"} for name in names}
+            continue
+        if line.startswith("@@ END"):
+            match = END.match(line)
+            if not match or match.group(1) != current:
+                raise SimulationError(f"marker out of place or garbled: {line!r}")
+            current = None
+            continue
+        if current is None:
+            continue
+        block = blocks[current]
+        if not line.strip():
+            continue
+        word = line.split("=", 1)[0].strip() if "=" in line else None
+        if word in block:
+            match = MEASURE.match(line)
+            if not match:
+                raise SimulationError(f"measurement line does not parse in {current}: {line!r}")
+            block[word] = float(match.group(2))
+            continue
+        named = [name for name in block if re.search(rf"(?<![\w@]){name}(?!\w)", line)]
+        if named and ("measure" in line or "failed!" in line):
+            for name in named:
+                if isinstance(block[name], dict) and block[name]["failure"] == "no output":
+                    block[name] = {"failure": line.strip()}
+            continue
+        raise SimulationError(f"unexpected line in block {current}: {line!r}")
+    if current is not None:
+        raise SimulationError(f"output ends inside block {current}")
+    return {"blocks": blocks, "parameters": parameters}
+
+
+# RUNNING
+
+_worker_folder = None
+
+
+def _run_folder(base, spiceinit):
+    global _worker_folder
+    if _worker_folder is None:
+        base.mkdir(parents=True, exist_ok=True)
+        _worker_folder = Path(tempfile.mkdtemp(prefix=f"worker-{os.getpid()}-", dir=base))
+        (_worker_folder / ".spiceinit").write_bytes(spiceinit)
+    return _worker_folder
+
+
+def execute(deck, files, spiceinit, kit_root, kit_name, run_base):
+    """Runs one deck in this worker's own folder and returns the parsed result."""
+    folder = _run_folder(Path(run_base), spiceinit)
+    for stale in folder.iterdir():
+        if stale.name != ".spiceinit":
+            stale.unlink()
+    for name, text in files:
+        (folder / name).write_text(text)
+    (folder / "deck.sp").write_text(deck)
+    environment = dict(os.environ, PDK_ROOT=kit_root, PDK=kit_name, OMP_NUM_THREADS="1")
+    completed = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                               capture_output=True, text=True, errors="replace")
+    output = completed.stdout
+    fatal = [line for line in (completed.stdout + completed.stderr).splitlines()
+             if re.search(r"fatal|could not find|couldn't be loaded|unknown subckt|Error on line", line, re.I)]
+    try:
+        result = parse(output)
+    except SimulationError as error:
+        result = {"blocks": {}, "parameters": {}, "error": str(error)}
+    result["returncode"] = completed.returncode
+    if completed.returncode != 0 or fatal:
+        result["error"] = "; ".join([f"ngspice exit {completed.returncode}"] + fatal[:5])
+    return result
+
+
+def cached(key):
+    path = CACHE / key[:2] / f"{key}.json"
+    if path.is_file():
+        return json.loads(path.read_text())
+    return None
+
+
+def store(key, result):
+    path = CACHE / key[:2] / f"{key}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(".part")
+    temporary.write_text(json.dumps(result))
+    temporary.replace(path)
+
+
+def executor(workers, scheduler=None):
+    if scheduler:
+        raise SimulationError("the distributed executor is not built yet")
+    return concurrent.futures.ProcessPoolExecutor(max_workers=workers)
+
+
+def run(jobs, context, workers=None, progress=True, label="decks"):
+    """Results of the jobs in order, from the cache or from ngspice; only this process writes the cache."""
+    workers = workers or os.cpu_count() or 1
+    keys = [job_key(job, context) for job in jobs]
+    results = [cached(key) for key in keys]
+    missing = [index for index, result in enumerate(results) if result is None]
+    if missing:
+        bar = None
+        if progress:
+            from tqdm import tqdm
+            bar = tqdm(total=len(missing), desc=label, unit="deck", leave=False)
+        run_base = BUILD / "run"
+        with executor(workers) as pool:
+            futures = {pool.submit(execute, jobs[index].deck, jobs[index].files, context.spiceinit,
+                                   context.kit_root, context.kit_name, str(run_base)): index
+                       for index in missing}
+            for future in concurrent.futures.as_completed(futures):
+                index = futures[future]
+                result = future.result()
+                result["tag"] = jobs[index].tag
+                store(keys[index], result)
+                results[index] = result
+                if bar:
+                    bar.update(1)
+        if bar:
+            bar.close()
+    return results
