@@ -46,6 +46,7 @@ echo "@@ BEGIN {{ point.tag }} {{ point.measures|map(attribute='name')|join(' ')
 meas tran {{ measure.name }} {{ measure.text }}
 {% endfor %}
 echo "@@ END {{ point.tag }}"
+destroy all
 {% endfor %}
 .endc
 .end

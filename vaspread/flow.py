@@ -1,10 +1,11 @@
 import json
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 
-from . import decks, grid, logic, simulate, spec
+from . import decks, grid, logic, simulate, spec, stats
 from .kit import Kit, KitError, lef_area, read_header, subcircuit
 from .spec import ROOT
 
@@ -14,6 +15,8 @@ RETRIES = 2
 NOMINAL_CHUNK = 24                   # points in one nominal deck
 MAXLOAD_ITERATIONS = 8
 MAXLOAD_TOLERANCE = 0.002            # share of default_max_transition
+NOMINAL_MARGIN = 1.3                 # window over the settling time of the nearest measured point
+SAMPLE_MARGIN = 1.1                  # window over the nominal settling time in Monte Carlo decks
 REPEAT_TOLERANCE = 1e-15             # s, printing resolution of the repeated point
 UNSEEN_SAMPLE_INTERVALS = [(3, 3), (1, 1), (3, 1), (1, 3), (2, 2), (0, 0), (2, 0), (0, 2), (3, 0), (0, 3)]
 
@@ -236,14 +239,18 @@ class Flow:
         axes = {arc.name: {"slew": list(slews), "load": list(loads)} for arc in arcs}
         results = {}
         left_out = {}
+        margins = {}
+        full = {}
         bounds = self.spec["bounds"]
 
-        def simulate_points(wanted, purpose):
+        def simulate_points(wanted, purpose, known_axes=None):
+            known_axes = known_axes or axes
             points = []
             for arc, state, slew, load in wanted:
                 key = point_key(arc.name, state.label, slew, load)
                 if key not in results:
-                    points.append(self.nominal_point(arc, state, slew, load, results, evaluations))
+                    points.append(self.nominal_point(arc, state, slew, load, results, evaluations,
+                                                     known_axes[arc.name]))
             if not points:
                 return
             outcome, _ = self.run_points(cell, points, purpose)
@@ -260,13 +267,15 @@ class Flow:
         for round_number in range(2 * maximum):
             wanted, checks = [], []
             for arc in arcs:
-                if arc.name in left_out:
+                if arc.name in left_out or arc.name in full:
                     continue
+                margins[arc.name] = {"error_ps": 0.0, "ratio": 0.0}
                 slew_axis, load_axis = axes[arc.name]["slew"], axes[arc.name]["load"]
-                # Interval midpoints of each axis, taken along the grid lines of the other axis.
-                # Points off the grid in both axes are judged by the unseen-point gate.
-                candidates = [(s, c) for s in grid.midpoints(slew_axis) for c in load_axis]
-                candidates += [(s, c) for s in slew_axis for c in grid.midpoints(load_axis)]
+                # Every interval midpoint of each axis, taken along the first, design and last grid
+                # line of the other axis. Points off the grid in both axes are judged by the
+                # unseen-point gate.
+                candidates = [(s, c) for s in grid.midpoints(slew_axis) for c in lines(loads)]
+                candidates += [(s, c) for s in lines(slews) for c in grid.midpoints(load_axis)]
                 for s, c in candidates:
                     for state in arc.states:
                         wanted.append((arc, state, s, c))
@@ -284,9 +293,12 @@ class Flow:
                     table = self.table(arc, state, quantity, slew_axis, load_axis, results)
                     estimate = lookup(slew_axis, load_axis, table, s, c)
                     error = abs(estimate - direct[quantity] * 1e9) * 1e3
-                    allowed = max(bounds["unseen_pct"] / 100 * abs(direct[quantity]) * 1e12,
-                                  bounds["unseen_ps"]) / 2
-                    if error > allowed:
+                    bound = max(bounds["unseen_pct"] / 100 * abs(direct[quantity]) * 1e12, bounds["unseen_ps"])
+                    record = margins[arc.name]
+                    if error / bound > record["ratio"]:
+                        record.update(error_ps=error, ratio=error / bound, state=state.label,
+                                      quantity=quantity, slew=s, load=c)
+                    if error > bound / 2:
                         entry = grow.setdefault(arc.name, {"slew": set(), "load": set(), "worst": 0.0,
                                                            "worst_share": 0.0})
                         if s not in slew_axis:
@@ -296,24 +308,30 @@ class Flow:
                         if error > entry["worst"]:
                             entry["worst"] = error
                             entry["worst_share"] = 100 * error / (abs(direct[quantity]) * 1e12)
+            grow = {name: entry for name, entry in grow.items() if name not in full}
             if not grow:
                 break
             new_points = []
+            measured_axes = {name: {axis: list(values) for axis, values in entry.items()} for name, entry in axes.items()}
             for arc in arcs:
-                if arc.name not in grow or arc.name in left_out:
+                if arc.name not in grow or arc.name in left_out or arc.name in full:
                     continue
                 entry = grow[arc.name]
                 sizes = {axis: len(axes[arc.name][axis]) + len(entry[axis]) for axis in ("slew", "load")}
                 if max(sizes.values()) > maximum:
-                    left_out[arc.name] = (f"bilinear interpolation misses a direct run by {entry['worst']:.2f} ps "
-                                          f"({entry['worst_share']:.1f} % of it) and the axes would need "
-                                          f"{sizes['slew']} x {sizes['load']} points, more than {maximum}")
+                    # The axes are full. The arc stays while every midpoint is within the whole bound,
+                    # and its margin short of the half bound is reported; past the bound it is left out.
+                    full[arc.name] = sizes
+                    if margins[arc.name]["ratio"] > 1:
+                        left_out[arc.name] = (f"bilinear interpolation misses a direct run by "
+                                              f"{entry['worst']:.2f} ps ({entry['worst_share']:.1f} % of it) "
+                                              f"with {maximum} points an axis")
                     continue
                 for axis in ("slew", "load"):
                     for value in sorted(entry[axis]):
                         axes[arc.name][axis] = grid.insert(axes[arc.name][axis], value)
                 new_points += grid_points(arc)
-            simulate_points(new_points, f"refined grid {round_number + 1}")
+            simulate_points(new_points, f"refined grid {round_number + 1}", measured_axes)
         else:
             raise FlowError(f"{name}: refinement did not settle")
 
@@ -321,15 +339,281 @@ class Flow:
         for arc in arcs:
             if arc.name in left_out:
                 continue
+            slew_thirds, load_thirds = grid.thirds(axes[arc.name]["slew"]), grid.thirds(axes[arc.name]["load"])
             for state in arc.states:
-                for s in grid.thirds(axes[arc.name]["slew"]):
-                    for c in grid.thirds(axes[arc.name]["load"]):
-                        unseen.append((arc, state, s, c))
+                for i, j in unseen_intervals(len(slew_thirds), len(load_thirds)):
+                    unseen.append((arc, state, slew_thirds[i], load_thirds[j]))
+        for index, (arc, state) in enumerate(self.states(cell)):
+            if arc.name not in left_out:
+                unseen.append((arc, state, *sample_unseen_point(index, slews, loads)))
         simulate_points(unseen, "unseen points")
         data = {"cell": name, "axes": axes, "left_out": left_out, "results": results,
-                "sigma_axes": {"slew": slews, "load": loads}}
+                "sigma_axes": {"slew": slews, "load": loads}, "margins": margins,
+                "full": {arc: sizes for arc, sizes in full.items()}}
         write_json(BUILD / "nominal" / f"{name}.json", data)
         return data
+
+    @staticmethod
+    def states(cell):
+        return [(arc, state) for arc in cell.arcs() for state in arc.states]
+
+    # MONTE CARLO
+
+    def sample_points(self, cell, nominal, wanted):
+        points = []
+        for arc, state, s, c, kind in wanted:
+            reference = nominal["results"].get(point_key(arc.name, state.label, s, c))
+            if reference is None or "failure" in reference:
+                raise FlowError(f"{cell.name} {arc.name} {state.label}: no nominal run at {s:g} ns, {c:g} pF")
+            probe = decks.Point(arc, state, s * 1e-9, c * 1e-12, 0, 0, 0)
+            first, second = probe.edges
+            point = decks.Point(arc, state, s * 1e-9, c * 1e-12,
+                                window_rise=window(reference[f"settle_{first}"], self.thresholds.ramp(s * 1e-9, "rise"),
+                                                   SAMPLE_MARGIN),
+                                window_fall=window(reference[f"settle_{second}"], self.thresholds.ramp(s * 1e-9, "fall"),
+                                                   SAMPLE_MARGIN),
+                                transition=min(reference["rise_transition"], reference["fall_transition"]),
+                                steps=decks.STEPS_SAMPLE)
+            points.append((point, kind))
+        return points
+
+    def monte_carlo(self, name, run):
+        """Samples of every state at the LVF grid and one unseen point (tables), or at the fixed list (independent)."""
+        cell = self.cell(name)
+        nominal = read_json(BUILD / "nominal" / f"{name}.json", "nominal")
+        slews, loads = nominal["sigma_axes"]["slew"], nominal["sigma_axes"]["load"]
+        wanted = []
+        if run == "tables":
+            count, run_seed = self.spec["samples"]["tables"], self.spec["samples"]["tables_seed"]
+            for index, (arc, state) in enumerate(self.states(cell)):
+                if arc.name in nominal["left_out"]:
+                    continue
+                wanted += [(arc, state, s, c, "grid") for s in slews for c in loads]
+                wanted.append((arc, state, *sample_unseen_point(index, slews, loads), "unseen"))
+        else:
+            count, run_seed = self.spec["samples"]["independent"], self.spec["samples"]["independent_seed"]
+            for entry in sigma_points(name):
+                arc, state = self.find_state(cell, entry["arc"], entry["state"])
+                if arc.name in nominal["left_out"]:
+                    continue
+                item = (arc, state, slews[entry["slew_index"]], loads[entry["load_index"]], "grid")
+                if item not in wanted:
+                    wanted.append(item)
+        return self.run_samples(cell, nominal, wanted, run, run_seed, list(range(count)))
+
+    def resample(self, name, arcs=None, design_point=False):
+        """Table samples of some arcs or only the design point again, merged into the existing run."""
+        cell = self.cell(name)
+        nominal = read_json(BUILD / "nominal" / f"{name}.json", "nominal")
+        slews, loads = nominal["sigma_axes"]["slew"], nominal["sigma_axes"]["load"]
+        if design_point:
+            slews, loads = [slews[grid.design_index(len(slews))]], [loads[grid.design_index(len(loads))]]
+        wanted = [(arc, state, s, c, "grid") for arc, state in self.states(cell)
+                  if (not arcs or arc.name in arcs) and arc.name not in nominal["left_out"]
+                  for s in slews for c in loads]
+        if not wanted:
+            raise FlowError(f"{name}: no arc matches {arcs}")
+        count, run_seed = self.spec["samples"]["tables"], self.spec["samples"]["tables_seed"]
+        return self.run_samples(cell, nominal, wanted, "tables", run_seed, list(range(count)), merge=True)
+
+    def run_samples(self, cell, nominal, wanted, run, run_seed, samples, merge=False):
+        points = self.sample_points(cell, nominal, wanted)
+        seeds = [spec.seed(run_seed, k) for k in samples]
+        outcome, parameters = self.run_points(cell, [point for point, _ in points], f"{run} samples",
+                                              model="mismatch", seeds=seeds, read_parameters=True,
+                                              label=f"{cell.name} {run}")
+        path = BUILD / "samples" / f"{cell.name}.{run}.json"
+        records = {}
+        if merge:
+            for record in read_json(path, "sample")["points"]:
+                records[point_key(record["arc"], record["state"], record["slew"], record["load"])] = record
+        for point, kind in points:
+            slew, load = float(f"{point.slew * 1e9:.6g}"), float(f"{point.load * 1e12:.6g}")
+            record = {"arc": point.arc.name, "state": point.state.label, "slew": slew, "load": load,
+                      "kind": kind, "seeds": seeds, "values": {quantity: [] for quantity in QUANTITIES},
+                      "failures": []}
+            for seed in seeds:
+                value = outcome[seed][point.tag]
+                if "failure" in value:
+                    record["failures"].append({"seed": seed, "cause": value["failure"], "attempts": value["attempts"]})
+                    continue
+                for quantity in QUANTITIES:
+                    record["values"][quantity].append(value[quantity] * 1e9)
+            records[point_key(point.arc.name, point.state.label, slew, load)] = record
+        data = {"cell": cell.name, "run": run, "run_seed": run_seed, "points": list(records.values()),
+                "parameters": {str(seed): value for seed, value in parameters.items()}}
+        write_json(path, data)
+        return data
+
+    # REDUCTION
+
+    def reduce(self, name):
+        """Tables per state, the default-group inputs, DD and ordering, and every arc left out with its cause."""
+        from .interpolate import lookup
+        cell = self.cell(name)
+        info = read_json(BUILD / "cells" / f"{name}.json", "prepare")
+        maxload = read_json(BUILD / "maxload" / f"{name}.json", "maximum load")
+        nominal = read_json(BUILD / "nominal" / f"{name}.json", "nominal")
+        samples = read_json(BUILD / "samples" / f"{name}.tables.json", "sample")
+        pins = read_json(BUILD / "capacitance" / f"{name}.json", "capacitance")
+        bounds = self.spec["bounds"]
+        slews, loads = nominal["sigma_axes"]["slew"], nominal["sigma_axes"]["load"]
+        records = {point_key(r["arc"], r["state"], r["slew"], r["load"]): r for r in samples["points"]}
+        left_out = dict(nominal["left_out"])
+        arcs, figures = [], {"cell": name, "arcs": {}, "left_out": left_out,
+                             "margins": nominal.get("margins", {}), "full": nominal.get("full", {})}
+
+        for arc in cell.arcs():
+            if arc.name in left_out:
+                continue
+            axes = nominal["axes"][arc.name]
+            states, means, sigmas, unseen = [], {}, {}, []
+            try:
+                for state in arc.states:
+                    tables = {q: self.table(arc, state, q, axes["slew"], axes["load"], nominal["results"])
+                              for q in QUANTITIES}
+                    mean = {q: [[0.0] * len(loads) for _ in slews] for q in QUANTITIES}
+                    sigma = {q: [[0.0] * len(loads) for _ in slews] for q in QUANTITIES}
+                    for i, s in enumerate(slews):
+                        for j, c in enumerate(loads):
+                            record = records.get(point_key(arc.name, state.label, s, c))
+                            where = f"{arc.name} state {state.label} at {s:g} ns, {c:g} pF"
+                            if record is None:
+                                raise FlowError(f"{where}: no samples")
+                            if record["failures"]:
+                                failure = record["failures"][0]
+                                raise FlowError(f"{where}: sample seed {failure['seed']} failed after "
+                                                f"{failure['attempts']} runs: {failure['cause']}")
+                            for q in QUANTITIES:
+                                mean[q][i][j], sigma[q][i][j] = stats.moments(record["values"][q], where)
+                    found = [record for record in samples["points"] if record["arc"] == arc.name
+                             and record["state"] == state.label and record["kind"] == "unseen"]
+                    if not found:
+                        raise FlowError(f"{arc.name} state {state.label}: no samples at an unseen point")
+                    for record in found:
+                        unseen.append(self.unseen_sample_figure(arc, state, record, axes, tables, slews, loads,
+                                                                sigma, bounds))
+                    states.append({"when": state.when, "sdf_cond": state.sdf_cond, "label": state.label,
+                                   "nominal": tables, "mean": mean, "sigma": sigma,
+                                   "samples": len(samples["points"][0]["seeds"])})
+                    means[state.label], sigmas[state.label] = mean, sigma
+            except (FlowError, stats.StatisticsError, KeyError) as error:
+                left_out[arc.name] = str(error)
+                continue
+            nominal_unseen = self.unseen_nominal_figure(arc, axes, nominal["results"], bounds)
+            misses = [item for item in unseen if not item["passes"]]
+            if not nominal_unseen["passes"] or misses:
+                worst = misses[0] if misses else nominal_unseen
+                left_out[arc.name] = f"unseen point missed: {worst['text']}"
+            labels = [state.label for state in arc.states]
+            table = stats.arc_ordering(labels, means, sigmas)
+            figures["arcs"][arc.name] = {
+                "states": labels, "ordering": table, "class": stats.classify(table),
+                "unseen_nominal": nominal_unseen, "unseen_samples": unseen,
+            }
+            if arc.name in left_out:
+                continue
+            arcs.append({"output": arc.output, "related_pin": arc.related_pin, "timing_sense": arc.timing_sense,
+                         "index_1": axes["slew"], "index_2": axes["load"],
+                         "sigma_index_1": slews, "sigma_index_2": loads, "states": states})
+        reduced = {"cell": name, "area": info["area"],
+                   "pg_pins": dict(cell.pg_pins),
+                   "inputs": {pin: pins["pins"][pin] for pin in cell.inputs},
+                   "outputs": {output: {"function": function, "max_capacitance": maxload["max_capacitance"]}
+                               for output, function in cell.outputs.items()},
+                   "arcs": arcs}
+        write_json(BUILD / "reduced" / f"{name}.json", reduced)
+        write_json(BUILD / "figures" / f"{name}.json", figures)
+        return reduced, figures
+
+    def unseen_nominal_figure(self, arc, axes, results, bounds):
+        """Worst nominal direct run a third into intervals against the interpolated table."""
+        from .interpolate import lookup
+        worst = {"ratio": 0.0, "passes": True, "points": 0, "text": "no point"}
+        slew_thirds, load_thirds = grid.thirds(axes["slew"]), grid.thirds(axes["load"])
+        for state in arc.states:
+            tables = {q: self.table(arc, state, q, axes["slew"], axes["load"], results) for q in QUANTITIES}
+            for i, j in unseen_intervals(len(slew_thirds), len(load_thirds)):
+                s, c = slew_thirds[i], load_thirds[j]
+                direct = results.get(point_key(arc.name, state.label, s, c))
+                where = f"{arc.name} state {state.label} at {s:g} ns, {c:g} pF"
+                if direct is None or "failure" in direct:
+                    cause = direct["failure"] if direct else "no run"
+                    return {"ratio": math.inf, "passes": False, "points": worst["points"],
+                            "text": f"{where}: nominal run failed: {cause}"}
+                for q in QUANTITIES:
+                    estimate = lookup(axes["slew"], axes["load"], tables[q], s, c)
+                    error = abs(estimate - direct[q] * 1e9) * 1e3
+                    bound = max(bounds["unseen_pct"] / 100 * abs(direct[q]) * 1e12, bounds["unseen_ps"])
+                    worst["points"] += 1
+                    if error / bound > worst["ratio"]:
+                        worst.update(ratio=error / bound, error_ps=error, bound_ps=bound, quantity=q,
+                                     state=state.label, slew=s, load=c,
+                                     text=f"{where} {q}: {error:.2f} ps against {bound:.2f} ps")
+        worst["passes"] = worst["ratio"] <= 1 and worst["points"] > 0
+        return worst
+
+    @staticmethod
+    def unseen_sample_figure(arc, state, record, axes, tables, slews, loads, sigma, bounds):
+        """The 100-sample mean and sigma at the state's unseen point against the interpolated tables."""
+        from .interpolate import lookup
+        where = f"{arc.name} state {state.label} at {record['slew']:g} ns, {record['load']:g} pF"
+        if record["failures"]:
+            failure = record["failures"][0]
+            return {"passes": False, "text": f"{where}: sample seed {failure['seed']} failed: {failure['cause']}"}
+        figure = {"state": state.label, "slew": record["slew"], "load": record["load"], "quantities": {},
+                  "passes": True, "text": ""}
+        for q in QUANTITIES:
+            mean, deviation = stats.moments(record["values"][q], where)
+            table_mean = lookup(axes["slew"], axes["load"], tables[q], record["slew"], record["load"])
+            table_sigma = lookup(slews, loads, sigma[q], record["slew"], record["load"])
+            mean_error = abs(mean - table_mean) * 1e3
+            mean_bound = max(bounds["unseen_pct"] / 100 * abs(mean) * 1e3, bounds["unseen_ps"])
+            sigma_error = abs(deviation - table_sigma) * 1e3
+            sigma_bound = max(bounds["sigma_pct"] / 100 * deviation * 1e3, bounds["sigma_ps"])
+            figure["quantities"][q] = {"mean_ps": mean * 1e3, "table_ps": table_mean * 1e3,
+                                       "mean_error_ps": mean_error, "mean_bound_ps": mean_bound,
+                                       "sigma_ps": deviation * 1e3, "table_sigma_ps": table_sigma * 1e3,
+                                       "sigma_error_ps": sigma_error, "sigma_bound_ps": sigma_bound}
+            if mean_error > mean_bound and figure["passes"]:
+                figure.update(passes=False, text=f"{where} {q} mean: {mean_error:.2f} ps against {mean_bound:.2f} ps")
+            if sigma_error > sigma_bound and figure["passes"]:
+                figure.update(passes=False,
+                              text=f"{where} {q} sigma: {sigma_error:.2f} ps against {sigma_bound:.2f} ps")
+        return figure
+
+    # WRITING
+
+    def library_name(self):
+        return self.catalog["header"].replace(self.catalog["library"], "vaspread")
+
+    def write(self, cells):
+        from . import liberty
+        reduced = [read_json(BUILD / "reduced" / f"{name}.json", "reduce") for name in cells]
+        name = self.library_name()
+        path = BUILD / "lib" / f"{name}.lib"
+        liberty.write(self.header, reduced, path, name)
+        left = {}
+        for cell in cells:
+            figures = read_json(BUILD / "figures" / f"{cell}.json", "reduce")
+            for arc, cause in figures["left_out"].items():
+                left[f"{cell} {arc}"] = cause
+        return path, left
+
+    def capacitance(self, name):
+        from . import capacitance
+        pins = capacitance.measure(self, name)
+        write_json(BUILD / "capacitance" / f"{name}.json", {"cell": name, "pins": pins})
+        return pins
+
+    @staticmethod
+    def find_state(cell, arc_name, state_label):
+        for arc in cell.arcs():
+            if arc.name == arc_name:
+                for state in arc.states:
+                    if state.label == state_label:
+                        return arc, state
+        raise FlowError(f"{cell.name} has no state {state_label} of arc {arc_name}")
 
     def grid_failure(self, arc, state, slew_axis, load_axis, results):
         for s in slew_axis:
@@ -344,8 +628,26 @@ class Flow:
         return [[results[point_key(arc.name, state.label, s, c)][quantity] * 1e9 for c in load_axis]
                 for s in slew_axis]
 
-    def nominal_point(self, arc, state, slew, load, results, evaluations):
-        """A point's windows from its measured neighbours where they exist, else from the load search."""
+    def nominal_point(self, arc, state, slew, load, results, evaluations, axes=None):
+        """A point's windows from the grid points around it where they exist, else from the load search."""
+        corners = enclosing(results, arc, state, slew, load, axes) if axes else None
+        if corners:
+            from .interpolate import lookup
+            probe = decks.Point(arc, state, slew * 1e-9, load * 1e-12, 0, 0, 0)
+            first, second = probe.edges
+            (s0, s1), (c0, c1), values = corners
+
+            def estimate(key):
+                table = [[values[0][0][key], values[0][1][key]], [values[1][0][key], values[1][1][key]]]
+                return lookup([s0, s1], [c0, c1], table, slew, load)
+
+            transition = min(value[f"{edge}_transition"] for row in values for value in row for edge in ("rise", "fall"))
+            return decks.Point(arc, state, slew * 1e-9, load * 1e-12,
+                               window_rise=window(estimate(f"settle_{first}"), self.thresholds.ramp(slew * 1e-9, "rise"),
+                                                  NOMINAL_MARGIN),
+                               window_fall=window(estimate(f"settle_{second}"), self.thresholds.ramp(slew * 1e-9, "fall"),
+                                                  NOMINAL_MARGIN),
+                               transition=transition, steps=decks.STEPS_NOMINAL)
         neighbours = [value for key, value in results.items()
                       if key.startswith(f"{arc.name}|{state.label}|") and "failure" not in value]
         if neighbours:
@@ -364,10 +666,52 @@ class Flow:
                 transition = min(item[3]["rise_transition"] for item in nearby[:4])
                 transition = min(transition, min(item[3]["fall_transition"] for item in nearby[:4]))
                 return decks.Point(arc, state, slew * 1e-9, load * 1e-12,
-                                   window_rise=window(reference[f"settle_{first}"], self.thresholds.ramp(slew * 1e-9, "rise")),
-                                   window_fall=window(reference[f"settle_{second}"], self.thresholds.ramp(slew * 1e-9, "fall")),
+                                   window_rise=window(reference[f"settle_{first}"], self.thresholds.ramp(slew * 1e-9, "rise"),
+                                                      NOMINAL_MARGIN),
+                                   window_fall=window(reference[f"settle_{second}"], self.thresholds.ramp(slew * 1e-9, "fall"),
+                                                      NOMINAL_MARGIN),
                                    transition=transition, steps=decks.STEPS_NOMINAL)
         return self.estimated_point(arc, state, slew * 1e-9, load * 1e-12, evaluations)
+
+
+def enclosing(results, arc, state, slew, load, axes):
+    """The four measured grid points around a point inside the axes, or None."""
+    slew_axis, load_axis = axes["slew"], axes["load"]
+    if not (slew_axis[0] <= slew <= slew_axis[-1] and load_axis[0] <= load <= load_axis[-1]):
+        return None
+    i = max(k for k in range(len(slew_axis) - 1) if slew_axis[k] <= slew)
+    j = max(k for k in range(len(load_axis) - 1) if load_axis[k] <= load)
+    values = []
+    for s in (slew_axis[i], slew_axis[i + 1]):
+        row = []
+        for c in (load_axis[j], load_axis[j + 1]):
+            value = results.get(point_key(arc.name, state.label, s, c))
+            if value is None or "failure" in value or "settle_rise" not in value or "settle_fall" not in value:
+                return None
+            row.append(value)
+        values.append(row)
+    return (slew_axis[i], slew_axis[i + 1]), (load_axis[j], load_axis[j + 1]), values
+
+
+def lines(axis):
+    """The grid lines along which refinement midpoints are taken: first, design and last point."""
+    return [axis[0], axis[grid.design_index(len(axis))], axis[-1]]
+
+
+def unseen_intervals(slew_intervals, load_intervals):
+    """Intervals whose thirds get a direct nominal run: the diagonal, both last intervals and the far corners."""
+    last_slew, last_load = slew_intervals - 1, load_intervals - 1
+    chosen = {(round(k * last_slew / max(last_load, 1)), k) for k in range(load_intervals)}
+    chosen |= {(i, round(i * last_load / max(last_slew, 1))) for i in range(slew_intervals)}
+    chosen |= {(last_slew, 0), (0, last_load), (last_slew, last_load)}
+    chosen |= {(last_slew, j) for j in range(load_intervals)} | {(i, last_load) for i in range(slew_intervals)}
+    return sorted(chosen)
+
+
+def sample_unseen_point(index, slews, loads):
+    """The off-grid point of the Monte Carlo run of one state: a third into a fixed interval of the LVF axes."""
+    i, j = UNSEEN_SAMPLE_INTERVALS[index % len(UNSEEN_SAMPLE_INTERVALS)]
+    return grid.thirds(slews)[i], grid.thirds(loads)[j]
 
 
 def window(settle, ramp, margin=1.3):
@@ -388,5 +732,26 @@ def extrapolate(known, load, key):
     return max(slope * load + intercept, values.min() * 0.5)
 
 
+def sigma_points(name=None):
+    path = ROOT / "cells" / "sigma_points.toml"
+    if not path.is_file():
+        raise FlowError(f"the fixed list of sigma points {path.relative_to(ROOT)} is missing")
+    import tomllib
+    entries = tomllib.loads(path.read_text()).get("point", [])
+    for entry in entries:
+        for key in ("cell", "arc", "state", "slew_index", "load_index", "role"):
+            if key not in entry:
+                raise FlowError(f"{path.relative_to(ROOT)}: a point has no {key}")
+    return [entry for entry in entries if name is None or entry["cell"] == name]
+
+
 def prepare_netlist(text):
-    return text
+    """The kit's subcircuit as it is, after a check that every device is a low-voltage transistor we can sample."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx":
+            if len(words) < 6 or not re.fullmatch(r"sg13_lv_[np]mos", words[5]):
+                raise FlowError(f"netlist line {line.strip()!r} is not an sg13_lv transistor")
+        lines.append(line.rstrip())
+    return "\n".join(lines) + "\n"

@@ -26,9 +26,10 @@ class Kit:
     """Paths into one process kit under PDK_ROOT; nothing is copied into the project."""
 
     def __init__(self, name, library="sg13g2_stdcell", root=None):
-        root = Path(root or os.environ.get("PDK_ROOT", ""))
-        if not str(root) or not root.is_dir():
+        root = root or os.environ.get("PDK_ROOT", "")
+        if not root or not Path(root).is_dir():
             raise KitError("PDK_ROOT is not set to a folder")
+        root = Path(root)
         self.name = name
         self.root = root / name
         if not self.root.is_dir():

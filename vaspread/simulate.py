@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import tempfile
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -134,6 +135,8 @@ def parse(stdout):
         raise SimulationError(f"unexpected line in block {current}: {line!r}")
     if current is not None:
         raise SimulationError(f"output ends inside block {current}")
+    if in_parameters:
+        raise SimulationError("output ends inside the parameter block")
     return {"blocks": blocks, "parameters": parameters}
 
 
@@ -161,8 +164,10 @@ def execute(deck, files, spiceinit, kit_root, kit_name, run_base):
         (folder / name).write_text(text)
     (folder / "deck.sp").write_text(deck)
     environment = dict(os.environ, PDK_ROOT=kit_root, PDK=kit_name, OMP_NUM_THREADS="1")
+    before = os.times()
     completed = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
                                capture_output=True, text=True, errors="replace")
+    after = os.times()
     output = completed.stdout
     fatal = [line for line in (completed.stdout + completed.stderr).splitlines()
              if re.search(r"fatal|could not find|couldn't be loaded|unknown subckt|Error on line", line, re.I)]
@@ -171,6 +176,9 @@ def execute(deck, files, spiceinit, kit_root, kit_name, run_base):
     except SimulationError as error:
         result = {"blocks": {}, "parameters": {}, "error": str(error)}
     result["returncode"] = completed.returncode
+    result["cpu_seconds"] = round(after.children_user + after.children_system
+                                  - before.children_user - before.children_system, 3)
+    result["rows"] = sum(int(rows) for rows in re.findall(r"No\. of Data Rows : (\d+)", output))
     if completed.returncode != 0 or fatal:
         result["error"] = "; ".join([f"ngspice exit {completed.returncode}"] + fatal[:5])
     return result

@@ -1,0 +1,53 @@
+* vaspread {{ cell }} sensitivity of {{ device }}
+
+.lib cornerMOSlv.lib {{ model }}
+.temp {{ temperature }}
+.option noinit
+
+* CELL
+{{ netlist }}
+* BENCH
+vvdd vdd 0 {{ vdd }}
+vvss vss 0 0
+{% for pin in inputs %}
+v{{ pin|lower }} {{ pin|lower }} 0 pulse(0 0 0 1n 1n 1n 1)
+{% endfor %}
+xdut {{ ports|join(' ') }} {{ cell }}
+{% for output in outputs %}
+cload_{{ output|lower }} {{ output|lower }} 0 1f
+{% endfor %}
+
+.control
+set num_threads=1
+echo "@@ PARAMETERS"
+print {% for parameter in parameters %}@{{ device }}[{{ parameter }}] {% endfor %}
+
+echo "@@ END PARAMETERS"
+{% for pin, wave in sources.items() %}
+alter @v{{ pin|lower }}[pulse] = [ {{ wave|join(' ') }} ]
+{% endfor %}
+{% for output, load in loads.items() %}
+alter cload_{{ output|lower }} {{ load }}
+{% endfor %}
+{% for run in runs %}
+
+* {{ run.tag }}
+{% if run.parameter %}
+alter @{{ device }}[{{ run.parameter }}] = {{ run.value }}
+{% endif %}
+tran {{ step }} {{ stop }} 0 {{ step }}
+echo "@@ BEGIN {{ run.tag }} {{ measures|map(attribute='name')|join(' ') }}{% if run.parameter %} applied{% endif %}"
+{% for measure in measures %}
+meas tran {{ measure.name }} {{ measure.text }}
+{% endfor %}
+{% if run.parameter %}
+let applied = @{{ device }}[{{ run.parameter }}]
+print applied
+{% endif %}
+echo "@@ END {{ run.tag }}"
+{% if run.parameter %}
+alter @{{ device }}[{{ run.parameter }}] = {{ run.nominal }}
+{% endif %}
+{% endfor %}
+.endc
+.end

@@ -1,0 +1,178 @@
+import re
+
+import pytest
+
+from vaspread import decks, kit, logic
+
+VDD = 1.2
+BAND = decks.SETTLE_BAND * VDD
+
+
+def installed():
+    catalog = logic.load_catalog()
+    return kit.Kit(catalog["kit"], catalog["library"]), catalog
+
+
+def header(**changes):
+    source, catalog = installed()
+    return {**kit.read_header(source.liberty(catalog["header"])), **changes}
+
+
+def nand4():
+    source, catalog = installed()
+    cell = logic.cell("sg13g2_nand4_1", catalog)
+    return cell, kit.subcircuit(source.spice, cell.name)
+
+
+def point(arc, load=1e-15, slew=18.6e-12):
+    return decks.Point(arc, arc.states[0], slew, load, 400e-12, 300e-12, 20e-12)
+
+
+def thresholds(derate=1.0):
+    return decks.Thresholds(vdd=VDD, input_rise=0.5, input_fall=0.5, output_rise=0.5, output_fall=0.5,
+                            lower_rise=0.2, upper_rise=0.8, lower_fall=0.1, upper_fall=0.9, derate=derate,
+                            temperature=25.0)
+
+
+# RENDERING
+
+def test_seed_lines_only_with_a_seed():
+    cell, netlist = nand4()
+    points = [point(cell.arcs()[0])]
+    plain = decks.render(cell, netlist, points, decks.Thresholds.of(header()), "case")
+    seeded = decks.render(cell, netlist, points, decks.Thresholds.of(header()), "case", model="mismatch", seed=100007)
+    assert "setseed" not in plain and not re.search(r"^reset$", plain, re.M)
+    assert re.findall(r"^setseed .*$", seeded, re.M) == ["setseed 100007"]
+    assert re.findall(r"^reset$", seeded, re.M) == ["reset"]
+    assert seeded.index("setseed") < seeded.index("reset") < seeded.index("tran ")
+    assert ".lib cornerMOSlv.lib mos_tt\n" in plain
+    assert ".lib cornerMOSlv.lib mos_tt_mismatch\n" in seeded
+    assert "set num_threads=1" in plain
+
+
+def test_alter_lines_per_point():
+    cell, netlist = nand4()
+    arcs = {arc.name: arc for arc in cell.arcs()}
+    points = [point(arcs["A_Y_neg"], 1e-15), point(arcs["C_Y_neg"], 30e-15)]
+    text = decks.render(cell, netlist, points, decks.Thresholds.of(header()), "case")
+    sections = text.split("\n* ")[-2:]
+    for section, item, related in zip(sections, points, ("a", "c")):
+        assert section.startswith(item.tag)
+        alters = re.findall(r"^alter .*$", section, re.M)
+        assert len(alters) == len(cell.inputs) + 1
+        assert f"alter cload_y {item.load:.6g}" in alters
+        assert f"alter @v{related}[pulse] = [ 0 1.2 1e-11 3.1e-11 3.1e-11 3.69e-10 1 ]" in alters
+        for pin in {"a", "b", "c", "d"} - {related}:
+            assert f"alter @v{pin}[pulse] = [ 1.2 1.2 0 1n 1n 1n 1 ]" in alters
+        assert len(re.findall(r"^tran ", section, re.M)) == 1
+        assert len(re.findall(r"^meas tran ", section, re.M)) == 8
+
+
+def test_thresholds_come_from_the_header():
+    cell, netlist = nand4()
+    arc = cell.arcs()[0]
+    changed = header(input_threshold_pct_rise=40, input_threshold_pct_fall=60, output_threshold_pct_fall=45,
+                     output_threshold_pct_rise=55, slew_lower_threshold_pct_fall=10,
+                     slew_upper_threshold_pct_fall=90, slew_lower_threshold_pct_rise=30,
+                     slew_upper_threshold_pct_rise=70)
+    text = decks.render(cell, netlist, [point(arc)], decks.Thresholds.of(changed), "case")
+    measures = dict(re.findall(r"^meas tran (\w+) (.*)$", text, re.M))
+    assert measures["d1"] == "trig v(a) val=0.48 td=1e-11 rise=1 targ v(y) val=0.54 td=1e-11 fall=1"
+    assert measures["t1"] == "trig v(y) val=1.08 td=1e-11 fall=1 targ v(y) val=0.12 td=1e-11 fall=1"
+    assert measures["d2"] == "trig v(a) val=0.72 td=4.1e-10 fall=1 targ v(y) val=0.66 td=4.1e-10 rise=1"
+    assert measures["t2"] == "trig v(y) val=0.36 td=4.1e-10 rise=1 targ v(y) val=0.84 td=4.1e-10 rise=1"
+    assert measures["e1"] == f"when v(y)={BAND:.6g} td=1e-11 fall=1"
+    assert measures["e2"] == f"when v(y)={VDD - BAND:.6g} td=4.1e-10 rise=1"
+    rise_ramp = 18.6e-12 / 0.4
+    assert f"alter @va[pulse] = [ 0 1.2 1e-11 {rise_ramp:.6g} 2.325e-11 " in text
+
+
+def test_ports_that_differ_from_the_catalog_fail():
+    cell, netlist = nand4()
+    with pytest.raises(ValueError, match="subcircuit ports"):
+        decks.render(cell, netlist.replace(" D VDD VSS", " VDD VSS", 1), [point(cell.arcs()[0])],
+                     thresholds(), "case")
+
+
+def test_window_inside_the_ramp_fails():
+    cell, netlist = nand4()
+    arc = cell.arcs()[0]
+    short = decks.Point(arc, arc.states[0], 1e-9, 1e-15, 1e-9, 1e-9, 20e-12)
+    with pytest.raises(ValueError, match="window shorter than the input ramp"):
+        decks.render(cell, netlist, [short], thresholds(), "case")
+
+
+# THRESHOLDS
+
+def test_ramp_from_slew_thresholds_and_derate():
+    assert thresholds().ramp(0.6e-9, "rise") == pytest.approx(1e-9)
+    assert thresholds().ramp(0.8e-9, "fall") == pytest.approx(1e-9)
+    assert thresholds(derate=0.5).ramp(0.6e-9, "rise") == pytest.approx(0.5e-9)
+
+
+# RESULTS
+
+def block(**changes):
+    values = {"d1": 30e-12, "t1": 40e-12, "e1": 90e-12, "v1": 1e-5,
+              "d2": 35e-12, "t2": 50e-12, "e2": 500e-12, "v2": VDD - 1e-5}
+    values.update(changes)
+    return {name: value for name, value in values.items() if value is not None}
+
+
+def negative_point():
+    arc = logic.Arc("case_inv", "Y", "A", "negative_unate", [logic.State({})])
+    return decks.Point(arc, arc.states[0], 20e-12, 1e-15, 400e-12, 300e-12, 20e-12)
+
+
+def test_interpret_a_good_block():
+    result = decks.interpret(negative_point(), block(), thresholds())
+    assert result["cell_fall"] == 30e-12 and result["cell_rise"] == 35e-12
+    assert result["fall_transition"] == 40e-12 and result["rise_transition"] == 50e-12
+    assert result["settle_fall"] == pytest.approx(80e-12)
+    assert result["settle_rise"] == pytest.approx(500e-12 - decks.LEAD - 400e-12)
+
+
+@pytest.mark.parametrize("name, value, settled", [
+    ("v1", BAND * 0.99, True), ("v1", BAND * 1.01, False), ("v1", -BAND * 1.01, False),
+    ("v2", VDD - BAND * 0.99, True), ("v2", VDD - BAND * 1.01, False), ("v2", VDD + BAND * 1.01, False),
+])
+def test_settle_value_outside_one_percent_of_the_rail_fails(name, value, settled):
+    result = decks.interpret(negative_point(), block(**{name: value}), thresholds())
+    if settled:
+        assert "failure" not in result
+    else:
+        assert result["failure"].startswith(f"{name}: output at")
+        assert "not settled within 1 %" in result["failure"]
+
+
+def test_positive_arc_settles_high_first():
+    arc = logic.Arc("case_buf", "X", "A", "positive_unate", [logic.State({})])
+    item = decks.Point(arc, arc.states[0], 20e-12, 1e-15, 400e-12, 300e-12, 20e-12)
+    assert "failure" not in decks.interpret(item, block(v1=VDD, v2=0.0), thresholds())
+    assert decks.interpret(item, block(), thresholds())["failure"].startswith("v1:")
+
+
+def test_missing_measurement_fails():
+    assert decks.interpret(negative_point(), block(t2=None), thresholds()) == {"failure": "t2: missing"}
+
+
+def test_failed_measurement_fails_with_its_text():
+    failed = {"failure": "meas tran d1 trig v(a) val=0.6 failed!"}
+    result = decks.interpret(negative_point(), block(d1=failed), thresholds())
+    assert result == {"failure": "d1: meas tran d1 trig v(a) val=0.6 failed!"}
+
+
+def test_missing_block_fails():
+    assert decks.interpret(negative_point(), None, thresholds()) == {"failure": "no result block"}
+
+
+def test_derate_divides_the_transition():
+    result = decks.interpret(negative_point(), block(), thresholds(derate=0.5))
+    assert result["fall_transition"] == pytest.approx(80e-12)
+    assert result["rise_transition"] == pytest.approx(100e-12)
+    assert result["cell_fall"] == 30e-12
+
+
+def test_negative_transition_fails():
+    result = decks.interpret(negative_point(), block(t2=-1e-12), thresholds())
+    assert result == {"failure": "rise_transition not positive"}

@@ -1,0 +1,68 @@
+import argparse
+import concurrent.futures
+import json
+import sys
+import time
+
+from . import decks, simulate, spec
+from .flow import BUILD, Flow, read_json
+
+BENCH_RUN_SEED = 9                   # a seed of its own, so no table deck is reused from the cache
+DECKS = 4
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="bench")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--cell", default="sg13g2_a221oi_1")
+    arguments = parser.parse_args(argv)
+    runner = Flow(workers=arguments.jobs, progress=False)
+    cell = runner.cell(arguments.cell)
+    nominal = read_json(BUILD / "nominal" / f"{cell.name}.json", "nominal")
+    slews, loads = nominal["sigma_axes"]["slew"], nominal["sigma_axes"]["load"]
+    arc, state = runner.states(cell)[0]
+    wanted = [(arc, state, s, c, "grid") for s in slews for c in loads]
+    points = [point for point, _ in runner.sample_points(cell, nominal, wanted)]
+    netlist = runner.netlist(cell.name)
+    texts = [decks.render(cell, netlist, points, runner.thresholds, "bench", model="mismatch",
+                          seed=spec.seed(BENCH_RUN_SEED, k)) for k in range(DECKS)]
+    empty = decks.render(cell, netlist, [], runner.thresholds, "bench start", model="mismatch",
+                         seed=spec.seed(BENCH_RUN_SEED, 0))
+    context = runner.context
+
+    def timed(batch):
+        start = time.perf_counter()
+        with concurrent.futures.ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
+            results = list(pool.map(simulate.execute, batch, [()] * len(batch), [context.spiceinit] * len(batch),
+                                    [context.kit_root] * len(batch), [context.kit_name] * len(batch),
+                                    [str(BUILD / "run")] * len(batch)))
+        for result in results:
+            if "error" in result:
+                raise SystemExit(f"bench: a deck failed: {result['error']}")
+        return time.perf_counter() - start, results
+
+    start_wall, _ = timed([empty] * DECKS)
+    wall, results = timed(texts)
+    transients = DECKS * len(points)
+    per_start = start_wall * arguments.jobs / DECKS
+    per_transient = (wall - start_wall) * arguments.jobs / transients
+    rows = sum(result["rows"] for result in results) / transients
+    print(f"bench: {cell.name}, {DECKS} sample decks of {len(points)} points on {arguments.jobs} workers")
+    print(f"bench: deck start {per_start * 1e3:.0f} ms, one loop step (alter, tran, meas) "
+          f"{per_transient * 1e3:.1f} ms at {rows:.0f} time points")
+
+    total = 0.0
+    for name in runner.catalog["ci"]:
+        path = BUILD / "samples" / f"{name}.tables.json"
+        if path.is_file():
+            data = json.loads(path.read_text())
+            count = len(data["points"]) + 1
+            samples = len(data["points"][0]["seeds"])
+            total += samples * (per_start + count * per_transient)
+    if total:
+        print(f"bench: the CI table run would take {total / arguments.jobs / 60:.1f} minutes on {arguments.jobs} workers")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,158 @@
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .. import spec as specification
+from ..flow import point_key, unseen_intervals
+from ..grid import thirds
+from ..interpolate import lookup
+from ..logic import cell as catalog_cell
+from ..spec import ROOT
+from .consistency import ConsistencyError, read_liberty
+
+QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+PENDING = ROOT / "signoff" / "pending"
+
+
+class UnseenError(Exception):
+    pass
+
+
+def bound(spec, value_ps, percent, floor):
+    return max(spec["bounds"][percent] / 100 * abs(value_ps), spec["bounds"][floor])
+
+
+def worst_of(rows):
+    return max(rows, key=lambda row: row["error_ps"] / row["bound_ps"]) if rows else None
+
+
+def pending_rows(path=PENDING):
+    path = Path(path)
+    if not path.is_file():
+        raise UnseenError(f"pending list {path} is missing")
+    return [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+
+
+def listed(row, cell, arc):
+    """A pending row names the arc when its key (the first word) holds the cell and the arc."""
+    key = row.split()[0]
+    return re.search(rf"(^|[:/]){re.escape(cell)}([:/]|$)", key) is not None and \
+        re.search(rf"(^|[:/]){re.escape(arc)}([:/]|$)", key) is not None
+
+
+def check_group(spec, group, cell, arc, states, nominal, samples):
+    """Rows of (point, quantity, error, bound) for one written timing group; states are the catalog states it stands for."""
+    rows = []
+    for quantity in QUANTITIES:
+        table = group["nominal"][quantity]
+        slew_thirds, load_thirds = thirds(table["index_1"]), thirds(table["index_2"])
+        for i, j in unseen_intervals(len(slew_thirds), len(load_thirds)):
+            s, c = slew_thirds[i], load_thirds[j]
+            direct = []
+            for state in states:
+                result = nominal["results"].get(point_key(arc, state.label, s, c))
+                if result is None or "failure" in result:
+                    raise UnseenError(f"{cell} {arc} {state.label}: no nominal run at {s:g} ns, {c:g} pF")
+                direct.append(result[quantity] * 1e12)
+            value = max(direct)
+            estimate = lookup(table["index_1"], table["index_2"], table["values"], s, c) * 1e3
+            rows.append({"kind": "nominal", "point": f"{s:g} ns, {c:g} pF", "quantity": quantity,
+                         "error_ps": abs(estimate - value), "bound_ps": bound(spec, value, "unseen_pct", "unseen_ps")})
+    if len(states) == 1:
+        for record in samples:
+            if record["arc"] != arc or record["state"] != states[0].label or record["kind"] != "unseen":
+                continue
+            if record["failures"]:
+                raise UnseenError(f"{cell} {arc} {states[0].label}: {len(record['failures'])} unseen samples failed")
+            for quantity in QUANTITIES:
+                values = np.asarray(record["values"][quantity]) * 1e3
+                mean, sigma = float(values.mean()), float(values.std(ddof=1))
+                table = group["nominal"][quantity]
+                estimate = lookup(table["index_1"], table["index_2"], table["values"], record["slew"], record["load"]) * 1e3
+                rows.append({"kind": "sample mean", "point": f"{record['slew']:g} ns, {record['load']:g} pF",
+                             "quantity": quantity, "error_ps": abs(estimate - mean),
+                             "bound_ps": bound(spec, mean, "unseen_pct", "unseen_ps")})
+                table = group["late"][quantity]
+                estimate = lookup(table["index_1"], table["index_2"], table["values"], record["slew"], record["load"]) * 1e3
+                rows.append({"kind": "sample sigma", "point": f"{record['slew']:g} ns, {record['load']:g} pF",
+                             "quantity": quantity, "error_ps": abs(estimate - sigma),
+                             "bound_ps": bound(spec, sigma, "sigma_pct", "sigma_ps")})
+    return rows
+
+
+def check(liberty_path, nominal_folder, samples_folder, pending_path=PENDING):
+    spec = specification.load()
+    cells = read_liberty(liberty_path)
+    pending = pending_rows(pending_path)
+    failures, summary = [], []
+    for name in sorted(cells):
+        nominal_path = Path(nominal_folder) / f"{name}.json"
+        samples_path = Path(samples_folder) / f"{name}.tables.json"
+        for path in (nominal_path, samples_path):
+            if not path.is_file():
+                raise UnseenError(f"{path} is missing")
+        nominal = json.loads(nominal_path.read_text())
+        samples = json.loads(samples_path.read_text())["points"]
+        for arc in catalog_cell(name).arcs():
+            if arc.name not in cells[name]:
+                if not any(listed(row, name, arc.name) for row in pending):
+                    failures.append(f"{name} {arc.name} is left out of the Liberty and not listed in signoff/pending")
+                continue
+            groups = cells[name][arc.name]
+            rows = []
+            for group in groups:
+                if group["when"] is None:
+                    rows += check_group(spec, group, name, arc.name, arc.states, nominal, samples)
+                else:
+                    states = [state for state in arc.states if state.when == group["when"]]
+                    if len(states) != 1:
+                        raise UnseenError(f"{name} {arc.name}: no single state has when {group['when']!r}")
+                    rows += check_group(spec, group, name, arc.name, states, nominal, samples)
+            if not rows:
+                failures.append(f"{name} {arc.name}: no unseen point was compared")
+                continue
+            for kind in ("nominal", "sample mean", "sample sigma"):
+                worst = worst_of([row for row in rows if row["kind"] == kind])
+                if worst is None:
+                    failures.append(f"{name} {arc.name}: no {kind} comparison")
+                    continue
+                summary.append({"cell": name, "arc": arc.name, "kind": kind, "points": sum(r["kind"] == kind for r in rows),
+                                **worst})
+                if worst["error_ps"] > worst["bound_ps"]:
+                    failures.append(f"{name} {arc.name} {kind} at {worst['point']} {worst['quantity']}: "
+                                    f"{worst['error_ps']:.3f} ps against {worst['bound_ps']:.3f} ps")
+    if not summary:
+        failures.append("no arc was compared")
+    return failures, summary
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="unseen")
+    parser.add_argument("liberty")
+    parser.add_argument("--nominal", default="build/nominal")
+    parser.add_argument("--samples", default="build/samples")
+    parser.add_argument("--pending", default=str(PENDING))
+    parser.add_argument("--figures", default="build/report/unseen.json")
+    arguments = parser.parse_args(argv)
+    try:
+        failures, summary = check(arguments.liberty, arguments.nominal, arguments.samples, arguments.pending)
+    except (UnseenError, ConsistencyError, OSError, KeyError, ValueError) as error:
+        print(f"unseen: {error!r}")
+        return 1
+    print(f"{'cell':18s} {'arc':10s} {'kind':13s} {'points':>6s} {'worst at':22s} {'quantity':16s} {'error':>8s} {'bound':>8s}")
+    for row in summary:
+        print(f"{row['cell']:18s} {row['arc']:10s} {row['kind']:13s} {row['points']:6d} {row['point']:22s} "
+              f"{row['quantity']:16s} {row['error_ps']:8.3f} {row['bound_ps']:8.3f}")
+    Path(arguments.figures).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments.figures).write_text(json.dumps({"summary": summary, "failures": failures}, indent=1))
+    for failure in failures:
+        print(f"unseen: FAIL {failure}")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,168 @@
+import json
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+from . import mismatch, spec, stats
+from .flow import BUILD, Flow, FlowError, read_json
+from .spec import ROOT
+
+REPORT = BUILD / "report" / "report.md"
+
+
+def table(headers, rows):
+    lines = ["| " + " | ".join(headers) + " |", "|" + "---|" * len(headers)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def optional(path):
+    path = Path(path)
+    return json.loads(path.read_text()) if path.is_file() else None
+
+
+def revision():
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return (result.stdout.strip() or "no commit") + (" with uncommitted changes" if dirty else "")
+
+
+def applied_parameters(runner, cells):
+    """Sigma of every drawn parameter over the table run, against the kit's formula for that device."""
+    kit = mismatch.kit_parameters(runner.kit)
+    rows = []
+    for name in cells:
+        samples = read_json(BUILD / "samples" / f"{name}.tables.json", "sample")
+        drawn = mismatch.drawn_sigmas(samples["parameters"])
+        expected = mismatch.device_sigmas(runner.netlist(name), kit)
+        for device, values in sorted(drawn.items()):
+            for parameter, sigma in sorted(values.items()):
+                formula = expected[device]["sigma"][parameter]
+                unit, scale = ("mV", 1e3) if parameter == "delvto" else ("nm", 1e9) if parameter in ("w", "l") else ("", 1)
+                rows.append([name, device.split(".")[2], parameter, f"{formula * scale:.4g} {unit}".strip(),
+                             f"{sigma * scale:.4g} {unit}".strip(), f"{sigma / formula:.2f}"])
+    return rows
+
+
+def ordering_rows(figures):
+    rows = []
+    for arc, data in sorted(figures["arcs"].items()):
+        for edge, grid in data["ordering"].items():
+            points = [point for row in grid for point in row]
+            worst = max(points, key=lambda point: point["DD"] - point["limit"])
+            misses = sum(not point["holds"] for point in points)
+            rows.append([figures["cell"], arc, edge, len(data["states"]), f"{worst['DD'] * 1e3:.2f}",
+                         f"{worst['limit'] * 1e3:.2f}", worst["early"], worst["late"], f"{misses}/{len(points)}",
+                         data["class"]])
+    return rows
+
+
+def main(argv=None):
+    runner = Flow(progress=False)
+    configuration = spec.load()
+    cells = runner.catalog["ci"]
+    out = [f"# Vaspread run report", "",
+           f"Made by `python -m vaspread.report` from `build/` at revision {revision()}, cells "
+           f"{', '.join(cells)}.", ""]
+
+    samples = configuration["samples"]
+    out += ["## Runs and seeds", "",
+            table(["run", "samples", "run seed", "seed of sample k"], [
+                ["LVF tables (local mismatch, `mos_tt_mismatch`)", samples["tables"], samples["tables_seed"],
+                 f"{samples['tables_seed']} * 100000 + k"],
+                ["independent sigma run", samples["independent"], samples["independent_seed"],
+                 f"{samples['independent_seed']} * 100000 + k"],
+                ["path run", samples["path"], samples["tables_seed"], f"{samples['tables_seed']} * 100000 + k"],
+                ["nominal tables (`mos_tt`)", 1, "-", "-"]]), ""]
+
+    try:
+        out += ["## Statistical parameters as ngspice applied them", "",
+                "Sigma over the table run's samples of each device's drawn value, read back from the run, against "
+                "the kit's formula for that device.", "",
+                table(["cell", "device", "parameter", "kit sigma", "drawn sigma", "ratio"],
+                      applied_parameters(runner, cells)), ""]
+    except (FlowError, mismatch.MismatchError, KeyError) as error:
+        out += ["## Statistical parameters as ngspice applied them", "", f"Not available: {error}", ""]
+
+    gates = []
+    sigma = optional(BUILD / "report" / "sigma.json")
+    if sigma:
+        worst = max(sigma["rows"], key=lambda row: abs(row["written_ps"] - row["independent_ps"]) / row["bound_ps"])
+        gates.append(["sigma against the independent run", f"worst {abs(worst['written_ps'] - worst['independent_ps']):.3f} ps "
+                      f"at {worst['point']} {worst['quantity']}", f"{worst['bound_ps']:.3f} ps",
+                      "pass" if not sigma["failures"] else f"{len(sigma['failures'])} failures"])
+    unseen = optional(BUILD / "report" / "unseen.json")
+    if unseen:
+        for kind in ("nominal", "sample mean", "sample sigma"):
+            rows = [row for row in unseen["summary"] if row["kind"] == kind]
+            if rows:
+                worst = max(rows, key=lambda row: row["error_ps"] / row["bound_ps"])
+                gates.append([f"unseen points, {kind}", f"worst {worst['error_ps']:.3f} ps at {worst['cell']} "
+                              f"{worst['arc']} {worst['point']} {worst['quantity']}", f"{worst['bound_ps']:.3f} ps",
+                              "pass" if worst["error_ps"] <= worst["bound_ps"] else "fail"])
+    sensitivity = optional(BUILD / "report" / "sensitivity.json")
+    if sensitivity:
+        for row in sensitivity:
+            ratios = [item["ratio"] for item in row["quantities"].values()]
+            gates.append([f"sensitivity, {row['cell']} {row['arc']} {row['state']}",
+                          f"table over predicted sigma {min(ratios):.2f} to {max(ratios):.2f}",
+                          f"within {row['bound']:.0%}", "pass" if row["passed"] else "fail"])
+    path = optional(BUILD / "path" / "path.json")
+    out += ["## Gates", "", table(["gate", "figure", "bound", "result"], gates) if gates else
+            "No gate figures were found; run `make gates` first.", ""]
+
+    if sigma:
+        comparisons = len(sigma["rows"])
+        probability = stats.chance_miss_probability(samples["tables"], samples["independent"],
+                                                    configuration["bounds"]["sigma_pct"] / 100)
+        observed = sum(1 for row in sigma["rows"] if abs(row["written_ps"] - row["independent_ps"]) > row["bound_ps"])
+        out += ["## Chance misses of the sigma gate", "",
+                f"A correct {samples['tables']}-sample sigma differs from a correct {samples['independent']}-sample "
+                f"one by more than {configuration['bounds']['sigma_pct']} % with a chance of {probability:.4f} "
+                f"(F distribution, the {configuration['bounds']['sigma_ps']} ps floor ignored).", "",
+                table(["comparisons", "expected chance misses", "observed misses"],
+                      [[comparisons, f"{comparisons * probability:.2f}", observed]]), ""]
+
+    if path:
+        out += ["## Path", "", "The path run uses the local mismatch set, so path sigma is compared with the "
+                "root-sum-square of the arc sigmas (and with OpenSTA's statistical mode); it is reported, not gated.", "",
+                "```", json.dumps(path, indent=1)[:4000], "```", ""]
+
+    order, left, refinement = [], [], []
+    for name in cells:
+        figures = read_json(BUILD / "figures" / f"{name}.json", "reduce")
+        order += ordering_rows(figures)
+        left += [[name, arc, cause] for arc, cause in sorted(figures["left_out"].items())]
+        nominal = read_json(BUILD / "nominal" / f"{name}.json", "nominal")
+        for arc, axes in sorted(nominal["axes"].items()):
+            margin = nominal.get("margins", {}).get(arc, {})
+            refinement.append([name, arc, f"{len(axes['slew'])} x {len(axes['load'])}",
+                               f"{margin.get('error_ps', math.nan):.2f}", f"{margin.get('ratio', math.nan):.2f}",
+                               "axes full" if arc in nominal.get("full", {}) else ""])
+    out += ["## Delta delay and ordering", "",
+            "Per arc and output edge, the grid point where DD comes closest to (or furthest past) 3 (sigma early + "
+            "sigma late). The ordering Df <= Df+DD <= Ds-DD <= Ds holds exactly where DD is at most that limit. "
+            "Tracking arcs hold it at every point; state-dominated arcs do not.", "",
+            table(["cell", "arc", "edge", "states", "DD ps", "limit ps", "early state", "late state",
+                   "points missing", "class"], order), "",
+            "The default timing group of an arc with several states carries the slowest state's nominal tables "
+            "with the fastest state's early sigma. It stands for all states in late (setup) analysis only. Early "
+            "(hold) analysis of every arc with more than one state must use the conditional groups "
+            "(`sta::set_cond_default_arcs_enabled 0` with the side inputs known), because the default group's early "
+            "bound lies DD above the fastest state's.", ""]
+    out += ["## Nominal refinement", "",
+            "Worst interval midpoint against the bilinear interpolation of the final axes, as a share of the "
+            "whole bound (5 % or 2 ps); refinement aims at half of it.", "",
+            table(["cell", "arc", "axes", "worst miss ps", "share of bound", ""], refinement), ""]
+    out += ["## Arcs left out", "", table(["cell", "arc", "cause"], left) if left else "None.", ""]
+
+    REPORT.parent.mkdir(parents=True, exist_ok=True)
+    REPORT.write_text("\n".join(out) + "\n")
+    print(f"report: {REPORT.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,64 @@
+# Vaspread
+
+Vaspread characterises how much each combinational arc of the IHP SG13G2 standard cells spreads
+under local mismatch, with our own ngspice runs on the kit's transistor netlists, and writes it as
+Liberty with LVF sigma tables (`ocv_sigma_*`, early from the fastest side-input state, late from
+the slowest). The kit ships nominal tables only, so on-chip variation in OpenSTA otherwise rests
+on flat derates.
+
+## Set-up
+
+```
+make lib
+make test
+```
+
+`make lib` creates the Python environment and characterises the default cell set
+(sg13g2_nand4_1 and sg13g2_a221oi_1) into `build/lib/vaspread_typ_1p20V_25C.lib`.
+`make test` runs the unit tests, our own gates and then `signoff run signoff/vaspread.toml`.
+
+## Tools the project needs
+
+| tool | use |
+|---|---|
+| ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (OSDI models) | every measurement |
+| OpenSTA (`sta`) | reads our Liberty, times the path gate, `write_path_spice` |
+| Yosys | reads our Liberty (through `signoff`) |
+| `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
+| Python 3.11 with `venv` | the characteriser; `make lib` installs its packages |
+
+`signoff run` prints one of SIGNOFF PASS, OPEN, PARTIAL, FAIL or ERROR as its last line. Only
+SIGNOFF PASS is signed off; `make test` fails on any other last line.
+
+## Stages
+
+Each stage reads the previous stage's files under `build/`, so any stage can be repeated alone
+with `.venv/bin/python -m vaspread STAGE --cells CELL ... --jobs N`.
+
+| stage | writes |
+|---|---|
+| prepare | `build/kit/header.json`, `build/netlists/CELL.spice`, `build/cells/CELL.json` |
+| maxload | `build/maxload/CELL.json` (the cell's measured `max_capacitance`) |
+| nominal | `build/nominal/CELL.json` (grid, refinement, unseen points) |
+| capacitance | `build/capacitance/CELL.json` |
+| sample | `build/samples/CELL.tables.json` (100 samples, run seed 1) |
+| independent | `build/samples/CELL.independent.json` (200 samples at the fixed sigma points, run seed 2) |
+| reduce | `build/reduced/CELL.json`, `build/figures/CELL.json` |
+| write | `build/lib/vaspread_typ_1p20V_25C.lib` |
+
+Results of ngspice decks are cached in `build/cache/` under a hash of the deck and of every kit
+file that can change it, so an interrupted run resumes.
+
+## Layout
+
+| path | contents |
+|---|---|
+| `vaspread/` | the package: kit, logic, grid, decks, simulate, flow, stats, liberty, interpolate, `checks/` |
+| `decks/` | Jinja2 SPICE deck templates |
+| `sta/` | Tcl for OpenSTA |
+| `cells/` | cell catalog and the fixed list of sigma points |
+| `spec/vaspread.toml` | bounds, grid, samples and seeds (locked) |
+| `signoff/` | signoff configuration, locked limits, `pending` |
+| `tests/` | unit tests; `cases/` our inputs, `fixtures/` files from elsewhere, `faults/` planted faults |
+| `doc/` | method note and design review table |
+| `lib/` | committed Liberty sample of the CI cells |
