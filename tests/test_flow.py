@@ -156,6 +156,9 @@ def build_inputs(runner, failed_arc):
         "cell": name, "axes": {arc.name: {"slew": slews, "load": loads} for arc in cell.arcs()},
         "left_out": {}, "results": results, "sigma_axes": {"slew": slews, "load": loads}})
     flow.write_json(build / "samples" / f"{name}.tables.json", {"cell": name, "run": "tables", "points": records})
+    flow.write_json(build / "lvf" / f"{name}.json", {
+        "cell": name, "axes": {arc.name: {"slew": slews, "load": loads} for arc in cell.arcs()},
+        "left_out": {}, "history": []})
     pin = {"capacitance": 0.003, "rise_capacitance": 0.003, "fall_capacitance": 0.003}
     flow.write_json(build / "capacitance" / f"{name}.json", {"cell": name, "pins": {"A": pin, "B": pin}})
 

@@ -226,7 +226,7 @@ def test_bound_on_both_sides(measured, passed):
 def test_one_quantity_out_fails_the_comparison():
     measured = quantities(10.0)
     measured["fall_transition"] = 14.0
-    result = mismatch.compare(quantities(10.0), measured)
+    result = mismatch.compare(quantities(10.0), measured, bound=0.30)
     assert not result["passed"]
     assert [key for key, item in result["quantities"].items() if not item["passed"]] == ["fall_transition"]
     assert result["quantities"]["fall_transition"]["ratio"] == pytest.approx(1.4)
@@ -236,21 +236,21 @@ def test_comparison_without_a_quantity_fails():
     measured = quantities(10.0)
     del measured["cell_rise"]
     with pytest.raises(MismatchError, match="cell_rise"):
-        mismatch.compare(quantities(10.0), measured)
+        mismatch.compare(quantities(10.0), measured, bound=0.30)
 
 
 def test_comparison_with_zero_prediction_fails():
     predicted = quantities(10.0)
     predicted["cell_fall"] = 0.0
     with pytest.raises(MismatchError, match="cell_fall: predicted sigma 0.0"):
-        mismatch.compare(predicted, quantities(10.0))
+        mismatch.compare(predicted, quantities(10.0), bound=0.30)
 
 
 def test_comparison_with_nan_measurement_fails():
     measured = quantities(10.0)
     measured["rise_transition"] = float("nan")
     with pytest.raises(MismatchError, match="rise_transition: measured sigma nan"):
-        mismatch.compare(quantities(10.0), measured)
+        mismatch.compare(quantities(10.0), measured, bound=0.30)
 
 
 def test_prediction_is_root_sum_square():

@@ -156,3 +156,26 @@ def test_missing_osdi_file_fails(tmp_path):
     (source.ngspice / "osdi" / "psp103.osdi").unlink()
     with pytest.raises(kit.KitError, match="psp103.osdi named in .spiceinit is missing"):
         simulate.Context.of(source)
+
+
+def test_repeated_block_fails():
+    block = "@@ BEGIN p1 d1\nd1                  =  1.0e-10\n@@ END p1\n"
+    with pytest.raises(SimulationError):
+        simulate.parse(block + block)
+
+
+# A value cut inside its exponent still reads as a number, so only the missing END marker of a
+# cut-off output catches it. The case stays as a known miss (signoff/pending, cases: row).
+@pytest.mark.xfail(strict=True, reason="cases:parse_cut_value, a value cut inside its exponent parses")
+@pytest.mark.parametrize("line", [
+    "e1                  =  2.021904e-1",
+    "d1                  =  1.958458e-10",
+])
+def test_value_cut_before_its_end_fails(line):
+    full = {"e1": "e1                  =  2.021904e-10",
+            "d1": "d1                  =  1.958458e-10 targ=  3.958458e-10 trig=  2.000000e-10"}
+    name = line.split()[0]
+    cut = f"@@ BEGIN p1 {name}\n{line}\n@@ END p1\n"
+    assert full[name] != line
+    with pytest.raises(SimulationError):
+        simulate.parse(cut)

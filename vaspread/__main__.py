@@ -3,7 +3,7 @@ import sys
 
 from . import flow
 
-STAGES = ["prepare", "maxload", "nominal", "capacitance", "sample", "independent", "reduce", "write"]
+STAGES = ["prepare", "maxload", "nominal", "capacitance", "sample", "lvf", "independent", "reduce", "write"]
 
 
 def main(argv=None):
@@ -40,6 +40,8 @@ def main(argv=None):
                         runner.resample(name, arguments.arcs, arguments.design_point)
                     elif stage == "sample":
                         runner.monte_carlo(name, "tables")
+                    elif stage == "lvf":
+                        runner.refine_sigma(name)
                     elif stage == "independent":
                         runner.monte_carlo(name, "independent")
                     elif stage == "reduce":

@@ -20,14 +20,15 @@ def main(argv=None):
     cell = runner.cell(arguments.cell)
     nominal = read_json(BUILD / "nominal" / f"{cell.name}.json", "nominal")
     slews, loads = nominal["sigma_axes"]["slew"], nominal["sigma_axes"]["load"]
-    arc, state = runner.states(cell)[0]
-    wanted = [(arc, state, s, c, "grid") for s in slews for c in loads]
+    states = runner.states(cell)
+    wanted = [(arc, state, s, c, "grid") for arc, state in states[::max(1, len(states) // 5)][:5]
+              for s in slews for c in loads]
     points = [point for point, _ in runner.sample_points(cell, nominal, wanted)]
     netlist = runner.netlist(cell.name)
     texts = [decks.render(cell, netlist, points, runner.thresholds, "bench", model="mismatch",
                           seed=spec.seed(BENCH_RUN_SEED, k)) for k in range(DECKS)]
-    empty = decks.render(cell, netlist, [], runner.thresholds, "bench start", model="mismatch",
-                         seed=spec.seed(BENCH_RUN_SEED, 0))
+    short = [decks.render(cell, netlist, points[:1], runner.thresholds, "bench start", model="mismatch",
+                          seed=spec.seed(BENCH_RUN_SEED, k)) for k in range(DECKS)]
     context = runner.context
 
     def timed(batch):
@@ -41,13 +42,14 @@ def main(argv=None):
                 raise SystemExit(f"bench: a deck failed: {result['error']}")
         return time.perf_counter() - start, results
 
-    start_wall, _ = timed([empty] * DECKS)
+    # Decks of one point and of every point: the difference is the loop steps, the rest the starts.
+    short_wall, _ = timed(short)
     wall, results = timed(texts)
-    transients = DECKS * len(points)
-    per_start = start_wall * arguments.jobs / DECKS
-    per_transient = (wall - start_wall) * arguments.jobs / transients
+    transients = DECKS * (len(points) - 1)
+    per_transient = (wall - short_wall) * arguments.jobs / transients
+    per_start = short_wall * arguments.jobs / DECKS - 2 * per_transient
     rows = sum(result["rows"] for result in results) / transients
-    print(f"bench: {cell.name}, {DECKS} sample decks of {len(points)} points on {arguments.jobs} workers")
+    print(f"bench: {cell.name}, {DECKS} sample decks of {len(points)} points (five states) on {arguments.jobs} workers")
     print(f"bench: deck start {per_start * 1e3:.0f} ms, one loop step (alter, tran, meas) "
           f"{per_transient * 1e3:.1f} ms at {rows:.0f} time points")
 

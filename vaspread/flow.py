@@ -401,6 +401,92 @@ class Flow:
                     wanted.append(item)
         return self.run_samples(cell, nominal, wanted, run, run_seed, list(range(count)))
 
+    # LVF REFINEMENT
+
+    def refine_sigma(self, name):
+        """LVF axes gain the geometric midpoints of the intervals where a state's unseen-point sigma misses."""
+        from .interpolate import lookup
+        cell = self.cell(name)
+        nominal = read_json(BUILD / "nominal" / f"{name}.json", "nominal")
+        base = nominal["sigma_axes"]
+        maximum = self.spec["grid"]["max_points"]
+        bounds = self.spec["bounds"]
+        axes = {arc.name: {"slew": list(base["slew"]), "load": list(base["load"])} for arc in cell.arcs()}
+        left_out, history = {}, []
+        for round_number in range(2 * maximum):
+            samples = read_json(BUILD / "samples" / f"{name}.tables.json", "sample")
+            records = {point_key(r["arc"], r["state"], r["slew"], r["load"]): r for r in samples["points"]}
+            grow = {}
+            for arc in cell.arcs():
+                if arc.name in nominal["left_out"] or arc.name in left_out:
+                    continue
+                slew_axis, load_axis = axes[arc.name]["slew"], axes[arc.name]["load"]
+                for state in arc.states:
+                    unseen = [r for r in samples["points"] if r["arc"] == arc.name and r["state"] == state.label
+                              and r["kind"] == "unseen"]
+                    if len(unseen) != 1 or unseen[0]["failures"]:
+                        continue
+                    record = unseen[0]
+                    try:
+                        tables = {q: [[stats.moments(records[point_key(arc.name, state.label, s, c)]["values"][q],
+                                                     "lvf")[1] for c in load_axis] for s in slew_axis]
+                                  for q in QUANTITIES}
+                    except (KeyError, stats.StatisticsError):
+                        continue
+                    for q in QUANTITIES:
+                        measured = stats.moments(record["values"][q], "unseen")[1] * 1e3
+                        estimate = lookup(slew_axis, load_axis, tables[q], record["slew"], record["load"]) * 1e3
+                        if abs(estimate - measured) > max(bounds["sigma_pct"] / 100 * measured, bounds["sigma_ps"]):
+                            i = max(k for k in range(len(slew_axis) - 1) if slew_axis[k] <= record["slew"])
+                            j = max(k for k in range(len(load_axis) - 1) if load_axis[k] <= record["load"])
+                            entry = grow.setdefault(arc.name, {"slew": set(), "load": set(), "text": ""})
+                            entry["slew"].add(grid.midpoints(slew_axis)[i])
+                            entry["load"].add(grid.midpoints(load_axis)[j])
+                            entry["text"] = (f"{state.label} {q} sigma at {record['slew']:g} ns, {record['load']:g} pF: "
+                                             f"{measured:.2f} ps against {estimate:.2f} ps interpolated")
+            if not grow:
+                break
+            wanted = []
+            for arc in cell.arcs():
+                if arc.name not in grow:
+                    continue
+                entry = grow[arc.name]
+                sizes = {axis: len(axes[arc.name][axis]) + len(entry[axis]) for axis in ("slew", "load")}
+                if max(sizes.values()) > maximum:
+                    left_out[arc.name] = f"LVF interpolation misses with {maximum} points an axis: {entry['text']}"
+                    continue
+                for axis in ("slew", "load"):
+                    for value in sorted(entry[axis]):
+                        axes[arc.name][axis] = grid.insert(axes[arc.name][axis], value)
+                history.append({"round": round_number + 1, "arc": arc.name, "cause": entry["text"],
+                                "slew": sorted(entry["slew"]), "load": sorted(entry["load"])})
+                wanted += [(arc, state, s, c, "grid") for state in arc.states
+                           for s in axes[arc.name]["slew"] for c in axes[arc.name]["load"]
+                           if point_key(arc.name, state.label, s, c) not in records]
+            if wanted:
+                nominal = self.ensure_nominal(cell, nominal, [item[:4] for item in wanted])
+                count, run_seed = self.spec["samples"]["tables"], self.spec["samples"]["tables_seed"]
+                self.run_samples(cell, nominal, wanted, "tables", run_seed, list(range(count)), merge=True)
+        else:
+            raise FlowError(f"{name}: LVF refinement did not settle")
+        data = {"cell": name, "axes": axes, "left_out": left_out, "history": history}
+        write_json(BUILD / "lvf" / f"{name}.json", data)
+        return data
+
+    def ensure_nominal(self, cell, nominal, wanted):
+        """Nominal runs at points that only the LVF axes hold, for the windows of their Monte Carlo decks."""
+        missing = [(arc, state, s, c) for arc, state, s, c in wanted
+                   if point_key(arc.name, state.label, s, c) not in nominal["results"]]
+        if not missing:
+            return nominal
+        points = [self.nominal_point(arc, state, s, c, nominal["results"], [], nominal["axes"][arc.name])
+                  for arc, state, s, c in missing]
+        outcome, _ = self.run_points(cell, points, "nominal for LVF points")
+        for point, (arc, state, s, c) in zip(points, missing):
+            nominal["results"][point_key(arc.name, state.label, s, c)] = outcome[None][point.tag]
+        write_json(BUILD / "nominal" / f"{cell.name}.json", nominal)
+        return nominal
+
     def resample(self, name, arcs=None, design_point=False):
         """Table samples of some arcs or only the design point again, merged into the existing run."""
         cell = self.cell(name)
@@ -424,9 +510,16 @@ class Flow:
                                               label=f"{cell.name} {run}")
         path = BUILD / "samples" / f"{cell.name}.{run}.json"
         records = {}
+        drawn = {str(seed): value for seed, value in parameters.items()}
         if merge:
-            for record in read_json(path, "sample")["points"]:
+            earlier = read_json(path, "sample")
+            for record in earlier["points"]:
                 records[point_key(record["arc"], record["state"], record["slew"], record["load"])] = record
+            # A later deck of the same seed must have drawn the same mismatch as the first one.
+            for seed, value in drawn.items():
+                if seed in earlier["parameters"] and earlier["parameters"][seed] != value:
+                    raise FlowError(f"{cell.name} seed {seed}: a later deck drew other device parameters")
+            drawn = {**earlier["parameters"], **drawn}
         for point, kind in points:
             slew, load = float(f"{point.slew * 1e9:.6g}"), float(f"{point.load * 1e12:.6g}")
             record = {"arc": point.arc.name, "state": point.state.label, "slew": slew, "load": load,
@@ -441,7 +534,7 @@ class Flow:
                     record["values"][quantity].append(value[quantity] * 1e9)
             records[point_key(point.arc.name, point.state.label, slew, load)] = record
         data = {"cell": cell.name, "run": run, "run_seed": run_seed, "points": list(records.values()),
-                "parameters": {str(seed): value for seed, value in parameters.items()}}
+                "parameters": drawn}
         write_json(path, data)
         return data
 
@@ -457,9 +550,9 @@ class Flow:
         samples = read_json(BUILD / "samples" / f"{name}.tables.json", "sample")
         pins = read_json(BUILD / "capacitance" / f"{name}.json", "capacitance")
         bounds = self.spec["bounds"]
-        slews, loads = nominal["sigma_axes"]["slew"], nominal["sigma_axes"]["load"]
+        lvf = read_json(BUILD / "lvf" / f"{name}.json", "LVF refinement")
         records = {point_key(r["arc"], r["state"], r["slew"], r["load"]): r for r in samples["points"]}
-        left_out = dict(nominal["left_out"])
+        left_out = {**nominal["left_out"], **lvf["left_out"]}
         arcs, figures = [], {"cell": name, "arcs": {}, "left_out": left_out,
                              "margins": nominal.get("margins", {}), "full": nominal.get("full", {})}
 
@@ -467,6 +560,7 @@ class Flow:
             if arc.name in left_out:
                 continue
             axes = nominal["axes"][arc.name]
+            slews, loads = lvf["axes"][arc.name]["slew"], lvf["axes"][arc.name]["load"]
             states, means, sigmas, unseen = [], {}, {}, []
             try:
                 for state in arc.states:
@@ -518,7 +612,8 @@ class Flow:
                          "sigma_index_1": slews, "sigma_index_2": loads, "states": states})
         reduced = {"cell": name, "area": info["area"],
                    "pg_pins": dict(cell.pg_pins),
-                   "inputs": {pin: pins["pins"][pin] for pin in cell.inputs},
+                   "inputs": {pin: {key: pins["pins"][pin][key] for key in
+                                    ("capacitance", "rise_capacitance", "fall_capacitance")} for pin in cell.inputs},
                    "outputs": {output: {"function": function, "max_capacitance": maxload["max_capacitance"]}
                                for output, function in cell.outputs.items()},
                    "arcs": arcs}

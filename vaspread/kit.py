@@ -100,7 +100,8 @@ def header_text(path):
     return text[: end.start()] if end else text
 
 
-def read_header(path):
+def read_header(path, template=True):
+    """Header values of a Liberty; template=False reads a library whose templates carry no index."""
     text = header_text(path)
     header = {}
 
@@ -145,11 +146,13 @@ def read_header(path):
         if re.search(r"variable_1\s*:\s*input_net_transition", body) and \
                 re.search(r"variable_2\s*:\s*total_output_net_capacitance", body):
             index = re.search(r'index_1\s*\(\s*"([^"]*)"', body)
+            if not index and not template:
+                continue
             if not index:
                 raise KitError(f"header of {Path(path).name}: delay template has no index_1")
             values = [number("delay template index_1", item.strip()) for item in index.group(1).split(",")]
             smallest = min(values) if smallest is None else min(smallest, min(values))
-    if smallest is None:
+    if smallest is None and template:
         raise KitError(f"header of {Path(path).name}: no delay template of input_net_transition "
                        "and total_output_net_capacitance")
     header["smallest_slew"] = smallest

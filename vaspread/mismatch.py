@@ -348,7 +348,7 @@ def monte_carlo(flow, cell, point, seeds, read_parameters=False):
     return sample_sigmas(outcome, point.tag), parameters
 
 
-def compare(predicted, measured, bound=0.30):
+def compare(predicted, measured, bound):
     """Passes a quantity when the measured sigma lies within the bound's share of the prediction."""
     if set(predicted) != set(measured):
         missing = sorted(set(predicted) ^ set(measured))

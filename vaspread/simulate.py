@@ -105,6 +105,8 @@ def parse(stdout):
             if not match or current is not None:
                 raise SimulationError(f"marker out of place or garbled: {line!r}")
             current = match.group(1)
+            if current in blocks:
+                raise SimulationError(f"block {current} appears twice")
             names = match.group(2).split()
             blocks[current] = {name: {"failure": "no output"} for name in names}
             continue
@@ -216,7 +218,8 @@ def run(jobs, context, workers=None, progress=True, label="decks"):
         if progress:
             from tqdm import tqdm
             bar = tqdm(total=len(missing), desc=label, unit="deck", leave=False)
-        run_base = BUILD / "run"
+        BUILD.joinpath("run").mkdir(parents=True, exist_ok=True)
+        run_base = Path(tempfile.mkdtemp(prefix="pool-", dir=BUILD / "run"))
         with executor(workers) as pool:
             futures = {pool.submit(execute, jobs[index].deck, jobs[index].files, context.spiceinit,
                                    context.kit_root, context.kit_name, str(run_base)): index
@@ -231,4 +234,5 @@ def run(jobs, context, workers=None, progress=True, label="decks"):
                     bar.update(1)
         if bar:
             bar.close()
+        shutil.rmtree(run_base, ignore_errors=True)
     return results

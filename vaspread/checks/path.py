@@ -576,7 +576,7 @@ def run_gate(liberty, netlists, output, workers, case=CASE):
     bound_pct = settings["bounds"]["path_mean_pct"]
     if samples < 2:
         raise PathError(f"samples.path is {samples}; a sigma needs two samples or more")
-    header = kit.read_header(liberty)
+    header = kit.read_header(liberty, template=False)
     output = Path(output)
     output.mkdir(parents=True, exist_ok=True)
 

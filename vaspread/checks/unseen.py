@@ -47,9 +47,14 @@ def listed(row, cell, arc):
 def check_group(spec, group, cell, arc, states, nominal, samples):
     """Rows of (point, quantity, error, bound) for one written timing group; states are the catalog states it stands for."""
     rows = []
+    axes = nominal["axes"][arc]
     for quantity in QUANTITIES:
         table = group["nominal"][quantity]
-        slew_thirds, load_thirds = thirds(table["index_1"]), thirds(table["index_2"])
+        # The Liberty prints its axes to 0.1 fs and 0.1 aF; the points are those of the runs' own axes.
+        for written, measured in ((table["index_1"], axes["slew"]), (table["index_2"], axes["load"])):
+            if len(written) != len(measured) or any(abs(a - b) > 1e-6 for a, b in zip(written, measured)):
+                raise UnseenError(f"{cell} {arc} {quantity}: the written axes are not those of the nominal runs")
+        slew_thirds, load_thirds = thirds(axes["slew"]), thirds(axes["load"])
         for i, j in unseen_intervals(len(slew_thirds), len(load_thirds)):
             s, c = slew_thirds[i], load_thirds[j]
             direct = []

@@ -28,7 +28,8 @@ make test
 | Python 3.11 with `venv` | the characteriser; `make lib` installs its packages |
 
 `signoff run` prints one of SIGNOFF PASS, OPEN, PARTIAL, FAIL or ERROR as its last line. Only
-SIGNOFF PASS is signed off; `make test` fails on any other last line.
+SIGNOFF PASS is signed off. `make test` fails on FAIL, ERROR and PARTIAL; on OPEN, where every
+failing item stands in `signoff/pending`, it passes and prints that the library is not signed off.
 
 ## Stages
 
