@@ -47,7 +47,9 @@ def listed(row, cell, arc):
 def check_group(spec, group, cell, arc, states, nominal, samples):
     """Rows of (point, quantity, error, bound) for one written timing group; states are the catalog states it stands for."""
     rows = []
-    axes = nominal["axes"][arc]
+    axes = nominal.get("axes", {}).get(arc)
+    if axes is None:
+        raise UnseenError(f"{cell} {arc}: the nominal runs hold no axes")
     for quantity in QUANTITIES:
         table = group["nominal"][quantity]
         # The Liberty prints its axes to 0.1 fs and 0.1 aF; the points are those of the runs' own axes.
