@@ -25,14 +25,15 @@ and names its row in ``signoff/pending``, or says that it has none.
      - The sigma gate (``vaspread/checks/sigma.py``) also fails when a run's samples are
        identical, or when a delay sigma is under a quarter of the hand estimate from the kit's
        mismatch parameters (``hand_estimate`` in ``vaspread/mismatch.py``). The fault's build
-       reruns only the design point of sg13g2_nand4_1 A (100 transients) and keeps the clean
-       independent run.
+       reruns only the table samples at the design point of sg13g2_nand4_1 A (100 sample
+       decks) and keeps the clean independent run.
      - Planted fault ``tests/faults/seed_fixed.patch``, ``[[fault]]`` seed_fixed in
-       ``signoff/vaspread.toml``, built by ``make fault-seed``. The hand estimate by the
-       ``test_hand_estimate_*`` tests of ``tests/test_mismatch.py``. The unit test with
-       identical samples (``tests/test_sigma.py``) is not built yet and has no row in
-       ``signoff/pending``. The fixed list of sigma points that the gate reads
-       (``cells/sigma_points.toml``) is not built yet and has no row there either.
+       ``signoff/vaspread.toml``, built by ``make fault-seed``. ``tests/test_sigma.py``
+       ``test_identical_samples_fail`` (a point whose table samples are all equal fails and
+       names the run) and ``test_sigma_under_a_quarter_of_the_hand_estimate_fails`` (a sigma of
+       2 ps passes against a hand estimate of 7.9 ps and fails against 8.1 ps). The hand
+       estimate by the ``test_hand_estimate_*`` tests of ``tests/test_mismatch.py``. The gate
+       reads its 12 points from ``cells/sigma_points.toml``.
 
    * - R2
      - At the C1 rise of sg13g2_a221oi_1 the two states' sigmas differ by a ratio of only 1.30.
@@ -45,10 +46,13 @@ and names its row in ``signoff/pending``, or says that it has none.
        largest late-to-early ratio and requires a ratio of at least 1.6 in both runs.
      - ``tests/test_consistency.py`` (``test_default_late_and_early_swapped_fails``,
        ``test_unequal_means_in_both_orders``) and ``tests/test_liberty.py``
-       (``test_default_sigma_follows_the_mean_in_both_orders``). Fault
-       ``tests/faults/sigma_swapped.patch`` in two ``[[fault]]`` entries,
-       sigma_swapped_consistency and sigma_swapped_sigma. The list that marks the ratio pair
-       (``cells/sigma_points.toml``) is not built yet and has no row in ``signoff/pending``.
+       (``test_default_sigma_follows_the_mean_in_both_orders``). ``tests/test_sigma.py``
+       ``test_late_to_early_ratio`` (a ratio of 1.59 fails in both runs and 1.61 passes) and
+       ``test_default_role_compares_the_default_group`` (a default group with early and late
+       swapped fails at its early and its late point). Fault ``tests/faults/sigma_swapped.patch``
+       in two ``[[fault]]`` entries, sigma_swapped_consistency and sigma_swapped_sigma.
+       ``cells/sigma_points.toml`` marks the ratio pair. It is sg13g2_a221oi_1 C1 rise at the
+       smallest slew and load, 1.56 ps against 0.72 ps (2.17) in the 100-sample table run.
 
    * - R3
      - ``write_path_spice`` ties don't-care side inputs to the first cube of the Boolean
@@ -82,12 +86,16 @@ and names its row in ``signoff/pending``, or says that it has none.
        reported as a classification of arcs into tracking and state-dominated, not used as a
        gate (``ordering``, ``arc_ordering`` and ``classify`` in ``vaspread/stats.py``, report
        section "Delta delay and ordering").
-     - The unit tests with one passing and one failing arc (``tests/test_stats.py``) are not
-       built yet and have no row in ``signoff/pending``. The design names the state-selection
-       fault (``tests/faults/slow_state.patch``) as turning C1 from failing to passing. That
-       fault's build rewrites only the Liberty, and the report classifies arcs from the
-       samples, so the classification does not change with the fault, and the fault does not
-       cover R5. The fault is aimed at signoff's arcs check (``[[fault]]`` slow_state).
+     - ``tests/test_stats.py`` works DD and the ordering by hand. 177 ps and 2.3 ps against
+       279 ps and 3.0 ps fails (DD 102 ps, limit 15.9 ps), against 192 ps and 3.0 ps it holds,
+       and a DD exactly at the limit holds while 1 fs past it fails. ``early_late`` is tested
+       with unequal means in both orders and with ties, and ``arc_ordering`` per point with
+       ``classify`` giving state-dominated. No test classifies a whole arc as tracking. The
+       design names the state-selection fault (``tests/faults/slow_state.patch``) as turning
+       C1 from failing to passing. That fault's build rewrites only the Liberty, and the report
+       classifies arcs from the samples, so the classification does not change with the fault,
+       and the fault does not cover R5. The fault is aimed at signoff's arcs check
+       (``[[fault]]`` slow_state), which passes it (N7).
 
    * - R6
      - A point inserted below 0.216 ns during refinement made index 2 another slew, so the
@@ -95,7 +103,10 @@ and names its row in ``signoff/pending``, or says that it has none.
      - minor
      - The design point is index 2 of the 5-point axes, fixed by value (``design_index`` in
        ``vaspread/grid.py``). The sigma axes are kept apart from the refined nominal axes.
-     - ``tests/test_mismatch.py`` ``test_design_point_is_the_middle_of_the_sigma_axes``.
+       LVF refinement (C2) grows a copy of them per arc and leaves ``sigma_axes`` as drawn, so
+       every check takes the design point from the 5-point axes.
+     - ``tests/test_mismatch.py`` ``test_design_point_is_the_middle_of_the_sigma_axes`` and
+       ``tests/test_grid.py`` ``test_design_index``.
 
    * - R7
      - With DD from nominal runs the ordering claim was not exact, and the middle value of the
@@ -103,9 +114,8 @@ and names its row in ``signoff/pending``, or says that it has none.
      - minor
      - DD uses sample means (``vaspread/stats.py``). The middle triple value is the nominal
        table that OpenSTA uses, which LVF takes as the mean.
-     - The DD part goes with R5 (``tests/test_stats.py``, not built yet, no row in
-       ``signoff/pending``). Verilog and SDF triples are not built yet (``brief:verilog``,
-       ``brief:sdf``).
+     - The DD part goes with R5 (``tests/test_stats.py``). Verilog and SDF triples are not
+       built yet (``brief:verilog``, ``brief:sdf``).
 
    * - R8
      - In a three-state cell an enabled driver undoes an ``.ic`` at once, a disabled Z floats
@@ -132,10 +142,17 @@ and names its row in ``signoff/pending``, or says that it has none.
      - serious
      - Failures are recorded per state, point and sample with their cause (``run_points`` in
        ``vaspread/flow.py``, ``interpret`` in ``vaspread/decks.py``). Only the failed points are
-       retried, twice, with twice the window and half the step. Then the arc is left out and
-       listed with its cause.
-     - The test with a deck that never settles (``tests/test_flow.py``) is not built yet and has
-       no row in ``signoff/pending``.
+       retried, twice, with twice and then four times the window and a half and then a quarter
+       of the step. Then the arc is left out and listed with its cause.
+     - ``tests/test_flow.py`` ``test_deck_that_never_settles_fails_after_three_runs`` runs a
+       nand4_1 point with a 1 nF load in ngspice. It ends after three runs with the cause of
+       the last failure and the one before, and no value.
+       ``test_reduce_leaves_out_an_arc_with_a_failed_sample`` leaves out the arc with a failed
+       sample and keeps the other, with A and B in both roles.
+       ``tests/test_simulate.py`` holds the parse of ngspice output. A truncated output,
+       measurement or parameter line fails, and a failed ``meas`` keeps its text. A value cut
+       inside its exponent still parses (``test_value_cut_before_its_end_fails``, an expected
+       failure with the row ``cases:parse_cut_value``).
 
    * - R11
      - The cache key left out the compiled OSDI files and the kit path, and remote workers would
@@ -144,8 +161,11 @@ and names its row in ``signoff/pending``, or says that it has none.
      - ``Context.of`` in ``vaspread/simulate.py`` hashes the ``.spiceinit``, every model
        library, every OSDI file, the kit path and version and the ngspice version. Decks carry
        the netlist inline, so workers receive only deck text and the client writes the cache.
-     - The test with a changed OSDI hash (``tests/test_simulate.py``) is not built yet and has no
-       row in ``signoff/pending``.
+     - ``tests/test_simulate.py``. ``test_context_digest_follows_the_osdi_file`` and
+       ``test_context_digest_follows_the_models`` change a file of a made-up kit and get another
+       job key. ``test_job_key_follows_deck_files_and_context`` covers the deck, its files and
+       the context, and ``test_missing_osdi_file_fails`` an OSDI file that ``.spiceinit`` names
+       but the kit lacks.
 
    * - R12
      - The first parse of a deck drew other mismatch values than the seeded sample.
@@ -154,7 +174,9 @@ and names its row in ``signoff/pending``, or says that it has none.
        repeats its first point at the end. When the repeat moves by more than
        ``REPEAT_TOLERANCE`` (``vaspread/flow.py``), every point of the deck is recorded as
        failed.
-     - ``tests/test_path.py`` ``test_deck_carries_the_state_sta_was_given`` asserts
+     - ``tests/test_decks.py`` ``test_seed_lines_only_with_a_seed`` asserts one ``setseed``
+       and one ``reset`` before the first ``tran`` of a seeded arc deck, and neither without a
+       seed. ``tests/test_path.py`` ``test_deck_carries_the_state_sta_was_given`` asserts
        ``setseed``, ``reset`` and ``tran`` in that order in the path deck.
        ``tests/test_mismatch.py`` ``test_perturbation_with_a_drifting_repeat_fails`` covers
        the repeat in the sensitivity decks. A test of the repeat in the arc decks is not built
@@ -166,21 +188,25 @@ and names its row in ``signoff/pending``, or says that it has none.
      - serious
      - One ``setseed`` and ``reset`` per deck and ``alter`` for every point
        (``decks/arcs.sp.j2``). ``alter`` keeps the draw.
-     - ``make bench`` is a target of the ``Makefile``, but the module it runs
-       (``vaspread.bench``) is not built yet and has no row in ``signoff/pending``.
+     - ``tests/test_decks.py`` ``test_seed_lines_only_with_a_seed`` (one ``setseed`` and one
+       ``reset`` a deck) and ``test_alter_lines_per_point`` (the ``alter`` lines, one ``tran``
+       and eight ``meas`` lines for each point). ``make bench`` (``vaspread/bench.py``) times
+       the deck start and one loop step (``alter``, ``tran``, ``meas``) of sg13g2_a221oi_1
+       sample decks on two workers and scales them to the CI table run.
 
    * - R14
      - Linear interpolation across nand4_1's slew intervals misses by 4.5 % to 8 %, so
        refinement would grow the tables to about 40 points and multiply the Monte Carlo cost,
        taking CI to 65 minutes.
      - serious
-     - LVF tables keep the 5 x 5 sigma axes (``sigma_axes`` in ``vaspread/flow.py``) on a
+     - LVF tables start from the 5 x 5 sigma axes (``sigma_axes`` in ``vaspread/flow.py``) on a
        template of their own, while the nominal axes refine up to 9 points (``max_points`` in
-       ``spec/vaspread.toml``).
+       ``spec/vaspread.toml``). An arc's LVF axes grow only where its sigma between points
+       misses (C2), also to 9 points at most. In our run four arcs grew, to 6 x 6 or 7 x 7.
      - ``tests/test_liberty.py`` ``test_opensta_reads_without_any_warning`` and
        ``test_opensta_pocv_prints_written_sigma``, on sigma axes other than the nominal ones.
-       ``.ci/run`` prints the minutes of ``make test`` on two workers. LVF points added where
-       the sigma between points needs them are not built yet (``brief:lvf_points``).
+       ``.ci/run`` prints the minutes of ``make test`` on two workers. The committed
+       ``lib/vaspread_typ_1p20V_25C.lib`` holds sigma tables of 5, 6 and 7 points an axis.
 
    * - R15
      - A correct 100-sample table fails one 25 % comparison against a correct 200-sample run
@@ -191,10 +217,13 @@ and names its row in ``signoff/pending``, or says that it has none.
        count enforced by ``vaspread/checks/sigma.py``). The report prints expected and observed
        chance misses (``chance_miss_probability`` in ``vaspread/stats.py``). Release tables
        use 400 samples.
-     - Report section "Chance misses of the sigma gate", written by ``make report``. The list
-       ``cells/sigma_points.toml`` and a unit test of ``chance_miss_probability``
-       (``tests/test_stats.py``) are not built yet and have no row in ``signoff/pending``. The
-       400-sample release part is not built yet (``brief:release``).
+     - Report section "Chance misses of the sigma gate", written by ``make report``.
+       ``cells/sigma_points.toml`` lists the 12 points, 56 comparisons with those of the
+       default group. ``tests/test_sigma.py`` ``test_short_points_list_fails`` (11 points
+       against 12). ``tests/test_stats.py``
+       ``test_chance_miss_probability_against_a_simulation`` compares
+       ``chance_miss_probability`` with 20,000 simulated pairs at shares of 10 % and 15 %, not
+       at the gate's 25 %. The 400-sample release part is not built yet (``brief:release``).
 
    * - R16
      - The length fault rehashed every nand4_1 deck (13,040 transients) and the seed fault
@@ -202,17 +231,21 @@ and names its row in ``signoff/pending``, or says that it has none.
      - serious
      - Each fault's build remakes only what its catching check reads (``Makefile`` targets
        ``fault-seed``, ``fault-length`` and ``fault-write``).
-     - The five ``[[fault]]`` entries of ``signoff/vaspread.toml``, run by ``signoff run`` in
-       ``make test``. ``.ci/run`` prints the minutes of ``make test``, faults included.
+     - The seven ``[[fault]]`` entries of ``signoff/vaspread.toml`` (sigma_swapped_consistency,
+       sigma_swapped_sigma, seed_fixed, slow_state, slow_state_group, slow_state_consistency and
+       length_doubled), run by ``signoff run`` in ``make test``. slow_state stays open (N7).
+       ``tests/test_faults.py`` checks that every patch applies to the tree without fuzz, says
+       in its first line that it is a deliberate test bug and is named by a ``[[fault]]``, and
+       that every fault names a patch that exists. ``.ci/run`` prints the minutes of
+       ``make test``, faults included.
 
    * - R17
      - CI's budget left out the mapping cells inv_1, nand2_1 and buf_8.
      - minor
      - The design counts 29 states in the CI rows, about 47 minutes on two cores in all.
      - The mapping cells are not built yet (``brief:cell:sg13g2_inv_1``,
-       ``brief:cell:sg13g2_nand2_1``, ``brief:cell:sg13g2_buf_8``). The first step's figure is
-       to come from the CI run named in ``doc/method.md``, which is not built yet and has no row
-       in ``signoff/pending``.
+       ``brief:cell:sg13g2_nand2_1``, ``brief:cell:sg13g2_buf_8``). The first step's figure
+       comes from the CI run that the method note names.
 
    * - C1
      - SDF written at one fixed design point for every instance would ignore each instance's
@@ -226,14 +259,29 @@ and names its row in ``signoff/pending``, or says that it has none.
      - The sigma between grid points is never compared, so an LVF table could be right at its
        points and wrong between them.
      - none given
-     - Built in part. Each state's 100-sample run also covers one point a third into an
-       interval of the LVF axes, taken from a fixed list of intervals that includes the last
-       one. Its sigma is compared with the interpolated LVF table at 25 % or 0.5 ps
-       (``vaspread/checks/unseen.py``, kind "sample sigma"). An arc that misses is left out and
-       listed.
-     - The unseen-point gate in ``make gates``. A unit test of ``vaspread/checks/unseen.py`` is
-       not built yet and has no row in ``signoff/pending``. Adding LVF points where the sigma
-       misses is not built yet (``brief:lvf_points``).
+     - Each state's 100-sample run also covers one point a third into an interval of the LVF
+       axes, taken from a fixed list of intervals that includes the last one
+       (``UNSEEN_SAMPLE_INTERVALS`` in ``vaspread/flow.py``). After the table run its sigma is
+       compared with the interpolated sigma tables at 25 % or 0.5 ps. Where it misses, both LVF
+       axes of that arc gain the geometric midpoints of the intervals around the point, and the
+       new points get 100 samples with the same seeds. The drawn device parameters of each seed
+       must equal those of its first deck, or the stage stops. An axis takes up to 9 points,
+       after which the arc is left out and listed (``refine_sigma`` in ``vaspread/flow.py``,
+       stage ``lvf``). The unseen-point gate compares the same point with the written Liberty
+       (``vaspread/checks/unseen.py``, kind "sample sigma"). In our run sg13g2_nand4_1 A and C
+       and sg13g2_a221oi_1 A1 grew to 6 x 6 LVF points and C1 to 7 x 7, and no arc was left
+       out.
+     - The unseen-point gate in ``make gates``, with its "sample sigma" row in the report
+       section "Gates". ``tests/test_unseen.py`` covers the gate's 5 % and 2 ps bounds on
+       nominal points, a sample mean that misses, arcs left out against ``signoff/pending`` and
+       missing inputs. The sample sigma is compared in ``test_case_inputs_pass``, but no test
+       makes it miss. ``tests/test_lvf.py`` tests ``lvf_miss`` in ``vaspread/flow.py``, the
+       comparison inside ``refine_sigma``. A sigma just past 25 % and just past 0.5 ps misses
+       in both directions and just inside does not, and a miss names the geometric midpoints
+       around the point, in the last interval too. A test of the rounds of ``refine_sigma`` and
+       of its check of the drawn parameters is not built yet and has no row in
+       ``signoff/pending``. The report prints no section of the LVF axes or of the
+       refinement's history (``build/lvf``).
 
    * - C3
      - The Icarus and ``read_sdf`` gates ran only in CI, on the CI cells. The release cells
@@ -251,8 +299,9 @@ and names its row in ``signoff/pending``, or says that it has none.
        ``l`` by one kit sigma in separate nominal runs and takes the root-sum-square of the
        changes (``sensitivity`` in ``vaspread/mismatch.py``). The table sigma must lie within
        30 % of it both ways (``vaspread/checks/sensitivity.py``, bound in ``spec/checks.toml``)
-       at the design point of sg13g2_nand4_1 A and sg13g2_a221oi_1 C1. Measured on nand4_1 A,
-       table over predicted is 0.88 to 1.04.
+       at the design point of sg13g2_nand4_1 A and sg13g2_a221oi_1 C1. Measured at the design
+       point, table over predicted is 0.88 to 1.04 on nand4_1 A and 0.94 to 1.09 on a221oi_1 C1
+       (state A1 and B1 high).
      - ``tests/test_mismatch.py`` (``test_bound_on_both_sides``,
        ``test_prediction_is_root_sum_square``, ``test_perturbations_give_the_root_sum_square``,
        ``test_sensitivity_of_nand4_with_ngspice``) and the sensitivity gate in ``make gates``.
@@ -278,8 +327,12 @@ and names its row in ``signoff/pending``, or says that it has none.
        geometric (``midpoints`` in ``vaspread/grid.py``). All nand4_1 arcs then converge at
        9 x 7 or 9 x 8.
      - The nominal stage of ``make lib`` and the report section "Nominal refinement", which
-       prints each arc's axes and worst miss. A unit test of ``midpoints`` is not built yet and
-       has no row in ``signoff/pending``.
+       prints each arc's axes and worst miss. ``tests/test_grid.py``
+       ``test_geometric_midpoints`` (the midpoints of 1, 4 and 16 are 2 and 8, and every
+       midpoint of a 5-point geometric axis is the geometric mean of its ends).
+       ``tests/test_flow.py`` ``test_a_plane_needs_no_refinement`` and
+       ``test_a_curved_slew_axis_gains_points_and_stays`` run ``Flow.nominal`` on made-up
+       delays.
 
    * - N2
      - The half-bound target of refinement cannot be reached within 9 points on
@@ -292,22 +345,26 @@ and names its row in ``signoff/pending``, or says that it has none.
        ``vaspread/flow.py``). Centre points, off the grid in both axes, are judged by the
        unseen-point gate, not by refinement.
      - The report section "Nominal refinement" marks such an arc "axes full" with its share of
-       the bound. The unseen-point gate in ``make gates`` judges the centre points. A unit test
-       of the full-axes rule is not built yet and has no row in ``signoff/pending``.
+       the bound. The unseen-point gate in ``make gates`` judges the centre points.
+       ``tests/test_flow.py`` ``test_a_full_axis_within_the_whole_bound_keeps_the_arc`` (9 slew
+       points, margin between half and the whole bound, arc kept) and
+       ``test_an_axis_that_cannot_reach_the_bound_in_nine_points_leaves_the_arc_out``.
 
    * - N3
      - With the OSDI PSP devices ngspice's step is limited only by the maximum step, and
        ``trtol`` has no effect. A time point costs about 0.25 ms for 8 devices, so the cost of a
        transient follows its step count.
      - none given
-     - Monte Carlo decks use 6 steps across the expected output transition and a window of 1.1
-       times the nominal settling time. Nominal decks use 10 steps and 1.3 times
-       (``STEPS_SAMPLE`` and ``STEPS_NOMINAL`` in ``vaspread/decks.py``, ``SAMPLE_MARGIN`` and
-       ``NOMINAL_MARGIN`` in ``vaspread/flow.py``). Against 40 steps on a221oi_1 C1, delay was
-       within 0.4 %, transition within 1.2 % and sigma within 1 %, except a 1.2 ps
-       fall-transition sigma that read 1.35 ps.
+     - Monte Carlo and nominal decks use 12 steps across the expected output transition (N5).
+       The window is 1.1 times the nominal settling time in Monte Carlo decks and 1.3 times in
+       nominal decks (``STEPS_SAMPLE`` and ``STEPS_NOMINAL`` in ``vaspread/decks.py``,
+       ``SAMPLE_MARGIN`` and ``NOMINAL_MARGIN`` in ``vaspread/flow.py``). The earlier setting of
+       6 steps in Monte Carlo decks and 10 in nominal decks was compared with 40 steps on
+       a221oi_1 C1. Delay was within 0.4 %, transition within 1.2 % and sigma within 1 %,
+       except a 1.2 ps fall-transition sigma that read 1.35 ps.
      - The comparison with 40 steps was a single run. A test or bench that repeats it is not
-       built yet and has no row in ``signoff/pending``.
+       built yet and has no row in ``signoff/pending``. ``make bench`` times the cost of a loop
+       step at the current step count.
 
    * - N4
      - In OpenSTA 3.1.0 ``report_dcalc`` segfaults when ``sta::set_pocv_mode normal`` is set
@@ -324,3 +381,44 @@ and names its row in ``signoff/pending``, or says that it has none.
        ``test_deck_carries_the_state_sta_was_given``, which asserts that no 0.1 mOhm short is
        left, ``test_one_sample_runs_in_ngspice``) and ``tests/test_liberty.py``
        ``test_opensta_pocv_prints_written_sigma``.
+
+   * - N5
+     - With 6 steps across the output transition, transition sigmas are noisy. At
+       sg13g2_a221oi_1 A1 (state A2 and B1 high), 1.33 ns and 7.2 fF, the rise-transition
+       samples of two neighbouring points correlate only 0.80, and their sigmas read 1.88 ps and
+       2.58 ps. With 12 or 24 steps they read 2.13 ps and 2.17 ps, with a correlation of 0.9999.
+       Delay sigmas did not move.
+     - none given
+     - Monte Carlo and nominal decks use 12 steps across the expected transition
+       (``STEPS_SAMPLE`` and ``STEPS_NOMINAL`` in ``vaspread/decks.py``).
+     - The sigma gate compares the transition sigmas of its 12 points with the independent
+       run, and the unseen-point gate those of one point per state with the interpolated
+       tables. A test or bench that repeats the comparison of step counts is not built yet and
+       has no row in ``signoff/pending``.
+
+   * - N6
+     - Without ``destroy all`` after each point, a failed ``tran`` could leave the previous
+       point's plot current, so the next ``meas`` lines would read stale values. Plots piling up
+       also made a 200-point deck 16 % slower.
+     - none given
+     - Every point of ``decks/arcs.sp.j2`` ends with ``destroy all``.
+     - No test asserts the line. ``tests/test_decks.py`` ``test_alter_lines_per_point`` counts
+       the ``tran`` and ``meas`` lines of each point but not ``destroy all``. Such a test is not
+       built yet and has no row in ``signoff/pending``.
+
+   * - N7
+     - signoff's arcs check passes the default timing group of sg13g2_a221oi_1 C1 when it holds
+       the fastest side state's tables (C1-Y/rise: table 114.5 ps, ngspice 114.5 to 172.1 ps
+       over the states, judged pass). Its help asks for the slowest state that the group
+       allows.
+     - none given
+     - None in our code, since the check is signoff's. The fault slow_state stays open with the
+       row ``vaspread:faults:slow_state`` in ``signoff/pending``, which starts with ``tool:``.
+       The Liberty consistency gate stands in for it (fault slow_state_consistency, same
+       patch). A second fault, slow_state_group, writes the conditional group of the slowest C1
+       state (A1 and B1 high) with the fastest state's tables, and signoff's arcs check catches
+       it.
+     - ``[[fault]]`` entries slow_state, slow_state_consistency and slow_state_group in
+       ``signoff/vaspread.toml``, with ``tests/faults/slow_state.patch`` and
+       ``tests/faults/slow_state_group.patch``. In our run signoff's verdict was SIGNOFF OPEN
+       for this row only, and ``make signoff`` reports it as not signed off.

@@ -176,3 +176,14 @@ def test_derate_divides_the_transition():
 def test_negative_transition_fails():
     result = decks.interpret(negative_point(), block(t2=-1e-12), thresholds())
     assert result == {"failure": "rise_transition not positive"}
+
+
+def test_every_point_destroys_its_plots_after_its_measurements():
+    cell, netlist = nand4()
+    arcs = cell.arcs()
+    points = [point(arcs[0]), point(arcs[1], 30e-15)]
+    text = decks.render(cell, netlist, points, decks.Thresholds.of(header()), "case")
+    lines = text.splitlines()
+    ends = [number for number, line in enumerate(lines) if line.startswith('echo "@@ END ')]
+    assert len(ends) == 2
+    assert all(lines[number + 1] == "destroy all" for number in ends)

@@ -186,3 +186,103 @@ def test_reduce_without_unseen_samples_leaves_the_arc_out(runner):
     reduced, figures = runner.reduce("sg13g2_nand2_1")
     assert reduced["arcs"] == []
     assert "unseen" in figures["left_out"]["B_Y_neg"]
+
+
+# NOMINAL REFINEMENT
+
+def surface(curvature):
+    """Delays in s of a made-up arc: linear in load, curved in slew by the given share."""
+    def value(slew_ns, load_pf):
+        base = 50e-12 + 300e-12 * slew_ns + 8e-9 * load_pf
+        return base * (1 + curvature * (slew_ns / 2.5074) * (1 - slew_ns / 2.5074))
+    return value
+
+
+def nominal_with(runner, monkeypatch, curvature):
+    flow.write_json(flow.BUILD / "maxload" / "sg13g2_nand2_1.json",
+                    {"cell": "sg13g2_nand2_1", "max_capacitance": 0.2, "evaluations": []})
+    value = surface(curvature)
+
+    def run_points(cell, points, purpose, **options):
+        results = {}
+        for point in points:
+            delay = value(point.slew * 1e9, point.load * 1e12)
+            results[point.tag] = {"cell_rise": delay, "cell_fall": delay, "rise_transition": delay,
+                                  "fall_transition": delay, "settle_rise": 3 * delay, "settle_fall": 3 * delay,
+                                  "attempts": 1}
+        return {None: results}, {}
+
+    monkeypatch.setattr(runner, "run_points", run_points)
+    return runner.nominal("sg13g2_nand2_1")
+
+
+def test_a_plane_needs_no_refinement(runner, monkeypatch):
+    data = nominal_with(runner, monkeypatch, 0.0)
+    assert data["left_out"] == {}
+    assert all(len(axes["slew"]) == 5 and len(axes["load"]) == 5 for axes in data["axes"].values())
+
+
+def test_a_curved_slew_axis_gains_points_and_stays(runner, monkeypatch):
+    data = nominal_with(runner, monkeypatch, 0.4)
+    assert data["left_out"] == {}
+    for axes in data["axes"].values():
+        assert 5 < len(axes["slew"]) <= 9
+        assert len(axes["load"]) == 5
+        assert all(value in axes["slew"] for value in grid.geometric(0.0186, 2.5074, 5))
+
+
+def test_an_axis_that_cannot_reach_the_bound_in_nine_points_leaves_the_arc_out(runner, monkeypatch):
+    data = nominal_with(runner, monkeypatch, 40.0)
+    assert set(data["left_out"]) == {"A_Y_neg", "B_Y_neg"}
+    assert all("misses a direct run" in cause for cause in data["left_out"].values())
+
+
+def test_a_full_axis_within_the_whole_bound_keeps_the_arc(runner, monkeypatch):
+    data = nominal_with(runner, monkeypatch, 5.0)
+    assert data["left_out"] == {}
+    assert set(data["full"]) == {"A_Y_neg", "B_Y_neg"}
+    assert all(0.5 < margin["ratio"] <= 1 for margin in data["margins"].values())
+    assert all(len(axes["slew"]) == 9 for axes in data["axes"].values())
+
+
+# MONTE CARLO DECKS
+
+def test_a_sample_deck_repeats_its_first_point_at_the_end(runner, monkeypatch):
+    captured = []
+
+    def run(jobs, context, workers, progress, label):
+        captured.extend(job.deck for job in jobs)
+        return [{"blocks": {}, "parameters": {}, "error": "not run"} for _ in jobs]
+
+    monkeypatch.setattr(simulate, "run", run)
+    monkeypatch.setattr(flow.Flow, "context", property(lambda self: None))
+    cell = runner.cell("sg13g2_nand4_1")
+    arc = cell.arcs()[0]
+    points = [flow.decks.Point(arc, arc.states[0], 18.6e-12, load, 1e-9, 1e-9, 20e-12) for load in (1e-15, 4e-15)]
+    outcome, _ = runner.run_points(cell, points, "case", model="mismatch", seeds=[100003])
+    tags = [line.split()[3] for line in captured[0].splitlines() if line.startswith('echo "@@ BEGIN')]
+    assert tags == [points[0].tag, points[1].tag, points[0].tag + "-repeat"]
+    assert all("failure" in value for value in outcome[100003].values())
+
+
+def test_a_later_deck_of_a_seed_must_draw_the_same_parameters(runner, monkeypatch):
+    name = "sg13g2_nand4_1"
+    cell = runner.cell(name)
+    arc = cell.arcs()[0]
+    nominal = {"results": {point_key(arc.name, "111", 0.0186, 0.001): {
+        "settle_rise": 1e-10, "settle_fall": 1e-10, "rise_transition": 2e-11, "fall_transition": 2e-11}}}
+    drawn = {"n.xdut.xn0.nsg13_lv_nmos": {"delvto": 0.01}}
+
+    def run_points(cell, points, purpose, **options):
+        values = {"cell_rise": 1e-11, "cell_fall": 1e-11, "rise_transition": 2e-11, "fall_transition": 2e-11,
+                  "attempts": 1}
+        return {seed: {point.tag: dict(values) for point in points} for seed in options["seeds"]}, \
+            {seed: drawn for seed in options["seeds"]}
+
+    monkeypatch.setattr(runner, "run_points", run_points)
+    wanted = [(arc, arc.states[0], 0.0186, 0.001, "grid")]
+    runner.run_samples(cell, nominal, wanted, "tables", 1, [0, 1])
+    runner.run_samples(cell, nominal, wanted, "tables", 1, [0, 1], merge=True)
+    drawn = {"n.xdut.xn0.nsg13_lv_nmos": {"delvto": 0.02}}
+    with pytest.raises(flow.FlowError, match="drew other device parameters"):
+        runner.run_samples(cell, nominal, wanted, "tables", 1, [0, 1], merge=True)

@@ -93,3 +93,21 @@ def test_chance_miss_probability_against_a_simulation(samples_a, samples_b, shar
     sigma_b = rng.standard_normal((trials, samples_b)).std(axis=1, ddof=1)
     simulated = float(np.mean(np.abs(sigma_a - sigma_b) > share * sigma_b))
     assert stats.chance_miss_probability(samples_a, samples_b, share) == pytest.approx(simulated, rel=0.1)
+
+
+def test_an_arc_holding_the_ordering_everywhere_is_tracking():
+    means = {"0": {"cell_rise": [[0.177]], "cell_fall": [[0.100]]},
+             "1": {"cell_rise": [[0.192]], "cell_fall": [[0.101]]}}
+    sigmas = {"0": {"cell_rise": [[0.0023]], "cell_fall": [[0.002]]},
+              "1": {"cell_rise": [[0.0030]], "cell_fall": [[0.002]]}}
+    assert stats.classify(stats.arc_ordering(["0", "1"], means, sigmas)) == "tracking"
+    means["1"]["cell_rise"] = [[0.279]]
+    assert stats.classify(stats.arc_ordering(["0", "1"], means, sigmas)) == "state-dominated"
+
+
+def test_chance_miss_at_the_gate_share_agrees_with_a_simulation():
+    rng = np.random.default_rng(25)
+    first = rng.standard_normal((20000, 100)).std(axis=1, ddof=1)
+    second = rng.standard_normal((20000, 200)).std(axis=1, ddof=1)
+    simulated = np.mean(np.abs(first - second) > 0.25 * second)
+    assert stats.chance_miss_probability(100, 200, 0.25) == pytest.approx(simulated, rel=0.25)

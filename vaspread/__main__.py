@@ -1,5 +1,6 @@
 import argparse
 import sys
+import time
 
 from . import flow
 
@@ -21,6 +22,7 @@ def main(argv=None):
         runner = flow.Flow(workers=arguments.jobs, progress=not arguments.quiet)
         cells = arguments.cells or runner.catalog["ci"]
         for stage in stages:
+            started = time.monotonic()
             if stage == "prepare":
                 runner.prepare(cells)
             elif stage == "write":
@@ -46,7 +48,7 @@ def main(argv=None):
                         runner.monte_carlo(name, "independent")
                     elif stage == "reduce":
                         runner.reduce(name)
-            print(f"vaspread {stage}: done", flush=True)
+            print(f"vaspread {stage}: done in {time.monotonic() - started:.0f} s", flush=True)
     except (flow.FlowError, flow.KitError, flow.spec.SpecError, flow.logic.LogicError) as error:
         print(f"vaspread {arguments.stage}: {error}", file=sys.stderr)
         return 1

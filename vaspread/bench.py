@@ -47,7 +47,7 @@ def main(argv=None):
     wall, results = timed(texts)
     transients = DECKS * (len(points) - 1)
     per_transient = (wall - short_wall) * arguments.jobs / transients
-    per_start = short_wall * arguments.jobs / DECKS - 2 * per_transient
+    per_start = short_wall * arguments.jobs / DECKS - per_transient
     rows = sum(result["rows"] for result in results) / transients
     print(f"bench: {cell.name}, {DECKS} sample decks of {len(points)} points (five states) on {arguments.jobs} workers")
     print(f"bench: deck start {per_start * 1e3:.0f} ms, one loop step (alter, tran, meas) "

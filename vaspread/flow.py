@@ -33,10 +33,15 @@ def write_json(path, data):
     temporary.replace(path)
 
 
+def shown(path):
+    path = Path(path)
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
 def read_json(path, stage):
     path = Path(path)
     if not path.is_file():
-        raise FlowError(f"{path.relative_to(ROOT)} is missing; run the {stage} stage first")
+        raise FlowError(f"{shown(path)} is missing; run the {stage} stage first")
     return json.loads(path.read_text())
 
 
@@ -73,7 +78,7 @@ class Flow:
     def netlist(self, name):
         path = BUILD / "netlists" / f"{name}.spice"
         if not path.is_file():
-            raise FlowError(f"netlist {path.relative_to(ROOT)} is missing; run the prepare stage first")
+            raise FlowError(f"netlist {shown(path)} is missing; run the prepare stage first")
         return path.read_text()
 
     # PREPARE
@@ -299,12 +304,12 @@ class Flow:
                         record.update(error_ps=error, ratio=error / bound, state=state.label,
                                       quantity=quantity, slew=s, load=c)
                     if error > bound / 2:
-                        entry = grow.setdefault(arc.name, {"slew": set(), "load": set(), "worst": 0.0,
+                        # Only the worst midpoint of each axis joins in a round, so that a full axis
+                        # has spent its points where interpolation missed most.
+                        entry = grow.setdefault(arc.name, {"slew": {}, "load": {}, "worst": 0.0,
                                                            "worst_share": 0.0})
-                        if s not in slew_axis:
-                            entry["slew"].add(s)
-                        if c not in load_axis:
-                            entry["load"].add(c)
+                        axis, value = ("slew", s) if s not in slew_axis else ("load", c)
+                        entry[axis][value] = max(entry[axis].get(value, 0.0), error / bound)
                         if error > entry["worst"]:
                             entry["worst"] = error
                             entry["worst_share"] = 100 * error / (abs(direct[quantity]) * 1e12)
@@ -317,6 +322,8 @@ class Flow:
                 if arc.name not in grow or arc.name in left_out or arc.name in full:
                     continue
                 entry = grow[arc.name]
+                entry = {**entry, **{axis: [max(entry[axis], key=entry[axis].get)] if entry[axis] else []
+                                     for axis in ("slew", "load")}}
                 sizes = {axis: len(axes[arc.name][axis]) + len(entry[axis]) for axis in ("slew", "load")}
                 if max(sizes.values()) > maximum:
                     # The axes are full. The arc stays while every midpoint is within the whole bound,
@@ -412,7 +419,7 @@ class Flow:
         maximum = self.spec["grid"]["max_points"]
         bounds = self.spec["bounds"]
         axes = {arc.name: {"slew": list(base["slew"]), "load": list(base["load"])} for arc in cell.arcs()}
-        left_out, history = {}, []
+        left_out, history, tries = {}, [], {}
         for round_number in range(2 * maximum):
             samples = read_json(BUILD / "samples" / f"{name}.tables.json", "sample")
             records = {point_key(r["arc"], r["state"], r["slew"], r["load"]): r for r in samples["points"]}
@@ -433,17 +440,18 @@ class Flow:
                                   for q in QUANTITIES}
                     except (KeyError, stats.StatisticsError):
                         continue
-                    for q in QUANTITIES:
-                        measured = stats.moments(record["values"][q], "unseen")[1] * 1e3
-                        estimate = lookup(slew_axis, load_axis, tables[q], record["slew"], record["load"]) * 1e3
-                        if abs(estimate - measured) > max(bounds["sigma_pct"] / 100 * measured, bounds["sigma_ps"]):
-                            i = max(k for k in range(len(slew_axis) - 1) if slew_axis[k] <= record["slew"])
-                            j = max(k for k in range(len(load_axis) - 1) if load_axis[k] <= record["load"])
-                            entry = grow.setdefault(arc.name, {"slew": set(), "load": set(), "text": ""})
-                            entry["slew"].add(grid.midpoints(slew_axis)[i])
-                            entry["load"].add(grid.midpoints(load_axis)[j])
-                            entry["text"] = (f"{state.label} {q} sigma at {record['slew']:g} ns, {record['load']:g} pF: "
-                                             f"{measured:.2f} ps against {estimate:.2f} ps interpolated")
+                    measured = {q: stats.moments(record["values"][q], "unseen")[1] for q in QUANTITIES}
+                    miss = lvf_miss(slew_axis, load_axis, tables, measured, record["slew"], record["load"], bounds)
+                    if miss:
+                        # One axis a round, the slew axis first and then in turn, so that a point
+                        # costs 100 samples of one new row or column, not of both.
+                        key = (arc.name, state.label)
+                        order = ("slew", "load") if tries.get(key, 0) % 2 == 0 else ("load", "slew")
+                        axis = next((item for item in order if len(axes[arc.name][item]) < maximum), order[0])
+                        tries[key] = tries.get(key, 0) + 1
+                        entry = grow.setdefault(arc.name, {"slew": set(), "load": set(), "text": ""})
+                        entry[axis].add(miss[axis])
+                        entry["text"] = f"{state.label} {miss['text']}"
             if not grow:
                 break
             wanted = []
@@ -803,6 +811,21 @@ def unseen_intervals(slew_intervals, load_intervals):
     return sorted(chosen)
 
 
+def lvf_miss(slew_axis, load_axis, tables, measured, slew, load, bounds):
+    """The LVF midpoints to add when a measured sigma (ns) misses the interpolated sigma tables, else None."""
+    from .interpolate import lookup
+    for quantity in QUANTITIES:
+        found = measured[quantity] * 1e3
+        estimate = lookup(slew_axis, load_axis, tables[quantity], slew, load) * 1e3
+        if abs(estimate - found) > max(bounds["sigma_pct"] / 100 * found, bounds["sigma_ps"]):
+            i = max(k for k in range(len(slew_axis) - 1) if slew_axis[k] <= slew)
+            j = max(k for k in range(len(load_axis) - 1) if load_axis[k] <= load)
+            return {"slew": grid.midpoints(slew_axis)[i], "load": grid.midpoints(load_axis)[j],
+                    "text": f"{quantity} sigma at {slew:g} ns, {load:g} pF: {found:.2f} ps against "
+                            f"{estimate:.2f} ps interpolated"}
+    return None
+
+
 def sample_unseen_point(index, slews, loads):
     """The off-grid point of the Monte Carlo run of one state: a third into a fixed interval of the LVF axes."""
     i, j = UNSEEN_SAMPLE_INTERVALS[index % len(UNSEEN_SAMPLE_INTERVALS)]
@@ -830,13 +853,13 @@ def extrapolate(known, load, key):
 def sigma_points(name=None):
     path = ROOT / "cells" / "sigma_points.toml"
     if not path.is_file():
-        raise FlowError(f"the fixed list of sigma points {path.relative_to(ROOT)} is missing")
+        raise FlowError(f"the fixed list of sigma points {shown(path)} is missing")
     import tomllib
     entries = tomllib.loads(path.read_text()).get("point", [])
     for entry in entries:
         for key in ("cell", "arc", "state", "slew_index", "load_index", "role"):
             if key not in entry:
-                raise FlowError(f"{path.relative_to(ROOT)}: a point has no {key}")
+                raise FlowError(f"{shown(path)}: a point has no {key}")
     return [entry for entry in entries if name is None or entry["cell"] == name]
 
 

@@ -110,8 +110,14 @@ def main(argv=None):
                           f"table over predicted sigma {min(ratios):.2f} to {max(ratios):.2f}",
                           f"within {row['bound']:.0%}", "pass" if row["passed"] else "fail"])
     path = optional(BUILD / "path" / "path.json")
-    out += ["## Gates", "", table(["gate", "figure", "bound", "result"], gates) if gates else
-            "No gate figures were found; run `make gates` first.", ""]
+    try:
+        from .checks import consistency
+        failures, points = consistency.check(BUILD / "lib" / f"{runner.library_name()}.lib", BUILD / "reduced")
+        gates.insert(0, ["Liberty consistency", f"{points} points, {len(failures)} differ", "exact",
+                         "pass" if not failures and points else "fail"])
+    except Exception as error:
+        gates.insert(0, ["Liberty consistency", f"could not run: {error}", "exact", "fail"])
+    gate_index = len(out)
 
     if sigma:
         comparisons = len(sigma["rows"])
@@ -126,9 +132,25 @@ def main(argv=None):
                       [[comparisons, f"{comparisons * probability:.2f}", observed]]), ""]
 
     if path:
-        out += ["## Path", "", "The path run uses the local mismatch set, so path sigma is compared with the "
-                "root-sum-square of the arc sigmas (and with OpenSTA's statistical mode); it is reported, not gated.", "",
-                "```", json.dumps(path, indent=1)[:4000], "```", ""]
+        rows = []
+        for edge, item in path["edges"].items():
+            rows.append([edge, len(item["arcs"]), f"{item['sta_delay_ps']:.2f}", f"{item['mean_ps']:.2f}",
+                         f"{item['error_pct']:+.2f}", f"{item['sigma_ps']:.3f}", f"{item['rss_sigma_late_ps']:.3f}",
+                         f"{item['ratio_to_rss_late']:.2f}", f"{item['sta_sigma_ps']:.3f}",
+                         f"{item['ratio_to_sta_sigma']:.2f}", "pass" if item["pass"] else "fail"])
+        out += ["## Path", "",
+                f"Hand-written path of `tests/cases/path/`, {path['samples']} samples of `mos_tt_mismatch` "
+                f"(run seed {path['run_seed']}). The run draws local mismatch only, so the comparison that ran is "
+                f"path sigma against the root-sum-square of the late arc sigmas that OpenSTA reports, and against "
+                f"OpenSTA's statistical mode; both are reported, not gated. The mean is gated at "
+                f"{path['bound_pct']} %.", "",
+                table(["input edge", "stages", "OpenSTA ps", "mean ps", "error %", "sigma ps", "RSS ps", "ratio",
+                       "OpenSTA sigma ps", "ratio", "mean"], rows), ""]
+        gates.append(["path mean against OpenSTA",
+                      ", ".join(f"{edge} {item['error_pct']:+.2f} %" for edge, item in path["edges"].items()),
+                      f"{path['bound_pct']} %", "pass" if all(i["pass"] for i in path["edges"].values()) else "fail"])
+
+    out[gate_index:gate_index] = ["## Gates", "", table(["gate", "figure", "bound", "result"], gates), ""]
 
     order, left, refinement = [], [], []
     for name in cells:
@@ -156,6 +178,19 @@ def main(argv=None):
             "Worst interval midpoint against the bilinear interpolation of the final axes, as a share of the "
             "whole bound (5 % or 2 ps); refinement aims at half of it.", "",
             table(["cell", "arc", "axes", "worst miss ps", "share of bound", ""], refinement), ""]
+    lvf_rows = []
+    for name in cells:
+        lvf = optional(BUILD / "lvf" / f"{name}.json")
+        if lvf is None:
+            continue
+        for arc, axes in sorted(lvf["axes"].items()):
+            causes = [item["cause"] for item in lvf["history"] if item["arc"] == arc]
+            lvf_rows.append([name, arc, f"{len(axes['slew'])} x {len(axes['load'])}",
+                             "; ".join(causes) if causes else "-"])
+    out += ["## LVF refinement", "",
+            "Each state's 100-sample point a third into an LVF interval against the interpolated sigma tables "
+            "(25 % or 0.5 ps); where it missed, the arc's LVF axes gained the geometric midpoints around it.", "",
+            table(["cell", "arc", "LVF axes", "misses that added points"], lvf_rows), ""]
     out += ["## Arcs left out", "", table(["cell", "arc", "cause"], left) if left else "None.", ""]
 
     REPORT.parent.mkdir(parents=True, exist_ok=True)

@@ -1,0 +1,112 @@
+# Method note: local-mismatch tables of sg13g2_nand4_1 and sg13g2_a221oi_1
+
+We characterise each combinational arc of a cell for every side-input state that sensitises it,
+on the kit's own transistor netlist, once on the nominal model (`mos_tt`) and 100 times on the
+local mismatch model (`mos_tt_mismatch`). The nominal runs give the delay and slew tables, the
+samples give the LVF sigma tables. The Liberty holds one conditional timing group per state and,
+for an arc with several states, a default group built from them. Every number comes from our own
+ngspice runs; nothing is taken from the kit's Liberty apart from its header.
+
+## Bench
+
+One transient measures one state at one point of the table: a straight input ramp up, then down,
+with the other inputs held at the state's levels and a capacitor as the load. Thresholds, slew
+derate, supply and temperature come from the header of the kit's `sg13g2_stdcell_typ_1p20V_25C`.
+
+| quantity | measured from | to |
+|---|---|---|
+| delay | input at 50 % | output at 50 % |
+| transition | output at 20 % (80 % falling) | output at 80 % (20 % falling), divided by the slew derate |
+| settling | input edge start | output within 1 % of its new rail |
+
+- The second edge starts only after the output has settled within 1 % of its rail, and the run
+  ends only when it has settled again. Both are checked in every run.
+- The time step is the only step control that matters with the kit's OSDI models, so the maximum
+  step is set to the expected output transition divided by 12 (from the nominal run of the same
+  point, or of the grid points around it). The window after each edge is 1.3 times (nominal) or
+  1.1 times (Monte Carlo) the measured settling time, and never shorter than the input ramp.
+- A point whose measurement fails or whose output has not settled is run again in a new deck,
+  at most twice, each time with the window doubled and the step halved again. It then counts as failed, and an arc
+  with a failed point is left out of the library and listed with the cause. No failed point gets
+  a value.
+- After each point the deck destroys its plots, so a `tran` that stops early can never hand the
+  previous point's waveforms to the next `meas`.
+
+## Grid
+
+- Slew: 5 points, geometric from 0.0186 ns to 2.5074 ns. Load: 5 points, geometric from 1 fF to
+  the cell's maximum load, the load at which the slowest state's output transition reaches
+  2.5074 ns with the fastest input (secant search, at most 8 runs, to 0.2 %).
+- The design point is index 2 of both axes, fixed by value.
+- Nominal refinement: the geometric midpoint of every interval is run along the first, design and
+  last line of the other axis. Where bilinear interpolation misses it by more than half of 5 % or
+  2 ps, the midpoint joins the axis. With arithmetic midpoints nand4_1 A still missed after one
+  round and would have needed 14 x 16 points; with geometric midpoints every nand4_1 arc settles
+  at 9 x 7 or 9 x 8.
+- When an axis would pass 9 points, the arc stays if every checked midpoint is within the whole
+  bound (5 % or 2 ps) and the report prints its margin; past the whole bound it is left out.
+  sg13g2_a221oi_1 C1 ends this way at 9 x 8, its worst midpoint at 0.54 of the bound.
+- LVF tables start on the 5 x 5 grid. After the table run, each state's extra point a third into
+  a fixed LVF interval is compared with the interpolated sigma tables (25 % or 0.5 ps); where it
+  misses, the arc's LVF axes gain the geometric midpoints around the point and the new points get
+  their own 100 samples. Transition sigma is the quantity that grows points: in the run below
+  nand4_1 A and C and a221oi_1 A1 end at 6 x 6 and C1 at 7 x 7.
+
+## Monte Carlo
+
+- One ngspice process runs one deck per cell and sample. Its control block starts with
+  `setseed SEED` and `reset` and changes slew, load and side inputs with `alter` only, so every
+  point of the deck sees the same draw. The first point is repeated at the end and must agree to
+  0.001 ps. The seed of sample k is `run_seed * 100000 + k` (run seed 1 for the tables, 2 for the
+  independent run).
+- A later deck of the same seed (LVF points added afterwards) must read back exactly the device
+  parameters that the first deck drew.
+- Each deck prints the `delvto`, `factuo`, `w` and `l` that every device received. Over the 100
+  samples their sigma lies between 0.87 and 1.10 of the kit's formula for that device (report,
+  section "Statistical parameters as ngspice applied them").
+- Per state and point we keep the sample mean and the sample standard deviation (n - 1).
+
+## Models
+
+- A conditional group holds one state: nominal tables from `mos_tt`, early and late sigma both the
+  state's sigma.
+- The default group takes, point by point and table by table, the largest nominal value of its
+  states, the late sigma of the state with the largest sample mean and the early sigma of the
+  state with the smallest.
+- DD is the late state's sample mean less the early state's. The ordering
+  Df <= Df+DD <= Ds-DD <= Ds holds exactly where DD is at most 3 (sigma early + sigma late); the
+  report lists it per arc and edge as tracking or state-dominated. Every a221oi_1 arc is
+  state-dominated on its rising output (C1: DD up to 654 ps against a limit of 151 ps).
+- The default group stands for all states in late analysis only. Early analysis of an arc with
+  more than one state must use the conditional groups, because the default group's early bound
+  lies DD above the fastest state's.
+
+## Gates
+
+| gate | bound | what it reads |
+|---|---|---|
+| Liberty consistency | exact | the written Liberty against the reduced means |
+| sigma, 12 fixed points against a 200-sample run (run seed 2) | 25 % or 0.5 ps; samples not identical; delay sigma at least a quarter of the hand estimate; late-to-early ratio at least 1.6 at the marked pair | `cells/sigma_points.toml` |
+| unseen points: nominal runs a third into intervals (diagonal, last row and column), 100-sample mean and sigma at one point per state | 5 % or 2 ps; sigma 25 % or 0.5 ps | the written tables |
+| sensitivity: each device's `delvto`, `factuo`, `w`, `l` moved by one kit sigma in nominal runs, root-sum-square against the table sigma | 30 % both ways | `spec/checks.toml` |
+| path: hand-written four-stage path, `write_path_spice`, 100 samples | mean within 10 % of OpenSTA | `tests/cases/path/` |
+
+signoff's checks (logic, liberty, arcs between and on grid points, kit median, capacitance
+roughly) are not repeated by our own code.
+
+## Figures of the CI run
+
+The CI run is `.ci/run` on a clean clone of revision REVISION with `--jobs 2` and an empty HOME.
+
+CI_FIGURES
+
+## Known limits
+
+- signoff's arcs check passes the default group of a221oi_1 C1 when it holds the fastest state's
+  tables (it judges the range over the states). The fault that plants this stays open in
+  `signoff/pending` with a `tool:` row; our consistency gate catches it instead.
+- The hand estimate behind the sigma floor is about twice the measured sigma on falling edges of
+  series stacks (measured over hand 0.35 to 0.74 at the design points), so it serves as a floor
+  only.
+- A measurement line cut inside its exponent still reads as a number; only the missing end marker
+  of a cut-off output catches it (`cases:parse_cut_value`).
