@@ -66,7 +66,7 @@ and names its row in ``signoff/pending``, or says that it has none.
        ``test_side_source_at_the_wrong_level_fails``,
        ``test_side_input_without_case_analysis_fails``,
        ``test_sta_times_the_conditional_arc_of_the_case_state``). The path gate in
-       ``make gates`` on the hand-written path ``tests/cases/path/path.v``.
+       ``make gates`` on the written-out path ``tests/cases/path/path.v``.
 
    * - R4
      - The paper's k-factor equation has no slew-load term. On a domain of half to twice the
@@ -86,7 +86,7 @@ and names its row in ``signoff/pending``, or says that it has none.
        reported as a classification of arcs into tracking and state-dominated, not used as a
        gate (``ordering``, ``arc_ordering`` and ``classify`` in ``vaspread/stats.py``, report
        section "Delta delay and ordering").
-     - ``tests/test_stats.py`` works DD and the ordering by hand. 177 ps and 2.3 ps against
+     - ``tests/test_stats.py`` works DD and the ordering out from two means and sigmas. 177 ps and 2.3 ps against
        279 ps and 3.0 ps fails (DD 102 ps, limit 15.9 ps), against 192 ps and 3.0 ps it holds,
        and a DD exactly at the limit holds while 1 fs past it fails. ``early_late`` is tested
        with unequal means in both orders and with ties, and ``arc_ordering`` per point with
@@ -132,7 +132,7 @@ and names its row in ``signoff/pending``, or says that it has none.
        once a buffer is present, and asserts in ``&nf`` without a two-input NAND.
      - serious
      - From the second step the CI library holds inv_1, nand2_1 and buf_8. The first step's
-       path is a hand-written netlist (``tests/cases/path/path.v``).
+       path is a netlist written for the test (``tests/cases/path/path.v``).
      - Not built yet (``brief:small_design``, ``brief:cell:sg13g2_inv_1``,
        ``brief:cell:sg13g2_nand2_1``, ``brief:cell:sg13g2_buf_8``).
 
@@ -179,8 +179,9 @@ and names its row in ``signoff/pending``, or says that it has none.
        seed. ``tests/test_path.py`` ``test_deck_carries_the_state_sta_was_given`` asserts
        ``setseed``, ``reset`` and ``tran`` in that order in the path deck.
        ``tests/test_mismatch.py`` ``test_perturbation_with_a_drifting_repeat_fails`` covers
-       the repeat in the sensitivity decks. A test of the repeat in the arc decks is not built
-       yet and has no row in ``signoff/pending``.
+       the repeat in the sensitivity decks. ``tests/test_flow.py``
+       ``test_a_sample_deck_repeats_its_first_point_at_the_end`` and
+       ``test_a_repeat_that_moved_fails_every_point_of_the_deck`` cover it in the arc decks.
 
    * - R13
      - The cost per transient left out ``reset``, which costs 26 ms. That made a loop step
@@ -262,26 +263,24 @@ and names its row in ``signoff/pending``, or says that it has none.
      - Each state's 100-sample run also covers one point a third into an interval of the LVF
        axes, taken from a fixed list of intervals that includes the last one
        (``UNSEEN_SAMPLE_INTERVALS`` in ``vaspread/flow.py``). After the table run its sigma is
-       compared with the interpolated sigma tables at 25 % or 0.5 ps. Where it misses, both LVF
-       axes of that arc gain the geometric midpoints of the intervals around the point, and the
-       new points get 100 samples with the same seeds. The drawn device parameters of each seed
-       must equal those of its first deck, or the stage stops. An axis takes up to 9 points,
-       after which the arc is left out and listed (``refine_sigma`` in ``vaspread/flow.py``,
-       stage ``lvf``). The unseen-point gate compares the same point with the written Liberty
-       (``vaspread/checks/unseen.py``, kind "sample sigma"). In our run sg13g2_nand4_1 A and C
-       and sg13g2_a221oi_1 A1 grew to 6 x 6 LVF points and C1 to 7 x 7, and no arc was left
-       out.
+       compared with the interpolated sigma tables at 25 % or 0.5 ps. Where it misses, one LVF
+       axis of that arc gains the geometric midpoint of the interval around the point, the slew
+       axis first and the other one in turn if the point still misses, and the new points get
+       100 samples with the same seeds. The drawn device parameters of each seed must equal those
+       of its first deck, or the stage stops. An axis takes up to 9 points, after which the arc is
+       left out and listed (``refine_sigma`` in ``vaspread/flow.py``, stage ``lvf``). The
+       unseen-point gate compares the same point with the written Liberty
+       (``vaspread/checks/unseen.py``, kind "sample sigma"). In our run the LVF axes grew to
+       6 x 6 on sg13g2_nand4_1 A and sg13g2_a221oi_1 A1, 6 x 5 on nand4_1 C and 7 x 6 on
+       a221oi_1 C1, and no arc was left out.
      - The unseen-point gate in ``make gates``, with its "sample sigma" row in the report
-       section "Gates". ``tests/test_unseen.py`` covers the gate's 5 % and 2 ps bounds on
-       nominal points, a sample mean that misses, arcs left out against ``signoff/pending`` and
-       missing inputs. The sample sigma is compared in ``test_case_inputs_pass``, but no test
-       makes it miss. ``tests/test_lvf.py`` tests ``lvf_miss`` in ``vaspread/flow.py``, the
-       comparison inside ``refine_sigma``. A sigma just past 25 % and just past 0.5 ps misses
-       in both directions and just inside does not, and a miss names the geometric midpoints
-       around the point, in the last interval too. A test of the rounds of ``refine_sigma`` and
-       of its check of the drawn parameters is not built yet and has no row in
-       ``signoff/pending``. The report prints no section of the LVF axes or of the
-       refinement's history (``build/lvf``).
+       section "Gates", and the report section "LVF refinement". ``tests/test_unseen.py``
+       ``test_sample_sigma_against_the_written_sigma`` (a sigma just inside and just past
+       25 % and the 0.5 ps floor, both directions). ``tests/test_lvf.py`` tests ``lvf_miss``
+       (just past 25 % and 0.5 ps in both directions, the midpoints named, the last interval
+       too) and the rounds of ``refine_sigma`` (a bump along slew costs one new slew value, a
+       bump along load is reached in the second round). ``tests/test_flow.py``
+       ``test_a_later_deck_of_a_seed_must_draw_the_same_parameters``.
 
    * - C3
      - The Icarus and ``read_sdf`` gates ran only in CI, on the CI cells. The release cells
@@ -315,24 +314,28 @@ and names its row in ``signoff/pending``, or says that it has none.
      - The report states that the default group stands for all states in late analysis only,
        and that early analysis of arcs with several states uses the conditional groups
        (``vaspread/report.py``, section "Delta delay and ordering").
-     - ``make report`` prints the statement. No test checks its text. The datasheet part is not
-       built yet (``brief:datasheet``).
+     - ``make report`` prints the statement; ``tests/test_report.py``
+       ``test_ordering_section_says_the_default_group_is_for_late_analysis_only``. The datasheet
+       part is not built yet (``brief:datasheet``).
 
    * - N1
      - Refinement with arithmetic midpoints does not converge within 9 points. On
        sg13g2_nand4_1 A, after one round of halving, an interval midpoint still missed by 1.13
-       times the half bound, and the arc needed 14 x 16 points.
-     - none given
+       times the half bound, and the arc needed 14 x 16 points. Adding every missing midpoint in
+       one round can also spend the points on the wrong intervals: on made-up delays curved along
+       slew (``tests/test_flow.py``), a curvature of 3.1 filled the axis and left the last
+       interval at 1.39 times the whole bound.
      - The inserted point is the geometric midpoint of the interval, so the geometric axis stays
-       geometric (``midpoints`` in ``vaspread/grid.py``). All nand4_1 arcs then converge at
-       9 x 7 or 9 x 8.
+       geometric (``midpoints`` in ``vaspread/grid.py``), and only the worst midpoint of each axis
+       joins in a round. On the made-up delays the same case then ends at 0.50 of the whole
+       bound. All nand4_1 arcs converge at 9 x 7 or 9 x 8.
      - The nominal stage of ``make lib`` and the report section "Nominal refinement", which
        prints each arc's axes and worst miss. ``tests/test_grid.py``
-       ``test_geometric_midpoints`` (the midpoints of 1, 4 and 16 are 2 and 8, and every
-       midpoint of a 5-point geometric axis is the geometric mean of its ends).
-       ``tests/test_flow.py`` ``test_a_plane_needs_no_refinement`` and
-       ``test_a_curved_slew_axis_gains_points_and_stays`` run ``Flow.nominal`` on made-up
-       delays.
+       ``test_geometric_midpoints``. ``tests/test_flow.py`` ``test_a_plane_needs_no_refinement``,
+       ``test_a_curved_slew_axis_gains_points_and_stays``,
+       ``test_a_full_axis_within_the_whole_bound_keeps_the_arc`` and
+       ``test_an_axis_that_cannot_reach_the_bound_in_nine_points_leaves_the_arc_out`` run
+       ``Flow.nominal`` on made-up delays.
 
    * - N2
      - The half-bound target of refinement cannot be reached within 9 points on
@@ -362,9 +365,9 @@ and names its row in ``signoff/pending``, or says that it has none.
        6 steps in Monte Carlo decks and 10 in nominal decks was compared with 40 steps on
        a221oi_1 C1. Delay was within 0.4 %, transition within 1.2 % and sigma within 1 %,
        except a 1.2 ps fall-transition sigma that read 1.35 ps.
-     - The comparison with 40 steps was a single run. A test or bench that repeats it is not
-       built yet and has no row in ``signoff/pending``. ``make bench`` times the cost of a loop
-       step at the current step count.
+     - The comparison with 40 steps was a single run; a check that repeats it is not built yet
+       (``brief:step_check``). ``make bench`` times the cost of a loop step at the current step
+       count.
 
    * - N4
      - In OpenSTA 3.1.0 ``report_dcalc`` segfaults when ``sta::set_pocv_mode normal`` is set
@@ -393,8 +396,8 @@ and names its row in ``signoff/pending``, or says that it has none.
        (``STEPS_SAMPLE`` and ``STEPS_NOMINAL`` in ``vaspread/decks.py``).
      - The sigma gate compares the transition sigmas of its 12 points with the independent
        run, and the unseen-point gate those of one point per state with the interpolated
-       tables. A test or bench that repeats the comparison of step counts is not built yet and
-       has no row in ``signoff/pending``.
+       tables. A check that repeats the comparison of step counts is not built yet
+       (``brief:step_check``).
 
    * - N6
      - Without ``destroy all`` after each point, a failed ``tran`` could leave the previous
@@ -402,9 +405,7 @@ and names its row in ``signoff/pending``, or says that it has none.
        also made a 200-point deck 16 % slower.
      - none given
      - Every point of ``decks/arcs.sp.j2`` ends with ``destroy all``.
-     - No test asserts the line. ``tests/test_decks.py`` ``test_alter_lines_per_point`` counts
-       the ``tran`` and ``meas`` lines of each point but not ``destroy all``. Such a test is not
-       built yet and has no row in ``signoff/pending``.
+     - ``tests/test_decks.py`` ``test_every_point_destroys_its_plots_after_its_measurements``.
 
    * - N7
      - signoff's arcs check passes the default timing group of sg13g2_a221oi_1 C1 when it holds

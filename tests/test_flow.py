@@ -286,3 +286,25 @@ def test_a_later_deck_of_a_seed_must_draw_the_same_parameters(runner, monkeypatc
     drawn = {"n.xdut.xn0.nsg13_lv_nmos": {"delvto": 0.02}}
     with pytest.raises(flow.FlowError, match="drew other device parameters"):
         runner.run_samples(cell, nominal, wanted, "tables", 1, [0, 1], merge=True)
+
+
+def test_a_repeat_that_moved_fails_every_point_of_the_deck(runner, monkeypatch):
+    cell = runner.cell("sg13g2_nand4_1")
+    arc = cell.arcs()[0]
+    points = [flow.decks.Point(arc, arc.states[0], 18.6e-12, load, 1e-9, 1e-9, 20e-12) for load in (1e-15, 4e-15)]
+
+    def block(delay):
+        return {"d1": delay, "t1": 2e-11, "e1": 1e-10, "v1": 1e-6, "d2": delay, "t2": 2e-11, "e2": 1.1e-9,
+                "v2": 1.2}
+
+    def run(jobs, context, workers, progress, label):
+        tags = [line.split()[3] for line in jobs[0].deck.splitlines() if line.startswith('echo "@@ BEGIN')]
+        blocks = {tag: block(1e-11) for tag in tags}
+        blocks[tags[-1]] = block(1e-11 + 2e-15)
+        return [{"blocks": blocks, "parameters": {}} for _ in jobs]
+
+    monkeypatch.setattr(simulate, "run", run)
+    monkeypatch.setattr(flow.Flow, "context", property(lambda self: None))
+    outcome, _ = runner.run_points(cell, points, "case", model="mismatch", seeds=[100003])
+    assert all("repeated at the end moved" in value["failure"] for value in outcome[100003].values())
+    assert all(value["attempts"] == 3 for value in outcome[100003].values())

@@ -164,3 +164,18 @@ def test_pending_row_of_another_cell_does_not_excuse_the_arc(case):
     (folder / "pending").write_text(f"cases:sg13g2_nand4_1:B_Y_neg   same cause as in {CELL}\n")
     failures, _ = run()
     assert failures == [f"{CELL} B_Y_neg is left out of the Liberty and not listed in signoff/pending"]
+
+
+@pytest.mark.parametrize("spread, misses", [(1.30, False), (1.40, True), (0.77, False), (0.70, True)])
+def test_sample_sigma_against_the_written_sigma(case, spread, misses):
+    folder, _, run = case
+    path = folder / "samples" / f"{CELL}.tables.json"
+    data = json.loads(path.read_text())
+    values = data["points"][1]["values"]["cell_fall"]
+    middle = values[1]
+    data["points"][1]["values"]["cell_fall"] = [middle + spread * (value - middle) for value in values]
+    path.write_text(json.dumps(data))
+    failures, _ = run()
+    assert bool(failures) == misses
+    if misses:
+        assert failures[0].startswith(f"{CELL} B_Y_neg sample sigma at 0.12 ns, 0.012 pF cell_fall:")

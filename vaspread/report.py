@@ -59,6 +59,23 @@ def ordering_rows(figures):
     return rows
 
 
+DEFAULT_GROUP_NOTE = (
+    "The default timing group of an arc with several states carries the slowest state's nominal tables "
+    "with the fastest state's early sigma. It stands for all states in late (setup) analysis only. Early "
+    "(hold) analysis of every arc with more than one state must use the conditional groups "
+    "(`sta::set_cond_default_arcs_enabled 0` with the side inputs known), because the default group's early "
+    "bound lies DD above the fastest state's.")
+
+
+def ordering_section(rows):
+    return ["## Delta delay and ordering", "",
+            "Per arc and output edge, the grid point where DD comes closest to (or furthest past) 3 (sigma early + "
+            "sigma late). The ordering Df <= Df+DD <= Ds-DD <= Ds holds exactly where DD is at most that limit. "
+            "Tracking arcs hold it at every point; state-dominated arcs do not.", "",
+            table(["cell", "arc", "edge", "states", "DD ps", "limit ps", "early state", "late state",
+                   "points missing", "class"], rows), "", DEFAULT_GROUP_NOTE, ""]
+
+
 def main(argv=None):
     runner = Flow(progress=False)
     configuration = spec.load()
@@ -139,7 +156,7 @@ def main(argv=None):
                          f"{item['ratio_to_rss_late']:.2f}", f"{item['sta_sigma_ps']:.3f}",
                          f"{item['ratio_to_sta_sigma']:.2f}", "pass" if item["pass"] else "fail"])
         out += ["## Path", "",
-                f"Hand-written path of `tests/cases/path/`, {path['samples']} samples of `mos_tt_mismatch` "
+                f"Path netlist of `tests/cases/path/`, {path['samples']} samples of `mos_tt_mismatch` "
                 f"(run seed {path['run_seed']}). The run draws local mismatch only, so the comparison that ran is "
                 f"path sigma against the root-sum-square of the late arc sigmas that OpenSTA reports, and against "
                 f"OpenSTA's statistical mode; both are reported, not gated. The mean is gated at "
@@ -163,17 +180,7 @@ def main(argv=None):
             refinement.append([name, arc, f"{len(axes['slew'])} x {len(axes['load'])}",
                                f"{margin.get('error_ps', math.nan):.2f}", f"{margin.get('ratio', math.nan):.2f}",
                                "axes full" if arc in nominal.get("full", {}) else ""])
-    out += ["## Delta delay and ordering", "",
-            "Per arc and output edge, the grid point where DD comes closest to (or furthest past) 3 (sigma early + "
-            "sigma late). The ordering Df <= Df+DD <= Ds-DD <= Ds holds exactly where DD is at most that limit. "
-            "Tracking arcs hold it at every point; state-dominated arcs do not.", "",
-            table(["cell", "arc", "edge", "states", "DD ps", "limit ps", "early state", "late state",
-                   "points missing", "class"], order), "",
-            "The default timing group of an arc with several states carries the slowest state's nominal tables "
-            "with the fastest state's early sigma. It stands for all states in late (setup) analysis only. Early "
-            "(hold) analysis of every arc with more than one state must use the conditional groups "
-            "(`sta::set_cond_default_arcs_enabled 0` with the side inputs known), because the default group's early "
-            "bound lies DD above the fastest state's.", ""]
+    out += ordering_section(order)
     out += ["## Nominal refinement", "",
             "Worst interval midpoint against the bilinear interpolation of the final axes, as a share of the "
             "whole bound (5 % or 2 ps); refinement aims at half of it.", "",

@@ -1,4 +1,4 @@
-/* The tables are round numbers chosen by hand to exercise arc selection and sigma reporting
+/* The tables are round numbers chosen to exercise arc selection and sigma reporting
    in OpenSTA; they describe no cell. */
 library (vaspread_path_test) {
   delay_model : table_lookup;

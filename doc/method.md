@@ -47,10 +47,14 @@ derate, supply and temperature come from the header of the kit's `sg13g2_stdcell
   bound (5 % or 2 ps) and the report prints its margin; past the whole bound it is left out.
   sg13g2_a221oi_1 C1 ends this way at 9 x 8, its worst midpoint at 0.54 of the bound.
 - LVF tables start on the 5 x 5 grid. After the table run, each state's extra point a third into
-  a fixed LVF interval is compared with the interpolated sigma tables (25 % or 0.5 ps); where it
-  misses, the arc's LVF axes gain the geometric midpoints around the point and the new points get
+  a fixed LVF interval is compared with the interpolated sigma tables (25 % or 0.5 ps). Where it
+  misses, one LVF axis of the arc gains the geometric midpoint of the interval around the point,
+  the slew axis first and the load axis next if the point still misses, and the new points get
   their own 100 samples. Transition sigma is the quantity that grows points: in the run below
-  nand4_1 A and C and a221oi_1 A1 end at 6 x 6 and C1 at 7 x 7.
+  nand4_1 A and a221oi_1 A1 end at 6 x 6, nand4_1 C at 6 x 5 and a221oi_1 C1 at 7 x 6.
+- Only the worst midpoint of each axis joins in a round of the nominal refinement. Adding every
+  missing midpoint at once could fill an axis before its worst interval was split (on made-up
+  delays, 1.39 of the whole bound left against 0.50).
 
 ## Monte Carlo
 
@@ -89,7 +93,7 @@ derate, supply and temperature come from the header of the kit's `sg13g2_stdcell
 | sigma, 12 fixed points against a 200-sample run (run seed 2) | 25 % or 0.5 ps; samples not identical; delay sigma at least a quarter of the hand estimate; late-to-early ratio at least 1.6 at the marked pair | `cells/sigma_points.toml` |
 | unseen points: nominal runs a third into intervals (diagonal, last row and column), 100-sample mean and sigma at one point per state | 5 % or 2 ps; sigma 25 % or 0.5 ps | the written tables |
 | sensitivity: each device's `delvto`, `factuo`, `w`, `l` moved by one kit sigma in nominal runs, root-sum-square against the table sigma | 30 % both ways | `spec/checks.toml` |
-| path: hand-written four-stage path, `write_path_spice`, 100 samples | mean within 10 % of OpenSTA | `tests/cases/path/` |
+| path: a four-stage path written as a netlist, `write_path_spice`, 100 samples | mean within 10 % of OpenSTA | `tests/cases/path/` |
 
 signoff's checks (logic, liberty, arcs between and on grid points, kit median, capacitance
 roughly) are not repeated by our own code.

@@ -1,7 +1,7 @@
 # Core cases
 
 We use these inputs in the tests of the characteriser core and of the sigma and unseen gates.
-All but truncated.out are written by hand and their numbers are made up. truncated.out is the
+All but truncated.out are written for these tests as text, and their numbers are made up. truncated.out is the
 standard output of one of our own ngspice runs, a nand4_1 Monte Carlo deck with seed 7. We
 removed its parameter section and cut it inside the t2 line. Nothing here is copied from a
 shipped library.

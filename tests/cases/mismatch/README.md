@@ -1,6 +1,6 @@
 # Mismatch cases
 
-We use these inputs in tests/test_mismatch.py. All are written by hand and no number here comes
+We use these inputs in tests/test_mismatch.py. All are written as text for these tests and no number here comes
 from a simulation or from the kit.
 
 | File | Used for |
