@@ -4,6 +4,7 @@ import re
 from pathlib import Path
 
 from .kit import HEADER_KEYS
+from .stats import early_late
 
 TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
 DELAY_TEMPLATE = "vaspread_delay"
@@ -69,13 +70,7 @@ def default_sigma(states, table):
     late = [[0.0] * columns for _ in range(rows)]
     for i in range(rows):
         for j in range(columns):
-            means = [state["mean"][table][i][j] for state in states]
-            smallest = largest = 0
-            for k, mean in enumerate(means):
-                if mean < means[smallest]:
-                    smallest = k
-                if mean > means[largest]:
-                    largest = k
+            smallest, largest = early_late([state["mean"][table][i][j] for state in states])
             early[i][j] = states[smallest]["sigma"][table][i][j]
             late[i][j] = states[largest]["sigma"][table][i][j]
     return early, late
