@@ -358,7 +358,7 @@ and names its row in ``signoff/pending``, or says that it has none.
        ``trtol`` has no effect. A time point costs about 0.25 ms for 8 devices, so the cost of a
        transient follows its step count.
      - none given
-     - Monte Carlo and nominal decks use 12 steps across the expected output transition (N5).
+     - Monte Carlo decks use 8 steps and nominal decks 10 across the expected output transition (N5).
        The window is 1.1 times the nominal settling time in Monte Carlo decks and 1.3 times in
        nominal decks (``STEPS_SAMPLE`` and ``STEPS_NOMINAL`` in ``vaspread/decks.py``,
        ``SAMPLE_MARGIN`` and ``NOMINAL_MARGIN`` in ``vaspread/flow.py``). The earlier setting of
@@ -389,11 +389,14 @@ and names its row in ``signoff/pending``, or says that it has none.
      - With 6 steps across the output transition, transition sigmas are noisy. At
        sg13g2_a221oi_1 A1 (state A2 and B1 high), 1.33 ns and 7.2 fF, the rise-transition
        samples of two neighbouring points correlate only 0.80, and their sigmas read 1.88 ps and
-       2.58 ps. With 12 or 24 steps they read 2.13 ps and 2.17 ps, with a correlation of 0.9999.
-       Delay sigmas did not move.
-     - none given
-     - Monte Carlo and nominal decks use 12 steps across the expected transition
-       (``STEPS_SAMPLE`` and ``STEPS_NOMINAL`` in ``vaspread/decks.py``).
+       2.58 ps. With 12 or 24 steps they read 2.13 ps and 2.17 ps, with a correlation of 0.9999;
+       with 8 steps 2.31 ps and 2.10 ps (correlation 0.947), with 10 steps 2.21 ps and 2.10 ps.
+       Delay sigmas did not move. 12 steps cost about 215 time points and 77 ms a point on
+       a221oi_1 (0.36 ms a time point, CI trial on two workers), which would have put CI near
+       67 minutes.
+     - Monte Carlo decks use 8 steps across the expected transition and nominal decks 10
+       (``STEPS_SAMPLE`` and ``STEPS_NOMINAL`` in ``vaspread/decks.py``). Transition sigmas can
+       be off by up to about 8 % at such points; delay sigmas are not affected.
      - The sigma gate compares the transition sigmas of its 12 points with the independent
        run, and the unseen-point gate those of one point per state with the interpolated
        tables. A check that repeats the comparison of step counts is not built yet

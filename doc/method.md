@@ -22,8 +22,11 @@ derate, supply and temperature come from the header of the kit's `sg13g2_stdcell
 - The second edge starts only after the output has settled within 1 % of its rail, and the run
   ends only when it has settled again. Both are checked in every run.
 - The time step is the only step control that matters with the kit's OSDI models, so the maximum
-  step is set to the expected output transition divided by 12 (from the nominal run of the same
-  point, or of the grid points around it). The window after each edge is 1.3 times (nominal) or
+  step is set to the expected output transition divided by 10 in nominal decks and by 8 in
+  Monte Carlo decks (from the nominal run of the same point, or of the grid points around it).
+  Delays do not move between 6 and 24 steps; transition sigmas need 12 steps to be exact and are
+  within about 8 % at 8. A time point costs about 0.36 ms on a221oi_1, so 12 steps in the
+  Monte Carlo decks would not fit the CI run. The window after each edge is 1.3 times (nominal) or
   1.1 times (Monte Carlo) the measured settling time, and never shorter than the input ramp.
 - A point whose measurement fails or whose output has not settled is run again in a new deck,
   at most twice, each time with the window doubled and the step halved again. It then counts as failed, and an arc
