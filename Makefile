@@ -10,7 +10,6 @@ SIGNOFF_LOG := build/signoff.log
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON_FOR_VENV) -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --upgrade pip
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 	touch $@
 

@@ -358,9 +358,9 @@ and names its row in ``signoff/pending``, or says that it has none.
        ``trtol`` has no effect. A time point costs about 0.25 ms for 8 devices, so the cost of a
        transient follows its step count.
      - none given
-     - Monte Carlo decks use 8 steps and nominal decks 10 across the expected output transition (N5).
-       The window is 1.1 times the nominal settling time in Monte Carlo decks and 1.3 times in
-       nominal decks (``STEPS_SAMPLE`` and ``STEPS_NOMINAL`` in ``vaspread/decks.py``,
+     - Monte Carlo decks use 7 steps and nominal decks 8 across the expected output transition
+       (N5). The window is 1.05 times the nominal settling time in Monte Carlo decks and 1.3 times
+       in nominal decks (``STEPS_SAMPLE`` and ``STEPS_NOMINAL`` in ``vaspread/decks.py``,
        ``SAMPLE_MARGIN`` and ``NOMINAL_MARGIN`` in ``vaspread/flow.py``). The earlier setting of
        6 steps in Monte Carlo decks and 10 in nominal decks was compared with 40 steps on
        a221oi_1 C1. Delay was within 0.4 %, transition within 1.2 % and sigma within 1 %,
@@ -394,9 +394,11 @@ and names its row in ``signoff/pending``, or says that it has none.
        Delay sigmas did not move. 12 steps cost about 215 time points and 77 ms a point on
        a221oi_1 (0.36 ms a time point, CI trial on two workers), which would have put CI near
        67 minutes.
-     - Monte Carlo decks use 8 steps across the expected transition and nominal decks 10
-       (``STEPS_SAMPLE`` and ``STEPS_NOMINAL`` in ``vaspread/decks.py``). Transition sigmas can
-       be off by up to about 8 % at such points; delay sigmas are not affected.
+     - Monte Carlo decks use 7 steps across the expected transition and nominal decks 8
+       (``STEPS_SAMPLE`` and ``STEPS_NOMINAL`` in ``vaspread/decks.py``), with a Monte Carlo
+       window of 1.05 times the nominal settling time, so that the CI run fits. At the same
+       point 7 steps read 2.12 ps against 2.13 ps; transition sigmas can be off by up to about
+       8 % at such points, depending on where the steps fall. Delay sigmas are not affected.
      - The sigma gate compares the transition sigmas of its 12 points with the independent
        run, and the unseen-point gate those of one point per state with the interpolated
        tables. A check that repeats the comparison of step counts is not built yet

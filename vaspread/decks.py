@@ -10,8 +10,8 @@ from .spec import ROOT
 TEMPLATES = ROOT / "decks"
 LEAD = 10e-12                        # input held still before the first edge, s
 SETTLE_BAND = 0.01                   # share of the supply
-STEPS_NOMINAL = 10                   # steps across an expected output transition
-STEPS_SAMPLE = 8
+STEPS_NOMINAL = 8                    # steps across an expected output transition
+STEPS_SAMPLE = 7
 PARAMETERS = ("delvto", "factuo", "w", "l")
 MODELS = {"nominal": "mos_tt", "mismatch": "mos_tt_mismatch"}
 

@@ -16,7 +16,7 @@ NOMINAL_CHUNK = 24                   # points in one nominal deck
 MAXLOAD_ITERATIONS = 8
 MAXLOAD_TOLERANCE = 0.002            # share of default_max_transition
 NOMINAL_MARGIN = 1.3                 # window over the settling time of the nearest measured point
-SAMPLE_MARGIN = 1.1                  # window over the nominal settling time in Monte Carlo decks
+SAMPLE_MARGIN = 1.05                 # window over the nominal settling time in Monte Carlo decks
 REPEAT_TOLERANCE = 1e-15             # s, printing resolution of the repeated point
 UNSEEN_SAMPLE_INTERVALS = [(3, 3), (1, 1), (3, 1), (1, 3), (2, 2), (0, 0), (2, 0), (0, 2), (3, 0), (0, 3)]
 

@@ -196,7 +196,9 @@ def main(argv=None):
                              "; ".join(causes) if causes else "-"])
     out += ["## LVF refinement", "",
             "Each state's 100-sample point a third into an LVF interval against the interpolated sigma tables "
-            "(25 % or 0.5 ps); where it missed, the arc's LVF axes gained the geometric midpoints around it.", "",
+            "(25 % or 0.5 ps). Where it missed, one LVF axis of the arc gained the geometric midpoint of the "
+            "interval around the point, the slew axis first and the load axis in the next round; a round "
+            "lists the last state that missed.", "",
             table(["cell", "arc", "LVF axes", "misses that added points"], lvf_rows), ""]
     out += ["## Arcs left out", "", table(["cell", "arc", "cause"], left) if left else "None.", ""]
 

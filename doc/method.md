@@ -22,16 +22,18 @@ derate, supply and temperature come from the header of the kit's `sg13g2_stdcell
 - The second edge starts only after the output has settled within 1 % of its rail, and the run
   ends only when it has settled again. Both are checked in every run.
 - The time step is the only step control that matters with the kit's OSDI models, so the maximum
-  step is set to the expected output transition divided by 10 in nominal decks and by 8 in
+  step is set to the expected output transition divided by 8 in nominal decks and by 7 in
   Monte Carlo decks (from the nominal run of the same point, or of the grid points around it).
-  Delays do not move between 6 and 24 steps; transition sigmas need 12 steps to be exact and are
-  within about 8 % at 8. A time point costs about 0.36 ms on a221oi_1, so 12 steps in the
-  Monte Carlo decks would not fit the CI run. The window after each edge is 1.3 times (nominal) or
-  1.1 times (Monte Carlo) the measured settling time, and never shorter than the input ramp.
+  The window after each edge is 1.3 times (nominal) or 1.05 times (Monte Carlo) the measured
+  settling time, and never shorter than the input ramp. Delays do not move between 6 and 24
+  steps. Transition sigmas need 12 steps to be exact; at the a221oi_1 A1 point we compared
+  (1.33 ns, 7.2 fF) they read up to 8 % off at 7 and 8 steps, depending on where the steps
+  fall, and 12 to 19 % off at 6. A time point costs about 0.34 ms on a221oi_1, and 12 steps
+  would have put the CI run near 67 minutes.
 - A point whose measurement fails or whose output has not settled is run again in a new deck,
-  at most twice, each time with the window doubled and the step halved again. It then counts as failed, and an arc
-  with a failed point is left out of the library and listed with the cause. No failed point gets
-  a value.
+  at most twice, each time with the window doubled and the step halved again. It then counts as
+  failed, and an arc with a failed point is left out of the library and listed with the cause.
+  No failed point gets a value.
 - After each point the deck destroys its plots, so a `tran` that stops early can never hand the
   previous point's waveforms to the next `meas`.
 
