@@ -380,7 +380,7 @@ def test_deck_carries_the_state_sta_was_given(timed):
         assert line in deck.splitlines()
     assert deck.index("\nsetseed") < deck.index("\nreset\n") < deck.index("\ntran ")
     step = float(re.search(r"^tran (\S+) \S+ 0 (\S+)$", deck, re.M).group(2))
-    assert 1e-12 <= step <= 5e-12
+    assert path.STEP_RANGE[0] <= step <= path.STEP_RANGE[1]
     assert re.search(r"^meas tran path_rise trig v\(path_in\) val=0.6 td=\S+ rise=1 "
                      r"targ v\(path_out\) val=0.6 td=\S+ rise=1$", deck, re.M)
     assert re.search(r"^meas tran path_fall trig v\(path_in\) val=0.6 td=\S+ fall=1 "
