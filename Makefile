@@ -29,6 +29,7 @@ gates:
 	$(PYTHON) -m vaspread.checks.sigma $(LIBRARY) || status=1; \
 	$(PYTHON) -m vaspread.checks.unseen $(LIBRARY) || status=1; \
 	$(PYTHON) -m vaspread.checks.sensitivity --jobs $(JOBS) || status=1; \
+	$(PYTHON) -m vaspread.checks.steps --jobs $(JOBS) || status=1; \
 	$(PYTHON) -m vaspread.checks.path $(LIBRARY) build/netlists build/path --jobs $(JOBS) || status=1; \
 	exit $$status
 

@@ -34,19 +34,21 @@ echo "@@ END PARAMETERS"
 {% for point in points %}
 
 * {{ point.tag }}
-{% for pin, wave in point.sources.items() %}
-alter @v{{ pin|lower }}[pulse] = [ {{ wave|join(' ') }} ]
-{% endfor %}
 {% for output, load in point.loads.items() %}
 alter cload_{{ output|lower }} {{ load }}
 {% endfor %}
-tran {{ point.step }} {{ point.stop }} 0 {{ point.step }}
-echo "@@ BEGIN {{ point.tag }} {{ point.measures|map(attribute='name')|join(' ') }}"
-{% for measure in point.measures %}
+{% for transient in point.transients %}
+{% for pin, wave in transient.sources.items() %}
+alter @v{{ pin|lower }}[pulse] = [ {{ wave|join(' ') }} ]
+{% endfor %}
+tran {{ transient.step }} {{ transient.stop }} 0 {{ transient.step }}
+echo "@@ BEGIN {{ transient.tag }} {{ transient.measures|map(attribute='name')|join(' ') }}"
+{% for measure in transient.measures %}
 meas tran {{ measure.name }} {{ measure.text }}
 {% endfor %}
-echo "@@ END {{ point.tag }}"
+echo "@@ END {{ transient.tag }}"
 destroy all
+{% endfor %}
 {% endfor %}
 .endc
 .end

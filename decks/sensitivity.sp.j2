@@ -23,9 +23,6 @@ echo "@@ PARAMETERS"
 print {% for parameter in parameters %}@{{ device }}[{{ parameter }}] {% endfor %}
 
 echo "@@ END PARAMETERS"
-{% for pin, wave in sources.items() %}
-alter @v{{ pin|lower }}[pulse] = [ {{ wave|join(' ') }} ]
-{% endfor %}
 {% for output, load in loads.items() %}
 alter cload_{{ output|lower }} {{ load }}
 {% endfor %}
@@ -35,16 +32,22 @@ alter cload_{{ output|lower }} {{ load }}
 {% if run.parameter %}
 alter @{{ device }}[{{ run.parameter }}] = {{ run.value }}
 {% endif %}
-tran {{ step }} {{ stop }} 0 {{ step }}
-echo "@@ BEGIN {{ run.tag }} {{ measures|map(attribute='name')|join(' ') }}{% if run.parameter %} applied{% endif %}"
-{% for measure in measures %}
+{% for transient in transients %}
+{% for pin, wave in transient.sources.items() %}
+alter @v{{ pin|lower }}[pulse] = [ {{ wave|join(' ') }} ]
+{% endfor %}
+tran {{ transient.step }} {{ transient.stop }} 0 {{ transient.step }}
+echo "@@ BEGIN {{ run.tag }}/{{ transient.edge }} {{ transient.measures|map(attribute='name')|join(' ') }}{% if run.parameter %} applied{% endif %}"
+{% for measure in transient.measures %}
 meas tran {{ measure.name }} {{ measure.text }}
 {% endfor %}
 {% if run.parameter %}
 let applied = @{{ device }}[{{ run.parameter }}]
 print applied
 {% endif %}
-echo "@@ END {{ run.tag }}"
+echo "@@ END {{ run.tag }}/{{ transient.edge }}"
+destroy all
+{% endfor %}
 {% if run.parameter %}
 alter @{{ device }}[{{ run.parameter }}] = {{ run.nominal }}
 {% endif %}

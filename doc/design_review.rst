@@ -150,9 +150,11 @@ and names its row in ``signoff/pending``, or says that it has none.
        ``test_reduce_leaves_out_an_arc_with_a_failed_sample`` leaves out the arc with a failed
        sample and keeps the other, with A and B in both roles.
        ``tests/test_simulate.py`` holds the parse of ngspice output. A truncated output,
-       measurement or parameter line fails, and a failed ``meas`` keeps its text. A value cut
-       inside its exponent still parses (``test_value_cut_before_its_end_fails``, an expected
-       failure with the row ``cases:parse_cut_value``).
+       measurement or parameter line fails, and a failed ``meas`` keeps its text. Every value
+       must have ngspice's printed form (mantissa and an exponent of two or three digits), and a
+       trig and targ measurement, named by the deck's own ``meas`` lines, must end with ``targ=``
+       and ``trig=``, so a value cut inside its exponent or before ``targ=`` fails
+       (``test_value_cut_before_its_end_fails``, ``test_span_names_come_from_the_deck``).
 
    * - R11
      - The cache key left out the compiled OSDI files and the kit path, and remote workers would
@@ -354,20 +356,17 @@ and names its row in ``signoff/pending``, or says that it has none.
        ``test_an_axis_that_cannot_reach_the_bound_in_nine_points_leaves_the_arc_out``.
 
    * - N3
-     - With the OSDI PSP devices ngspice's step is limited only by the maximum step, and
-       ``trtol`` has no effect. A time point costs about 0.25 ms for 8 devices, so the cost of a
-       transient follows its step count.
+     - With the OSDI PSP devices and a maximum step near a twelfth of the output transition, ngspice
+       steps at the maximum step almost everywhere: over a 6 ns nand4_1 run a maximum step of 1, 2,
+       5 and 10 ps gave 6020, 3020, 1220 and 621 points. Its truncation-error control does act at
+       larger steps (``trtol`` 0.02 with a 1 ns maximum: 124 points), but placed its points where
+       the charge changes fastest, and the transitions read 0.6 to 0.9 ps off with about three
+       times the scatter of a fixed 8.3 ps step. A time point costs about 0.35 ms on a221oi_1
+       (2.2 Newton iterations of device evaluation), so a run's cost follows its point count.
      - none given
-     - Monte Carlo decks use 7 steps and nominal decks 8 across the expected output transition
-       (N5). The window is 1.05 times the nominal settling time in Monte Carlo decks and 1.3 times
-       in nominal decks (``STEPS_SAMPLE`` and ``STEPS_NOMINAL`` in ``vaspread/decks.py``,
-       ``SAMPLE_MARGIN`` and ``NOMINAL_MARGIN`` in ``vaspread/flow.py``). The earlier setting of
-       6 steps in Monte Carlo decks and 10 in nominal decks was compared with 40 steps on
-       a221oi_1 C1. Delay was within 0.4 %, transition within 1.2 % and sigma within 1 %,
-       except a 1.2 ps fall-transition sigma that read 1.35 ps.
-     - The comparison with 40 steps was a single run; a check that repeats it is not built yet
-       (``brief:step_check``). ``make bench`` times the cost of a loop step at the current step
-       count.
+     - The maximum step of each run is set from its own expected output transition (N8), and no
+       tolerance option is changed.
+     - The step gate (N11) and ``make bench``, which prints the cost of a loop step.
 
    * - N4
      - In OpenSTA 3.1.0 ``report_dcalc`` segfaults when ``sta::set_pocv_mode normal`` is set
@@ -391,18 +390,14 @@ and names its row in ``signoff/pending``, or says that it has none.
        samples of two neighbouring points correlate only 0.80, and their sigmas read 1.88 ps and
        2.58 ps. With 12 or 24 steps they read 2.13 ps and 2.17 ps, with a correlation of 0.9999;
        with 8 steps 2.31 ps and 2.10 ps (correlation 0.947), with 10 steps 2.21 ps and 2.10 ps.
-       Delay sigmas did not move. 12 steps cost about 215 time points and 77 ms a point on
-       a221oi_1 (0.36 ms a time point, CI trial on two workers), which would have put CI near
-       67 minutes.
-     - Monte Carlo decks use 7 steps across the expected transition and nominal decks 8
-       (``STEPS_SAMPLE`` and ``STEPS_NOMINAL`` in ``vaspread/decks.py``), with a Monte Carlo
-       window of 1.05 times the nominal settling time, so that the CI run fits. At the same
-       point 7 steps read 2.12 ps against 2.13 ps; transition sigmas can be off by up to about
-       8 % at such points, depending on where the steps fall. Delay sigmas are not affected.
-     - The sigma gate compares the transition sigmas of its 12 points with the independent
-       run, and the unseen-point gate those of one point per state with the interpolated
-       tables. A check that repeats the comparison of step counts is not built yet
-       (``brief:step_check``).
+       Delay sigmas did not move. Two later commits lowered the count to 8 and then 7 so that CI
+       fitted its budget, against the rule that no deck is made coarser to fit a budget.
+     - none given
+     - Every run takes 12 steps across its own expected output transition again, in nominal and
+       Monte Carlo decks (``STEPS_NOMINAL`` and ``STEPS_SAMPLE`` in ``vaspread/decks.py``). The
+       budget is met by the per-edge runs (N8) and the shorter Monte Carlo windows (N9), not by
+       fewer steps.
+     - The step gate (N11), on every CI run.
 
    * - N6
      - Without ``destroy all`` after each point, a failed ``tran`` could leave the previous
@@ -428,3 +423,93 @@ and names its row in ``signoff/pending``, or says that it has none.
        ``signoff/vaspread.toml``, with ``tests/faults/slow_state.patch`` and
        ``tests/faults/slow_state_group.patch``. In our run signoff's verdict was SIGNOFF OPEN
        for this row only, and ``make signoff`` reports it as not signed off.
+
+   * - N8
+     - One transient per point held the rising and then the falling input edge. On
+       sg13g2_a221oi_1 the rising output of A1, A2, B1 and B2 with the partner input high starts
+       with inner nodes of the pull-up stack stranded near 0.55 V after the first edge (0.22 V at
+       DC), so its delay followed the window: 127.8 to 137.3 ps for 0.6 to 20 ns at A1 (A2 high),
+       0.216 ns and 1 fF, against 146.0 ps from a DC start, and the nominal, Monte Carlo and retry
+       windows each measured another value. The faster edge's transition also set the step of the
+       slower edge, which took up to twice the steps it needed. Found by a review of the change
+       to one run per edge, which had been planned for the step alone.
+     - none given
+     - Each point is two runs in one deck and one draw, one per input edge, each from its own DC
+       operating point and with the step of its own output transition (``transients`` and
+       ``Point.step`` in ``vaspread/decks.py``). This departs from the architecture's single
+       transient with two edges. The output at each DC start must lie within 1 % of its rail,
+       and a failed operating point is named. The rising output of those a221oi_1 arcs moves by
+       6 to 13 % at light load; C1 and nand4_1 do not move.
+     - ``tests/test_flow.py`` ``test_the_rising_output_does_not_depend_on_the_window`` (a221oi_1
+       A1, state 1000, 0.216 ns, 1 fF: windows of 0.6, 1.2 and 3 ns agree to 0.01 ps, and the
+       delay lies between 140 and 152 ps). ``tests/test_decks.py``
+       ``test_each_run_takes_the_step_of_its_own_edge``, ``test_operating_point_off_its_rail_fails``,
+       ``test_failed_operating_point_has_its_own_cause``,
+       ``test_runs_join_into_one_block_only_when_both_are_there``.
+
+   * - N9
+     - With each run starting from DC, no measurement uses the settle tail of a Monte Carlo run,
+       which took 26 to 57 % of its time at the points a review measured, and the rule that a
+       window never ends inside the input ramp made the large-slew, light-load points the most
+       expensive (sg13g2_buf_8 at 2.5 ns and 1 fF: 689 points, 430 when the run ends after its
+       last crossing). The settle check had never tested that the output is monotonic either.
+     - none given
+     - Nominal runs keep the settle rule and measure the last crossing (the 80 % point of a rising
+       output, 20 % of a falling one). Monte Carlo runs stop 1.1 times that crossing (or the
+       input's own 50 % crossing if later) after the input edge, plus 20 ps (``sample_points`` in
+       ``vaspread/flow.py``). Their rails are checked at the DC starts. Every run measures the
+       first and last crossing of the 50 % level and of the last slew threshold, and fails when
+       they lie more than a step apart. The DC pairing holds for combinational benches; the
+       three-state benches will check the enable edge's end rail at the disable bench's start and
+       keep the disable criterion at the end of their own window (row ``brief:three_state``).
+     - ``tests/test_decks.py`` ``test_a_second_crossing_more_than_a_step_later_fails`` (just inside
+       and just past one step, both runs, both levels), ``test_a_run_without_settling_needs_no_end_value``,
+       ``test_a_run_without_settling_measures_no_settle``,
+       ``test_a_run_may_end_inside_the_ramp_but_not_before_the_input_crossing``.
+
+   * - N10
+     - A retry doubled the window and halved the step, so a sample whose crossing fell just beyond
+       its window was measured with another step than its neighbours: 5.8 ps on a delay at
+       0.216 ns and 202 fF where the step was set by the run's length.
+     - none given
+     - The first retry doubles the window and keeps each run's step; the second takes four times
+       the window and half the step, for runs that did not converge (``Point.retried``).
+     - ``tests/test_decks.py`` ``test_a_retry_doubles_the_window_and_keeps_the_step_until_the_last``
+       and ``test_the_step_follows_the_run_and_at_least_fifty_steps``.
+
+   * - N11
+     - The step counts of the method note came from single comparisons, so nothing would notice a
+       deck that became too coarse.
+     - none given
+     - The step gate (``vaspread/checks/steps.py``, bounds and its eight fixed points in
+       ``spec/checks.toml``) runs the first 25 table draws at each point with the decks' own step
+       and with a quarter of it, on the same draws, and fails when a mean moves by more than 1 %
+       or 0.4 ps or a sigma by more than 5 % or 0.1 ps, a fifth of the unseen-point and sigma
+       bounds. The points cover the design point, a rise to fall ratio near 2, a large slew on a
+       small load and both last intervals.
+     - ``tests/test_steps.py`` (each bound just inside and just past, both signs; worst picks in
+       both orders; missing settings, points and draws; one nand4_1 point in ngspice) and the step
+       gate in ``make gates``.
+
+   * - N12
+     - Back at 12 steps a transition, CI projected to about 79 minutes on two cores. Runs that start
+       from DC and stop after the last crossing are short, so the floor of 50 steps a run, not the
+       12 steps a transition, sets the step of most Monte Carlo runs: about 52 of the 70 points of
+       a run, the rest following breakpoints. Without the floor a221oi_1 decks took 14 % fewer
+       points, but the worst figure of the step gate rose from 0.28 to 0.49 of its bound
+       (a221oi_1 B1 fall transition sigma at 2.5 ns and 202 fF, 2.5 % under the fine run).
+     - none given
+     - The floor stays, since dropping it would make the decks coarser to fit the budget. The
+       input edge starts at the DC operating point instead of 10 ps later, which saves the points
+       that followed that breakpoint (6 % of a221oi_1's, with the step unchanged or finer).
+       ``.ci/run`` uses every core and fails when the run's CPU seconds project to more than
+       60 minutes on two cores.
+     - The projection that ``.ci/run`` prints, and the figures of the CI run in the method note.
+
+   * - N13
+     - ``pytest.approx`` keeps an absolute tolerance of 1e-12 unless told otherwise, so tests that
+       compared times in seconds passed values up to 1 ps off: a step of 1.8 ps passed as 2 ps.
+     - none given
+     - Tests of times in seconds give ``rel`` and ``abs=0`` (``tests/test_decks.py``,
+       ``tests/test_capacitance.py``, ``tests/test_path.py``, ``tests/test_flow.py``).
+     - The tests named.

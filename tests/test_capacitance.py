@@ -112,10 +112,10 @@ def test_charge_deck(runner):
         assert line in lines
     # 2.5074 ns between 20 % and 80 % is a full ramp of 4.179 ns
     ramp = re.search(r"^alter @va\[pulse\] = \[ 0 1.2 (\S+) (\S+) (\S+) (\S+) 1 \]$", deck, re.M)
-    assert [float(value) for value in ramp.groups()] == pytest.approx([100e-12, 4.179e-9, 4.179e-9, 1e-9])
+    assert [float(value) for value in ramp.groups()] == pytest.approx([100e-12, 4.179e-9, 4.179e-9, 1e-9], rel=1e-9, abs=0)
     stop = float(re.search(r"^tran \S+ (\S+) 0 \S+$", deck, re.M).group(1))
     marks = [float(value) for value in re.findall(r"find pin_charge at=(\S+)", deck)]
-    assert marks[:3] == pytest.approx([50e-12, 5.229e-9, 10.458e-9])
+    assert marks[:3] == pytest.approx([50e-12, 5.229e-9, 10.458e-9], rel=1e-9, abs=0)
     assert max(marks) < stop
 
 
@@ -204,7 +204,7 @@ def test_failed_meas_fails(runner, monkeypatch):
 
 
 @pytest.mark.parametrize("line, message", [
-    ("q1                  =  -3.6", "rise capacitance is 3e\\+15 fF, outside"),
+    ("q1                  =  -3.6", "deck failed: .*q1"),
     ("q1                  =  -3.600000e-15 from=  5.00000e-11 to=  5.23000e-09", "deck failed: .*q1"),
     ("q1                  =", "deck failed: .*q1"),
 ])

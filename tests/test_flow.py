@@ -26,6 +26,14 @@ def runner(tmp_path, monkeypatch):
     return result
 
 
+@pytest.fixture
+def a221oi(runner):
+    name = "sg13g2_a221oi_1"
+    path = flow.BUILD / "netlists" / f"{name}.spice"
+    path.write_text(flow.prepare_netlist(subcircuit(runner.kit.spice, name)))
+    return runner.cell(name)
+
+
 # MAXIMUM LOAD
 
 def transitions(offset, resistance, load):
@@ -79,7 +87,7 @@ def test_window_is_never_inside_the_ramp(settle, ramp):
     value = flow.window(settle, ramp)
     assert value > ramp
     assert value >= 1.3 * settle
-    assert value == pytest.approx(max(1.3 * settle, 1.05 * ramp) + 20e-12)
+    assert value == pytest.approx(max(1.3 * settle, 1.05 * ramp) + 20e-12, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("slew_intervals, load_intervals", [(4, 4), (4, 6), (6, 4), (8, 8)])
@@ -114,6 +122,27 @@ def test_deck_that_never_settles_fails_after_three_runs(runner):
     assert "earlier" in value
     assert not set(QUANTITIES) & set(value)
     assert len(list((flow.BUILD / "cache").glob("*/*.json"))) == 3
+
+
+# RUNS FROM THE DC OPERATING POINT
+
+def test_the_rising_output_does_not_depend_on_the_window(runner, a221oi):
+    # A1 falling with A2 high strands the inner nodes of the pull-up stack. After a rising input
+    # edge in the same transient they sat near 0.55 V and decayed slowly, so the rising output's
+    # delay followed the window (127.8 to 137.3 ps over 0.6 to 20 ns). Each run now starts from
+    # its own DC operating point.
+    arc = [item for item in a221oi.arcs() if item.name == "A1_Y_neg"][0]
+    state = [item for item in arc.states if item.label == "1000"][0]
+    points = [flow.decks.Point(arc, state, 216e-12, 1e-15, window, window, 60e-12, 60e-12, label=f"-{k}")
+              for k, window in enumerate((0.6e-9, 1.2e-9, 3e-9))]
+    outcome, _ = runner.run_points(a221oi, points, "case")
+    values = [outcome[None][point.tag] for point in points]
+    assert all("failure" not in value for value in values)
+    for value in values[1:]:
+        assert value["cell_rise"] == pytest.approx(values[0]["cell_rise"], abs=0.01e-12)
+        assert value["rise_transition"] == pytest.approx(values[0]["rise_transition"], abs=0.01e-12)
+    # The slower value of a DC start, not the 127.8 to 133 ps of a stranded stack.
+    assert 140e-12 < values[0]["cell_rise"] < 152e-12
 
 
 # REDUCTION
@@ -261,7 +290,8 @@ def test_a_sample_deck_repeats_its_first_point_at_the_end(runner, monkeypatch):
     points = [flow.decks.Point(arc, arc.states[0], 18.6e-12, load, 1e-9, 1e-9, 20e-12) for load in (1e-15, 4e-15)]
     outcome, _ = runner.run_points(cell, points, "case", model="mismatch", seeds=[100003])
     tags = [line.split()[3] for line in captured[0].splitlines() if line.startswith('echo "@@ BEGIN')]
-    assert tags == [points[0].tag, points[1].tag, points[0].tag + "-repeat"]
+    assert tags == [f"{tag}/{edge}" for tag in (points[0].tag, points[1].tag, points[0].tag + "-repeat")
+                    for edge in ("rise", "fall")]
     assert all("failure" in value for value in outcome[100003].values())
 
 
@@ -270,7 +300,8 @@ def test_a_later_deck_of_a_seed_must_draw_the_same_parameters(runner, monkeypatc
     cell = runner.cell(name)
     arc = cell.arcs()[0]
     nominal = {"results": {point_key(arc.name, "111", 0.0186, 0.001): {
-        "settle_rise": 1e-10, "settle_fall": 1e-10, "rise_transition": 2e-11, "fall_transition": 2e-11}}}
+        "settle_rise": 1e-10, "settle_fall": 1e-10, "cross_rise": 6e-11, "cross_fall": 6e-11,
+        "rise_transition": 2e-11, "fall_transition": 2e-11}}}
     drawn = {"n.xdut.xn0.nsg13_lv_nmos": {"delvto": 0.01}}
 
     def run_points(cell, points, purpose, **options):
@@ -293,14 +324,17 @@ def test_a_repeat_that_moved_fails_every_point_of_the_deck(runner, monkeypatch):
     arc = cell.arcs()[0]
     points = [flow.decks.Point(arc, arc.states[0], 18.6e-12, load, 1e-9, 1e-9, 20e-12) for load in (1e-15, 4e-15)]
 
-    def block(delay):
-        return {"d1": delay, "t1": 2e-11, "e1": 1e-10, "v1": 1e-6, "d2": delay, "t2": 2e-11, "e2": 1.1e-9,
-                "v2": 1.2}
+    def block(tag, delay):
+        if tag.endswith("/rise"):
+            return {"o1": 1.2, "d1": delay, "t1": 2e-11, "e1": 1e-10, "v1": 1e-6,
+                    "m1": 3e-11, "n1": 3e-11, "c1": 4e-11, "k1": 4e-11}
+        return {"o2": 1e-6, "d2": delay, "t2": 2e-11, "e2": 1.1e-9, "v2": 1.2,
+                "m2": 3e-11, "n2": 3e-11, "c2": 4e-11, "k2": 4e-11}
 
     def run(jobs, context, workers, progress, label):
         tags = [line.split()[3] for line in jobs[0].deck.splitlines() if line.startswith('echo "@@ BEGIN')]
-        blocks = {tag: block(1e-11) for tag in tags}
-        blocks[tags[-1]] = block(1e-11 + 2e-15)
+        blocks = {tag: block(tag, 1e-11) for tag in tags}
+        blocks[tags[-1]] = block(tags[-1], 1e-11 + 2e-15)
         return [{"blocks": blocks, "parameters": {}} for _ in jobs]
 
     monkeypatch.setattr(simulate, "run", run)

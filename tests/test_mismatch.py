@@ -303,22 +303,25 @@ def case_point():
     return decks.Point(arc, arc.states[0], 20e-12, 2e-15, 300e-12, 300e-12, 20e-12)
 
 
-def block(delay, applied=None):
-    values = {"d1": delay, "t1": 30e-12, "e1": 90e-12, "v1": 0.001,
-              "d2": 40e-12, "t2": 35e-12, "e2": 80e-12, "v2": 1.199}
+def blocks_of(tag, delay, applied=None):
+    """The blocks of a point's two runs: the rising input edge first, each from its DC operating point."""
+    rise = {"o1": 1.199, "d1": delay, "t1": 30e-12, "e1": 90e-12, "v1": 0.001,
+            "m1": 50e-12, "n1": 50e-12, "c1": 70e-12, "k1": 70e-12}
+    fall = {"o2": 0.001, "d2": 40e-12, "t2": 35e-12, "e2": 80e-12, "v2": 1.199,
+            "m2": 50e-12, "n2": 50e-12, "c2": 70e-12, "k2": 70e-12}
     if applied is not None:
-        values["applied"] = applied
-    return values
+        rise["applied"] = fall["applied"] = applied
+    return {f"{tag}/rise": rise, f"{tag}/fall": fall}
 
 
 def perturbation_results(point, sigmas, shift=1e-12):
     """Each parameter at +1 sigma slows cell_fall by shift; nothing else moves."""
     results = []
     for device, entry in sigmas.items():
-        blocks = {f"{point.tag}.base": block(50e-12), f"{point.tag}.repeat": block(50e-12)}
+        blocks = {**blocks_of(f"{point.tag}.base", 50e-12), **blocks_of(f"{point.tag}.repeat", 50e-12)}
         for parameter in decks.PARAMETERS:
             nominal = mismatch.NOMINAL.get(parameter, entry.get(parameter))
-            blocks[f"{point.tag}.{parameter}"] = block(50e-12 + shift, nominal + entry["sigma"][parameter])
+            blocks.update(blocks_of(f"{point.tag}.{parameter}", 50e-12 + shift, nominal + entry["sigma"][parameter]))
         read = {"delvto": 0.0, "factuo": 1.0, "w": entry["w"], "l": entry["l"]}
         results.append({"blocks": blocks, "parameters": {device: read}, "returncode": 0})
     return results
@@ -353,7 +356,7 @@ def test_perturbation_on_a_drawn_device_fails():
 def test_perturbation_not_applied_fails():
     point, sigmas = case_point(), case_sigmas()
     results = perturbation_results(point, sigmas)
-    results[2]["blocks"][f"{point.tag}.factuo"]["applied"] = 1.0
+    results[2]["blocks"][f"{point.tag}.factuo/fall"]["applied"] = 1.0
     with pytest.raises(MismatchError, match="xn0.nsg13_lv_nmos: factuo was set to .* but reads 1.0"):
         mismatch.read_perturbations(point, sigmas, results, THRESHOLDS)
 
@@ -361,7 +364,7 @@ def test_perturbation_not_applied_fails():
 def test_perturbation_with_a_drifting_repeat_fails():
     point, sigmas = case_point(), case_sigmas()
     results = perturbation_results(point, sigmas)
-    results[1]["blocks"][f"{point.tag}.repeat"]["d1"] += 3 * REPEAT_TOLERANCE
+    results[1]["blocks"][f"{point.tag}.repeat/rise"]["d1"] += 3 * REPEAT_TOLERANCE
     with pytest.raises(MismatchError, match="unperturbed run repeat moved"):
         mismatch.read_perturbations(point, sigmas, results, THRESHOLDS)
 
@@ -369,7 +372,7 @@ def test_perturbation_with_a_drifting_repeat_fails():
 def test_perturbation_with_a_failed_measurement_fails():
     point, sigmas = case_point(), case_sigmas()
     results = perturbation_results(point, sigmas)
-    results[4]["blocks"][f"{point.tag}.w"]["d1"] = {"failure": "meas d1 failed!"}
+    results[4]["blocks"][f"{point.tag}.w/rise"]["d1"] = {"failure": "meas d1 failed!"}
     with pytest.raises(MismatchError, match="xn2.nsg13_lv_nmos w: d1: meas d1 failed!"):
         mismatch.read_perturbations(point, sigmas, results, THRESHOLDS)
 

@@ -133,7 +133,7 @@ def test_sigma_figures(timed, tmp_path, monkeypatch):
 
 def test_sample_delays_reads_both_edges():
     result = as_result(ngspice_stdout(500e-12, 200e-12))
-    assert path.sample_delays(result, "s", 2e-9) == pytest.approx({"rise": 500e-12, "fall": 200e-12})
+    assert path.sample_delays(result, "s", 2e-9) == pytest.approx({"rise": 500e-12, "fall": 200e-12}, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("line", [

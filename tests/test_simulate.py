@@ -164,12 +164,11 @@ def test_repeated_block_fails():
         simulate.parse(block + block)
 
 
-# A value cut inside its exponent still reads as a number, so only the missing END marker of a
-# cut-off output catches it. The case stays as a known miss (signoff/pending, cases: row).
-@pytest.mark.xfail(strict=True, reason="cases:parse_cut_value, a value cut inside its exponent parses")
 @pytest.mark.parametrize("line", [
     "e1                  =  2.021904e-1",
+    "e1                  =  2.0219",
     "d1                  =  1.958458e-10",
+    "d1                  =  1.958458e-10 targ=  3.958458e-1",
 ])
 def test_value_cut_before_its_end_fails(line):
     full = {"e1": "e1                  =  2.021904e-10",
@@ -177,5 +176,15 @@ def test_value_cut_before_its_end_fails(line):
     name = line.split()[0]
     cut = f"@@ BEGIN p1 {name}\n{line}\n@@ END p1\n"
     assert full[name] != line
-    with pytest.raises(SimulationError):
-        simulate.parse(cut)
+    with pytest.raises(SimulationError, match="does not parse"):
+        simulate.parse(cut, {"d1"})
+    whole = f"@@ BEGIN p1 {name}\n{full[name]}\n@@ END p1\n"
+    assert simulate.parse(whole, {"d1"})["blocks"]["p1"][name] == pytest.approx(float(full[name].split()[2]))
+
+
+def test_span_names_come_from_the_deck():
+    deck = ("meas tran d1 trig v(a) val=0.6 td=1e-11 rise=1 targ v(y) val=0.6 td=1e-11 fall=1\n"
+            "meas tran e1 when v(y)=0.012 td=1e-11 fall=1\n"
+            "MEAS TRAN t2 TRIG v(y) val=0.24 rise=1 targ v(y) val=0.96 rise=1\n"
+            "meas tran v1 find v(y) at=4e-10\n")
+    assert simulate.spans(deck) == {"d1", "t2"}

@@ -45,13 +45,13 @@ def main(argv=None):
     # Decks of one point and of every point: the difference is the loop steps, the rest the starts.
     short_wall, _ = timed(short)
     wall, results = timed(texts)
-    transients = DECKS * (len(points) - 1)
-    per_transient = (wall - short_wall) * arguments.jobs / transients
-    per_start = short_wall * arguments.jobs / DECKS - per_transient
-    rows = sum(result["rows"] for result in results) / transients
+    steps = DECKS * (len(points) - 1)
+    per_point = (wall - short_wall) * arguments.jobs / steps
+    per_start = short_wall * arguments.jobs / DECKS - per_point
+    rows = sum(result["rows"] for result in results) / steps
     print(f"bench: {cell.name}, {DECKS} sample decks of {len(points)} points (five states) on {arguments.jobs} workers")
-    print(f"bench: deck start {per_start * 1e3:.0f} ms, one loop step (alter, tran, meas) "
-          f"{per_transient * 1e3:.1f} ms at {rows:.0f} time points")
+    print(f"bench: deck start {per_start * 1e3:.0f} ms, one point (alter, then a run and its meas for each "
+          f"input edge) {per_point * 1e3:.1f} ms at {rows:.0f} time points")
 
     total = 0.0
     for name in runner.catalog["ci"]:
@@ -60,7 +60,7 @@ def main(argv=None):
             data = json.loads(path.read_text())
             count = len(data["points"]) + 1
             samples = len(data["points"][0]["seeds"])
-            total += samples * (per_start + count * per_transient)
+            total += samples * (per_start + count * per_point)
     if total:
         print(f"bench: the CI table run would take {total / arguments.jobs / 60:.1f} minutes on {arguments.jobs} workers")
     return 0

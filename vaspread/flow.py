@@ -16,7 +16,7 @@ NOMINAL_CHUNK = 24                   # points in one nominal deck
 MAXLOAD_ITERATIONS = 8
 MAXLOAD_TOLERANCE = 0.002            # share of default_max_transition
 NOMINAL_MARGIN = 1.3                 # window over the settling time of the nearest measured point
-SAMPLE_MARGIN = 1.05                 # window over the nominal settling time in Monte Carlo decks
+SAMPLE_MARGIN = 1.1                  # Monte Carlo window over the nominal run's last crossing
 REPEAT_TOLERANCE = 1e-15             # s, printing resolution of the repeated point
 UNSEEN_SAMPLE_INTERVALS = [(3, 3), (1, 1), (3, 1), (1, 3), (2, 2), (0, 0), (2, 0), (0, 2), (3, 0), (0, 3)]
 
@@ -115,8 +115,7 @@ class Flow:
             for seed in seeds:
                 if not pending[seed]:
                     continue
-                factor = 2 ** attempt
-                scaled = [point.scaled(factor) for point in pending[seed]]
+                scaled = [point.retried(attempt) if attempt else point for point in pending[seed]]
                 # Nominal decks are split so that every worker has one; a sample stays one deck,
                 # because its draw belongs to the whole deck.
                 size = len(scaled) if model == "mismatch" else NOMINAL_CHUNK
@@ -144,7 +143,7 @@ class Flow:
                     if "error" in result:
                         interpreted[point.tag] = {"failure": f"deck: {result['error']}"}
                     else:
-                        interpreted[point.tag] = decks.interpret(point, result["blocks"].get(point.tag), thresholds)
+                        interpreted[point.tag] = decks.interpret(point, decks.joined(result["blocks"], point.tag), thresholds)
                 if model == "mismatch":
                     first, repeat = interpreted[batch[0].tag], interpreted.pop(batch[-1].tag)
                     if "failure" not in first and "failure" not in repeat:
@@ -214,15 +213,15 @@ class Flow:
         first, second = probe.edges
         if not known:
             settle = {edge: 4 * 20e3 * (load + 5e-15) for edge in ("rise", "fall")}
-            transition = 1.4 * 20e3 * (load + 5e-15) / 4
+            transition = {edge: 1.4 * 20e3 * (load + 5e-15) / 4 for edge in ("rise", "fall")}
         else:
             settle = {edge: extrapolate(known, load, f"settle_{edge}") for edge in ("rise", "fall")}
-            transition = min(extrapolate(known, load, f"{edge}_transition") for edge in ("rise", "fall"))
-        transition = max(transition, 0.05 * ramp, 1e-12)
+            transition = {edge: extrapolate(known, load, f"{edge}_transition") for edge in ("rise", "fall")}
+        transition = {edge: max(value, 0.05 * ramp, 1e-12) for edge, value in transition.items()}
         return decks.Point(arc, state, slew, load,
                            window_rise=window(ramp + settle[first], ramp, 1.5),
                            window_fall=window(ramp + settle[second], ramp, 1.5),
-                           transition=transition, steps=steps)
+                           transition_rise=transition[first], transition_fall=transition[second], steps=steps)
 
     # NOMINAL GRID AND REFINEMENT
 
@@ -374,13 +373,16 @@ class Flow:
                 raise FlowError(f"{cell.name} {arc.name} {state.label}: no nominal run at {s:g} ns, {c:g} pF")
             probe = decks.Point(arc, state, s * 1e-9, c * 1e-12, 0, 0, 0)
             first, second = probe.edges
+            # A run that starts from its DC operating point needs no settled end: it stops a margin
+            # after the nominal run's last crossing, or after the input's own crossing if that is later.
+            rise_input = decks.input_crossing(probe, self.thresholds, "rise")
+            fall_input = decks.input_crossing(probe, self.thresholds, "fall")
             point = decks.Point(arc, state, s * 1e-9, c * 1e-12,
-                                window_rise=window(reference[f"settle_{first}"], self.thresholds.ramp(s * 1e-9, "rise"),
-                                                   SAMPLE_MARGIN),
-                                window_fall=window(reference[f"settle_{second}"], self.thresholds.ramp(s * 1e-9, "fall"),
-                                                   SAMPLE_MARGIN),
-                                transition=min(reference["rise_transition"], reference["fall_transition"]),
-                                steps=decks.STEPS_SAMPLE)
+                                window_rise=SAMPLE_MARGIN * max(reference[f"cross_{first}"], rise_input) + 20e-12,
+                                window_fall=SAMPLE_MARGIN * max(reference[f"cross_{second}"], fall_input) + 20e-12,
+                                transition_rise=reference[f"{first}_transition"],
+                                transition_fall=reference[f"{second}_transition"],
+                                steps=decks.STEPS_SAMPLE, settled=False)
             points.append((point, kind))
         return points
 
@@ -744,13 +746,15 @@ class Flow:
                 table = [[values[0][0][key], values[0][1][key]], [values[1][0][key], values[1][1][key]]]
                 return lookup([s0, s1], [c0, c1], table, slew, load)
 
-            transition = min(value[f"{edge}_transition"] for row in values for value in row for edge in ("rise", "fall"))
+            transition = {edge: min(value[f"{edge}_transition"] for row in values for value in row)
+                          for edge in ("rise", "fall")}
             return decks.Point(arc, state, slew * 1e-9, load * 1e-12,
                                window_rise=window(estimate(f"settle_{first}"), self.thresholds.ramp(slew * 1e-9, "rise"),
                                                   NOMINAL_MARGIN),
                                window_fall=window(estimate(f"settle_{second}"), self.thresholds.ramp(slew * 1e-9, "fall"),
                                                   NOMINAL_MARGIN),
-                               transition=transition, steps=decks.STEPS_NOMINAL)
+                               transition_rise=transition[first], transition_fall=transition[second],
+                               steps=decks.STEPS_NOMINAL)
         neighbours = [value for key, value in results.items()
                       if key.startswith(f"{arc.name}|{state.label}|") and "failure" not in value]
         if neighbours:
@@ -766,14 +770,15 @@ class Flow:
                 reference = above[0][3]
                 probe = decks.Point(arc, state, slew * 1e-9, load * 1e-12, 0, 0, 0)
                 first, second = probe.edges
-                transition = min(item[3]["rise_transition"] for item in nearby[:4])
-                transition = min(transition, min(item[3]["fall_transition"] for item in nearby[:4]))
+                transition = {edge: min(item[3][f"{edge}_transition"] for item in nearby[:4])
+                              for edge in ("rise", "fall")}
                 return decks.Point(arc, state, slew * 1e-9, load * 1e-12,
                                    window_rise=window(reference[f"settle_{first}"], self.thresholds.ramp(slew * 1e-9, "rise"),
                                                       NOMINAL_MARGIN),
                                    window_fall=window(reference[f"settle_{second}"], self.thresholds.ramp(slew * 1e-9, "fall"),
                                                       NOMINAL_MARGIN),
-                                   transition=transition, steps=decks.STEPS_NOMINAL)
+                                   transition_rise=transition[first], transition_fall=transition[second],
+                                   steps=decks.STEPS_NOMINAL)
         return self.estimated_point(arc, state, slew * 1e-9, load * 1e-12, evaluations)
 
 

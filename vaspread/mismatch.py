@@ -220,8 +220,7 @@ def point_of(flow, cell, arc, state, slew_ns, load_pf):
 def perturbation_jobs(cell, netlist, point, sigmas, thresholds, model="nominal"):
     """One deck per device: unperturbed, each parameter at +1 sigma in turn, unperturbed again."""
     from .kit import subcircuit_ports
-    items, stop = decks.measures(point, thresholds)
-    step = min(point.transition / point.steps, stop / 50)
+    transients = decks.transients(point, cell, thresholds)
     template = decks.environment().get_template("sensitivity.sp.j2")
     jobs = []
     for device, entry in sigmas.items():
@@ -236,10 +235,8 @@ def perturbation_jobs(cell, netlist, point, sigmas, thresholds, model="nominal")
             temperature=decks.spice_number(thresholds.temperature), netlist=netlist.strip(),
             vdd=decks.spice_number(thresholds.vdd), inputs=cell.inputs, outputs=list(cell.outputs),
             ports=[port.lower() for port in subcircuit_ports(netlist)],
-            sources=decks.sources(point, cell, thresholds),
             loads={point.arc.output: decks.spice_number(point.load)},
-            step=decks.spice_number(step), stop=decks.spice_number(stop + 2 * step),
-            measures=items, runs=runs, parameters=decks.PARAMETERS)
+            transients=transients, runs=runs, parameters=decks.PARAMETERS)
         jobs.append(simulate.Job(text, f"{cell.name} sensitivity {device}"))
     return jobs
 
@@ -272,7 +269,7 @@ def read_perturbations(point, sigmas, results, thresholds):
                                     f"not the nominal {expected:g}")
         runs = {}
         for tag in ("base", *decks.PARAMETERS, "repeat"):
-            block = result["blocks"].get(f"{point.tag}.{tag}")
+            block = decks.joined(result["blocks"], f"{point.tag}.{tag}")
             value = decks.interpret(point, block, thresholds)
             if "failure" in value:
                 raise MismatchError(f"{device} {tag}: {value['failure']}")

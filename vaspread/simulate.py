@@ -15,6 +15,9 @@ from .spec import ROOT
 BUILD = ROOT / "build"
 CACHE = BUILD / "cache"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# ngspice prints every measured or printed value as %e, with at least two exponent digits. A value
+# of any other form is a line cut short.
+PRINTED = r"[-+]?\d\.\d+e[-+]\d{2,3}"
 
 
 class SimulationError(Exception):
@@ -75,11 +78,17 @@ def job_key(job, context):
 
 BEGIN = re.compile(r"^@@ BEGIN (\S+)((?: \S+)*)\s*$")
 END = re.compile(r"^@@ END (\S+)\s*$")
-MEASURE = re.compile(rf"^(\w+)\s+=\s+({NUMBER})(?:\s+targ=\s*({NUMBER})\s+trig=\s*({NUMBER}))?\s*$")
-PARAMETER = re.compile(rf"^@(\S+)\[(\w+)\]\s+=\s+({NUMBER})\s*$")
+MEASURE = re.compile(rf"^(\w+)\s+=\s+({PRINTED})(?:\s+targ=\s*({PRINTED})\s+trig=\s*({PRINTED}))?\s*$")
+PARAMETER = re.compile(rf"^@(\S+)\[(\w+)\]\s+=\s+({PRINTED})\s*$")
+SPAN = re.compile(r"^\s*meas\s+tran\s+(\w+)\s+trig\b", re.I | re.M)
 
 
-def parse(stdout):
+def spans(deck):
+    """Names of the deck's trig and targ measurements, whose lines must end with targ= and trig=."""
+    return set(SPAN.findall(deck))
+
+
+def parse(stdout, spanned=frozenset()):
     """Blocks of measurements between markers; a value or a failure text per expected name."""
     blocks = {}
     parameters = {}
@@ -124,7 +133,7 @@ def parse(stdout):
         word = line.split("=", 1)[0].strip() if "=" in line else None
         if word in block:
             match = MEASURE.match(line)
-            if not match:
+            if not match or (word in spanned and match.group(3) is None):
                 raise SimulationError(f"measurement line does not parse in {current}: {line!r}")
             block[word] = float(match.group(2))
             continue
@@ -174,7 +183,7 @@ def execute(deck, files, spiceinit, kit_root, kit_name, run_base):
     fatal = [line for line in (completed.stdout + completed.stderr).splitlines()
              if re.search(r"fatal|could not find|couldn't be loaded|unknown subckt|Error on line", line, re.I)]
     try:
-        result = parse(output)
+        result = parse(output, spans(deck))
     except SimulationError as error:
         result = {"blocks": {}, "parameters": {}, "error": str(error)}
     result["returncode"] = completed.returncode

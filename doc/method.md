@@ -9,33 +9,58 @@ ngspice runs; nothing is taken from the kit's Liberty apart from its header.
 
 ## Bench
 
-One transient measures one state at one point of the table: a straight input ramp up, then down,
-with the other inputs held at the state's levels and a capacitor as the load. Thresholds, slew
-derate, supply and temperature come from the header of the kit's `sg13g2_stdcell_typ_1p20V_25C`.
+Each state is measured at each point of the table by two transient runs in one deck, one for the
+rising input edge and one for the falling. Each run starts from the DC operating point with the
+related input at its starting level and the other inputs at the state's levels, and the input
+then ramps once, straight, so that its slew thresholds are the table slew apart. The load is a
+capacitor. Thresholds, slew derate, supply and temperature come from the header of the kit's
+`sg13g2_stdcell_typ_1p20V_25C`.
 
 | quantity | measured from | to |
 |---|---|---|
 | delay | input at 50 % | output at 50 % |
 | transition | output at 20 % (80 % falling) | output at 80 % (20 % falling), divided by the slew derate |
-| settling | input edge start | output within 1 % of its new rail |
+| last crossing | input edge start | output at 80 % (20 % falling) |
+| settling (nominal runs) | input edge start | output within 1 % of its new rail |
 
-- The second edge starts only after the output has settled within 1 % of its rail, and the run
-  ends only when it has settled again. Both are checked in every run.
-- The time step is the only step control that matters with the kit's OSDI models, so the maximum
-  step is set to the expected output transition divided by 8 in nominal decks and by 7 in
-  Monte Carlo decks (from the nominal run of the same point, or of the grid points around it).
-  The window after each edge is 1.3 times (nominal) or 1.05 times (Monte Carlo) the measured
-  settling time, and never shorter than the input ramp. Delays do not move between 6 and 24
-  steps. Transition sigmas need 12 steps to be exact; at the a221oi_1 A1 point we compared
-  (1.33 ns, 7.2 fF) they read up to 8 % off at 7 and 8 steps, depending on where the steps
-  fall, and 12 to 19 % off at 6. A time point costs about 0.34 ms on a221oi_1, and 12 steps
-  would have put the CI run near 67 minutes.
-- A point whose measurement fails or whose output has not settled is run again in a new deck,
-  at most twice, each time with the window doubled and the step halved again. It then counts as
-  failed, and an arc with a failed point is left out of the library and listed with the cause.
-  No failed point gets a value.
-- After each point the deck destroys its plots, so a `tran` that stops early can never hand the
-  previous point's waveforms to the next `meas`.
+- Every run starts from its own DC operating point, never from the end of the other edge. In one
+  transient with both edges, sg13g2_a221oi_1 A1 (A2 high) left the inner nodes of its pull-up stack
+  stranded near 0.55 V after the rising input edge (0.22 V at DC), and the rising output's delay
+  then followed the window: 127.8 ps to 137.3 ps for windows of 0.6 ns to 20 ns at 0.216 ns and
+  1 fF, against 146.0 ps from a DC start. The rising output of A1, A2, B1 and B2 with the partner
+  input high moved by 6 to 13 % at light load; C1 and nand4_1 did not move (equal to 0.0001 ps
+  on nand4_1 A and D). signoff's arcs check also starts from a DC operating point.
+- The output at the start of each run must lie within 1 % of its rail. The other run starts at
+  the rail that this run's edge ends at, so this checks, for every sample's draw, both rails of
+  the static function. A failed operating point is named as such.
+- A static output crosses each level once. Every run also measures the last crossing of the 50 %
+  level and of the last slew threshold, and a point fails when either lies more than one time step
+  after the first crossing.
+- Nominal runs last until the output has settled within 1 % of its new rail, times 1.3, and never
+  end inside the input ramp; the settle is checked at the end. Their settle and last-crossing times
+  size the windows of the later runs at that point.
+- Monte Carlo runs stop 1.1 times the nominal run's last crossing (or the input's own 50 %
+  crossing if later) after the input edge, plus 20 ps. Nothing is measured after the last
+  crossing, and a run from a DC start needs no settled end for the next edge. The last crossing
+  spread by 1.0 to 2.3 % over 60 draws at the points we looked at, so a margin of 1.1 lies 7 sigma
+  or more out.
+- The time step is the only step control that matters with the kit's OSDI models at these steps:
+  over a 6 ns nand4_1 run, a maximum step of 1, 2, 5 and 10 ps gave 6020, 3020, 1220 and 621
+  points. Each run's maximum step is its own expected output transition divided by 12 (from the
+  nominal run of the same point, or of the grid points around it), and never more than a fiftieth
+  of the run. Twelve steps is where transition sigma stops moving (at a221oi_1 A1, 1.33 ns and
+  7.2 fF, two neighbouring points read 1.88 and 2.58 ps at 6 steps and 2.13 and 2.17 ps at 12 and
+  at 24). The step gate repeats that comparison on every CI run at fixed points.
+- A point whose measurement fails is run again in a new deck, at most twice: first with twice the
+  window and the same step, so that a sample whose crossing fell beyond its window keeps the step
+  of its neighbours, then with four times the window and half the step. It then counts as failed,
+  and an arc with a failed point is left out of the library and listed with the cause. No failed
+  point gets a value.
+- After each run the deck destroys its plots, so a `tran` that stops early can never hand the
+  previous run's waveforms to the next `meas`.
+- The path gate's own deck keeps a rising and a falling input edge in one transient, three path
+  delays apart. Its stages (nand4_1 and a221oi_1 C1) have no stranded node, and its figures moved
+  by less than 0.2 ps when the cell tables changed to DC starts.
 
 ## Grid
 
@@ -98,6 +123,7 @@ derate, supply and temperature come from the header of the kit's `sg13g2_stdcell
 | sigma, 12 fixed points against a 200-sample run (run seed 2) | 25 % or 0.5 ps; samples not identical; delay sigma at least a quarter of the hand estimate; late-to-early ratio at least 1.6 at the marked pair | `cells/sigma_points.toml` |
 | unseen points: nominal runs a third into intervals (diagonal, last row and column), 100-sample mean and sigma at one point per state | 5 % or 2 ps; sigma 25 % or 0.5 ps | the written tables |
 | sensitivity: each device's `delvto`, `factuo`, `w`, `l` moved by one kit sigma in nominal runs, root-sum-square against the table sigma | 30 % both ways | `spec/checks.toml` |
+| steps: eight fixed points, the first 25 table draws at the decks' own step and at a quarter of it | mean 1 % or 0.4 ps; sigma 5 % or 0.1 ps (a fifth of the unseen-point and sigma bounds) | `spec/checks.toml` |
 | path: a four-stage path written as a netlist, `write_path_spice`, 100 samples | mean within 10 % of OpenSTA | `tests/cases/path/` |
 
 signoff's checks (logic, liberty, arcs between and on grid points, kit median, capacitance
@@ -117,5 +143,3 @@ CI_FIGURES
 - The hand estimate behind the sigma floor is about twice the measured sigma on falling edges of
   series stacks (measured over hand 0.35 to 0.74 at the design points), so it serves as a floor
   only.
-- A measurement line cut inside its exponent still reads as a number; only the missing end marker
-  of a cut-off output catches it (`cases:parse_cut_value`).
