@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows each finding of the design review of the architecture (R1 to R17), each case
+This table follows each finding of the design review of the architecture (R1 to R22), each case
 of the second review of the plan (C1 to C5) and each finding of our own runs (N1 onwards) from the
 failing case to the fix and to the test or run that covers it. Severities are those of the design
 review of the architecture, and the C and N rows carry none. A part that is not built yet says so
@@ -250,6 +250,50 @@ and names its row in ``signoff/pending``, or says that it has none.
        ``brief:cell:sg13g2_nand2_1``, ``brief:cell:sg13g2_buf_8``). The first step's figure
        comes from the CI run that the method note names.
 
+   * - R18
+     - An off-grid sigma gate at every interval of every state would add 17 to 22 minutes on two
+       cores to CI.
+     - serious
+     - The design searches the intervals with a 25-draw same-draw pilot on the fastest and the
+       slowest state, and gates a fixed, counted list of points under run seed 3. Today the LVF
+       axes grow after the table run from one off-grid sample point per state (C2).
+     - Not built yet (``brief:lvf_pilot``, ``brief:offgrid_sigma_gate``).
+
+   * - R19
+     - A 100-sample gate against 100-sample tables splits on noise, and a split point drawn with
+       the tables' own seeds shares their error, so splitting never cures a noise miss.
+     - serious
+     - The pilot compares an interval point with the interpolation of the grid sigmas of the same
+       draws, and the accuracy gate compares with 200 samples of its own seed, with the expected
+       chance misses printed.
+     - Not built yet (``brief:lvf_pilot``, ``brief:offgrid_sigma_gate``). Today's off-grid
+       sample point of each state is compared at 25 % or 0.5 ps by the unseen-point gate.
+
+   * - R20
+     - One SDF triple for both senses of a non-unate input: xnor2_1 A to Y rise comes from A
+       rising with B high and A falling with B low, and Icarus ignores ``COND``.
+     - serious
+     - Edge-sensitive specify paths and edge-qualified IOPATHs, with no ``COND``.
+     - Not built yet (``brief:verilog``, ``brief:sdf``, ``brief:icarus_gate``).
+
+   * - R21
+     - Points added in later decks of the same seed parse sample k again, and adding them to the
+       cell's deck changes every hash.
+     - minor
+     - The design settles the LVF axes by the pilot before the table run, so each table sample
+       is one deck with all its points. Until the pilot is built, the LVF points added after the
+       table run are run in later decks of the same seeds, and such a deck must read back
+       exactly the device parameters of the seed's first deck or the stage stops.
+     - ``tests/test_flow.py`` ``test_a_later_deck_of_a_seed_must_draw_the_same_parameters``. The
+       one-deck rule waits for the pilot (``brief:lvf_pilot``).
+
+   * - R22
+     - A per-instance SDF is not the triple at the design point that the brief defines.
+     - minor
+     - ``DESIGN.sdf`` holds the design-point triples and ``DESIGN.instance.sdf`` each instance's
+       own.
+     - Not built yet (``brief:sdf``).
+
    * - C1
      - SDF written at one fixed design point for every instance would ignore each instance's
        own slew and load.
@@ -289,7 +333,9 @@ and names its row in ``signoff/pending``, or says that it has none.
        outside CI, with the non-unate inputs of xnor2_1 and mux4_1, would not pass through them.
      - none given
      - Both gates run in CI and in the release run on all eight cells. Each sense of a
-       non-unate input is a conditional path of its own.
+       non-unate input gets edge-sensitive specify paths and edge-qualified IOPATHs, which
+       Icarus 13 keeps apart, and no SDF holds ``COND``, which Icarus ignores (design review
+       R20).
      - Not built yet (``brief:icarus_gate``, ``brief:read_sdf_gate``, ``brief:verilog``).
 
    * - C4

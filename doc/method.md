@@ -75,7 +75,7 @@ capacitor. Thresholds, slew derate, supply and temperature come from the header 
   at 9 x 7 or 9 x 8.
 - When an axis would pass 9 points, the arc stays if every checked midpoint is within the whole
   bound (5 % or 2 ps) and the report prints its margin; past the whole bound it is left out.
-  sg13g2_a221oi_1 C1 ends this way at 9 x 8, its worst midpoint at 0.54 of the bound.
+  sg13g2_a221oi_1 C1 ends this way at 9 x 8, its worst midpoint at 0.51 of the bound.
 - LVF tables start on the 5 x 5 grid. After the table run, each state's extra point a third into
   a fixed LVF interval is compared with the interpolated sigma tables (25 % or 0.5 ps). Where it
   misses, one LVF axis of the arc gains the geometric midpoint of the interval around the point,
@@ -110,7 +110,7 @@ capacitor. Thresholds, slew derate, supply and temperature come from the header 
 - DD is the late state's sample mean less the early state's. The ordering
   Df <= Df+DD <= Ds-DD <= Ds holds exactly where DD is at most 3 (sigma early + sigma late); the
   report lists it per arc and edge as tracking or state-dominated. Every a221oi_1 arc is
-  state-dominated on its rising output (C1: DD up to 654 ps against a limit of 151 ps).
+  state-dominated on its rising output (C1: DD up to 661 ps against a limit of 151 ps).
 - The default group stands for all states in late analysis only. Early analysis of an arc with
   more than one state must use the conditional groups, because the default group's early bound
   lies DD above the fastest state's.
@@ -131,9 +131,34 @@ roughly) are not repeated by our own code.
 
 ## Figures of the CI run
 
-The CI run is `.ci/run` on a clean clone of revision REVISION with `--jobs 2` and an empty HOME.
+The figures below come from `.ci/run` on a clean clone of revision 5ab168f with an empty HOME,
+on a machine of 8 cores (so `make test` ran with 8 workers). The commits after it replace the
+Liberty sample in `lib/` with the one this run wrote (its `[[rebuilt]]` check had failed against
+the sample of the earlier decks) and change only documents and the pending list.
 
-CI_FIGURES
+| figure | value |
+|---|---|
+| `make test`, wall time with the set-up | 19.0 minutes on 8 workers |
+| CPU time of the run | 113 minutes (6494 s user, 306 s system) |
+| projected on two cores | 59 minutes, against the limit of 60; the target of 45 minutes is not met |
+| stages on 8 workers | nominal 97 s, sample 594 s, lvf 208 s, independent 48 s |
+| `make bench` (2 workers) | deck start 295 ms, one point 61.5 ms at 155 time points |
+| Liberty consistency | 15512 points, none differ |
+| sigma against the independent run | worst 0.649 ps against 0.952 ps (nand4_1 C fall transition, design point); 0.28 chance misses expected, none seen |
+| unseen points, nominal | worst 10.8 ps against 15.8 ps (nand4_1 C cell_rise at 1.74 ns, 7.76 fF) |
+| unseen points, sample mean and sigma | worst 5.72 ps against 13.4 ps; sigma 0.454 ps against 0.500 ps (a221oi_1 C1 fall transition at 0.389 ns, 27.3 fF) |
+| sensitivity | table over predicted sigma 0.94 to 1.08 (nand4_1 A), 0.89 to 1.07 (a221oi_1 C1) |
+| steps | worst 0.27 of its bound (nand4_1 A rise transition mean, 0.28 ps) |
+| path mean against OpenSTA | rise -1.90 %, fall -5.51 % (bound 10 %) |
+| signoff | lock, liberty, reference, logic and arcs (249 items) pass; faults 6 of 7 caught, slow_state open as a `tool:` row |
+
+Monte Carlo tables take 87 % of the run's ngspice CPU time (a221oi_1 4669 s, nand4_1 817 s, the
+LVF points added after the table run included), the nominal grid with its refinement and unseen
+points 358 s, the independent run 274 s, the path gate 96 s and the step gate about 80 s. The
+45-minute target would need the Monte Carlo decks about a third cheaper. Dropping the floor of 50
+steps a run would save 14 % of their points, but in a trial it nearly doubled the step gate's worst figure
+(0.49 of its bound, a221oi_1 B1 fall transition sigma at 2.5 ns and 202 fF), so the decks keep
+it.
 
 ## Known limits
 
