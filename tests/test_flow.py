@@ -4,34 +4,22 @@ import pytest
 
 from vaspread import flow, grid, simulate
 from vaspread.flow import QUANTITIES, point_key
-from vaspread.kit import read_header, subcircuit
+
+from conftest import add_netlist
 
 TARGET = 2.5074e-9                   # default_max_transition of the typical header, s
 
 
 @pytest.fixture
-def runner(tmp_path, monkeypatch):
-    """A flow whose build folder is a fresh folder under tmp_path."""
-    build = tmp_path / "build"
-    monkeypatch.setattr(flow, "BUILD", build)
-    monkeypatch.setattr(simulate, "BUILD", build)
-    monkeypatch.setattr(simulate, "CACHE", build / "cache")
-    result = flow.Flow(workers=1, progress=False)
-    header = read_header(result.kit.liberty(result.catalog["header"]))
-    flow.write_json(build / "kit" / "header.json", header)
+def runner(fresh_flow):
     for name in ("sg13g2_nand4_1", "sg13g2_nand2_1"):
-        path = build / "netlists" / f"{name}.spice"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(flow.prepare_netlist(subcircuit(result.kit.spice, name)))
-    return result
+        add_netlist(fresh_flow, name)
+    return fresh_flow
 
 
 @pytest.fixture
 def a221oi(runner):
-    name = "sg13g2_a221oi_1"
-    path = flow.BUILD / "netlists" / f"{name}.spice"
-    path.write_text(flow.prepare_netlist(subcircuit(runner.kit.spice, name)))
-    return runner.cell(name)
+    return add_netlist(runner, "sg13g2_a221oi_1")
 
 
 # MAXIMUM LOAD

@@ -8,7 +8,8 @@ from vaspread import flow, grid, simulate
 from vaspread.checks import steps
 from vaspread.checks.steps import StepError
 from vaspread.flow import QUANTITIES, point_key
-from vaspread.kit import read_header, subcircuit
+
+from conftest import add_netlist
 
 SETTINGS = steps.read_settings()
 CELL = "sg13g2_nand4_1"
@@ -26,25 +27,17 @@ def small(**changes):
 
 
 @pytest.fixture
-def runner(tmp_path, monkeypatch):
-    """A flow on a fresh build folder with a made-up nominal result of nand4_1 at the smallest slew and load."""
-    build = tmp_path / "build"
-    monkeypatch.setattr(flow, "BUILD", build)
-    monkeypatch.setattr(simulate, "BUILD", build)
-    monkeypatch.setattr(simulate, "CACHE", build / "cache")
-    result = flow.Flow(workers=1, progress=False)
-    flow.write_json(build / "kit" / "header.json", read_header(result.kit.liberty(result.catalog["header"])))
-    path = build / "netlists" / f"{CELL}.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(flow.prepare_netlist(subcircuit(result.kit.spice, CELL)))
+def runner(fresh_flow):
+    """A flow on a fresh build folder with a nominal result of nand4_1 at the smallest slew and load."""
+    add_netlist(fresh_flow, CELL)
     slews, loads = grid.geometric(0.0186, 2.5074, 5), grid.geometric(0.001, 0.05, 5)
-    # Rounded from a nominal run of the point
-    reference = {"settle_rise": 86e-12, "settle_fall": 195e-12, "cross_rise": 50e-12, "cross_fall": 110e-12,
+    # Rounded from the nominal run of the point in the CI run of revision 5ab168f
+    reference = {"settle_rise": 86e-12, "settle_fall": 194e-12, "cross_rise": 55e-12, "cross_fall": 108e-12,
                  "rise_transition": 21e-12, "fall_transition": 58e-12}
-    flow.write_json(build / "nominal" / f"{CELL}.json", {
+    flow.write_json(flow.BUILD / "nominal" / f"{CELL}.json", {
         "cell": CELL, "left_out": {}, "sigma_axes": {"slew": slews, "load": loads},
         "results": {point_key("A_Y_neg", "111", slews[0], loads[0]): reference}})
-    return result
+    return fresh_flow
 
 
 def made_up_runs(monkeypatch, failed=None, other_draw=False):
