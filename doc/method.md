@@ -27,9 +27,10 @@ capacitor. Thresholds, slew derate, supply and temperature come from the header 
   transient with both edges, sg13g2_a221oi_1 A1 (A2 high) left the inner nodes of its pull-up stack
   stranded near 0.55 V after the rising input edge (0.22 V at DC), and the rising output's delay
   then followed the window: 127.8 ps to 137.3 ps for windows of 0.6 ns to 20 ns at 0.216 ns and
-  1 fF, against 146.0 ps from a DC start. The rising output of A1, A2, B1 and B2 with the partner
-  input high moved by 6 to 13 % at light load; C1 and nand4_1 did not move (equal to 0.0001 ps
-  on nand4_1 A and D). signoff's arcs check also starts from a DC operating point.
+  1 fF in the review of this change, against 146.0 ps from a DC start in the CI run named below.
+  The rising output of A1, A2, B1 and B2 with the partner input high moved by 6 to 13 % at light
+  load; C1 and nand4_1 did not move (equal to 0.0001 ps on nand4_1 A and D). signoff's arcs check
+  also starts from a DC operating point.
 - The output at the start of each run must lie within 1 % of its rail. The other run starts at
   the rail that this run's edge ends at, so this checks, for every sample's draw, both rails of
   the static function. A failed operating point is named as such.
@@ -168,3 +169,9 @@ it.
 - The hand estimate behind the sigma floor is about twice the measured sigma on falling edges of
   series stacks (measured over hand 0.35 to 0.74 at the design points), so it serves as a floor
   only.
+- The tables hold each edge from its DC operating point. An a221oi_1 A1, A2, B1 or B2 arc with
+  the partner input high, switched again soon after the opposite edge, starts with its pull-up
+  stack nodes still charged and rises up to about 13 % faster at light load. At A1 with A2 high,
+  0.216 ns and 1 fF the table of the CI run named above holds 146.0 ps, and a nominal run of the
+  earlier two-edge decks at 12 steps (1.3 times the settling window) read 128.4 ps. Early analysis
+  that must bound such a history is not covered by the tables.
