@@ -528,14 +528,17 @@ and names its row in ``signoff/pending``, or says that it has none.
        deck that became too coarse.
      - none given
      - The step gate (``vaspread/checks/steps.py``, bounds and its eight fixed points in
-       ``spec/checks.toml``) runs the first 25 table draws at each point with the decks' own step
-       and with a quarter of it, on the same draws, and fails when a mean moves by more than 1 %
+       ``spec/checks.toml``) takes the table run's first 25 draws at each point, runs the same
+       draws again with a quarter of the step (the device parameters read back must equal the
+       table run's), and fails when a mean moves by more than 1 %
        or 0.4 ps or a sigma by more than 5 % or 0.1 ps, a fifth of the unseen-point and sigma
        bounds. The points cover the design point, a rise to fall ratio near 2, a large slew on a
        small load and both last intervals.
      - ``tests/test_steps.py`` (each bound just inside and just past, both signs; worst picks in
-       both orders; missing settings, points and draws; one nand4_1 point in ngspice) and the step
-       gate in ``make gates``.
+       both orders; missing settings, points, table run and draws, a table run of other seeds; one
+       nand4_1 point in ngspice, its table samples from the flow's own sample run) and the step
+       gate in ``make gates``. The gate first ran the decks' own step as well, which only repeated
+       the table run; it now reads those values from the table run.
 
    * - N12
      - Back at 12 steps a transition, CI projected to about 79 minutes on two cores. Runs that start

@@ -40,9 +40,25 @@ def runner(fresh_flow):
     return fresh_flow
 
 
-def made_up_runs(monkeypatch, failed=None, other_draw=False):
-    """run_points without ngspice: the deck's steps read 0.05 ps slow, and a seed can fail or draw apart."""
+CAUSE = "v1: output at 0.6 V, not settled within 1 % of 0 V"
+
+
+def made_up_runs(runner, monkeypatch, failed=None, other_draw=False):
+    """A table run and fine runs without ngspice: the table reads 0.05 ps slow, a seed can fail or draw apart."""
     calls = []
+    table_seeds = [flow.spec.seed(1, k) for k in range(30)]
+    slews, loads = grid.geometric(0.0186, 2.5074, 5), grid.geometric(0.001, 0.05, 5)
+    record = {"arc": "A_Y_neg", "state": "111", "slew": slews[0], "load": loads[0], "kind": "grid",
+              "seeds": table_seeds, "values": {quantity: [] for quantity in QUANTITIES}, "failures": []}
+    for seed in table_seeds:
+        if failed == (12, seed):
+            record["failures"].append({"seed": seed, "cause": CAUSE, "attempts": 3})
+            continue
+        for quantity in QUANTITIES:
+            record["values"][quantity].append((20 + seed % 10 + 0.05) * 1e-3)
+    parameters = {str(seed): {"n.xdut.xn0.nsg13_lv_nmos": {"delvto": seed * 1e-6}} for seed in table_seeds}
+    flow.write_json(flow.BUILD / "samples" / f"{CELL}.tables.json",
+                    {"cell": CELL, "run": "tables", "run_seed": 1, "points": [record], "parameters": parameters})
 
     def run_points(self, cell, points, purpose, **options):
         calls.append((points, options))
@@ -50,13 +66,11 @@ def made_up_runs(monkeypatch, failed=None, other_draw=False):
         for seed in options["seeds"]:
             outcome[seed] = {}
             for point in points:
-                shift = 0.05e-12 if point.steps == flow.decks.STEPS_SAMPLE else 0.0
-                value = {quantity: 20e-12 + (seed % 10) * 1e-12 + shift for quantity in QUANTITIES}
+                value = {quantity: (20 + seed % 10) * 1e-12 for quantity in QUANTITIES}
                 outcome[seed][point.tag] = {**value, "attempts": 1}
-                if failed and (point.steps, seed) == failed:
-                    outcome[seed][point.tag] = {"failure": "v1: output at 0.6 V, not settled within 1 % of 0 V",
-                                                "attempts": 3}
-        offset = points[0].steps if other_draw else 0
+                if failed == (48, seed):
+                    outcome[seed][point.tag] = {"failure": CAUSE, "attempts": 3}
+        offset = 7 if other_draw else 0
         return outcome, {seed: {"n.xdut.xn0.nsg13_lv_nmos": {"delvto": (seed + offset) * 1e-6}}
                          for seed in options["seeds"]}
 
@@ -163,7 +177,7 @@ def test_missing_section_fails_the_command(tmp_path, monkeypatch, capsys):
     ({"load_index": 5}, "outside the 5 by 5 LVF axes"),
     ({"slew_index": 1}, "no nominal run at 0.0633783 ns, 0.001 pF")])
 def test_a_point_that_cannot_be_built_fails_by_name(runner, monkeypatch, changes, message):
-    calls = made_up_runs(monkeypatch)
+    calls = made_up_runs(runner, monkeypatch)
     rows, failures, _ = steps.check(runner, small(**changes))
     entry = {**POINT, **changes}
     assert rows == [] and calls == []
@@ -176,32 +190,51 @@ def test_a_point_that_cannot_be_built_fails_by_name(runner, monkeypatch, changes
 
 def test_missing_nominal_result_fails(runner, monkeypatch):
     (flow.BUILD / "nominal" / f"{CELL}.json").unlink()
-    made_up_runs(monkeypatch)
+    made_up_runs(runner, monkeypatch)
     _, failures, _ = steps.check(runner, small())
     assert len(failures) == 1
     assert failures[0].endswith(f"{CELL}.json is missing; run the nominal stage first")
 
 
-def test_fine_copy_differs_only_in_steps_and_shares_the_seeds(runner, monkeypatch):
-    calls = made_up_runs(monkeypatch)
+def test_only_the_fine_copy_runs_and_it_takes_the_table_seeds(runner, monkeypatch):
+    calls = made_up_runs(runner, monkeypatch)
     rows, failures, notes = steps.check(runner, small())
-    (deck, deck_options), (fine, fine_options) = calls
-    assert [point.steps for point in deck] == [flow.decks.STEPS_SAMPLE]
+    (fine, options), = calls
+    planned, _ = steps.plan(runner, small())
+    deck = [point for point, _ in planned[CELL][1]]
     assert fine == [dataclasses.replace(deck[0], steps=4 * flow.decks.STEPS_SAMPLE,
                                         step_rise=deck[0].step("rise") / 4, step_fall=deck[0].step("fall") / 4)]
     assert fine[0].step("rise") == deck[0].step("rise") / 4 and fine[0].step("fall") == deck[0].step("fall") / 4
-    assert deck_options["seeds"] == fine_options["seeds"] == SEEDS
-    assert deck_options["model"] == fine_options["model"] == "mismatch"
+    assert options["seeds"] == SEEDS and options["model"] == "mismatch"
     assert failures == [] and notes == []
     assert [row["quantity"] for row in rows] == list(QUANTITIES)
     assert all(row["shift_ps"] == pytest.approx(0.05) and row["passed"] for row in rows)
 
 
 def test_another_draw_at_the_fine_steps_fails(runner, monkeypatch):
-    made_up_runs(monkeypatch, other_draw=True)
+    made_up_runs(runner, monkeypatch, other_draw=True)
     _, failures, _ = steps.check(runner, small())
-    assert failures == [f"{CELL} seed {seed}: the two step counts did not read back the same device parameters"
+    assert failures == [f"{CELL} seed {seed}: the fine decks did not read back the table run's device parameters"
                         for seed in SEEDS]
+
+
+def test_missing_table_run_fails(runner, monkeypatch):
+    made_up_runs(runner, monkeypatch)
+    (flow.BUILD / "samples" / f"{CELL}.tables.json").unlink()
+    rows, failures, _ = steps.check(runner, small())
+    assert rows == [] and len(failures) == 1
+    assert failures[0].endswith(f"{CELL}.tables.json is missing; run the sample stage first")
+
+
+def test_table_run_with_other_seeds_fails(runner, monkeypatch):
+    made_up_runs(runner, monkeypatch)
+    path = flow.BUILD / "samples" / f"{CELL}.tables.json"
+    data = flow.read_json(path, "sample")
+    data["points"][0]["seeds"] = [seed + 1 for seed in data["points"][0]["seeds"]]
+    flow.write_json(path, data)
+    _, failures, _ = steps.check(runner, small())
+    assert failures == [f"{CELL} A_Y_neg 111 at 0.0186 ns, 0.001 pF: the table run's first seeds are not "
+                        f"100000 to 100002"]
 
 
 @pytest.mark.parametrize("failed_steps", [12, 48])
@@ -211,20 +244,35 @@ def test_a_failed_draw_fails_the_command_by_name(runner, monkeypatch, tmp_path, 
                     'points = [{ cell = "sg13g2_nand4_1", arc = "A_Y_neg", state = "111", '
                     'slew_index = 0, load_index = 0 }]\n')
     monkeypatch.setattr(steps, "CHECKS", path)
-    made_up_runs(monkeypatch)
+    made_up_runs(runner, monkeypatch)
     assert steps.main(["--jobs", "1"]) == 0
     assert capsys.readouterr().out.splitlines()[-1].startswith("steps: PASS, 4 comparisons within bound")
-    made_up_runs(monkeypatch, failed=(failed_steps, 100013))
+    made_up_runs(runner, monkeypatch, failed=(failed_steps, 100013))
     assert steps.main(["--jobs", "1"]) == 1
     output = capsys.readouterr().out.splitlines()
-    assert f"steps: FAIL {CELL} A_Y_neg 111 at 0.0186 ns, 0.001 pF at {failed_steps} steps: seed 100013 failed " \
-           f"after 3 runs: v1: output at 0.6 V, not settled within 1 % of 0 V" in output
+    where = f"{CELL} A_Y_neg 111 at 0.0186 ns, 0.001 pF"
+    if failed_steps == 12:
+        assert f"steps: FAIL {where}: table seed 100013 failed: {CAUSE}" in output
+    else:
+        assert f"steps: FAIL {where} at 48 steps: seed 100013 failed after 3 runs: {CAUSE}" in output
     assert output[-1] == "steps: FAIL, nothing compared, 1 other failure"
+
+
+def test_a_table_failure_after_the_checked_seeds_leaves_them_in_line(runner, monkeypatch):
+    made_up_runs(runner, monkeypatch, failed=(12, 100003))
+    rows, failures, _ = steps.check(runner, small())
+    assert failures == [] and len(rows) == 4
+    assert all(row["shift_ps"] == pytest.approx(0.05) for row in rows)
 
 
 # NGSPICE
 
 def test_nand4_at_the_smallest_slew_and_load_with_ngspice(runner, monkeypatch):
+    cell = runner.cell(CELL)
+    nominal = flow.read_json(flow.BUILD / "nominal" / f"{CELL}.json", "nominal")
+    arc = [item for item in cell.arcs() if item.name == "A_Y_neg"][0]
+    slews, loads = nominal["sigma_axes"]["slew"], nominal["sigma_axes"]["load"]
+    runner.run_samples(cell, nominal, [(arc, arc.states[0], slews[0], loads[0], "grid")], "tables", 1, range(3))
     rows_of_runs = []
     original = simulate.run
 
@@ -239,7 +287,6 @@ def test_nand4_at_the_smallest_slew_and_load_with_ngspice(runner, monkeypatch):
     assert failures == [] and notes == []
     assert len(rows) == 4
     assert all(math.isfinite(value) for row in rows for value in row.values() if isinstance(value, float))
-    deck, fine = rows_of_runs
-    assert len(deck) == len(fine) == 3
-    assert all(b > 2 * a for a, b in zip(deck, fine))
+    fine, = rows_of_runs
+    assert len(fine) == 3 and all(rows > 200 for rows in fine)
     assert any(row["rms_ps"] > 0 for row in rows)

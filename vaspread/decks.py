@@ -236,13 +236,12 @@ def interpret(point, block, thresholds):
     """Delays and transitions of one point in seconds, or the cause of its failure."""
     if block is None:
         return {"failure": "no result block"}
-    names = ["o", "d", "t", "m", "n", "c", "k"] + (["e", "v"] if point.settled else [])
+    # The settle time only sizes later windows, so a run without it still counts.
+    names = ["o", "d", "t", "m", "n", "c", "k"] + (["v"] if point.settled else [])
     for number in (1, 2):
         for name in (f"{letter}{number}" for letter in names):
             value = block.get(name)
             if isinstance(value, dict) or value is None:
-                if name.startswith("e"):
-                    continue
                 cause = value["failure"] if isinstance(value, dict) else "missing"
                 return {"failure": f"{name}: {cause}"}
     band = SETTLE_BAND * thresholds.vdd

@@ -168,8 +168,31 @@ def plan(runner, settings):
     return planned, problems
 
 
+def table_draws(samples, point, seeds, where):
+    """Values in ps per quantity of one point over the first seeds of the table run, as it wrote them."""
+    key = flow_module.point_key(point.arc.name, point.state.label, float(f"{point.slew * 1e9:.6g}"),
+                                float(f"{point.load * 1e12:.6g}"))
+    record = samples["records"].get(key)
+    if record is None:
+        raise StepError(f"{where}: the table run holds no samples of this point")
+    if record["seeds"][:len(seeds)] != seeds:
+        raise StepError(f"{where}: the table run's first seeds are not {seeds[0]} to {seeds[-1]}")
+    failed = [item for item in record["failures"] if item["seed"] in seeds]
+    if failed:
+        raise StepError(f"{where}: table seed {failed[0]['seed']} failed: {failed[0]['cause']}")
+    # Values follow the seeds in order with failed ones left out, so the first draws line up.
+    values = {quantity: [value * 1e3 for value in record["values"][quantity][:len(seeds)]] for quantity in QUANTITIES}
+    if any(len(items) != len(seeds) for items in values.values()):
+        raise StepError(f"{where}: the table run holds fewer than {len(seeds)} draws")
+    return values
+
+
 def check(runner, settings):
-    """Rows of figures per point and quantity, failures by name, and notes of retried draws."""
+    """Rows of figures per point and quantity, failures by name, and notes of retried draws.
+
+    The values at the decks' own step are the table run's, for its first seeds; only the fine decks
+    are run here, on the same draws.
+    """
     planned, failures = plan(runner, settings)
     if failures:
         return [], failures, []
@@ -177,40 +200,48 @@ def check(runner, settings):
     seeds = [spec.seed(runner.spec["samples"]["tables_seed"], k) for k in range(settings["samples"])]
     rows, notes = [], []
     for cell, items in planned.values():
+        try:
+            samples = flow_module.read_json(flow_module.BUILD / "samples" / f"{cell.name}.tables.json", "sample")
+        except flow_module.FlowError as error:
+            failures.append(str(error))
+            continue
+        samples["records"] = {flow_module.point_key(r["arc"], r["state"], r["slew"], r["load"]): r
+                              for r in samples["points"]}
         points = [point for point, _ in items]
         # The fine copy takes the deck's own step of each run divided by the factor, whatever set it.
         fine = [dataclasses.replace(point, steps=point.steps * factor, step_rise=point.step("rise") / factor,
                                     step_fall=point.step("fall") / factor) for point in points]
-        outcomes, drawn = {}, {}
-        for kind, chosen in (("deck", points), ("fine", fine)):
-            outcomes[kind], drawn[kind] = runner.run_points(
-                cell, chosen, "step check", model="mismatch", seeds=seeds, read_parameters=True,
-                label=f"{cell.name} steps x{1 if kind == 'deck' else factor}")
+        outcome, drawn = runner.run_points(cell, fine, "step check", model="mismatch", seeds=seeds,
+                                           read_parameters=True, label=f"{cell.name} steps x{factor}")
 
         bad_seeds = set()
         for point, where in items:
-            values, steps = {}, {"deck": point.steps, "fine": point.steps * factor}
-            for kind in ("deck", "fine"):
-                values[kind], failed, retried = draws(outcomes[kind], seeds, point.tag)
-                failures += [f"{where} at {steps[kind]} steps: seed {seed} {cause}" for seed, cause in failed.items()]
-                bad_seeds |= set(failed)
-                if retried:
-                    notes.append(f"{where} at {steps[kind]} steps: seeds {', '.join(map(str, retried))} "
-                                 f"passed only on a retry with a longer window")
-            if any(len(values[kind]["cell_rise"]) < len(seeds) for kind in values):
+            try:
+                deck = table_draws(samples, point, seeds, where)
+            except StepError as error:
+                failures.append(str(error))
+                continue
+            finer, failed, retried = draws(outcome, seeds, point.tag)
+            failures += [f"{where} at {point.steps * factor} steps: seed {seed} {cause}"
+                         for seed, cause in failed.items()]
+            bad_seeds |= set(failed)
+            if retried:
+                notes.append(f"{where} at {point.steps * factor} steps: seeds {', '.join(map(str, retried))} "
+                             f"passed only on a retry with a longer window")
+            if failed:
                 continue
             for quantity in QUANTITIES:
-                figures = compare(values["deck"][quantity], values["fine"][quantity], settings)
-                rows.append({"where": where, "quantity": quantity, "steps": steps["deck"],
-                             "fine_steps": steps["fine"], **figures})
+                figures = compare(deck[quantity], finer[quantity], settings)
+                rows.append({"where": where, "quantity": quantity, "steps": point.steps,
+                             "fine_steps": point.steps * factor, **figures})
 
-        # Both step counts must have run on the same draw of every seed.
+        # The fine decks must have run on the table run's own draw of every seed.
         for seed in seeds:
             if seed in bad_seeds:
                 continue
-            deck, fine = drawn["deck"].get(seed), drawn["fine"].get(seed)
-            if not deck or deck != fine:
-                failures.append(f"{cell.name} seed {seed}: the two step counts did not read back the same "
+            table, fine_drawn = samples["parameters"].get(str(seed)), drawn.get(seed)
+            if not table or table != fine_drawn:
+                failures.append(f"{cell.name} seed {seed}: the fine decks did not read back the table run's "
                                 f"device parameters")
     return rows, failures, notes
 

@@ -124,7 +124,7 @@ capacitor. Thresholds, slew derate, supply and temperature come from the header 
 | sigma, 12 fixed points against a 200-sample run (run seed 2) | 25 % or 0.5 ps; samples not identical; delay sigma at least a quarter of the hand estimate; late-to-early ratio at least 1.6 at the marked pair | `cells/sigma_points.toml` |
 | unseen points: nominal runs a third into intervals (diagonal, last row and column), 100-sample mean and sigma at one point per state | 5 % or 2 ps; sigma 25 % or 0.5 ps | the written tables |
 | sensitivity: each device's `delvto`, `factuo`, `w`, `l` moved by one kit sigma in nominal runs, root-sum-square against the table sigma | 30 % both ways | `spec/checks.toml` |
-| steps: eight fixed points, the first 25 table draws at the decks' own step and at a quarter of it | mean 1 % or 0.4 ps; sigma 5 % or 0.1 ps (a fifth of the unseen-point and sigma bounds) | `spec/checks.toml` |
+| steps: eight fixed points, the table run's first 25 draws against the same draws run again at a quarter of the step | mean 1 % or 0.4 ps; sigma 5 % or 0.1 ps (a fifth of the unseen-point and sigma bounds) | `spec/checks.toml` |
 | path: a four-stage path written as a netlist, `write_path_spice`, 100 samples | mean within 10 % of OpenSTA | `tests/cases/path/` |
 
 signoff's checks (logic, liberty, arcs between and on grid points, kit median, capacitance
