@@ -141,10 +141,10 @@ and names its row in ``signoff/pending``, or says that it has none.
        fixed seed repeated it on every resume. No arc could be left out and listed.
      - serious
      - Failures are recorded per state, point and sample with their cause (``run_points`` in
-       ``vaspread/flow.py``, ``interpret`` in ``vaspread/decks.py``). Only the failed points are
+       ``vaspread/runs.py``, ``interpret`` in ``vaspread/decks.py``). Only the failed points are
        retried, twice, with twice and then four times the window and a half and then a quarter
        of the step. Then the arc is left out and listed with its cause.
-     - ``tests/test_flow.py`` ``test_deck_that_never_settles_fails_after_three_runs`` runs a
+     - ``tests/test_runs.py`` ``test_deck_that_never_settles_fails_after_three_runs`` runs a
        nand4_1 point with a 1 nF load in ngspice. It ends after three runs with the cause of
        the last failure and the one before, and no value.
        ``test_reduce_leaves_out_an_arc_with_a_failed_sample`` leaves out the arc with a failed
@@ -174,14 +174,14 @@ and names its row in ``signoff/pending``, or says that it has none.
      - minor
      - Every mismatch deck starts with ``setseed`` and ``reset`` (``decks/arcs.sp.j2``) and
        repeats its first point at the end. When the repeat moves by more than
-       ``REPEAT_TOLERANCE`` (``vaspread/flow.py``), every point of the deck is recorded as
+       ``REPEAT_TOLERANCE`` (``vaspread/runs.py``), every point of the deck is recorded as
        failed.
      - ``tests/test_decks.py`` ``test_seed_lines_only_with_a_seed`` asserts one ``setseed``
        and one ``reset`` before the first ``tran`` of a seeded arc deck, and neither without a
        seed. ``tests/test_path.py`` ``test_deck_carries_the_state_sta_was_given`` asserts
        ``setseed``, ``reset`` and ``tran`` in that order in the path deck.
        ``tests/test_mismatch.py`` ``test_perturbation_with_a_drifting_repeat_fails`` covers
-       the repeat in the sensitivity decks. ``tests/test_flow.py``
+       the repeat in the sensitivity decks. ``tests/test_runs.py``
        ``test_a_sample_deck_repeats_its_first_point_at_the_end`` and
        ``test_a_repeat_that_moved_fails_every_point_of_the_deck`` cover it in the arc decks.
 
@@ -202,7 +202,7 @@ and names its row in ``signoff/pending``, or says that it has none.
        refinement would grow the tables to about 40 points and multiply the Monte Carlo cost,
        taking CI to 65 minutes.
      - serious
-     - LVF tables start from the 5 x 5 sigma axes (``sigma_axes`` in ``vaspread/flow.py``) on a
+     - LVF tables start from the 5 x 5 sigma axes (``sigma_axes`` in ``vaspread/stages/nominal.py``) on a
        template of their own, while the nominal axes refine up to 9 points (``max_points`` in
        ``spec/vaspread.toml``). An arc's LVF axes grow only where its sigma between points
        misses (C2), also to 9 points at most. In our run four arcs grew, to 6 x 6 or 7 x 7.
@@ -284,7 +284,7 @@ and names its row in ``signoff/pending``, or says that it has none.
        is one deck with all its points. Until the pilot is built, the LVF points added after the
        table run are run in later decks of the same seeds, and such a deck must read back
        exactly the device parameters of the seed's first deck or the stage stops.
-     - ``tests/test_flow.py`` ``test_a_later_deck_of_a_seed_must_draw_the_same_parameters``. The
+     - ``tests/test_montecarlo.py`` ``test_a_later_deck_of_a_seed_must_draw_the_same_parameters``. The
        one-deck rule waits for the pilot (``brief:lvf_pilot``).
 
    * - R22
@@ -308,13 +308,13 @@ and names its row in ``signoff/pending``, or says that it has none.
      - none given
      - Each state's 100-sample run also covers one point a third into an interval of the LVF
        axes, taken from a fixed list of intervals that includes the last one
-       (``UNSEEN_SAMPLE_INTERVALS`` in ``vaspread/flow.py``). After the table run its sigma is
+       (``SAMPLE_INTERVALS`` in ``vaspread/grid.py``). After the table run its sigma is
        compared with the interpolated sigma tables at 25 % or 0.5 ps. Where it misses, one LVF
        axis of that arc gains the geometric midpoint of the interval around the point, the slew
        axis first and the other one in turn if the point still misses, and the new points get
        100 samples with the same seeds. The drawn device parameters of each seed must equal those
        of its first deck, or the stage stops. An axis takes up to 9 points, after which the arc is
-       left out and listed (``refine_sigma`` in ``vaspread/flow.py``, stage ``lvf``). The
+       left out and listed (``vaspread/stages/lvf.py``, stage ``lvf``). The
        unseen-point gate compares the same point with the written Liberty
        (``vaspread/checks/unseen.py``, kind "sample sigma"). In our run the LVF axes grew to
        6 x 6 on sg13g2_nand4_1 A and sg13g2_a221oi_1 A1, 6 x 5 on nand4_1 C and 7 x 6 on
@@ -324,8 +324,8 @@ and names its row in ``signoff/pending``, or says that it has none.
        ``test_sample_sigma_against_the_written_sigma`` (a sigma just inside and just past
        25 % and the 0.5 ps floor, both directions). ``tests/test_lvf.py`` tests ``lvf_miss``
        (just past 25 % and 0.5 ps in both directions, the midpoints named, the last interval
-       too) and the rounds of ``refine_sigma`` (a bump along slew costs one new slew value, a
-       bump along load is reached in the second round). ``tests/test_flow.py``
+       too) and the rounds of the lvf stage (a bump along slew costs one new slew value, a
+       bump along load is reached in the second round). ``tests/test_montecarlo.py``
        ``test_a_later_deck_of_a_seed_must_draw_the_same_parameters``.
 
    * - C3
@@ -371,7 +371,7 @@ and names its row in ``signoff/pending``, or says that it has none.
        sg13g2_nand4_1 A, after one round of halving, an interval midpoint still missed by 1.13
        times the half bound, and the arc needed 14 x 16 points. Adding every missing midpoint in
        one round can also spend the points on the wrong intervals: on made-up delays curved along
-       slew (``tests/test_flow.py``), a curvature of 3.1 filled the axis and left the last
+       slew (``tests/test_nominal.py``), a curvature of 3.1 filled the axis and left the last
        interval at 1.39 times the whole bound.
      - The inserted point is the geometric midpoint of the interval, so the geometric axis stays
        geometric (``midpoints`` in ``vaspread/grid.py``), and only the worst midpoint of each axis
@@ -379,11 +379,11 @@ and names its row in ``signoff/pending``, or says that it has none.
        bound. All nand4_1 arcs converge at 9 x 7 or 9 x 8.
      - The nominal stage of ``make lib`` and the report section "Nominal refinement", which
        prints each arc's axes and worst miss. ``tests/test_grid.py``
-       ``test_geometric_midpoints``. ``tests/test_flow.py`` ``test_a_plane_needs_no_refinement``,
+       ``test_geometric_midpoints``. ``tests/test_nominal.py`` ``test_a_plane_needs_no_refinement``,
        ``test_a_curved_slew_axis_gains_points_and_stays``,
        ``test_a_full_axis_within_the_whole_bound_keeps_the_arc`` and
        ``test_an_axis_that_cannot_reach_the_bound_in_nine_points_leaves_the_arc_out`` run
-       ``Flow.nominal`` on made-up delays.
+       the nominal stage on made-up delays.
 
    * - N2
      - The half-bound target of refinement cannot be reached within 9 points on
@@ -392,12 +392,12 @@ and names its row in ``signoff/pending``, or says that it has none.
      - none given
      - When an axis is full, the arc stays while every checked midpoint is within the whole
        bound (5 % or 2 ps, the unseen-point and signoff bound), and the report prints its
-       margin. Past the whole bound the arc is left out (``Flow.nominal`` in
-       ``vaspread/flow.py``). Centre points, off the grid in both axes, are judged by the
+       margin. Past the whole bound the arc is left out (the nominal stage,
+       ``vaspread/stages/nominal.py``). Centre points, off the grid in both axes, are judged by the
        unseen-point gate, not by refinement.
      - The report section "Nominal refinement" marks such an arc "axes full" with its share of
        the bound. The unseen-point gate in ``make gates`` judges the centre points.
-       ``tests/test_flow.py`` ``test_a_full_axis_within_the_whole_bound_keeps_the_arc`` (9 slew
+       ``tests/test_nominal.py`` ``test_a_full_axis_within_the_whole_bound_keeps_the_arc`` (9 slew
        points, margin between half and the whole bound, arc kept) and
        ``test_an_axis_that_cannot_reach_the_bound_in_nine_points_leaves_the_arc_out``.
 
@@ -423,7 +423,7 @@ and names its row in ``signoff/pending``, or says that it has none.
      - none given
      - ``sta/path.tcl`` sets the statistical mode before any delay calculation, reads each
        sigma from its own ``max`` or ``min`` report and uses no JSON output. Our path deck
-       raises the shorts to 1 Ohm (``SHORT_OHMS`` in ``vaspread/checks/path.py``).
+       raises the shorts to 1 Ohm (``SHORT_OHMS`` in ``vaspread/checks/path_sta.py``).
      - ``tests/test_path.py`` (``test_arc_sigmas_come_from_their_own_tables``,
        ``test_dcalc_report_without_late_sigma_fails``,
        ``test_deck_carries_the_state_sta_was_given``, which asserts that no 0.1 mOhm short is
@@ -486,7 +486,7 @@ and names its row in ``signoff/pending``, or says that it has none.
        transient with two edges. The output at each DC start must lie within 1 % of its rail,
        and a failed operating point is named. The rising output of those a221oi_1 arcs moves by
        6 to 13 % at light load; C1 and nand4_1 do not move.
-     - ``tests/test_flow.py`` ``test_the_rising_output_does_not_depend_on_the_window`` (a221oi_1
+     - ``tests/test_runs.py`` ``test_the_rising_output_does_not_depend_on_the_window`` (a221oi_1
        A1, state 1000, 0.216 ns, 1 fF: windows of 0.6, 1.2 and 3 ns agree to 0.01 ps, and the
        delay lies between 140 and 152 ps). ``tests/test_decks.py``
        ``test_each_run_takes_the_step_of_its_own_edge``, ``test_operating_point_off_its_rail_fails``,
@@ -503,7 +503,7 @@ and names its row in ``signoff/pending``, or says that it has none.
      - Nominal runs keep the settle rule and measure the last crossing (the 80 % point of a rising
        output, 20 % of a falling one). Monte Carlo runs stop 1.1 times that crossing (or the
        input's own 50 % crossing if later) after the input edge, plus 20 ps (``sample_points`` in
-       ``vaspread/flow.py``). Their rails are checked at the DC starts. Every run measures the
+       ``vaspread/montecarlo.py``). Their rails are checked at the DC starts. Every run measures the
        first and last crossing of the 50 % level and of the last slew threshold, and fails when
        they lie more than a step apart. The DC pairing holds for combinational benches; the
        three-state benches will check the enable edge's end rail at the disable bench's start and
@@ -560,5 +560,5 @@ and names its row in ``signoff/pending``, or says that it has none.
        compared times in seconds passed values up to 1 ps off: a step of 1.8 ps passed as 2 ps.
      - none given
      - Tests of times in seconds give ``rel`` and ``abs=0`` (``tests/test_decks.py``,
-       ``tests/test_capacitance.py``, ``tests/test_path.py``, ``tests/test_flow.py``).
+       ``tests/test_capacitance.py``, ``tests/test_path.py``, ``tests/test_runs.py``).
      - The tests named.

@@ -2,9 +2,10 @@ import re
 
 import pytest
 
-from vaspread import capacitance, flow, logic, simulate
-from vaspread.capacitance import CapacitanceError
-from vaspread.flow import FlowError
+from vaspread import logic, shared, simulate
+from vaspread.shared import FlowError
+from vaspread.stages import capacitance, prepare
+from vaspread.stages.capacitance import CapacitanceError
 from vaspread.spec import ROOT
 
 NAND4 = "sg13g2_nand4_1"
@@ -14,15 +15,15 @@ AGREEMENT = 0.10                # charge over swing against the small-signal ave
 
 
 @pytest.fixture(scope="module")
-def runner(tmp_path_factory):
-    """A flow whose build folder, run folders and cache live in a temporary folder."""
+def context(tmp_path_factory):
+    """A run context whose build folder, run folders and cache live in a temporary folder."""
     folder = tmp_path_factory.mktemp("capacitance")
     with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(flow, "BUILD", folder / "build")
+        patch.setattr(shared, "BUILD", folder / "build")
         patch.setattr(simulate, "BUILD", folder / "build")
         patch.setattr(simulate, "CACHE", folder / "cache")
-        result = flow.Flow(workers=2, progress=False)
-        result.prepare([NAND4, A221OI])
+        result = shared.Context(workers=2, progress=False)
+        prepare.run(result, [NAND4, A221OI])
         yield result
 
 
@@ -87,9 +88,9 @@ def test_holding_states_keep_every_output():
     assert all(capacitance.output_levels(cell, "A", state.side)["Y"] == (1, 1) for state in states)
 
 
-def test_pin_that_no_output_follows_fails(runner):
+def test_pin_that_no_output_follows_fails(context):
     with pytest.raises(CapacitanceError, match="sg13g2_ebufn_4 pin TE_B: no side-input state"):
-        capacitance.measure(runner, "sg13g2_ebufn_4")
+        capacitance.measure(context, "sg13g2_ebufn_4")
 
 
 def test_disabled_three_state_output_is_not_sensitising():
@@ -99,11 +100,11 @@ def test_disabled_three_state_output_is_not_sensitising():
 
 # DECK
 
-def test_charge_deck(runner):
-    cell = runner.cell(NAND4)
-    slew = runner.header["default_max_transition"] * 1e-9
-    deck = capacitance.render_charge(cell, runner.netlist(NAND4), "A", [state_of(B=1, C=1, D=1)],
-                                     runner.thresholds, slew)
+def test_charge_deck(context):
+    cell = context.cell(NAND4)
+    slew = context.header["default_max_transition"] * 1e-9
+    deck = capacitance.render_charge(cell, context.netlist(NAND4), "A", [state_of(B=1, C=1, D=1)],
+                                     context.thresholds, slew)
     lines = deck.splitlines()
     assert lines[0] == "* vaspread sg13g2_nand4_1 input capacitance of A"
     for line in [".lib cornerMOSlv.lib mos_tt", ".temp 25", "set num_threads=1", "cload_y y 0 1e-15",
@@ -119,9 +120,9 @@ def test_charge_deck(runner):
     assert max(marks) < stop
 
 
-def test_ac_deck(runner):
-    cell = runner.cell(NAND4)
-    deck = capacitance.render_ac(cell, runner.netlist(NAND4), "A", state_of(B=0, C=1, D=1), runner.thresholds)
+def test_ac_deck(context):
+    cell = context.cell(NAND4)
+    deck = capacitance.render_ac(cell, context.netlist(NAND4), "A", state_of(B=0, C=1, D=1), context.thresholds)
     lines = deck.splitlines()
     for line in ["va a 0 dc 0 ac 1", "vb b 0 dc 0", "vc c 0 dc 1.2", "ac lin 1 1e+06 1e+06",
                  "alter @va[dc] = 0", "alter @va[dc] = 1.2", "let current = imag(i(va))"]:
@@ -136,15 +137,15 @@ def test_ac_deck(runner):
     (0.99, None), (1.01, "outside 0.1 fF to 1 pF"),
     (0.0, "not positive"), (-0.003, "not positive"),
 ])
-def test_capacitance_just_inside_and_just_past_the_limits(runner, monkeypatch, value, message):
+def test_capacitance_just_inside_and_just_past_the_limits(context, monkeypatch, value, message):
     def lines_of(tag):
         return block_lines(0.003, value) if tag.startswith("C.") else block_lines(0.003, 0.003)
     fake_run(monkeypatch, lines_of)
     if message is None:
-        assert capacitance.measure(runner, NAND4)["C"]["fall_capacitance"] == pytest.approx(value, rel=1e-5)
+        assert capacitance.measure(context, NAND4)["C"]["fall_capacitance"] == pytest.approx(value, rel=1e-5)
     else:
         with pytest.raises(CapacitanceError, match=f"sg13g2_nand4_1 pin C when A&B&D: fall capacitance .*{message}"):
-            capacitance.measure(runner, NAND4)
+            capacitance.measure(context, NAND4)
 
 
 # STATE PICK
@@ -160,8 +161,8 @@ A1_STATES = ["A2&!B1&!B2&!C1", "A2&!B1&B2&!C1", "A2&B1&!B2&!C1"]
     ({"A2&!B1&!B2&!C1": (3.3, 3.6), "A2&!B1&B2&!C1": (3.2, 3.4), "A2&B1&!B2&!C1": (3.1, 3.5)},
      "A2&!B1&!B2&!C1", "A2&!B1&!B2&!C1", "fall"),
 ])
-def test_largest_state_is_picked_in_either_order(runner, monkeypatch, values, rise_when, fall_when, larger):
-    cell = runner.cell(A221OI)
+def test_largest_state_is_picked_in_either_order(context, monkeypatch, values, rise_when, fall_when, larger):
+    cell = context.cell(A221OI)
     labels = {state.label: state.when for state in capacitance.sensitising_states(cell, "A1")}
     assert sorted(labels.values()) == A1_STATES
 
@@ -171,7 +172,7 @@ def test_largest_state_is_picked_in_either_order(runner, monkeypatch, values, ri
         return block_lines(rise * 1e-3, fall * 1e-3)
 
     fake_run(monkeypatch, lines_of)
-    pin = capacitance.measure(runner, A221OI)["A1"]
+    pin = capacitance.measure(context, A221OI)["A1"]
     rise = max(item[0] for item in values.values()) * 1e-3
     fall = max(item[1] for item in values.values()) * 1e-3
     assert (pin["rise_capacitance"], pin["fall_capacitance"]) == pytest.approx((rise, fall), rel=1e-5)
@@ -192,7 +193,7 @@ def test_pick_takes_each_edge_from_its_own_largest_state():
 
 # FAILED AND GARBLED OUTPUT
 
-def test_failed_meas_fails(runner, monkeypatch):
+def test_failed_meas_fails(context, monkeypatch):
     def lines_of(tag):
         lines = block_lines(0.003, 0.003)
         if tag.startswith("B."):
@@ -200,7 +201,7 @@ def test_failed_meas_fails(runner, monkeypatch):
         return lines
     fake_run(monkeypatch, lines_of)
     with pytest.raises(CapacitanceError, match=r"sg13g2_nand4_1 pin B when A&C&D: q1: meas tran q1 .* failed!"):
-        capacitance.measure(runner, NAND4)
+        capacitance.measure(context, NAND4)
 
 
 @pytest.mark.parametrize("line, message", [
@@ -208,7 +209,7 @@ def test_failed_meas_fails(runner, monkeypatch):
     ("q1                  =  -3.600000e-15 from=  5.00000e-11 to=  5.23000e-09", "deck failed: .*q1"),
     ("q1                  =", "deck failed: .*q1"),
 ])
-def test_garbled_line_fails(runner, monkeypatch, line, message):
+def test_garbled_line_fails(context, monkeypatch, line, message):
     def lines_of(tag):
         lines = block_lines(0.003, 0.003)
         if tag.startswith("D."):
@@ -216,42 +217,42 @@ def test_garbled_line_fails(runner, monkeypatch, line, message):
         return lines
     fake_run(monkeypatch, lines_of)
     with pytest.raises(CapacitanceError, match=f"sg13g2_nand4_1 pin D when A&B&C: {message}"):
-        capacitance.measure(runner, NAND4)
+        capacitance.measure(context, NAND4)
 
 
-def test_missing_block_fails(runner, monkeypatch):
+def test_missing_block_fails(context, monkeypatch):
     fake_run(monkeypatch, uniform(0.003, 0.003))
     monkeypatch.setattr(capacitance, "render_charge",
                         lambda *arguments: "* no blocks\n")
     with pytest.raises(CapacitanceError, match="sg13g2_nand4_1 pin A when B&C&D: no result block"):
-        capacitance.measure(runner, NAND4)
+        capacitance.measure(context, NAND4)
 
 
-def test_output_that_does_not_switch_fails(runner, monkeypatch):
+def test_output_that_does_not_switch_fails(context, monkeypatch):
     def lines_of(tag):
         output = (SUPPLY, SUPPLY, SUPPLY) if tag.startswith("A.") else (SUPPLY, 0.0, SUPPLY)
         return block_lines(0.003, 0.003, output)
     fake_run(monkeypatch, lines_of)
     with pytest.raises(CapacitanceError, match="sg13g2_nand4_1 pin A when B&C&D: Y at 1.2 V at mark 1, "
                                                "not within 1 % of 0 V"):
-        capacitance.measure(runner, NAND4)
+        capacitance.measure(context, NAND4)
 
 
 @pytest.mark.parametrize("drift, fails", [(0.009, False), (0.011, True)])
-def test_pin_current_still_flowing_fails(runner, monkeypatch, drift, fails):
+def test_pin_current_still_flowing_fails(context, monkeypatch, drift, fails):
     fake_run(monkeypatch, lambda tag: block_lines(0.003, 0.003, drift=drift))
     if fails:
         with pytest.raises(CapacitanceError, match="pin A when B&C&D: pin current still flows at the end of the rise"):
-            capacitance.measure(runner, NAND4)
+            capacitance.measure(context, NAND4)
     else:
-        assert capacitance.measure(runner, NAND4)["A"]["rise_capacitance"] == pytest.approx(0.003)
+        assert capacitance.measure(context, NAND4)["A"]["rise_capacitance"] == pytest.approx(0.003)
 
 
-def test_missing_netlist_fails(runner, monkeypatch):
+def test_missing_netlist_fails(context, monkeypatch):
     ran = fake_run(monkeypatch, uniform(0.003, 0.003))
-    monkeypatch.setattr(flow, "BUILD", ROOT / "build" / "absent")
+    monkeypatch.setattr(shared, "BUILD", ROOT / "build" / "absent")
     with pytest.raises(FlowError, match="sg13g2_nand4_1.spice is missing"):
-        capacitance.measure(runner, NAND4)
+        capacitance.measure(context, NAND4)
     assert ran == []
 
 
@@ -268,7 +269,7 @@ def test_garbled_ac_output_fails():
 
 # SECOND METHOD
 
-def test_charge_over_swing_agrees_with_the_small_signal_average(runner):
+def test_charge_over_swing_agrees_with_the_small_signal_average(context):
     # With B low and C, D high the output stays high and only the node between the A and B
     # n-channel devices floats. For pin A we measured the fall edge 0.03 % and the rise edge 5.7 %
     # below the small-signal average (rise 2.246 fF, fall 2.381 fF, AC 2.382 fF). The rise ends
@@ -276,8 +277,8 @@ def test_charge_over_swing_agrees_with_the_small_signal_average(runner):
     # which only leakage reaches. A 10 % bound holds both edges and misses any factor of 2.
     holding = state_of(B=0, C=1, D=1)
     sensitising = state_of(B=1, C=1, D=1)
-    charge = capacitance.charge_over_swing(runner, NAND4, {"A": [holding, sensitising]})["A"]
-    average = capacitance.ac_average(runner, NAND4, "A", holding)
+    charge = capacitance.charge_over_swing(context, NAND4, {"A": [holding, sensitising]})["A"]
+    average = capacitance.ac_average(context, NAND4, "A", holding)
 
     assert len(average["curve"]) == capacitance.AC_LEVELS
     for edge in ("rise", "fall"):

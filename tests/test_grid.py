@@ -41,3 +41,24 @@ def test_insert_keeps_the_axis_sorted():
 @pytest.mark.parametrize("count, index", [(2, 1), (3, 2), (5, 2), (9, 2)])
 def test_design_index(count, index):
     assert grid.design_index(count) == index
+
+
+# UNSEEN INTERVALS
+
+@pytest.mark.parametrize("slew_intervals, load_intervals", [(4, 4), (4, 6), (6, 4), (8, 8)])
+def test_unseen_intervals_hold_both_last_intervals_and_the_diagonal(slew_intervals, load_intervals):
+    chosen = set(grid.unseen_intervals(slew_intervals, load_intervals))
+    last_slew, last_load = slew_intervals - 1, load_intervals - 1
+    assert {(last_slew, j) for j in range(load_intervals)} <= chosen
+    assert {(i, last_load) for i in range(slew_intervals)} <= chosen
+    assert {(0, last_load), (last_slew, 0), (0, 0)} <= chosen
+    if slew_intervals >= load_intervals:
+        diagonal = {(i, round(i * last_load / last_slew)) for i in range(slew_intervals)}
+    else:
+        diagonal = {(round(j * last_slew / last_load), j) for j in range(load_intervals)}
+    assert diagonal <= chosen
+    assert len(chosen) < slew_intervals * load_intervals
+    slews = {i for i, _ in chosen}
+    loads = {j for _, j in chosen}
+    assert slews == set(range(slew_intervals)) and loads == set(range(load_intervals))
+    assert all(0 <= i < slew_intervals and 0 <= j < load_intervals for i, j in chosen)

@@ -3,9 +3,10 @@ import math
 
 import pytest
 
-from vaspread import flow, grid, spec
+from vaspread import grid, montecarlo, shared, spec
+from vaspread.stages import lvf
 
-QUANTITIES = flow.QUANTITIES
+QUANTITIES = shared.QUANTITIES
 SLEWS = [0.1, 0.4, 1.6]
 LOADS = [0.001, 0.004, 0.016]
 
@@ -33,7 +34,7 @@ def test_sigma_past_a_quarter_misses(bounds, share, misses):
     slew, load = 1.0, 0.01
     estimate = measured_at(slew, load, value, 0.0)["cell_rise"] * 1e3
     change = share * estimate / (1 - share)              # found - estimate = share * found
-    result = flow.lvf_miss(SLEWS, LOADS, tables(value), measured_at(slew, load, value, change), slew, load, bounds)
+    result = lvf.lvf_miss(SLEWS, LOADS, tables(value), measured_at(slew, load, value, change), slew, load, bounds)
     assert (result is not None) == misses
 
 
@@ -41,13 +42,13 @@ def test_sigma_past_a_quarter_misses(bounds, share, misses):
 def test_small_sigma_past_half_a_picosecond_misses(bounds, change, misses):
     value = 0.0008                                       # 0.8 ps sigma: the 0.5 ps floor rules
     slew, load = 0.2, 0.002
-    result = flow.lvf_miss(SLEWS, LOADS, tables(value), measured_at(slew, load, value, change), slew, load, bounds)
+    result = lvf.lvf_miss(SLEWS, LOADS, tables(value), measured_at(slew, load, value, change), slew, load, bounds)
     assert (result is not None) == misses
 
 
 def test_a_miss_adds_the_geometric_midpoints_around_the_point(bounds):
     value = 0.010
-    result = flow.lvf_miss(SLEWS, LOADS, tables(value), measured_at(1.0, 0.002, value, 5.0, "fall_transition"),
+    result = lvf.lvf_miss(SLEWS, LOADS, tables(value), measured_at(1.0, 0.002, value, 5.0, "fall_transition"),
                            1.0, 0.002, bounds)
     assert result["slew"] == grid.midpoints(SLEWS)[1]
     assert result["load"] == grid.midpoints(LOADS)[0]
@@ -56,7 +57,7 @@ def test_a_miss_adds_the_geometric_midpoints_around_the_point(bounds):
 
 def test_a_miss_in_the_last_interval_adds_its_midpoint(bounds):
     value = 0.010
-    result = flow.lvf_miss(SLEWS, LOADS, tables(value), measured_at(1.5, 0.015, value, -6.0), 1.5, 0.015, bounds)
+    result = lvf.lvf_miss(SLEWS, LOADS, tables(value), measured_at(1.5, 0.015, value, -6.0), 1.5, 0.015, bounds)
     assert result["slew"] == grid.midpoints(SLEWS)[-1]
     assert result["load"] == grid.midpoints(LOADS)[-1]
 
@@ -75,10 +76,10 @@ def sigma_surface(kind):
 
 def refine_with(tmp_path, monkeypatch, kind):
     build = tmp_path / "build"
-    monkeypatch.setattr(flow, "BUILD", build)
-    runner = flow.Flow(workers=1, progress=False)
+    monkeypatch.setattr(shared, "BUILD", build)
+    context = shared.Context(workers=1, progress=False)
     name = "sg13g2_inv_1"
-    cell = runner.cell(name)
+    cell = context.cell(name)
     arc = cell.arcs()[0]
     state = arc.states[0]
     slews, loads = grid.geometric(0.0186, 2.5074, 5), grid.geometric(0.001, 0.2, 5)
@@ -92,19 +93,19 @@ def refine_with(tmp_path, monkeypatch, kind):
 
     unseen = (grid.thirds(slews)[3], grid.thirds(loads)[3])
     records = [record(s, c, "grid") for s in slews for c in loads] + [record(*unseen, "unseen")]
-    flow.write_json(build / "nominal" / f"{name}.json", {"cell": name, "left_out": {}, "results": {},
+    shared.write_json(build / "nominal" / f"{name}.json", {"cell": name, "left_out": {}, "results": {},
                                                         "axes": {}, "sigma_axes": {"slew": slews, "load": loads}})
-    flow.write_json(build / "samples" / f"{name}.tables.json", {"cell": name, "points": records, "parameters": {}})
+    shared.write_json(build / "samples" / f"{name}.tables.json", {"cell": name, "points": records, "parameters": {}})
 
-    def run_samples(cell, nominal, wanted, run, run_seed, samples, merge=False):
+    def run_samples(context, cell, nominal, wanted, run, run_seed, samples, merge=False):
         path = build / "samples" / f"{name}.tables.json"
         data = json.loads(path.read_text())
         data["points"] += [record(s, c, "grid") for _, _, s, c, _ in wanted]
         path.write_text(json.dumps(data))
 
-    monkeypatch.setattr(runner, "run_samples", run_samples)
-    monkeypatch.setattr(runner, "ensure_nominal", lambda cell, nominal, wanted: nominal)
-    return runner.refine_sigma(name)
+    monkeypatch.setattr(montecarlo, "run_samples", run_samples)
+    monkeypatch.setattr(lvf, "ensure_nominal", lambda context, cell, nominal, wanted: nominal)
+    return lvf.run(context, name)
 
 
 def test_a_bump_along_slew_costs_one_new_slew_value(tmp_path, monkeypatch):

@@ -6,7 +6,8 @@ from types import SimpleNamespace
 import pytest
 
 from vaspread import decks, kit, logic, mismatch, simulate
-from vaspread.flow import QUANTITIES, REPEAT_TOLERANCE
+from vaspread.runs import REPEAT_TOLERANCE
+from vaspread.shared import QUANTITIES
 from vaspread.mismatch import MismatchError
 
 CASE = Path(__file__).resolve().parent / "cases" / "mismatch"
@@ -292,8 +293,8 @@ def test_drawn_sigmas_and_a_missing_draw():
 
 
 def test_design_point_is_the_middle_of_the_sigma_axes():
-    flow = SimpleNamespace(axes=lambda name: ([1, 2, 3, 4, 5], [10, 20, 30, 40, 50]))
-    assert mismatch.design_point(flow, "any") == (3, 30)
+    context = SimpleNamespace(axes=lambda name: ([1, 2, 3, 4, 5], [10, 20, 30, 40, 50]))
+    assert mismatch.design_point(context, "any") == (3, 30)
 
 
 # PERTURBATION RESULTS
@@ -382,15 +383,15 @@ def test_perturbation_with_a_failed_measurement_fails():
 def test_sensitivity_of_nand4_with_ngspice():
     source, catalog = real_kit()
     header = kit.read_header(source.liberty(catalog["header"]))
-    flow = SimpleNamespace(kit=source, thresholds=decks.Thresholds.of(header),
-                           context=simulate.Context.of(source), workers=WORKERS, progress=False,
-                           cell=lambda name: logic.cell(name, catalog),
-                           netlist=lambda name: kit.subcircuit(source.spice, name))
+    context = SimpleNamespace(kit=source, thresholds=decks.Thresholds.of(header),
+                              simulation=simulate.Context.of(source), workers=WORKERS, progress=False,
+                              cell=lambda name: logic.cell(name, catalog),
+                              netlist=lambda name: kit.subcircuit(source.spice, name))
     cell = logic.cell("sg13g2_nand4_1", catalog)
     arc = [item for item in cell.arcs() if item.related_pin == "A"][0]
     point = decks.Point(arc, arc.states[0], 18.6e-12, 1e-15, 400e-12, 300e-12, 20e-12)
-    result = mismatch.sensitivity(flow, cell, arc, arc.states[0], 0.0186, 0.001, point=point)
-    assert set(result["changes"]) == set(decks.devices(flow.netlist(cell.name)))
+    result = mismatch.sensitivity(context, cell, arc, arc.states[0], 0.0186, 0.001, point=point)
+    assert set(result["changes"]) == set(decks.devices(context.netlist(cell.name)))
     assert all(value > 0 for value in result["predicted"].values())
     top = result["changes"]["n.xdut.xn0.nsg13_lv_nmos"]
     off = result["changes"]["n.xdut.xp3.nsg13_lv_pmos"]

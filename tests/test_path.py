@@ -7,8 +7,8 @@ from types import SimpleNamespace
 import pytest
 
 from vaspread import kit, logic, simulate, spec
-from vaspread.checks import path
-from vaspread.checks.path import PathError
+from vaspread.checks import path, path_sta
+from vaspread.checks.path_sta import PathError
 
 CASE = Path(__file__).resolve().parent / "cases" / "path"
 LIBERTY = CASE / "cells.lib"
@@ -33,11 +33,11 @@ def kit_netlists(folder):
 def timed(tmp_path_factory):
     folder = tmp_path_factory.mktemp("sta")
     netlists = kit_netlists(folder / "netlists")
-    top, cells = path.read_netlist(CASE / "path.v")
-    constraints = path.read_constraints(CASE / "path.sdc")
-    path.write_subcircuits(netlists, cells, folder / "cells.subckt")
-    timing = path.run_sta(LIBERTY, CASE / "path.v", top, CASE / "path.sdc", folder / "cells.subckt",
-                          constraints, folder)
+    top, cells = path_sta.read_netlist(CASE / "path.v")
+    constraints = path_sta.read_constraints(CASE / "path.sdc")
+    path_sta.write_subcircuits(netlists, cells, folder / "cells.subckt")
+    timing = path_sta.run_sta(LIBERTY, CASE / "path.v", top, CASE / "path.sdc", folder / "cells.subckt",
+                              constraints, folder)
     return SimpleNamespace(folder=folder, netlists=netlists, constraints=constraints, timing=timing)
 
 
@@ -187,21 +187,21 @@ def test_aborted_deck_fails():
 
 def test_missing_emitted_deck_fails(tmp_path):
     with pytest.raises(PathError, match="OpenSTA wrote no deck rise_1.sp"):
-        path.read_emitted(tmp_path / "rise_1.sp")
+        path_sta.read_emitted(tmp_path / "rise_1.sp")
 
 
 def test_emitted_deck_without_stage_subckts_fails(timed, tmp_path):
     text = (timed.folder / "sta" / "rise_1.sp").read_text().replace("* Stage subckts", "* Stages")
     (tmp_path / "rise_1.sp").write_text(text)
     with pytest.raises(PathError, match="Stage subckts"):
-        path.read_emitted(tmp_path / "rise_1.sp")
+        path_sta.read_emitted(tmp_path / "rise_1.sp")
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_side_sources_match_case_analysis(timed, edge):
-    deck = path.read_emitted(timed.folder / "sta" / f"{edge}_1.sp")
+    deck = path_sta.read_emitted(timed.folder / "sta" / f"{edge}_1.sp")
     assert sorted(timed.timing.side.values()) == sorted(timed.constraints.case)
-    path.check_side_sources(deck, timed.timing.side, timed.constraints.case, SUPPLY)
+    path_sta.check_side_sources(deck, timed.timing.side, timed.constraints.case, SUPPLY)
     for pin, net in timed.timing.side.items():
         assert deck.sources[pin] == pytest.approx(timed.constraints.case[net] * SUPPLY)
 
@@ -210,46 +210,46 @@ def edited_deck(timed, tmp_path, old, new):
     text = (timed.folder / "sta" / "rise_1.sp").read_text()
     assert text.count(old) == 1
     (tmp_path / "rise_1.sp").write_text(text.replace(old, new))
-    return path.read_emitted(tmp_path / "rise_1.sp")
+    return path_sta.read_emitted(tmp_path / "rise_1.sp")
 
 
 def test_side_source_at_the_wrong_level_fails(timed, tmp_path):
     deck = edited_deck(timed, tmp_path, "v3 stage2/B1 0 1.200", "v3 stage2/B1 0 0.000")
     with pytest.raises(PathError, match="stage2/B1 is driven at 0 V, case analysis holds stage2_B1 at 1"):
-        path.check_side_sources(deck, timed.timing.side, timed.constraints.case, SUPPLY)
+        path_sta.check_side_sources(deck, timed.timing.side, timed.constraints.case, SUPPLY)
 
 
 def test_case_value_other_than_the_deck_fails(timed):
-    deck = path.read_emitted(timed.folder / "sta" / "rise_1.sp")
+    deck = path_sta.read_emitted(timed.folder / "sta" / "rise_1.sp")
     case = dict(timed.constraints.case, stage4_A1=1)
     with pytest.raises(PathError, match="stage4/A1 is driven at 0 V"):
-        path.check_side_sources(deck, timed.timing.side, case, SUPPLY)
+        path_sta.check_side_sources(deck, timed.timing.side, case, SUPPLY)
 
 
 def test_side_input_without_source_fails(timed, tmp_path):
     deck = edited_deck(timed, tmp_path, "v2 stage3/B 0 1.200\n", "")
     with pytest.raises(PathError, match="no source on side input stage3/B"):
-        path.check_side_sources(deck, timed.timing.side, timed.constraints.case, SUPPLY)
+        path_sta.check_side_sources(deck, timed.timing.side, timed.constraints.case, SUPPLY)
 
 
 def test_stray_source_fails(timed, tmp_path):
     deck = edited_deck(timed, tmp_path, "v4 stage1/VDD 0 1.200", "v4 stage1/VDD 0 1.000")
     with pytest.raises(PathError, match="stage1/VDD at 1 V"):
-        path.check_side_sources(deck, timed.timing.side, timed.constraints.case, SUPPLY)
+        path_sta.check_side_sources(deck, timed.timing.side, timed.constraints.case, SUPPLY)
 
 
 def test_side_input_without_case_analysis_fails(timed):
-    deck = path.read_emitted(timed.folder / "sta" / "rise_1.sp")
+    deck = path_sta.read_emitted(timed.folder / "sta" / "rise_1.sp")
     case = {port: value for port, value in timed.constraints.case.items() if port != "stage2_A2"}
     with pytest.raises(PathError, match="stage2/A2 .net stage2_A2. has no set_case_analysis"):
-        path.check_side_sources(deck, timed.timing.side, case, SUPPLY)
+        path_sta.check_side_sources(deck, timed.timing.side, case, SUPPLY)
 
 
 # OPENSTA
 
 def test_sta_times_the_conditional_arc_of_the_case_state(timed):
     pins = {pin: timed.constraints.case[net] for pin, net in timed.timing.side.items()}
-    for edge in path.EDGES:
+    for edge in path_sta.EDGES:
         arcs = timed.timing.arcs[edge]
         assert [(arc.instance, arc.from_pin) for arc in arcs] == \
             [("stage1", "A"), ("stage2", "C1"), ("stage3", "D"), ("stage4", "C1")]
@@ -284,7 +284,7 @@ def test_arc_sigmas_come_from_their_own_tables(timed):
 
 
 def test_sta_path_sigma_is_the_rss_of_arc_sigmas(timed):
-    for edge in path.EDGES:
+    for edge in path_sta.EDGES:
         rss = sum(arc.sigma_late ** 2 for arc in timed.timing.arcs[edge]) ** 0.5
         assert timed.timing.sigma[edge] == pytest.approx(rss, rel=1e-3)
 
@@ -302,7 +302,7 @@ def test_no_conditional_arc_for_the_state_fails(timed, tmp_path):
 
 
 def test_missing_sta_fails(timed, tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(path.shutil, "which", lambda name: None)
+    monkeypatch.setattr(path_sta.shutil, "which", lambda name: None)
     fake_simulation(monkeypatch, [])
     assert path.main([str(LIBERTY), str(timed.netlists), str(tmp_path / "out")]) == 1
     assert "sta" in capsys.readouterr().err
@@ -320,19 +320,19 @@ def test_garbled_sta_result_fails(timed, drop):
     kept = [line for line in text.splitlines() if not line.startswith(drop)]
     assert len(kept) < len(text.splitlines())
     with pytest.raises(PathError):
-        path.parse_timing("\n".join(kept))
+        path_sta.parse_timing("\n".join(kept))
 
 
 def test_dcalc_report_without_late_sigma_fails(timed):
     report = timed.timing.arcs["rise"][0].reports["max"]
     with pytest.raises(PathError, match="Delay sigma.late."):
-        path.read_dcalc(re.sub(r"Delay sigma\(late\) = .*", "", report), "A", "rise")
+        path_sta.read_dcalc(re.sub(r"Delay sigma\(late\) = .*", "", report), "A", "rise")
 
 
 # CASE FILES AND SUBCIRCUITS
 
 def test_constraints_of_the_case():
-    constraints = path.read_constraints(CASE / "path.sdc")
+    constraints = path_sta.read_constraints(CASE / "path.sdc")
     assert (constraints.start, constraints.end) == ("path_in", "path_out")
     assert constraints.transition > 0 and constraints.load > 0
     assert len(constraints.case) == 14
@@ -350,27 +350,27 @@ def test_constraints_of_the_case():
 def test_garbled_constraints_fail(tmp_path, line, message):
     (tmp_path / "path.sdc").write_text((CASE / "path.sdc").read_text() + line + "\n")
     with pytest.raises(PathError, match=message):
-        path.read_constraints(tmp_path / "path.sdc")
+        path_sta.read_constraints(tmp_path / "path.sdc")
 
 
 def test_subcircuit_comments_follow_every_instance_statement():
     text = "\n".join([".subckt cell Y A VDD VSS", "XP0 Y A VDD VDD pmos w=1u", "+ l=0.13u m=1",
                       "XN0 Y A VSS VSS nmos w=1u m=1", ".ends"])
-    assert path.annotate_subcircuits(text).splitlines() == [
+    assert path_sta.annotate_subcircuits(text).splitlines() == [
         ".subckt cell Y A VDD VSS", "XP0 Y A VDD VDD pmos w=1u", "+ l=0.13u m=1", "* cell",
         "XN0 Y A VSS VSS nmos w=1u m=1", "* cell", ".ends"]
 
 
 def test_subcircuit_without_ends_fails():
     with pytest.raises(PathError, match="no .ends"):
-        path.annotate_subcircuits(".subckt cell Y A VDD VSS\nXN0 Y A VSS VSS nmos m=1\n")
+        path_sta.annotate_subcircuits(".subckt cell Y A VDD VSS\nXN0 Y A VSS VSS nmos m=1\n")
 
 
 # DECK
 
 def test_deck_carries_the_state_sta_was_given(timed):
     header = kit.read_header(LIBERTY)
-    emitted = {edge: path.read_emitted(timed.folder / "sta" / f"{edge}_1.sp") for edge in path.EDGES}
+    emitted = {edge: path_sta.read_emitted(timed.folder / "sta" / f"{edge}_1.sp") for edge in path_sta.EDGES}
     cells = (timed.folder / "sta" / "rise_1.subckt").read_text()
     deck = path.render_deck(path.template(), 100042, emitted, cells, header, timed.constraints, timed.timing)
     assert deck.startswith("* path gate path_in to path_out seed 100042\n")
@@ -390,7 +390,7 @@ def test_deck_carries_the_state_sta_was_given(timed):
 
 def test_one_sample_runs_in_ngspice(timed, tmp_path, monkeypatch):
     header = kit.read_header(LIBERTY)
-    emitted = {edge: path.read_emitted(timed.folder / "sta" / f"{edge}_1.sp") for edge in path.EDGES}
+    emitted = {edge: path_sta.read_emitted(timed.folder / "sta" / f"{edge}_1.sp") for edge in path_sta.EDGES}
     cells = (timed.folder / "sta" / "rise_1.subckt").read_text()
     deck = path.render_deck(path.template(), spec.seed(1, 0), emitted, cells, header, timed.constraints,
                             timed.timing)

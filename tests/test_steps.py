@@ -4,10 +4,10 @@ import math
 import numpy as np
 import pytest
 
-from vaspread import flow, grid, simulate
+from vaspread import decks, grid, montecarlo, runs, shared, simulate, spec
 from vaspread.checks import steps
 from vaspread.checks.steps import StepError
-from vaspread.flow import QUANTITIES, point_key
+from vaspread.shared import QUANTITIES, point_key
 
 from conftest import add_netlist
 
@@ -27,14 +27,14 @@ def small(**changes):
 
 
 @pytest.fixture
-def runner(fresh_flow):
-    """A flow on a fresh build folder with a nominal result of nand4_1 at the smallest slew and load."""
+def context(fresh_flow):
+    """A run context on a fresh build folder with a nominal result of nand4_1 at the smallest slew and load."""
     add_netlist(fresh_flow, CELL)
     slews, loads = grid.geometric(0.0186, 2.5074, 5), grid.geometric(0.001, 0.05, 5)
     # Rounded from the nominal run of the point in the CI run of revision 5ab168f
     reference = {"settle_rise": 86e-12, "settle_fall": 194e-12, "cross_rise": 55e-12, "cross_fall": 108e-12,
                  "rise_transition": 21e-12, "fall_transition": 58e-12}
-    flow.write_json(flow.BUILD / "nominal" / f"{CELL}.json", {
+    shared.write_json(shared.BUILD / "nominal" / f"{CELL}.json", {
         "cell": CELL, "left_out": {}, "sigma_axes": {"slew": slews, "load": loads},
         "results": {point_key("A_Y_neg", "111", slews[0], loads[0]): reference}})
     return fresh_flow
@@ -43,10 +43,10 @@ def runner(fresh_flow):
 CAUSE = "v1: output at 0.6 V, not settled within 1 % of 0 V"
 
 
-def made_up_runs(runner, monkeypatch, failed=None, other_draw=False):
+def made_up_runs(context, monkeypatch, failed=None, other_draw=False):
     """A table run and fine runs without ngspice: the table reads 0.05 ps slow, a seed can fail or draw apart."""
     calls = []
-    table_seeds = [flow.spec.seed(1, k) for k in range(30)]
+    table_seeds = [spec.seed(1, k) for k in range(30)]
     slews, loads = grid.geometric(0.0186, 2.5074, 5), grid.geometric(0.001, 0.05, 5)
     record = {"arc": "A_Y_neg", "state": "111", "slew": slews[0], "load": loads[0], "kind": "grid",
               "seeds": table_seeds, "values": {quantity: [] for quantity in QUANTITIES}, "failures": []}
@@ -57,10 +57,10 @@ def made_up_runs(runner, monkeypatch, failed=None, other_draw=False):
         for quantity in QUANTITIES:
             record["values"][quantity].append((20 + seed % 10 + 0.05) * 1e-3)
     parameters = {str(seed): {"n.xdut.xn0.nsg13_lv_nmos": {"delvto": seed * 1e-6}} for seed in table_seeds}
-    flow.write_json(flow.BUILD / "samples" / f"{CELL}.tables.json",
+    shared.write_json(shared.BUILD / "samples" / f"{CELL}.tables.json",
                     {"cell": CELL, "run": "tables", "run_seed": 1, "points": [record], "parameters": parameters})
 
-    def run_points(self, cell, points, purpose, **options):
+    def run_points(context, cell, points, purpose, **options):
         calls.append((points, options))
         outcome = {}
         for seed in options["seeds"]:
@@ -74,7 +74,7 @@ def made_up_runs(runner, monkeypatch, failed=None, other_draw=False):
         return outcome, {seed: {"n.xdut.xn0.nsg13_lv_nmos": {"delvto": (seed + offset) * 1e-6}}
                          for seed in options["seeds"]}
 
-    monkeypatch.setattr(flow.Flow, "run_points", run_points)
+    monkeypatch.setattr(runs, "run_points", run_points)
     return calls
 
 
@@ -127,11 +127,11 @@ def test_unusable_draws_fail(deck, fine, message):
 
 # SETTINGS
 
-def test_the_list_holds_eight_points_of_the_catalog(runner):
+def test_the_list_holds_eight_points_of_the_catalog(context):
     assert (SETTINGS["factor"], SETTINGS["samples"]) == (4, 25)
     assert len(SETTINGS["points"]) == 8
     for entry in SETTINGS["points"]:
-        steps.find(runner.cell(entry["cell"]), entry["arc"], entry["state"])
+        steps.find(context.cell(entry["cell"]), entry["arc"], entry["state"])
 
 
 def test_missing_section_fails(tmp_path):
@@ -176,9 +176,9 @@ def test_missing_section_fails_the_command(tmp_path, monkeypatch, capsys):
     ({"state": "110"}, "arc A_Y_neg of sg13g2_nand4_1 has no state 110 (it has 111)"),
     ({"load_index": 5}, "outside the 5 by 5 LVF axes"),
     ({"slew_index": 1}, "no nominal run at 0.0633783 ns, 0.001 pF")])
-def test_a_point_that_cannot_be_built_fails_by_name(runner, monkeypatch, changes, message):
-    calls = made_up_runs(runner, monkeypatch)
-    rows, failures, _ = steps.check(runner, small(**changes))
+def test_a_point_that_cannot_be_built_fails_by_name(context, monkeypatch, changes, message):
+    calls = made_up_runs(context, monkeypatch)
+    rows, failures, _ = steps.check(context, small(**changes))
     entry = {**POINT, **changes}
     assert rows == [] and calls == []
     assert len(failures) == 1
@@ -188,21 +188,21 @@ def test_a_point_that_cannot_be_built_fails_by_name(runner, monkeypatch, changes
     assert not steps.verdict(rows, failures)[1]
 
 
-def test_missing_nominal_result_fails(runner, monkeypatch):
-    (flow.BUILD / "nominal" / f"{CELL}.json").unlink()
-    made_up_runs(runner, monkeypatch)
-    _, failures, _ = steps.check(runner, small())
+def test_missing_nominal_result_fails(context, monkeypatch):
+    (shared.BUILD / "nominal" / f"{CELL}.json").unlink()
+    made_up_runs(context, monkeypatch)
+    _, failures, _ = steps.check(context, small())
     assert len(failures) == 1
     assert failures[0].endswith(f"{CELL}.json is missing; run the nominal stage first")
 
 
-def test_only_the_fine_copy_runs_and_it_takes_the_table_seeds(runner, monkeypatch):
-    calls = made_up_runs(runner, monkeypatch)
-    rows, failures, notes = steps.check(runner, small())
+def test_only_the_fine_copy_runs_and_it_takes_the_table_seeds(context, monkeypatch):
+    calls = made_up_runs(context, monkeypatch)
+    rows, failures, notes = steps.check(context, small())
     (fine, options), = calls
-    planned, _ = steps.plan(runner, small())
+    planned, _ = steps.plan(context, small())
     deck = [point for point, _ in planned[CELL][1]]
-    assert fine == [dataclasses.replace(deck[0], steps=4 * flow.decks.STEPS_SAMPLE,
+    assert fine == [dataclasses.replace(deck[0], steps=4 * decks.STEPS_SAMPLE,
                                         step_rise=deck[0].step("rise") / 4, step_fall=deck[0].step("fall") / 4)]
     assert fine[0].step("rise") == deck[0].step("rise") / 4 and fine[0].step("fall") == deck[0].step("fall") / 4
     assert options["seeds"] == SEEDS and options["model"] == "mismatch"
@@ -211,43 +211,43 @@ def test_only_the_fine_copy_runs_and_it_takes_the_table_seeds(runner, monkeypatc
     assert all(row["shift_ps"] == pytest.approx(0.05) and row["passed"] for row in rows)
 
 
-def test_another_draw_at_the_fine_steps_fails(runner, monkeypatch):
-    made_up_runs(runner, monkeypatch, other_draw=True)
-    _, failures, _ = steps.check(runner, small())
+def test_another_draw_at_the_fine_steps_fails(context, monkeypatch):
+    made_up_runs(context, monkeypatch, other_draw=True)
+    _, failures, _ = steps.check(context, small())
     assert failures == [f"{CELL} seed {seed}: the fine decks did not read back the table run's device parameters"
                         for seed in SEEDS]
 
 
-def test_missing_table_run_fails(runner, monkeypatch):
-    made_up_runs(runner, monkeypatch)
-    (flow.BUILD / "samples" / f"{CELL}.tables.json").unlink()
-    rows, failures, _ = steps.check(runner, small())
+def test_missing_table_run_fails(context, monkeypatch):
+    made_up_runs(context, monkeypatch)
+    (shared.BUILD / "samples" / f"{CELL}.tables.json").unlink()
+    rows, failures, _ = steps.check(context, small())
     assert rows == [] and len(failures) == 1
     assert failures[0].endswith(f"{CELL}.tables.json is missing; run the sample stage first")
 
 
-def test_table_run_with_other_seeds_fails(runner, monkeypatch):
-    made_up_runs(runner, monkeypatch)
-    path = flow.BUILD / "samples" / f"{CELL}.tables.json"
-    data = flow.read_json(path, "sample")
+def test_table_run_with_other_seeds_fails(context, monkeypatch):
+    made_up_runs(context, monkeypatch)
+    path = shared.BUILD / "samples" / f"{CELL}.tables.json"
+    data = shared.read_json(path, "sample")
     data["points"][0]["seeds"] = [seed + 1 for seed in data["points"][0]["seeds"]]
-    flow.write_json(path, data)
-    _, failures, _ = steps.check(runner, small())
+    shared.write_json(path, data)
+    _, failures, _ = steps.check(context, small())
     assert failures == [f"{CELL} A_Y_neg 111 at 0.0186 ns, 0.001 pF: the table run's first seeds are not "
                         f"100000 to 100002"]
 
 
 @pytest.mark.parametrize("failed_steps", [12, 48])
-def test_a_failed_draw_fails_the_command_by_name(runner, monkeypatch, tmp_path, capsys, failed_steps):
+def test_a_failed_draw_fails_the_command_by_name(context, monkeypatch, tmp_path, capsys, failed_steps):
     path = tmp_path / "checks.toml"
     path.write_text(steps.CHECKS.read_text().split("# Design points")[0] +
                     'points = [{ cell = "sg13g2_nand4_1", arc = "A_Y_neg", state = "111", '
                     'slew_index = 0, load_index = 0 }]\n')
     monkeypatch.setattr(steps, "CHECKS", path)
-    made_up_runs(runner, monkeypatch)
+    made_up_runs(context, monkeypatch)
     assert steps.main(["--jobs", "1"]) == 0
     assert capsys.readouterr().out.splitlines()[-1].startswith("steps: PASS, 4 comparisons within bound")
-    made_up_runs(runner, monkeypatch, failed=(failed_steps, 100013))
+    made_up_runs(context, monkeypatch, failed=(failed_steps, 100013))
     assert steps.main(["--jobs", "1"]) == 1
     output = capsys.readouterr().out.splitlines()
     where = f"{CELL} A_Y_neg 111 at 0.0186 ns, 0.001 pF"
@@ -258,21 +258,21 @@ def test_a_failed_draw_fails_the_command_by_name(runner, monkeypatch, tmp_path, 
     assert output[-1] == "steps: FAIL, nothing compared, 1 other failure"
 
 
-def test_a_table_failure_after_the_checked_seeds_leaves_them_in_line(runner, monkeypatch):
-    made_up_runs(runner, monkeypatch, failed=(12, 100003))
-    rows, failures, _ = steps.check(runner, small())
+def test_a_table_failure_after_the_checked_seeds_leaves_them_in_line(context, monkeypatch):
+    made_up_runs(context, monkeypatch, failed=(12, 100003))
+    rows, failures, _ = steps.check(context, small())
     assert failures == [] and len(rows) == 4
     assert all(row["shift_ps"] == pytest.approx(0.05) for row in rows)
 
 
 # NGSPICE
 
-def test_nand4_at_the_smallest_slew_and_load_with_ngspice(runner, monkeypatch):
-    cell = runner.cell(CELL)
-    nominal = flow.read_json(flow.BUILD / "nominal" / f"{CELL}.json", "nominal")
+def test_nand4_at_the_smallest_slew_and_load_with_ngspice(context, monkeypatch):
+    cell = context.cell(CELL)
+    nominal = shared.read_json(shared.BUILD / "nominal" / f"{CELL}.json", "nominal")
     arc = [item for item in cell.arcs() if item.name == "A_Y_neg"][0]
     slews, loads = nominal["sigma_axes"]["slew"], nominal["sigma_axes"]["load"]
-    runner.run_samples(cell, nominal, [(arc, arc.states[0], slews[0], loads[0], "grid")], "tables", 1, range(3))
+    montecarlo.run_samples(context, cell, nominal, [(arc, arc.states[0], slews[0], loads[0], "grid")], "tables", 1, range(3))
     rows_of_runs = []
     original = simulate.run
 
@@ -282,7 +282,7 @@ def test_nand4_at_the_smallest_slew_and_load_with_ngspice(runner, monkeypatch):
         return results
 
     monkeypatch.setattr(simulate, "run", counted)
-    rows, failures, notes = steps.check(runner, small())
+    rows, failures, notes = steps.check(context, small())
     print("\n".join(steps.lines(small(), rows, failures, notes)))
     assert failures == [] and notes == []
     assert len(rows) == 4

@@ -2,14 +2,17 @@ import argparse
 import sys
 import time
 
-from . import flow
+from . import logic, shared, spec
+from .kit import KitError
+from .stages import capacitance, independent, lvf, maxload, nominal, prepare, reduce, sample, write
 
-STAGES = ["prepare", "maxload", "nominal", "capacitance", "sample", "lvf", "independent", "reduce", "write"]
+STAGES = {"prepare": prepare, "maxload": maxload, "nominal": nominal, "capacitance": capacitance, "sample": sample,
+          "lvf": lvf, "independent": independent, "reduce": reduce, "write": write}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="vaspread")
-    parser.add_argument("stage", choices=STAGES + ["lib"], help="one stage, or lib for all of them in order")
+    parser.add_argument("stage", choices=list(STAGES) + ["lib"], help="one stage, or lib for all of them in order")
     parser.add_argument("--cells", nargs="*", help="cells to run (default: the CI set of the catalog)")
     parser.add_argument("--jobs", type=int, default=None, help="worker processes (default: one per core)")
     parser.add_argument("--quiet", action="store_true", help="no progress bar")
@@ -17,39 +20,27 @@ def main(argv=None):
     parser.add_argument("--design-point", action="store_true",
                         help="sample: only the design point, merged into the existing samples")
     arguments = parser.parse_args(argv)
-    stages = STAGES if arguments.stage == "lib" else [arguments.stage]
+    stages = list(STAGES) if arguments.stage == "lib" else [arguments.stage]
     try:
-        runner = flow.Flow(workers=arguments.jobs, progress=not arguments.quiet)
-        cells = arguments.cells or runner.catalog["ci"]
+        context = shared.Context(workers=arguments.jobs, progress=not arguments.quiet)
+        cells = arguments.cells or context.catalog["ci"]
         for stage in stages:
             started = time.monotonic()
             if stage == "prepare":
-                runner.prepare(cells)
+                prepare.run(context, cells)
             elif stage == "write":
-                path, left = runner.write(cells)
-                print(f"vaspread write: {path.relative_to(flow.ROOT)}")
+                path, left = write.run(context, cells)
+                print(f"vaspread write: {path.relative_to(spec.ROOT)}")
                 for arc, cause in sorted(left.items()):
                     print(f"vaspread write: left out {arc}: {cause}")
+            elif stage == "sample" and (arguments.arcs or arguments.design_point):
+                for name in cells:
+                    sample.resample(context, name, arguments.arcs, arguments.design_point)
             else:
                 for name in cells:
-                    if stage == "maxload":
-                        runner.maxload(name)
-                    elif stage == "nominal":
-                        runner.nominal(name)
-                    elif stage == "capacitance":
-                        runner.capacitance(name)
-                    elif stage == "sample" and (arguments.arcs or arguments.design_point):
-                        runner.resample(name, arguments.arcs, arguments.design_point)
-                    elif stage == "sample":
-                        runner.monte_carlo(name, "tables")
-                    elif stage == "lvf":
-                        runner.refine_sigma(name)
-                    elif stage == "independent":
-                        runner.monte_carlo(name, "independent")
-                    elif stage == "reduce":
-                        runner.reduce(name)
+                    STAGES[stage].run(context, name)
             print(f"vaspread {stage}: done in {time.monotonic() - started:.0f} s", flush=True)
-    except (flow.FlowError, flow.KitError, flow.spec.SpecError, flow.logic.LogicError) as error:
+    except (shared.FlowError, KitError, spec.SpecError, logic.LogicError) as error:
         print(f"vaspread {arguments.stage}: {error}", file=sys.stderr)
         return 1
     return 0

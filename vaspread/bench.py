@@ -4,8 +4,8 @@ import json
 import sys
 import time
 
-from . import decks, simulate, spec
-from .flow import BUILD, Flow, read_json
+from . import decks, montecarlo, simulate, spec
+from .shared import BUILD, Context, read_json
 
 BENCH_RUN_SEED = 9                   # a seed of its own, so no table deck is reused from the cache
 DECKS = 4
@@ -16,26 +16,26 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--cell", default="sg13g2_a221oi_1")
     arguments = parser.parse_args(argv)
-    runner = Flow(workers=arguments.jobs, progress=False)
-    cell = runner.cell(arguments.cell)
+    context = Context(workers=arguments.jobs, progress=False)
+    cell = context.cell(arguments.cell)
     nominal = read_json(BUILD / "nominal" / f"{cell.name}.json", "nominal")
     slews, loads = nominal["sigma_axes"]["slew"], nominal["sigma_axes"]["load"]
-    states = runner.states(cell)
+    states = context.states(cell)
     wanted = [(arc, state, s, c, "grid") for arc, state in states[::max(1, len(states) // 5)][:5]
               for s in slews for c in loads]
-    points = [point for point, _ in runner.sample_points(cell, nominal, wanted)]
-    netlist = runner.netlist(cell.name)
-    texts = [decks.render(cell, netlist, points, runner.thresholds, "bench", model="mismatch",
+    points = [point for point, _ in montecarlo.sample_points(context, cell, nominal, wanted)]
+    netlist = context.netlist(cell.name)
+    texts = [decks.render(cell, netlist, points, context.thresholds, "bench", model="mismatch",
                           seed=spec.seed(BENCH_RUN_SEED, k)) for k in range(DECKS)]
-    short = [decks.render(cell, netlist, points[:1], runner.thresholds, "bench start", model="mismatch",
+    short = [decks.render(cell, netlist, points[:1], context.thresholds, "bench start", model="mismatch",
                           seed=spec.seed(BENCH_RUN_SEED, k)) for k in range(DECKS)]
-    context = runner.context
+    simulation = context.simulation
 
     def timed(batch):
         start = time.perf_counter()
         with concurrent.futures.ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
-            results = list(pool.map(simulate.execute, batch, [()] * len(batch), [context.spiceinit] * len(batch),
-                                    [context.kit_root] * len(batch), [context.kit_name] * len(batch),
+            results = list(pool.map(simulate.execute, batch, [()] * len(batch), [simulation.spiceinit] * len(batch),
+                                    [simulation.kit_root] * len(batch), [simulation.kit_name] * len(batch),
                                     [str(BUILD / "run")] * len(batch)))
         for result in results:
             if "error" in result:
@@ -54,7 +54,7 @@ def main(argv=None):
           f"input edge) {per_point * 1e3:.1f} ms at {rows:.0f} time points")
 
     total = 0.0
-    for name in runner.catalog["ci"]:
+    for name in context.catalog["ci"]:
         path = BUILD / "samples" / f"{name}.tables.json"
         if path.is_file():
             data = json.loads(path.read_text())

@@ -4,8 +4,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import decks, grid, simulate
-from .flow import BUILD, QUANTITIES, REPEAT_TOLERANCE, read_json
+from . import decks, grid, shared, simulate
+from .runs import REPEAT_TOLERANCE, nominal_point, run_points
+from .shared import QUANTITIES
 
 TYPES = ("nmos", "pmos")
 KIT_PARAMETERS = ("delvto", "factuo", "dw", "dl")
@@ -188,14 +189,14 @@ def hand_estimate(sigmas, arc, edge, delay_ps, slew_ps, thresholds):
 
 # SENSITIVITY
 
-def design_point(flow, name):
+def design_point(context, name):
     """Slew in ns and load in pF at the design index of the sigma axes."""
-    slews, loads = flow.axes(name)
+    slews, loads = context.axes(name)
     return slews[grid.design_index(len(slews))], loads[grid.design_index(len(loads))]
 
 
-def resolve(flow, cell, arc, state):
-    cell = flow.cell(cell) if isinstance(cell, str) else cell
+def resolve(context, cell, arc, state):
+    cell = context.cell(cell) if isinstance(cell, str) else cell
     if isinstance(arc, str):
         arcs = [item for item in cell.arcs() if item.name == arc]
         if not arcs:
@@ -209,12 +210,12 @@ def resolve(flow, cell, arc, state):
     return cell, arc, state
 
 
-def point_of(flow, cell, arc, state, slew_ns, load_pf):
+def point_of(context, cell, arc, state, slew_ns, load_pf):
     """The point with windows from the nominal run's neighbours, else from the load search."""
-    evaluations = read_json(BUILD / "maxload" / f"{cell.name}.json", "maximum load")["evaluations"]
-    nominal = BUILD / "nominal" / f"{cell.name}.json"
-    results = read_json(nominal, "nominal")["results"] if nominal.is_file() else {}
-    return flow.nominal_point(arc, state, slew_ns, load_pf, results, evaluations)
+    evaluations = shared.read_json(shared.BUILD / "maxload" / f"{cell.name}.json", "maximum load")["evaluations"]
+    nominal = shared.BUILD / "nominal" / f"{cell.name}.json"
+    results = shared.read_json(nominal, "nominal")["results"] if nominal.is_file() else {}
+    return nominal_point(context, arc, state, slew_ns, load_pf, results, evaluations)
 
 
 def perturbation_jobs(cell, netlist, point, sigmas, thresholds, model="nominal"):
@@ -291,15 +292,15 @@ def read_perturbations(point, sigmas, results, thresholds):
     return reference, changes
 
 
-def sensitivity(flow, cell, arc, state, slew_ns, load_pf, point=None):
+def sensitivity(context, cell, arc, state, slew_ns, load_pf, point=None):
     """First-order sigma in ps of the four quantities at one point, from +1 sigma runs of every device parameter."""
-    cell, arc, state = resolve(flow, cell, arc, state)
-    netlist = flow.netlist(cell.name)
-    sigmas = device_sigmas(netlist, kit_parameters(flow.kit))
-    thresholds = flow.thresholds
-    point = point or point_of(flow, cell, arc, state, slew_ns, load_pf)
+    cell, arc, state = resolve(context, cell, arc, state)
+    netlist = context.netlist(cell.name)
+    sigmas = device_sigmas(netlist, kit_parameters(context.kit))
+    thresholds = context.thresholds
+    point = point or point_of(context, cell, arc, state, slew_ns, load_pf)
     jobs = perturbation_jobs(cell, netlist, point, sigmas, thresholds)
-    results = simulate.run(jobs, flow.context, flow.workers, flow.progress, f"{cell.name} sensitivity")
+    results = simulate.run(jobs, context.simulation, context.workers, context.progress, f"{cell.name} sensitivity")
     nominal, changes = read_perturbations(point, sigmas, results, thresholds)
     return {"point": point.tag, "nominal": {key: nominal[key] * 1e12 for key in QUANTITIES},
             "changes": changes, "predicted": predict(changes)}
@@ -338,10 +339,10 @@ def drawn_sigmas(parameters):
     return result
 
 
-def monte_carlo(flow, cell, point, seeds, read_parameters=False):
+def monte_carlo(context, cell, point, seeds, read_parameters=False):
     """Local-mismatch sigma in ps per quantity at one point, and the drawn parameters per seed."""
-    outcome, parameters = flow.run_points(cell, [point], "mismatch check", model="mismatch", seeds=seeds,
-                                          read_parameters=read_parameters)
+    outcome, parameters = run_points(context, cell, [point], "mismatch check", model="mismatch", seeds=seeds,
+                                     read_parameters=read_parameters)
     return sample_sigmas(outcome, point.tag), parameters
 
 

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import mismatch, spec, stats
-from .flow import BUILD, Flow, FlowError, read_json
+from .shared import BUILD, Context, FlowError, read_json
 from .spec import ROOT
 
 REPORT = BUILD / "report" / "report.md"
@@ -29,14 +29,14 @@ def revision():
     return (result.stdout.strip() or "no commit") + (" with uncommitted changes" if dirty else "")
 
 
-def applied_parameters(runner, cells):
+def applied_parameters(context, cells):
     """Sigma of every drawn parameter over the table run, against the kit's formula for that device."""
-    kit = mismatch.kit_parameters(runner.kit)
+    kit = mismatch.kit_parameters(context.kit)
     rows = []
     for name in cells:
         samples = read_json(BUILD / "samples" / f"{name}.tables.json", "sample")
         drawn = mismatch.drawn_sigmas(samples["parameters"])
-        expected = mismatch.device_sigmas(runner.netlist(name), kit)
+        expected = mismatch.device_sigmas(context.netlist(name), kit)
         for device, values in sorted(drawn.items()):
             for parameter, sigma in sorted(values.items()):
                 formula = expected[device]["sigma"][parameter]
@@ -77,9 +77,9 @@ def ordering_section(rows):
 
 
 def main(argv=None):
-    runner = Flow(progress=False)
+    context = Context(progress=False)
     configuration = spec.load()
-    cells = runner.catalog["ci"]
+    cells = context.catalog["ci"]
     out = [f"# Vaspread run report", "",
            f"Made by `python -m vaspread.report` from `build/` at revision {revision()}, cells "
            f"{', '.join(cells)}.", ""]
@@ -99,7 +99,7 @@ def main(argv=None):
                 "Sigma over the table run's samples of each device's drawn value, read back from the run, against "
                 "the kit's formula for that device.", "",
                 table(["cell", "device", "parameter", "kit sigma", "drawn sigma", "ratio"],
-                      applied_parameters(runner, cells)), ""]
+                      applied_parameters(context, cells)), ""]
     except (FlowError, mismatch.MismatchError, KeyError) as error:
         out += ["## Statistical parameters as ngspice applied them", "", f"Not available: {error}", ""]
 
@@ -129,7 +129,7 @@ def main(argv=None):
     path = optional(BUILD / "path" / "path.json")
     try:
         from .checks import consistency
-        failures, points = consistency.check(BUILD / "lib" / f"{runner.library_name()}.lib", BUILD / "reduced")
+        failures, points = consistency.check(BUILD / "lib" / f"{context.library_name()}.lib", BUILD / "reduced")
         gates.insert(0, ["Liberty consistency", f"{points} points, {len(failures)} differ", "exact",
                          "pass" if not failures and points else "fail"])
     except Exception as error:

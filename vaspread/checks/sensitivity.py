@@ -6,13 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import flow as flow_module
-from .. import mismatch
+from .. import mismatch, shared
 from ..grid import design_index
 from ..spec import ROOT
 
 CHECKS = ROOT / "spec" / "checks.toml"
-QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+QUANTITIES = shared.QUANTITIES
 
 
 class SensitivityError(Exception):
@@ -48,19 +47,19 @@ def main(argv=None):
     try:
         checks = read_checks()
         bound = checks["sigma_pct"] / 100
-        runner = flow_module.Flow(workers=arguments.jobs, progress=False)
+        context = shared.Context(workers=arguments.jobs, progress=False)
         rows, failed = [], False
         for entry in checks["points"]:
-            nominal = flow_module.read_json(flow_module.BUILD / "nominal" / f"{entry['cell']}.json", "nominal")
+            nominal = shared.read_json(shared.BUILD / "nominal" / f"{entry['cell']}.json", "nominal")
             slews, loads = nominal["sigma_axes"]["slew"], nominal["sigma_axes"]["load"]
             slew, load = slews[design_index(len(slews))], loads[design_index(len(loads))]
-            prediction = mismatch.sensitivity(runner, entry["cell"], entry["arc"], entry["state"], slew, load)
-            measured = table_sigmas(flow_module.BUILD / "samples" / f"{entry['cell']}.tables.json",
+            prediction = mismatch.sensitivity(context, entry["cell"], entry["arc"], entry["state"], slew, load)
+            measured = table_sigmas(shared.BUILD / "samples" / f"{entry['cell']}.tables.json",
                                     entry["arc"], entry["state"], slew, load)
             result = mismatch.compare(prediction["predicted"], measured, bound)
             failed |= not result["passed"]
             rows.append({**entry, "slew": slew, "load": load, **result})
-    except (SensitivityError, mismatch.MismatchError, flow_module.FlowError, OSError, KeyError) as error:
+    except (SensitivityError, mismatch.MismatchError, shared.FlowError, OSError, KeyError) as error:
         print(f"sensitivity: {error!r}")
         return 1
     print(f"sensitivity: table sigma against the first-order prediction, within {bound:.0%} both ways")

@@ -203,16 +203,15 @@ def ratio_failures(points, cache, nominal_folder):
 
 
 def hand_estimator():
-    from .. import flow as flow_module
-    from .. import mismatch
-    runner = flow_module.Flow(progress=False)
-    parameters = mismatch.kit_parameters(runner.kit)
-    thresholds = runner.thresholds
+    from .. import mismatch, shared
+    context = shared.Context(progress=False)
+    parameters = mismatch.kit_parameters(context.kit)
+    thresholds = context.thresholds
     memo = {}
 
     def estimate(cell, arc_name, state, edge, slew, load, delay_ps):
         if cell not in memo:
-            memo[cell] = (runner.cell(cell), mismatch.device_sigmas(runner.netlist(cell), parameters))
+            memo[cell] = (context.cell(cell), mismatch.device_sigmas(context.netlist(cell), parameters))
         catalog, sigmas = memo[cell]
         arc = next(item for item in catalog.arcs() if item.name == arc_name)
         return mismatch.hand_estimate(sigmas, arc, edge, delay_ps, slew * 1e3, thresholds)

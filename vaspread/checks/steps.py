@@ -6,12 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import flow as flow_module
-from .. import kit, logic, simulate, spec
+from .. import kit, logic, montecarlo, runs, shared, simulate, spec
 from ..spec import ROOT
 
 CHECKS = ROOT / "spec" / "checks.toml"
-QUANTITIES = flow_module.QUANTITIES
+QUANTITIES = shared.QUANTITIES
 KEYS = ("factor", "samples", "mean_pct", "mean_ps", "sigma_pct", "sigma_ps", "points")
 POINT_KEYS = ("cell", "arc", "state", "slew_index", "load_index")
 
@@ -138,7 +137,7 @@ def find(cell, arc_name, state_label):
     return arcs[arc_name], states[state_label]
 
 
-def plan(runner, settings):
+def plan(context, settings):
     """The listed points as the table run builds them, grouped by cell, and every point that cannot be built."""
     planned, problems, seen = {}, [], set()
     for entry in settings["points"]:
@@ -150,17 +149,17 @@ def plan(runner, settings):
             continue
         seen.add(key)
         try:
-            cell = runner.cell(cell_name)
+            cell = context.cell(cell_name)
             arc, state = find(cell, entry["arc"], entry["state"])
-            nominal = flow_module.read_json(flow_module.BUILD / "nominal" / f"{cell_name}.json", "nominal")
+            nominal = shared.read_json(shared.BUILD / "nominal" / f"{cell_name}.json", "nominal")
             if arc.name in nominal["left_out"]:
                 raise StepError(f"arc left out of the nominal run: {nominal['left_out'][arc.name]}")
             slews, loads = nominal["sigma_axes"]["slew"], nominal["sigma_axes"]["load"]
             if not (0 <= i < len(slews) and 0 <= j < len(loads)):
                 raise StepError(f"outside the {len(slews)} by {len(loads)} LVF axes")
             slew, load = slews[i], loads[j]
-            point, _ = runner.sample_points(cell, nominal, [(arc, state, slew, load, "grid")])[0]
-        except (StepError, flow_module.FlowError, logic.LogicError, KeyError) as error:
+            point, _ = montecarlo.sample_points(context, cell, nominal, [(arc, state, slew, load, "grid")])[0]
+        except (StepError, shared.FlowError, logic.LogicError, KeyError) as error:
             problems.append(f"{name}: {error}")
             continue
         where = f"{cell_name} {arc.name} {state.label} at {slew:g} ns, {load:g} pF"
@@ -170,8 +169,8 @@ def plan(runner, settings):
 
 def table_draws(samples, point, seeds, where):
     """Values in ps per quantity of one point over the first seeds of the table run, as it wrote them."""
-    key = flow_module.point_key(point.arc.name, point.state.label, float(f"{point.slew * 1e9:.6g}"),
-                                float(f"{point.load * 1e12:.6g}"))
+    key = shared.point_key(point.arc.name, point.state.label, float(f"{point.slew * 1e9:.6g}"),
+                           float(f"{point.load * 1e12:.6g}"))
     record = samples["records"].get(key)
     if record is None:
         raise StepError(f"{where}: the table run holds no samples of this point")
@@ -187,32 +186,32 @@ def table_draws(samples, point, seeds, where):
     return values
 
 
-def check(runner, settings):
+def check(context, settings):
     """Rows of figures per point and quantity, failures by name, and notes of retried draws.
 
     The values at the decks' own step are the table run's, for its first seeds; only the fine decks
     are run here, on the same draws.
     """
-    planned, failures = plan(runner, settings)
+    planned, failures = plan(context, settings)
     if failures:
         return [], failures, []
     factor = settings["factor"]
-    seeds = [spec.seed(runner.spec["samples"]["tables_seed"], k) for k in range(settings["samples"])]
+    seeds = [spec.seed(context.spec["samples"]["tables_seed"], k) for k in range(settings["samples"])]
     rows, notes = [], []
     for cell, items in planned.values():
         try:
-            samples = flow_module.read_json(flow_module.BUILD / "samples" / f"{cell.name}.tables.json", "sample")
-        except flow_module.FlowError as error:
+            samples = shared.read_json(shared.BUILD / "samples" / f"{cell.name}.tables.json", "sample")
+        except shared.FlowError as error:
             failures.append(str(error))
             continue
-        samples["records"] = {flow_module.point_key(r["arc"], r["state"], r["slew"], r["load"]): r
+        samples["records"] = {shared.point_key(r["arc"], r["state"], r["slew"], r["load"]): r
                               for r in samples["points"]}
         points = [point for point, _ in items]
         # The fine copy takes the deck's own step of each run divided by the factor, whatever set it.
         fine = [dataclasses.replace(point, steps=point.steps * factor, step_rise=point.step("rise") / factor,
                                     step_fall=point.step("fall") / factor) for point in points]
-        outcome, drawn = runner.run_points(cell, fine, "step check", model="mismatch", seeds=seeds,
-                                           read_parameters=True, label=f"{cell.name} steps x{factor}")
+        outcome, drawn = runs.run_points(context, cell, fine, "step check", model="mismatch", seeds=seeds,
+                                         read_parameters=True, label=f"{cell.name} steps x{factor}")
 
         bad_seeds = set()
         for point, where in items:
@@ -272,9 +271,9 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         settings = read_settings(CHECKS)
-        runner = flow_module.Flow(workers=arguments.jobs, progress=False)
-        rows, failures, notes = check(runner, settings)
-    except (StepError, flow_module.FlowError, logic.LogicError, spec.SpecError, kit.KitError,
+        context = shared.Context(workers=arguments.jobs, progress=False)
+        rows, failures, notes = check(context, settings)
+    except (StepError, shared.FlowError, logic.LogicError, spec.SpecError, kit.KitError,
             simulate.SimulationError, OSError, KeyError, ValueError) as error:
         print(f"steps: FAIL {error}")
         return 1

@@ -1,20 +1,20 @@
 import argparse
 import json
+import math
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .. import spec as specification
-from ..flow import point_key, unseen_intervals
-from ..grid import thirds
+from .. import spec as specification, stats
+from ..grid import thirds, unseen_intervals
 from ..interpolate import lookup
 from ..logic import cell as catalog_cell
+from ..shared import QUANTITIES, point_key, table
 from ..spec import ROOT
 from .consistency import ConsistencyError, read_liberty
 
-QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 PENDING = ROOT / "signoff" / "pending"
 
 
@@ -90,6 +90,65 @@ def check_group(spec, group, cell, arc, states, nominal, samples):
                              "bound_ps": bound(spec, sigma, "sigma_pct", "sigma_ps")})
     return rows
 
+
+# FIGURES OF THE REDUCE STAGE
+
+def nominal_figure(arc, axes, results, bounds):
+    """Worst nominal direct run a third into intervals against the interpolated table."""
+    worst = {"ratio": 0.0, "passes": True, "points": 0, "text": "no point"}
+    slew_thirds, load_thirds = thirds(axes["slew"]), thirds(axes["load"])
+    for state in arc.states:
+        tables = {q: table(arc, state, q, axes["slew"], axes["load"], results) for q in QUANTITIES}
+        for i, j in unseen_intervals(len(slew_thirds), len(load_thirds)):
+            s, c = slew_thirds[i], load_thirds[j]
+            direct = results.get(point_key(arc.name, state.label, s, c))
+            where = f"{arc.name} state {state.label} at {s:g} ns, {c:g} pF"
+            if direct is None or "failure" in direct:
+                cause = direct["failure"] if direct else "no run"
+                return {"ratio": math.inf, "passes": False, "points": worst["points"],
+                        "text": f"{where}: nominal run failed: {cause}"}
+            for q in QUANTITIES:
+                estimate = lookup(axes["slew"], axes["load"], tables[q], s, c)
+                error = abs(estimate - direct[q] * 1e9) * 1e3
+                bound = max(bounds["unseen_pct"] / 100 * abs(direct[q]) * 1e12, bounds["unseen_ps"])
+                worst["points"] += 1
+                if error / bound > worst["ratio"]:
+                    worst.update(ratio=error / bound, error_ps=error, bound_ps=bound, quantity=q,
+                                 state=state.label, slew=s, load=c,
+                                 text=f"{where} {q}: {error:.2f} ps against {bound:.2f} ps")
+    worst["passes"] = worst["ratio"] <= 1 and worst["points"] > 0
+    return worst
+
+
+def sample_figure(arc, state, record, axes, tables, slews, loads, sigma, bounds):
+    """The 100-sample mean and sigma at the state's unseen point against the interpolated tables."""
+    where = f"{arc.name} state {state.label} at {record['slew']:g} ns, {record['load']:g} pF"
+    if record["failures"]:
+        failure = record["failures"][0]
+        return {"passes": False, "text": f"{where}: sample seed {failure['seed']} failed: {failure['cause']}"}
+    figure = {"state": state.label, "slew": record["slew"], "load": record["load"], "quantities": {},
+              "passes": True, "text": ""}
+    for q in QUANTITIES:
+        mean, deviation = stats.moments(record["values"][q], where)
+        table_mean = lookup(axes["slew"], axes["load"], tables[q], record["slew"], record["load"])
+        table_sigma = lookup(slews, loads, sigma[q], record["slew"], record["load"])
+        mean_error = abs(mean - table_mean) * 1e3
+        mean_bound = max(bounds["unseen_pct"] / 100 * abs(mean) * 1e3, bounds["unseen_ps"])
+        sigma_error = abs(deviation - table_sigma) * 1e3
+        sigma_bound = max(bounds["sigma_pct"] / 100 * deviation * 1e3, bounds["sigma_ps"])
+        figure["quantities"][q] = {"mean_ps": mean * 1e3, "table_ps": table_mean * 1e3,
+                                   "mean_error_ps": mean_error, "mean_bound_ps": mean_bound,
+                                   "sigma_ps": deviation * 1e3, "table_sigma_ps": table_sigma * 1e3,
+                                   "sigma_error_ps": sigma_error, "sigma_bound_ps": sigma_bound}
+        if mean_error > mean_bound and figure["passes"]:
+            figure.update(passes=False, text=f"{where} {q} mean: {mean_error:.2f} ps against {mean_bound:.2f} ps")
+        if sigma_error > sigma_bound and figure["passes"]:
+            figure.update(passes=False,
+                          text=f"{where} {q} sigma: {sigma_error:.2f} ps against {sigma_bound:.2f} ps")
+    return figure
+
+
+# GATE
 
 def check(liberty_path, nominal_folder, samples_folder, pending_path=PENDING):
     spec = specification.load()

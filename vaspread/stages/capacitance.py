@@ -1,8 +1,8 @@
 import itertools
 import math
 
-from . import decks, logic, simulate
-from .flow import FlowError
+from .. import decks, logic, shared, simulate
+from ..kit import subcircuit_ports
 
 LOAD = 1e-15                         # smallest load of the table axis, F
 LEAD = 100e-12                       # pin held still before each edge, s
@@ -15,7 +15,7 @@ AC_FREQUENCY = 1e6                   # Hz
 AC_LEVELS = 25                       # bias levels from 0 to the supply
 
 
-class CapacitanceError(FlowError):
+class CapacitanceError(shared.FlowError):
     pass
 
 
@@ -92,7 +92,6 @@ def charge_measures(cell, times):
 
 
 def ports_of(cell, netlist):
-    from .kit import subcircuit_ports
     ports = [port.lower() for port in subcircuit_ports(netlist)]
     expected = {pin.lower() for pin in cell.inputs} | {pin.lower() for pin in cell.outputs} | {"vdd", "vss"}
     if set(ports) != expected:
@@ -166,17 +165,18 @@ def plausible(capacitance, what):
                                f"to {HIGHEST:g} pF")
 
 
-def charge_over_swing(flow, cell_name, plans):
+def charge_over_swing(context, cell_name, plans):
     """Rise and fall capacitance in pF per pin and state label; plans maps each pin to its states."""
-    netlist = flow.netlist(cell_name)
-    cell = flow.cell(cell_name)
-    header = flow.header
-    thresholds = flow.thresholds
+    netlist = context.netlist(cell_name)
+    cell = context.cell(cell_name)
+    header = context.header
+    thresholds = context.thresholds
     slew = header["default_max_transition"] * 1e-9
     pins = list(plans)
     jobs = [simulate.Job(render_charge(cell, netlist, pin, plans[pin], thresholds, slew),
                          f"{cell_name} capacitance {pin}") for pin in pins]
-    results = simulate.run(jobs, flow.context, flow.workers, flow.progress, f"{cell_name} capacitance")
+    results = simulate.run(jobs, context.simulation, context.workers, context.progress,
+                           f"{cell_name} capacitance")
     measured = {}
     for pin, result in zip(pins, results):
         measured[pin] = {state.label: edge_capacitances(cell, pin, state, result, thresholds.vdd)
@@ -204,16 +204,22 @@ def pick(states, measured):
     }
 
 
-def measure(flow, cell_name):
+def measure(context, cell_name):
     """Input pin capacitances in pF from charge over swing in the sensitising states."""
-    cell = flow.cell(cell_name)
+    cell = context.cell(cell_name)
     plans = {}
     for pin in cell.inputs:
         plans[pin] = sensitising_states(cell, pin)
         if not plans[pin]:
             raise CapacitanceError(f"{cell_name} pin {pin}: no side-input state lets an enabled output follow it")
-    measured = charge_over_swing(flow, cell_name, plans)
+    measured = charge_over_swing(context, cell_name, plans)
     return {pin: pick(plans[pin], measured[pin]) for pin in cell.inputs}
+
+
+def run(context, name):
+    pins = measure(context, name)
+    shared.write_json(shared.BUILD / "capacitance" / f"{name}.json", {"cell": name, "pins": pins})
+    return pins
 
 
 # SMALL-SIGNAL AVERAGE
@@ -255,14 +261,14 @@ def ac_curve(cell, pin, state, result, vdd, count=AC_LEVELS, frequency=AC_FREQUE
     return curve
 
 
-def ac_average(flow, cell_name, pin, state, count=AC_LEVELS, frequency=AC_FREQUENCY):
+def ac_average(context, cell_name, pin, state, count=AC_LEVELS, frequency=AC_FREQUENCY):
     """Small-signal C(V) of the pin averaged over 0 to VDD by the trapezoid rule, in pF."""
-    netlist = flow.netlist(cell_name)
-    cell = flow.cell(cell_name)
-    thresholds = flow.thresholds
+    netlist = context.netlist(cell_name)
+    cell = context.cell(cell_name)
+    thresholds = context.thresholds
     deck = render_ac(cell, netlist, pin, state, thresholds, count, frequency)
-    result, = simulate.run([simulate.Job(deck, f"{cell_name} capacitance {pin} AC")], flow.context,
-                           flow.workers, flow.progress, f"{cell_name} capacitance AC")
+    result, = simulate.run([simulate.Job(deck, f"{cell_name} capacitance {pin} AC")], context.simulation,
+                           context.workers, context.progress, f"{cell_name} capacitance AC")
     levels = bias_levels(thresholds.vdd, count)
     curve = ac_curve(cell, pin, state, result, thresholds.vdd, count, frequency)
     area = sum((high - low) * (c_low + c_high) / 2

@@ -36,16 +36,24 @@ failing item stands in `signoff/pending`, it passes and prints that the library 
 Each stage reads the previous stage's files under `build/`, so any stage can be repeated alone
 with `.venv/bin/python -m vaspread STAGE --cells CELL ... --jobs N`.
 
-| stage | writes |
-|---|---|
-| prepare | `build/kit/header.json`, `build/netlists/CELL.spice`, `build/cells/CELL.json` |
-| maxload | `build/maxload/CELL.json` (the cell's measured `max_capacitance`) |
-| nominal | `build/nominal/CELL.json` (grid, refinement, unseen points) |
-| capacitance | `build/capacitance/CELL.json` |
-| sample | `build/samples/CELL.tables.json` (100 samples, run seed 1) |
-| independent | `build/samples/CELL.independent.json` (200 samples at the fixed sigma points, run seed 2) |
-| reduce | `build/reduced/CELL.json`, `build/figures/CELL.json` |
-| write | `build/lib/vaspread_typ_1p20V_25C.lib` |
+| stage | module | writes |
+|---|---|---|
+| prepare | `vaspread/stages/prepare.py` | `build/kit/header.json`, `build/netlists/CELL.spice`, `build/cells/CELL.json` |
+| maxload | `vaspread/stages/maxload.py` | `build/maxload/CELL.json` (the cell's measured `max_capacitance`) |
+| nominal | `vaspread/stages/nominal.py` | `build/nominal/CELL.json` (grid, refinement, unseen points) |
+| capacitance | `vaspread/stages/capacitance.py` | `build/capacitance/CELL.json` |
+| sample | `vaspread/stages/sample.py` | `build/samples/CELL.tables.json` (100 samples, run seed 1) |
+| lvf | `vaspread/stages/lvf.py` | `build/lvf/CELL.json` (LVF axes), more points in `build/samples/CELL.tables.json` |
+| independent | `vaspread/stages/independent.py` | `build/samples/CELL.independent.json` (200 samples at the fixed sigma points, run seed 2) |
+| reduce | `vaspread/stages/reduce.py` | `build/reduced/CELL.json`, `build/figures/CELL.json` |
+| write | `vaspread/stages/write.py` | `build/lib/vaspread_typ_1p20V_25C.lib` |
+
+A stage imports `vaspread/shared.py` (run context, point keys, results under `build/`, errors)
+and the layers below it, never another stage. Below the stages, `vaspread/runs.py` turns points
+into decks, runs them and retries failures, `vaspread/montecarlo.py` sets the Monte Carlo windows
+and writes the sample files, and `vaspread/simulate.py` is the only code that starts ngspice.
+Gate figures are computed in `vaspread/checks/` from the stage results. The reduce stage takes the
+unseen-point figures from there, so that an arc that misses is left out of the Liberty.
 
 Results of ngspice decks are cached in `build/cache/` under a hash of the deck and of every kit
 file that can change it, so an interrupted run resumes.
@@ -54,7 +62,9 @@ file that can change it, so an interrupted run resumes.
 
 | path | contents |
 |---|---|
-| `vaspread/` | the package: kit, logic, grid, decks, simulate, flow, stats, liberty, interpolate, `checks/` |
+| `vaspread/stages/` | one module per stage of the flow |
+| `vaspread/` | the layers below the stages: `shared`, `runs`, `montecarlo`, `simulate`, `decks`, `kit`, `logic`, `grid`, `stats`, `liberty`, `interpolate`, `mismatch`, and the `bench` and `report` commands |
+| `vaspread/checks/` | our own gates, each a command |
 | `decks/` | Jinja2 SPICE deck templates |
 | `sta/` | Tcl for OpenSTA |
 | `cells/` | cell catalog and the fixed list of sigma points |

@@ -7,6 +7,28 @@ samples give the LVF sigma tables. The Liberty holds one conditional timing grou
 for an arc with several states, a default group built from them. Every number comes from our own
 ngspice runs; nothing is taken from the kit's Liberty apart from its header.
 
+## Flow
+
+The characteriser runs as nine stages, one module each under `vaspread/stages/`. Each stage
+reads the files that earlier stages wrote under `build/` and writes its own.
+
+| stage | decks it runs | result |
+|---|---|---|
+| prepare | none | the header values, each cell's netlist, area, arcs and states |
+| maxload | nominal, fastest slew, every state | `max_capacitance` |
+| nominal | nominal, every state at the grid, the refinement midpoints and the unseen points | nominal tables and their axes |
+| capacitance | charge over swing per pin and sensitising state | pin capacitances |
+| sample | 100 mismatch samples, every state at the LVF grid and one unseen point | sample values per point |
+| lvf | 100 mismatch samples at the midpoints added where the unseen sigma misses | LVF axes |
+| independent | 200 mismatch samples at the fixed sigma points | sample values per point |
+| reduce | none | per-state tables, default-group inputs, DD and ordering, arcs left out |
+| write | none | the Liberty |
+
+Points become decks, runs and retries in `vaspread/runs.py`, the Monte Carlo windows and sample
+files come from `vaspread/montecarlo.py`, and only `vaspread/simulate.py` starts ngspice. Our gates
+in `vaspread/checks/` read the stage results and compute their figures there. The reduce stage
+calls the unseen-point figures of that gate to leave an arc out.
+
 ## Bench
 
 Each state is measured at each point of the table by two transient runs in one deck, one for the
