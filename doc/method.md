@@ -163,7 +163,7 @@ the sample of the earlier decks) and change only documents and the pending list.
 |---|---|
 | `make test`, wall time with the set-up | 19.0 minutes on 8 workers |
 | CPU time of the run | 113 minutes (6494 s user, 306 s system) |
-| projected on two cores | 59 minutes, against the limit of 60; the target of 45 minutes is not met |
+| projected on two cores | 59 minutes, against the limit of 60 (the two-core run below measured 36) |
 | stages on 8 workers | nominal 97 s, sample 594 s, lvf 208 s, independent 48 s |
 | `make bench` (2 workers) | deck start 295 ms, one point 61.5 ms at 155 time points |
 | Liberty consistency | 15512 points, none differ |
@@ -177,11 +177,28 @@ the sample of the earlier decks) and change only documents and the pending list.
 
 Monte Carlo tables take 87 % of the run's ngspice CPU time (a221oi_1 4669 s, nand4_1 817 s, the
 LVF points added after the table run included), the nominal grid with its refinement and unseen
-points 358 s, the independent run 274 s, the path gate 96 s and the step gate about 80 s. The
-45-minute target would need the Monte Carlo decks about a third cheaper. Dropping the floor of 50
+points 358 s, the independent run 274 s, the path gate 96 s and the step gate about 80 s.
+Dropping the floor of 50
 steps a run would save 14 % of their points, but in a trial it nearly doubled the step gate's worst figure
 (0.49 of its bound, a221oi_1 B1 fall transition sigma at 2.5 ns and 202 fF), so the decks keep
 it.
+
+A second run measured the two-core time directly: `.ci/run` on a clean clone of revision 0b8715c
+with an empty HOME, pinned to two cores (`taskset -c 0,1`, so `nproc` and the worker count were
+2). The characteriser and its results are those of the run above; 0b8715c only splits the flow
+by stage, and the Liberty written from the same cache is byte-identical.
+
+| figure | value |
+|---|---|
+| `make test`, wall time with the set-up, 2 workers on 2 cores | 36 minutes (target 45) |
+| CPU time of the run | 69 minutes (3966 s user, 228 s system) |
+| stages on 2 workers | nominal 112 s, sample 1316 s, lvf 467 s, independent 84 s |
+| `make bench` (2 workers, same clone) | deck start 240 ms, one point 36.6 ms at 155 time points; CI table run 26.4 minutes |
+| signoff | as above: SIGNOFF OPEN, faults 6 of 7 caught, slow_state open as a `tool:` row |
+
+The run above took 113 minutes of CPU for the same decks that took 69 minutes here and 73 minutes
+in an 8-worker run of 0b8715c (projected 38 minutes on two cores). The machine's speed varied
+between those sessions, so the two-core figure is the measured wall time, not a projection.
 
 ## Known limits
 
