@@ -28,6 +28,7 @@ gates:
 	$(PYTHON) -m vaspread.checks.consistency $(LIBRARY) build/reduced || status=1; \
 	$(PYTHON) -m vaspread.checks.sigma $(LIBRARY) || status=1; \
 	$(PYTHON) -m vaspread.checks.unseen $(LIBRARY) || status=1; \
+	$(PYTHON) -m vaspread.checks.kfactor || status=1; \
 	$(PYTHON) -m vaspread.checks.sensitivity --jobs $(JOBS) || status=1; \
 	$(PYTHON) -m vaspread.checks.steps --jobs $(JOBS) || status=1; \
 	$(PYTHON) -m vaspread.checks.path $(LIBRARY) build/netlists build/path --jobs $(JOBS) || status=1; \

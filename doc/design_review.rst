@@ -73,9 +73,15 @@ and names its row in ``signoff/pending``, or says that it has none.
        design point the best fit leaves up to 24 % at a corner, and 18 of 22 arc-edges miss
        5 % or 2 ps.
      - serious
-     - The domain is 1/1.25 to 1.25 times the design slew and load, printed on the datasheet.
-       The rule stands in the design.
-     - Not built yet (``brief:kfactor``, and ``brief:datasheet`` for the printed domain).
+     - The domain is 1/1.25 to 1.25 times the design slew and load (``vaspread/stages/kfactor.py``),
+       printed on the datasheet with every fit. Eight points of the local 5 x 5 grid are withheld
+       and judged at 5 % or 2 ps by the k-factor gate; a missed fit is left off the datasheet and
+       its arc listed.
+     - ``make gates`` (``vaspread.checks.kfactor``). ``tests/test_kfactor.py`` (a made-up
+       quadratic recovered to 1e-9, a cross term that shows at the withheld corners, exactly
+       eight points withheld and never read, the bound just past 5 % and 2 ps, the worst point in
+       either order, a missing grid run, and ``test_load_coefficient_against_a_hand_finite_difference``
+       against two direct ngspice runs). ``tests/test_datasheet.py`` for the printed domain.
 
    * - R5
      - With Df and Ds the early mean less and the late mean plus three sigma, the ordering holds
@@ -359,12 +365,13 @@ and names its row in ``signoff/pending``, or says that it has none.
        the fastest state's early sigma. Its early bound lies DD above the fastest state's, too
        late for hold analysis, even on a tracking arc.
      - none given
-     - The report states that the default group stands for all states in late analysis only,
-       and that early analysis of arcs with several states uses the conditional groups
-       (``vaspread/report.py``, section "Delta delay and ordering").
+     - The report and every datasheet state that the default group stands for all states in late
+       analysis only, and that early analysis of arcs with several states uses the conditional
+       groups (``vaspread/report.py``, section "Delta delay and ordering";
+       ``vaspread/stages/datasheet.py``).
      - ``make report`` prints the statement; ``tests/test_report.py``
-       ``test_ordering_section_says_the_default_group_is_for_late_analysis_only``. The datasheet
-       part is not built yet (``brief:datasheet``).
+       ``test_ordering_section_says_the_default_group_is_for_late_analysis_only``. Every
+       datasheet prints it for each arc with more than one state (``tests/test_datasheet.py``).
 
    * - N1
      - Refinement with arithmetic midpoints does not converge within 9 points. On

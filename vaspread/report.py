@@ -126,6 +126,13 @@ def main(argv=None):
             gates.append([f"sensitivity, {row['cell']} {row['arc']} {row['state']}",
                           f"table over predicted sigma {min(ratios):.2f} to {max(ratios):.2f}",
                           f"within {row['bound']:.0%}", "pass" if row["passed"] else "fail"])
+    fits = optional(BUILD / "report" / "kfactor.json")
+    if fits:
+        worst = max(fits["rows"], key=lambda row: row["ratio"])
+        gates.append(["k-factor fits at withheld points", f"{len(fits['rows'])} fits, worst {worst['error_ps']:.3f} ps "
+                      f"at {worst['cell']} {worst['arc']} {worst['edge']} {worst['role']} ({worst['slew']:g} ns, "
+                      f"{worst['load']:g} pF)", f"{worst['bound_ps']:.3f} ps",
+                      "pass" if not fits["failures"] else f"{len(fits['failures'])} failures"])
     path = optional(BUILD / "path" / "path.json")
     try:
         from .checks import consistency

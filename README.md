@@ -26,6 +26,7 @@ make test
 | Yosys | reads our Liberty (through `signoff`) |
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
 | Python 3.11 with `venv` | the characteriser; `make lib` installs its packages |
+| `pdftoppm` and `pdftotext` (poppler-utils) | the tests render the datasheet pages; `.ci/run` installs them |
 
 `signoff run` prints one of SIGNOFF PASS, OPEN, PARTIAL, FAIL or ERROR as its last line. Only
 SIGNOFF PASS is signed off. `make test` fails on FAIL, ERROR and PARTIAL; on OPEN, where every
@@ -46,7 +47,9 @@ with `.venv/bin/python -m vaspread STAGE --cells CELL ... --jobs N`.
 | lvf | `vaspread/stages/lvf.py` | `build/lvf/CELL.json` (LVF axes), more points in `build/samples/CELL.tables.json` |
 | independent | `vaspread/stages/independent.py` | `build/samples/CELL.independent.json` (200 samples at the fixed sigma points, run seed 2) |
 | reduce | `vaspread/stages/reduce.py` | `build/reduced/CELL.json`, `build/figures/CELL.json` |
+| kfactor | `vaspread/stages/kfactor.py` | `build/kfactor/CELL.json` (the paper's delay equation fitted for Df and Ds of every arc and edge) |
 | write | `vaspread/stages/write.py` | `build/lib/vaspread_typ_1p20V_25C.lib` |
+| datasheet | `vaspread/stages/datasheet.py` | `build/datasheet/CELL.pdf` |
 
 A stage imports `vaspread/shared.py` (run context, point keys, results under `build/`, errors)
 and the layers below it, never another stage. Below the stages, `vaspread/runs.py` turns points

@@ -9,7 +9,7 @@ ngspice runs; nothing is taken from the kit's Liberty apart from its header.
 
 ## Flow
 
-The characteriser runs as nine stages, one module each under `vaspread/stages/`. Each stage
+The characteriser runs as eleven stages, one module each under `vaspread/stages/`. Each stage
 reads the files that earlier stages wrote under `build/` and writes its own.
 
 | stage | decks it runs | result |
@@ -22,7 +22,9 @@ reads the files that earlier stages wrote under `build/` and writes its own.
 | lvf | 100 mismatch samples at the midpoints added where the unseen sigma misses | LVF axes |
 | independent | 200 mismatch samples at the fixed sigma points | sample values per point |
 | reduce | none | per-state tables, default-group inputs, DD and ordering, arcs left out |
+| kfactor | nominal, the fastest and slowest state of each arc and edge on a local 5 x 5 grid | the paper's equation per arc, edge and state |
 | write | none | the Liberty |
+| datasheet | none | a PDF per cell |
 
 Points become decks, runs and retries in `vaspread/runs.py`, the Monte Carlo windows and sample
 files come from `vaspread/montecarlo.py`, and only `vaspread/simulate.py` starts ngspice. Our gates
@@ -138,6 +140,43 @@ capacitor. Thresholds, slew derate, supply and temperature come from the header 
   more than one state must use the conditional groups, because the default group's early bound
   lies DD above the fastest state's.
 
+## Delay equations
+
+Each arc gets the delay equation of the self-resetting CMOS timing paper (section 3.2, the k-factor
+form centred on design values) for its fast and its slow delay, the paper's Df and Ds excitation
+patterns:
+
+delay = D + A (TR - TRd) + B (CL - CLd) + X (CL - CLd)^2 + Y (TR - TRd)^2
+
+- TRd and CLd are the design point (0.216 ns and the middle load of the 5-point axis). D, A, B, X
+  and Y are given in ns, ns/ns, ns/pF, ns/pF^2 and ns/ns^2.
+- The Df and Ds states of an output edge are the states of the smallest and the largest nominal
+  delay of that edge at the design point. A single-state arc has one state for both.
+- Nominal runs cover a local 5 x 5 grid from 1/1.25 to 1.25 times TRd and CLd (geometric). The
+  equation has no slew-load term, so it holds only on such a local domain (design review R4),
+  and the domain is printed wherever a fit is shown.
+- The fit is least squares on 17 points. Eight points are withheld by index: the four corners, the
+  edge midpoints at the smallest slew, the smallest load and the largest load, and the inner
+  point (3, 3). The k-factor gate judges every fit at them against the direct runs, 5 % or 2 ps
+  at the worst point. A fit that misses leaves its equation off the datasheet and its arc stands
+  in `signoff/pending` with its error; the gate fails when such an arc is not listed.
+
+## Datasheet
+
+`build/datasheet/CELL.pdf` is written for every characterised cell from the same reduced results as
+the Liberty. It names the run (revision, seeds, sample counts) and gives the pins with their
+capacitance, the function and the area. For each arc it gives the states, the timing sense, DD
+and the ordering class, the min:typ:max triple at the design point, and the equations of Df and
+Ds with their domain and worst withheld error. Its plots show delay against load at three slews
+with the early and late three-sigma bands, sigma against load, and the spread of the states'
+mean delays at the design slew. For every arc with more than one state it says that the default
+group stands for all states in late analysis only, and that early analysis must use the
+conditional groups.
+
+The triple is (early-state sample mean less three early sigma, the default group's nominal,
+late-state sample mean plus three late sigma), with the early and late states as the Liberty
+writer picks them (`vaspread/triples.py`).
+
 ## Gates
 
 | gate | bound | what it reads |
@@ -148,6 +187,7 @@ capacitor. Thresholds, slew derate, supply and temperature come from the header 
 | sensitivity: each device's `delvto`, `factuo`, `w`, `l` moved by one kit sigma in nominal runs, root-sum-square against the table sigma | 30 % both ways | `spec/checks.toml` |
 | steps: eight fixed points, the table run's first 25 draws against the same draws run again at a quarter of the step | mean 1 % or 0.4 ps; sigma 5 % or 0.1 ps (a fifth of the unseen-point and sigma bounds) | `spec/checks.toml` |
 | path: a four-stage path written as a netlist, `write_path_spice`, 100 samples | mean within 10 % of OpenSTA | `tests/cases/path/` |
+| k-factor: every arc, edge and Df or Ds state, the fit at its 8 withheld points against direct nominal runs | 5 % or 2 ps; a missed fit stands in `signoff/pending` | `vaspread/stages/kfactor.py` |
 
 signoff's checks (logic, liberty, arcs between and on grid points, kit median, capacitance
 roughly) are not repeated by our own code.
