@@ -31,7 +31,10 @@ gates:
 	$(PYTHON) -m vaspread.checks.kfactor || status=1; \
 	$(PYTHON) -m vaspread.checks.sensitivity --jobs $(JOBS) || status=1; \
 	$(PYTHON) -m vaspread.checks.steps --jobs $(JOBS) || status=1; \
+	$(PYTHON) -m vaspread.checks.path $(LIBRARY) build/netlists build/path_mapped --jobs $(JOBS) --case tests/cases/mapped_path || status=1; \
 	$(PYTHON) -m vaspread.checks.path $(LIBRARY) build/netlists build/path --jobs $(JOBS) || status=1; \
+	$(PYTHON) -m vaspread.checks.mapping $(LIBRARY) tests/cases/mapped/design.v build/mapped/mapped_design.v || status=1; \
+	$(PYTHON) -m vaspread.checks.dcalc $(LIBRARY) build/mapped/mapped_design.v mapped_design || status=1; \
 	exit $$status
 
 report:

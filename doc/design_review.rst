@@ -137,10 +137,15 @@ and names its row in ``signoff/pending``, or says that it has none.
      - ABC refuses nand4_1 and a221oi_1 alone, and aborts with inv_1 and nand2_1 added. It maps
        once a buffer is present, and asserts in ``&nf`` without a two-input NAND.
      - serious
-     - From the second step the CI library holds inv_1, nand2_1 and buf_8. The first step's
-       path is a netlist written for the test (``tests/cases/path/path.v``).
-     - Not built yet (``brief:small_design``, ``brief:cell:sg13g2_inv_1``,
-       ``brief:cell:sg13g2_nand2_1``, ``brief:cell:sg13g2_buf_8``).
+     - The CI library holds inv_1, nand2_1 and buf_8 beside the first cells. A small design
+       (``tests/cases/mapped/design.v``) is mapped by Yosys and ABC onto our written library only,
+       with a delay target and output loads so that ABC's ``buffer`` places a buf_8. The
+       Liberty gives each table size its own ``lu_table_template``, without which ABC crashed
+       while reading it.
+     - ``make gates`` (``vaspread.checks.mapping``: every instance one of our cells, all five
+       present). ``tests/test_mapping.py`` (a kit cell outside our library, a missing cell, a
+       wrong pin and garbled netlists fail; the design maps onto all five cells).
+       ``tests/test_liberty.py`` ``test_templates_and_pins`` (a template per table size).
 
    * - R10
      - With one deck per cell and sample, one failed transient failed the whole deck, and the
@@ -534,7 +539,7 @@ and names its row in ``signoff/pending``, or says that it has none.
      - The step counts of the method note came from single comparisons, so nothing would notice a
        deck that became too coarse.
      - none given
-     - The step gate (``vaspread/checks/steps.py``, bounds and its eight fixed points in
+     - The step gate (``vaspread/checks/steps.py``, bounds and its nine fixed points in
        ``spec/checks.toml``) takes the table run's first 25 draws at each point, runs the same
        draws again with a quarter of the step (the device parameters read back must equal the
        table run's), and fails when a mean moves by more than 1 %

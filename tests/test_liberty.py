@@ -186,9 +186,16 @@ def test_rebuild_is_byte_identical_and_order_free(tmp_path):
 
 def test_templates_and_pins(tmp_path):
     text = liberty.write(header(), cells(), tmp_path / "case.lib", "vaspread_case").read_text()
-    for template in ("vaspread_delay", "vaspread_sigma"):
-        assert (f"  lu_table_template ({template}) {{\n    variable_1 : input_net_transition;\n"
-                "    variable_2 : total_output_net_capacitance;\n  }\n") in text
+    templates = re.findall(r"  lu_table_template \((vaspread_(?:delay|sigma))_(\d+)x(\d+)\) \{\n"
+                           r"    variable_1 : input_net_transition;\n"
+                           r"    variable_2 : total_output_net_capacitance;\n"
+                           r"    index_1 \(\"([\d, ]+)\"\);\n    index_2 \(\"([\d, ]+)\"\);\n  \}\n", text)
+    assert {kind for kind, *_ in templates} == {"vaspread_delay", "vaspread_sigma"}
+    for kind, rows, columns, index_1, index_2 in templates:
+        assert len(index_1.split(",")) == int(rows) and len(index_2.split(",")) == int(columns)
+    # Every table names a template of its own size.
+    used = set(re.findall(r"^\s*(?:cell|rise|fall|ocv_sigma)_\w+ \((vaspread_\w+)\) \{", text, re.M))
+    assert used == {f"{kind}_{rows}x{columns}" for kind, rows, columns, _, _ in templates}
     xor = text[text.index("cell (case_xor2_1)"):]
     assert "pg_pin (VPWR) {\n      pg_type : primary_power;\n      voltage_name : \"VDD\";" in xor
     assert "pg_pin (VGND) {\n      pg_type : primary_ground;\n      voltage_name : \"VSS\";" in xor
@@ -202,7 +209,8 @@ def test_templates_and_pins(tmp_path):
 
 def test_every_table_states_its_axes(tmp_path):
     text = liberty.write(header(), cells(), tmp_path / "case.lib", "vaspread_case").read_text()
-    tables = re.findall(r"^\s*(\w+) \((vaspread_delay|vaspread_sigma)\) \{\n(.*?)\n\s*\}", text, re.M | re.S)
+    tables = re.findall(r"^\s*(\w+) \((vaspread_delay|vaspread_sigma)_\d+x\d+\) \{\n(.*?)\n\s*\}", text,
+                        re.M | re.S)
     tables = [table for table in tables if table[0] != "lu_table_template"]
     groups = 1 + 1 + (1 + 3) + 1 + 4
     assert len(tables) == groups * 12

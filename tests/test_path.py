@@ -238,6 +238,19 @@ def test_stray_source_fails(timed, tmp_path):
         path_sta.check_side_sources(deck, timed.timing.side, timed.constraints.case, SUPPLY)
 
 
+@pytest.mark.parametrize("node, volts, stages, fails", [
+    ("u14/A", 0.0, {"u1", "u2"}, False), ("u14/A", 1.2, {"u1", "u2"}, False),
+    ("u14/A", 0.6, {"u1", "u2"}, True), ("u14/A", 0.0, {"u1", "u14"}, True), ("u14/A", 0.0, None, True)])
+def test_a_load_cell_input_may_be_tied_to_a_rail(node, volts, stages, fails):
+    # A cell that only loads a path net is emitted with its other inputs tied by write_path_spice.
+    deck = SimpleNamespace(path=Path("rise_1.sp"), sources={"u1/A": 1.2, "u1/VDD": 1.2, node: volts})
+    if fails:
+        with pytest.raises(PathError, match=f"source on {node} at {volts:g} V"):
+            path_sta.check_side_sources(deck, {"u1/A": "enable"}, {"enable": 1}, SUPPLY, stages)
+    else:
+        path_sta.check_side_sources(deck, {"u1/A": "enable"}, {"enable": 1}, SUPPLY, stages)
+
+
 def test_side_input_without_case_analysis_fails(timed):
     deck = path_sta.read_emitted(timed.folder / "sta" / "rise_1.sp")
     case = {port: value for port, value in timed.constraints.case.items() if port != "stage2_A2"}

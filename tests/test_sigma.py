@@ -74,7 +74,9 @@ def write_liberty(path):
 
 
 @pytest.fixture
-def inputs(tmp_path):
+def inputs(tmp_path, monkeypatch):
+    # The case list holds the first cells' points only.
+    monkeypatch.setattr(sigma, "read_settings", lambda: {"mapping_points": 0})
     return write_liberty(tmp_path / "case.lib"), write_samples(tmp_path / "samples")
 
 
@@ -186,7 +188,7 @@ def test_short_points_list_fails(inputs, tmp_path):
     library, samples = inputs
     path = tmp_path / "points.toml"
     path.write_text(POINTS.read_text().split("\n\n", 1)[1])
-    with pytest.raises(SigmaError, match="11 points listed, the specification asks for 12"):
+    with pytest.raises(SigmaError, match="11 points listed for the first cells, 12 are asked for"):
         sigma.check(library, samples, NOMINAL, path)
 
 
@@ -196,3 +198,46 @@ def test_arc_missing_from_the_liberty_fails(inputs, tmp_path):
     path.write_text(POINTS.read_text().replace(f'arc = "{ARC}"', 'arc = "A2_Y_neg"', 1))
     failures, _ = sigma.check(library, samples, NOMINAL, path)
     assert failures == [f"{CELL} A2_Y_neg 1000 at 0.0186 ns, 0.001 pF: arc is not in the written Liberty"]
+
+
+# COUNTS OF THE TWO LISTS
+
+MAPPING_POINT = """
+[[point]]
+cell = "sg13g2_inv_1"
+arc = "A_Y_neg"
+state = "-"
+slew_index = 2
+load_index = 2
+role = "state"
+list = "mapping cells"
+"""
+
+
+@pytest.mark.parametrize("mapping, asked, message", [
+    (1, 1, None), (0, 1, "0 points listed for the mapping cells, 1 are asked for"),
+    (2, 1, "2 points listed for the mapping cells, 1 are asked for")])
+def test_the_mapping_cells_count_of_their_own(tmp_path, mapping, asked, message):
+    path = tmp_path / "points.toml"
+    path.write_text(POINTS.read_text() + MAPPING_POINT * mapping)
+    points = sigma.read_points(path)
+    spec = {"samples": {"ci_sigma_points": 12}}
+    if message is None:
+        sigma.counted(points, spec, {"mapping_points": asked})
+    else:
+        with pytest.raises(SigmaError, match=message):
+            sigma.counted(points, spec, {"mapping_points": asked})
+
+
+def test_an_unknown_list_fails(tmp_path):
+    path = tmp_path / "points.toml"
+    path.write_text(POINTS.read_text() + MAPPING_POINT.replace("mapping cells", "other cells"))
+    with pytest.raises(SigmaError, match="list 'other cells' is not one of first cells, mapping cells"):
+        sigma.read_points(path)
+
+
+def test_settings_without_the_mapping_count_fail(tmp_path):
+    path = tmp_path / "checks.toml"
+    path.write_text("[sigma]\n")
+    with pytest.raises(SigmaError, match="has no \\[sigma\\] mapping_points"):
+        sigma.read_settings(path)

@@ -127,9 +127,9 @@ def test_unusable_draws_fail(deck, fine, message):
 
 # SETTINGS
 
-def test_the_list_holds_eight_points_of_the_catalog(context):
+def test_the_list_holds_nine_points_of_the_catalog(context):
     assert (SETTINGS["factor"], SETTINGS["samples"]) == (4, 25)
-    assert len(SETTINGS["points"]) == 8
+    assert len(SETTINGS["points"]) == 9
     for entry in SETTINGS["points"]:
         steps.find(context.cell(entry["cell"]), entry["arc"], entry["state"])
 

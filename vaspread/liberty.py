@@ -257,8 +257,8 @@ def quoted(values):
     return '"' + ", ".join(number(value) for value in values) + '"'
 
 
-def write_table(out, name, template, index_1, index_2, table, sigma_type=None):
-    out.open(f"{name} ({template})")
+def write_table(out, name, kind, index_1, index_2, table, sigma_type=None):
+    out.open(f"{name} ({kind}_{len(index_1)}x{len(index_2)})")
     if sigma_type:
         out.attribute("sigma_type", sigma_type)
     out.line(f"index_1 ({quoted(index_1)});")
@@ -334,7 +334,7 @@ def write_cell(out, reduced):
     out.close()
 
 
-def write_header(out, header, library_name):
+def write_header(out, header, library_name, sizes):
     conditions = header["operating_conditions"]
     out.open(f"library ({library_name})")
     out.attribute("comment", f'"{COMMENT}"')
@@ -357,10 +357,13 @@ def write_header(out, header, library_name):
     out.close()
     out.attribute("default_operating_conditions", conditions["name"])
     out.attribute("default_max_transition", header_number(header["default_max_transition"]))
-    for template in (DELAY_TEMPLATE, SIGMA_TEMPLATE):
-        out.open(f"lu_table_template ({template})")
+    # ABC reads a table only through a template of the table's own size, so every size gets one.
+    for kind, rows, columns in sorted(sizes):
+        out.open(f"lu_table_template ({kind}_{rows}x{columns})")
         out.attribute("variable_1", "input_net_transition")
         out.attribute("variable_2", "total_output_net_capacitance")
+        out.line(f'index_1 ("{", ".join(str(k + 1) for k in range(rows))}");')
+        out.line(f'index_2 ("{", ".join(str(k + 1) for k in range(columns))}");')
         out.close()
 
 
@@ -375,8 +378,11 @@ def render(header, reduced_cells, library_name):
         if reduced["cell"] in by_name:
             raise LibertyError(f"cell {reduced['cell']} is given twice")
         by_name[reduced["cell"]] = reduced
+    sizes = {(kind, len(arc[f"{prefix}index_1"]), len(arc[f"{prefix}index_2"]))
+             for reduced in by_name.values() for arc in reduced["arcs"]
+             for kind, prefix in ((DELAY_TEMPLATE, ""), (SIGMA_TEMPLATE, "sigma_"))}
     out = Writer()
-    write_header(out, header, library_name)
+    write_header(out, header, library_name, sizes)
     for name in sorted(by_name):
         write_cell(out, by_name[name])
     out.close()

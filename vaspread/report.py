@@ -9,6 +9,7 @@ from .shared import BUILD, Context, FlowError, read_json
 from .spec import ROOT
 
 REPORT = BUILD / "report" / "report.md"
+PATHS = [("mapped design", "path_mapped", "tests/cases/mapped_path/"), ("hand-written netlist", "path", "tests/cases/path/")]
 
 
 def table(headers, rows):
@@ -133,7 +134,7 @@ def main(argv=None):
                       f"at {worst['cell']} {worst['arc']} {worst['edge']} {worst['role']} ({worst['slew']:g} ns, "
                       f"{worst['load']:g} pF)", f"{worst['bound_ps']:.3f} ps",
                       "pass" if not fits["failures"] else f"{len(fits['failures'])} failures"])
-    path = optional(BUILD / "path" / "path.json")
+    paths = [(label, optional(BUILD / folder / "path.json"), case) for label, folder, case in PATHS]
     try:
         from .checks import consistency
         failures, points = consistency.check(BUILD / "lib" / f"{context.library_name()}.lib", BUILD / "reduced")
@@ -155,24 +156,33 @@ def main(argv=None):
                 table(["comparisons", "expected chance misses", "observed misses"],
                       [[comparisons, f"{comparisons * probability:.2f}", observed]]), ""]
 
-    if path:
+    for label, path, case in paths:
+        if not path:
+            continue
         rows = []
         for edge, item in path["edges"].items():
             rows.append([edge, len(item["arcs"]), f"{item['sta_delay_ps']:.2f}", f"{item['mean_ps']:.2f}",
                          f"{item['error_pct']:+.2f}", f"{item['sigma_ps']:.3f}", f"{item['rss_sigma_late_ps']:.3f}",
                          f"{item['ratio_to_rss_late']:.2f}", f"{item['sta_sigma_ps']:.3f}",
                          f"{item['ratio_to_sta_sigma']:.2f}", "pass" if item["pass"] else "fail"])
-        out += ["## Path", "",
-                f"Path netlist of `tests/cases/path/`, {path['samples']} samples of `mos_tt_mismatch` "
+        out += [f"## Path through the {label}", "",
+                f"Path netlist of `{case}`, {path['samples']} samples of `mos_tt_mismatch` "
                 f"(run seed {path['run_seed']}). The run draws local mismatch only, so the comparison that ran is "
                 f"path sigma against the root-sum-square of the late arc sigmas that OpenSTA reports, and against "
                 f"OpenSTA's statistical mode; both are reported, not gated. The mean is gated at "
                 f"{path['bound_pct']} %.", "",
                 table(["input edge", "stages", "OpenSTA ps", "mean ps", "error %", "sigma ps", "RSS ps", "ratio",
                        "OpenSTA sigma ps", "ratio", "mean"], rows), ""]
-        gates.append(["path mean against OpenSTA",
+        gates.append([f"path mean against OpenSTA, {label}",
                       ", ".join(f"{edge} {item['error_pct']:+.2f} %" for edge, item in path["edges"].items()),
                       f"{path['bound_pct']} %", "pass" if all(i["pass"] for i in path["edges"].values()) else "fail"])
+    dcalc = optional(BUILD / "report" / "dcalc.json")
+    if dcalc:
+        worst = max((abs(item["difference_ps"]) for item in dcalc["worst"].values() if item), default=math.nan)
+        gates.append(["report_dcalc against our interpolation, mapped design",
+                      f"{dcalc['comparisons']} comparisons, worst {worst:.6f} ps", f"{dcalc['bound_ps']:g} ps",
+                      "pass" if not dcalc["failures"] and not dcalc["misses"] else
+                      f"{len(dcalc['failures']) + len(dcalc['misses'])} failures"])
 
     out[gate_index:gate_index] = ["## Gates", "", table(["gate", "figure", "bound", "result"], gates), ""]
 

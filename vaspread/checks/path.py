@@ -204,7 +204,8 @@ def run_gate(liberty, netlists, output, workers, case=CASE):
     for edge, deck in emitted.items():
         if (deck.start, deck.start_edge, deck.end) != (constraints.start, edge, constraints.end):
             raise PathError(f"{deck.path.name} times {deck.start} {deck.start_edge} to {deck.end}")
-        check_side_sources(deck, timing.side, constraints.case, header["nom_voltage"])
+        check_side_sources(deck, timing.side, constraints.case, header["nom_voltage"],
+                           {arc.instance for arc in timing.arcs[edge]})
         check_ramp(deck, constraints, header)
         gates = [(arc.instance, arc.from_pin, arc.to_pin) for arc in timing.arcs[edge]]
         if deck.gates != gates:
@@ -227,6 +228,7 @@ def run_gate(liberty, netlists, output, workers, case=CASE):
     delays = [sample_delays(result, tag, window) for result, tag in zip(results, tags)]
 
     summary = {
+        "case": str(case),
         "liberty": str(liberty),
         "samples": samples,
         "run_seed": run_seed,
@@ -246,9 +248,10 @@ def main(argv=None):
     parser.add_argument("netlists", type=Path, help="folder of CELL.spice")
     parser.add_argument("output", type=Path, help="output folder, e.g. build/path")
     parser.add_argument("--jobs", type=int, default=None, help="worker processes (default: one per core)")
+    parser.add_argument("--case", type=Path, default=CASE, help="folder holding path.v and path.sdc")
     arguments = parser.parse_args(argv)
     try:
-        summary = run_gate(arguments.liberty, arguments.netlists, arguments.output, arguments.jobs)
+        summary = run_gate(arguments.liberty, arguments.netlists, arguments.output, arguments.jobs, arguments.case)
     except (PathError, kit.KitError, spec.SpecError, logic.LogicError, simulate.SimulationError,
             jinja2.TemplateError, OSError, subprocess.SubprocessError) as error:
         print(f"path gate: {error}", file=sys.stderr)

@@ -353,8 +353,9 @@ def read_emitted(path):
                    [line for line in lines[instances:subckts - 3] if line.strip()], body, gates, sources)
 
 
-def check_side_sources(deck, side, case, supply):
-    """The deck's side-input sources must hold the state that case analysis gave STA."""
+def check_side_sources(deck, side, case, supply, stages=None):
+    """The deck's side-input sources must hold the state that case analysis gave STA; inputs of cells
+    that only load a path net (not in stages) may be tied to a rail, as write_path_spice ties them."""
     problems = []
     for pin, net in sorted(side.items()):
         if net not in case:
@@ -370,6 +371,9 @@ def check_side_sources(deck, side, case, supply):
         if pin == POWER and abs(volts - supply) <= VOLTS_TOLERANCE:
             continue
         if pin == GROUND and abs(volts) <= VOLTS_TOLERANCE:
+            continue
+        on_rail = abs(volts) <= VOLTS_TOLERANCE or abs(volts - supply) <= VOLTS_TOLERANCE
+        if stages is not None and "/" in node and node.rsplit("/", 1)[0] not in stages and on_rail:
             continue
         problems.append(f"source on {node} at {volts:g} V is neither a side input nor a supply")
     if problems:

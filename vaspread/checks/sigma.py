@@ -14,6 +14,9 @@ QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 DELAY = {"rise": "cell_rise", "fall": "cell_fall"}
 POINTS = ROOT / "cells" / "sigma_points.toml"
 FLOOR_SHARE = 0.25                   # a sigma under this share of the hand estimate means no mismatch was drawn
+FIRST, MAPPING = "first cells", "mapping cells"
+LISTS = (FIRST, MAPPING)
+CHECKS = ROOT / "spec" / "checks.toml"
 MINIMUM_RATIO = 1.6                  # late-to-early sigma at the point aimed at the early/late swap
 
 
@@ -37,7 +40,31 @@ def read_points(path=POINTS):
             raise SigmaError(f"{path}: role {entry['role']!r} is not state, early or late")
         if entry["role"] != "state" and entry.get("edge") not in DELAY:
             raise SigmaError(f"{path}: an {entry['role']} point needs edge rise or fall")
+        if entry.get("list", FIRST) not in LISTS:
+            raise SigmaError(f"{path}: list {entry['list']!r} is not one of {', '.join(LISTS)}")
     return entries
+
+
+def counted(points, spec, settings):
+    """The first cells' points must be the specification's count, the mapping cells' our own."""
+    expected = {FIRST: spec["samples"]["ci_sigma_points"], MAPPING: settings["mapping_points"]}
+    for name, count in expected.items():
+        found = sum(entry.get("list", FIRST) == name for entry in points)
+        if found != count:
+            raise SigmaError(f"{found} points listed for the {name}, {count} are asked for")
+
+
+def read_settings(path=CHECKS):
+    path = Path(path)
+    if not path.is_file():
+        raise SigmaError(f"{path} is missing")
+    try:
+        found = tomllib.loads(path.read_text()).get("sigma")
+    except tomllib.TOMLDecodeError as error:
+        raise SigmaError(f"{path} does not parse: {error}") from error
+    if not found or "mapping_points" not in found:
+        raise SigmaError(f"{path} has no [sigma] mapping_points")
+    return found
 
 
 def read_samples(folder, cell, run):
@@ -88,14 +115,14 @@ def table_value(table, slew, load, where):
     return table["values"][i][j]
 
 
-def check(liberty_path, samples_folder, nominal_folder, points_path=POINTS, hand=None):
+def check(liberty_path, samples_folder, nominal_folder, points_path=POINTS, hand=None, settings=None):
     """Failures and rows of figures. hand(cell, arc, state, edge, slew, load, delay_ps) gives the hand estimate in ps."""
     spec = specification.load()
+    settings = settings or read_settings()
     bounds = spec["bounds"]
     cells = read_liberty(liberty_path)
     points = read_points(points_path)
-    if len(points) != spec["samples"]["ci_sigma_points"]:
-        raise SigmaError(f"{len(points)} points listed, the specification asks for {spec['samples']['ci_sigma_points']}")
+    counted(points, spec, settings)
     failures, rows = [], []
     cache = {}
     for entry in points:

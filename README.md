@@ -14,7 +14,8 @@ make test
 ```
 
 `make lib` creates the Python environment and characterises the default cell set
-(sg13g2_nand4_1 and sg13g2_a221oi_1) into `build/lib/vaspread_typ_1p20V_25C.lib`.
+(sg13g2_nand4_1, sg13g2_a221oi_1 and the mapping cells sg13g2_inv_1, sg13g2_nand2_1 and
+sg13g2_buf_8) into `build/lib/vaspread_typ_1p20V_25C.lib`.
 `make test` runs the unit tests, our own gates and then `signoff run signoff/vaspread.toml`.
 
 ## Tools the project needs
@@ -22,8 +23,8 @@ make test
 | tool | use |
 |---|---|
 | ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (OSDI models) | every measurement |
-| OpenSTA (`sta`) | reads our Liberty, times the path gate, `write_path_spice` |
-| Yosys | reads our Liberty (through `signoff`) |
+| OpenSTA (`sta`) | reads our Liberty, times the path gates (`write_path_spice`), `report_dcalc` gate |
+| Yosys with ABC | maps the small design onto our Liberty; reads it through `signoff` |
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
 | Python 3.11 with `venv` | the characteriser; `make lib` installs its packages |
 | `pdftoppm` and `pdftotext` (poppler-utils) | the tests render the datasheet pages; `.ci/run` installs them |

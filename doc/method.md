@@ -177,6 +177,33 @@ The triple is (early-state sample mean less three early sigma, the default group
 late-state sample mean plus three late sigma), with the early and late states as the Liberty
 writer picks them (`vaspread/triples.py`).
 
+## Mapped design and STA
+
+- The CI library holds five cells: sg13g2_nand4_1 and sg13g2_a221oi_1, and the mapping cells
+  sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_buf_8, which ABC needs to map any design (without the
+  buffer it aborts with status B, without nand2 it asserts in `&nf`). The mapping cells go
+  through the same method: every state, nominal and 100-sample runs, LVF, and the consistency,
+  sigma, unseen-point and k-factor gates. Their sigma points (the design point of every arc) are
+  a list of their own beside the specification's 12 points of the first cells.
+- `tests/cases/mapped/design.v` is mapped with Yosys onto our written library only
+  (`vaspread/checks/mapping.py`: `read_liberty -lib`, `synth`, `abc -liberty` with a delay
+  target of 1000 ps, an inverter as driving cell and 10 fF output loads). With these constraints
+  ABC's script ends in `buffer`, which splits the strobe's fan-out of sixteen with a buf_8. The
+  check fails unless every instance is one of our cells with the Liberty's pins and each of the
+  five cells appears.
+- ABC reads a table only through a `lu_table_template` of the table's own size, so the writer
+  gives every table size its own template (`vaspread_delay_9x8`, `vaspread_sigma_5x5`, ...).
+  With one template for every size ABC crashed on our Liberty.
+- The `report_dcalc` gate (`vaspread/checks/dcalc.py`, `sta/dcalc.tcl`) sets input transitions
+  and loads a third of the way into an interior interval and into the last interval of the
+  tables, and reports every arc of every instance of the mapped netlist, first with
+  `sta::set_pocv_mode normal` and then in scalar mode (switching from scalar to normal after a
+  delay calculation crashed OpenSTA 3.1). Our own bilinear lookup of the same tables at the slew
+  and load OpenSTA reports must agree within 0.01 ps for the delay and slew and for the late
+  (max report) and early (min report) sigmas. OpenSTA prints the late table under both sigma
+  labels of a max report, so each label is compared where it means its own table. Nine digits
+  are printed, because six left up to 0.003 ps from the rounding of the load.
+
 ## Gates
 
 | gate | bound | what it reads |
@@ -185,7 +212,7 @@ writer picks them (`vaspread/triples.py`).
 | sigma, 12 fixed points against a 200-sample run (run seed 2) | 25 % or 0.5 ps; samples not identical; delay sigma at least a quarter of the hand estimate; late-to-early ratio at least 1.6 at the marked pair | `cells/sigma_points.toml` |
 | unseen points: nominal runs a third into intervals (diagonal, last row and column), 100-sample mean and sigma at one point per state | 5 % or 2 ps; sigma 25 % or 0.5 ps | the written tables |
 | sensitivity: each device's `delvto`, `factuo`, `w`, `l` moved by one kit sigma in nominal runs, root-sum-square against the table sigma | 30 % both ways | `spec/checks.toml` |
-| steps: eight fixed points, the table run's first 25 draws against the same draws run again at a quarter of the step | mean 1 % or 0.4 ps; sigma 5 % or 0.1 ps (a fifth of the unseen-point and sigma bounds) | `spec/checks.toml` |
+| steps: nine fixed points (the last buf_8 at 2.51 ns and 5.0 pF), the table run's first 25 draws against the same draws run again at a quarter of the step | mean 1 % or 0.4 ps; sigma 5 % or 0.1 ps (a fifth of the unseen-point and sigma bounds) | `spec/checks.toml` |
 | path: a four-stage path written as a netlist, `write_path_spice`, 100 samples | mean within 10 % of OpenSTA | `tests/cases/path/` |
 | k-factor: every arc, edge and Df or Ds state, the fit at its 8 withheld points against direct nominal runs | 5 % or 2 ps; a missed fit stands in `signoff/pending` | `vaspread/stages/kfactor.py` |
 
