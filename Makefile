@@ -35,6 +35,11 @@ gates:
 	$(PYTHON) -m vaspread.checks.path $(LIBRARY) build/netlists build/path --jobs $(JOBS) || status=1; \
 	$(PYTHON) -m vaspread.checks.mapping $(LIBRARY) tests/cases/mapped/design.v build/mapped/mapped_design.v || status=1; \
 	$(PYTHON) -m vaspread.checks.dcalc $(LIBRARY) build/mapped/mapped_design.v mapped_design || status=1; \
+	$(PYTHON) -m vaspread.sdf $(LIBRARY) build/mapped/mapped_design.v mapped_design || status=1; \
+	$(PYTHON) -m vaspread.checks.sdf design $(LIBRARY) build/mapped/mapped_design.v mapped_design || status=1; \
+	$(PYTHON) -m vaspread.checks.sdf case || status=1; \
+	$(PYTHON) -m vaspread.checks.icarus --models build/verilog --sdf build/sdf --netlist build/mapped/mapped_design.v --top mapped_design || status=1; \
+	$(PYTHON) -m vaspread.checks.icarus --case build/sdf_case || status=1; \
 	exit $$status
 
 report:

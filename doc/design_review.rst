@@ -120,8 +120,12 @@ and names its row in ``signoff/pending``, or says that it has none.
      - minor
      - DD uses sample means (``vaspread/stats.py``). The middle triple value is the nominal
        table that OpenSTA uses, which LVF takes as the mean.
-     - The DD part goes with R5 (``tests/test_stats.py``). Verilog and SDF triples are not
-       built yet (``brief:verilog``, ``brief:sdf``).
+     - The DD part goes with R5 (``tests/test_stats.py``). The triple is one function
+       (``vaspread/triples.py``, off the grid ``triple_at`` in ``vaspread/sdf.py``) used by the
+       Verilog and SDF writers and their gates: ``tests/test_triples.py`` (a hand calculation with
+       the early and late states in both orders), ``tests/test_sdf.py``
+       ``test_triple_at_a_grid_point_is_the_triple`` and
+       ``test_triple_between_points_interpolates_the_three_tables``.
 
    * - R8
      - In a three-state cell an enabled driver undoes an ``.ic`` at once, a disabled Z floats
@@ -285,7 +289,10 @@ and names its row in ``signoff/pending``, or says that it has none.
        rising with B high and A falling with B low, and Icarus ignores ``COND``.
      - serious
      - Edge-sensitive specify paths and edge-qualified IOPATHs, with no ``COND``.
-     - Not built yet (``brief:verilog``, ``brief:sdf``, ``brief:icarus_gate``).
+     - ``tests/test_verilog.py`` ``test_a_non_unate_input_gets_edge_paths_with_four_triples``,
+       ``tests/test_icarus.py`` ``test_non_unate_case_keeps_four_delays_apart``, and the
+       hand-made xnor-like case of ``tests/cases/sdf/`` through ``vaspread.checks.sdf case`` and
+       the Icarus gate in ``make gates``.
 
    * - R21
      - Points added in later decks of the same seed parse sample k again, and adding them to the
@@ -301,17 +308,20 @@ and names its row in ``signoff/pending``, or says that it has none.
    * - R22
      - A per-instance SDF is not the triple at the design point that the brief defines.
      - minor
-     - ``DESIGN.sdf`` holds the design-point triples and ``DESIGN.instance.sdf`` each instance's
-       own.
-     - Not built yet (``brief:sdf``).
+     - ``mapped_design.sdf`` holds the design-point triples and ``mapped_design.instance.sdf``
+       each instance's own.
+     - ``tests/test_sdf.py`` ``test_the_writer_writes_both_files_with_edge_iopaths``.
 
    * - C1
      - SDF written at one fixed design point for every instance would ignore each instance's
        own slew and load.
      - none given
-     - Each instance gets its triple at its own slew and load, and the typ value is gated
-       against ``report_dcalc``. The rule stands in the pending row.
-     - Not built yet (``brief:sdf``).
+     - Each instance gets its triple at its own slew and load in ``mapped_design.instance.sdf``,
+       and every typ entry is gated against OpenSTA's ``report_dcalc`` delay of the same arc and
+       edge within 0.01 ps (``vaspread.checks.sdf design`` in ``make gates``).
+     - ``tests/test_sdf.py`` ``test_two_instances_with_different_loads_get_different_triples``,
+       ``test_typ_gate_bound_in_each_direction``,
+       ``test_the_writer_fails_on_an_instance_whose_slew_opensta_did_not_report``.
 
    * - C2
      - The sigma between grid points is never compared, so an LVF table could be right at its
@@ -343,11 +353,16 @@ and names its row in ``signoff/pending``, or says that it has none.
      - The Icarus and ``read_sdf`` gates ran only in CI, on the CI cells. The release cells
        outside CI, with the non-unate inputs of xnor2_1 and mux4_1, would not pass through them.
      - none given
-     - Both gates run in CI and in the release run on all eight cells. Each sense of a
-       non-unate input gets edge-sensitive specify paths and edge-qualified IOPATHs, which
-       Icarus 13 keeps apart, and no SDF holds ``COND``, which Icarus ignores (design review
-       R20).
-     - Not built yet (``brief:icarus_gate``, ``brief:read_sdf_gate``, ``brief:verilog``).
+     - Both gates run in CI on the five CI cells, both SDF files of the mapped design and the
+       hand-made non-unate case, and are to run in the release run on all eight cells. Each
+       sense of a non-unate input gets edge-sensitive specify paths and edge-qualified IOPATHs,
+       which Icarus 13 keeps apart, and no SDF holds ``COND``, which Icarus ignores (R20).
+     - ``make gates`` (``vaspread.checks.icarus`` on the models and both SDF files, and on the
+       case; ``vaspread.checks.sdf`` for ``read_sdf``). ``tests/test_icarus.py``
+       ``test_typ_delay_off_by_one_ps_fails``, ``test_swapped_rise_and_fall_fails``,
+       ``test_bench_line_not_understood_fails``; ``tests/test_sdf.py``
+       ``test_read_sdf_gate_fails_on_a_misspelt_instance``. The release part stands in
+       ``brief:release_views``.
 
    * - C4
      - An error of a factor of 2 shared by both Monte Carlo runs passes the sigma comparison,

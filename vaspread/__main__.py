@@ -4,11 +4,12 @@ import time
 
 from . import logic, shared, spec
 from .kit import KitError
-from .stages import capacitance, datasheet, independent, kfactor, lvf, maxload, nominal, prepare, reduce, sample, write
+from .stages import (capacitance, datasheet, independent, kfactor, lvf, maxload, nominal, prepare, reduce, sample,
+                     verilog, write)
 
 STAGES = {"prepare": prepare, "maxload": maxload, "nominal": nominal, "capacitance": capacitance, "sample": sample,
           "lvf": lvf, "independent": independent, "reduce": reduce, "kfactor": kfactor, "write": write,
-          "datasheet": datasheet}
+          "verilog": verilog, "datasheet": datasheet}
 
 
 def main(argv=None):

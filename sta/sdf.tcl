@@ -1,0 +1,113 @@
+proc setting {name} {
+  set key "VASPREAD_SDF_$name"
+  if { ![info exists ::env($key)] || $::env($key) == "" } {
+    error "$key is not set"
+  }
+  return $::env($key)
+}
+
+proc captured {command} {
+  sta::redirect_string_begin
+  if { [catch {uplevel 1 $command} message] } {
+    sta::redirect_string_end
+    error $message
+  }
+  return [sta::redirect_string_end]
+}
+
+proc compare_names {a b} {
+  return [string compare [get_full_name $a] [get_full_name $b]]
+}
+
+# ARCS
+# A pin on no net has no slew or load of its own, so none of its arcs is reported. Its net is
+# then a NULL pointer, not an empty list.
+proc connected_pins {instance direction} {
+  set found {}
+  foreach pin [get_pins -of_objects $instance] {
+    set net [$pin net]
+    if { [get_property $pin direction] == $direction && $net != "" && $net != "NULL" } {
+      lappend found $pin
+    }
+  }
+  return [lsort -command compare_names $found]
+}
+
+proc arc_sets {from to} {
+  set found {}
+  foreach from_vertex [$from vertices] {
+    foreach to_vertex [$to vertices] {
+      set iter [$from_vertex out_edge_iterator]
+      while {[$iter has_next]} {
+        set edge [$iter next]
+        if { [$edge to] == $to_vertex } {
+          lappend found $edge
+        }
+      }
+      $iter finish
+    }
+  }
+  return $found
+}
+
+proc report_timing_arcs {result digits} {
+  foreach instance [lsort -command compare_names [get_cells *]] {
+    set name [get_full_name $instance]
+    set cell [get_property $instance ref_name]
+    puts $result "instance $name $cell"
+    foreach from [connected_pins $instance input] {
+      foreach to [connected_pins $instance output] {
+        set edges [arc_sets $from $to]
+        if { $edges == {} } {
+          continue
+        }
+        puts $result "report max $name $cell [get_property $from lib_pin_name] [get_property $to lib_pin_name]"
+        foreach edge $edges {
+          set cond [$edge cond]
+          if { $cond == "" } {
+            set cond "-"
+          }
+          puts $result "edge [$edge sense] | [$edge role] | $cond"
+        }
+        puts $result "dcalc begin"
+        puts -nonewline $result [captured [list report_dcalc -from $from -to $to -max -digits $digits]]
+        puts $result "dcalc end"
+      }
+    }
+  }
+}
+
+# MODES
+# timing: each instance with its cell, and report_dcalc of every arc between connected pins.
+# read: read_sdf of one file and the annotation of the cell arcs.
+proc run_sdf {} {
+  set mode [setting MODE]
+  set result [open [setting RESULT] w]
+  read_liberty [setting LIBERTY]
+  read_verilog [setting NETLIST]
+  link_design [setting TOP]
+  set_input_transition [setting INPUT_TRANSITION] [all_inputs]
+  set_load [setting LOAD] [all_outputs]
+  if { $mode == "timing" } {
+    set digits [setting DIGITS]
+    puts $result "digits $digits"
+    puts $result "units begin"
+    puts -nonewline $result [captured report_units]
+    puts $result "units end"
+    report_timing_arcs $result $digits
+  } elseif { $mode == "read" } {
+    read_sdf [setting SDF]
+    puts $result "annotation begin"
+    puts -nonewline $result [captured {report_annotated_delay -cell -report_unannotated}]
+    puts $result "annotation end"
+  } else {
+    error "unknown mode $mode"
+  }
+  puts $result "done"
+  close $result
+}
+
+if { [catch run_sdf message] } {
+  puts stderr "sdf: $message"
+  exit 1
+}

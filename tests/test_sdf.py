@@ -1,0 +1,210 @@
+import copy
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from vaspread import interpolate, sdf, spec
+from vaspread.checks import sdf as gate
+from vaspread.triples import triple
+
+CASE = Path(__file__).resolve().parent / "cases" / "sdf"
+CELL = "case_xnor2_1"
+TOP = "case_design"
+REDUCED = json.loads((CASE / "reduced" / f"{CELL}.json").read_text())
+needs_sta = pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA (sta) is not on PATH")
+
+
+def two_state_arc():
+    """A 3 x 3 arc whose early and late states swap across the grid; nominal axes finer than the LVF ones."""
+    slews, loads = [0.1, 0.2, 0.4], [0.001, 0.01, 0.1]
+    fine_slews, fine_loads = [0.1, 0.15, 0.2, 0.3, 0.4], [0.001, 0.005, 0.01, 0.05, 0.1]
+
+    def table(function, rows, columns):
+        return [[function(i, j) for j in range(len(columns))] for i in range(len(rows))]
+
+    states = []
+    for k, tilt in enumerate((1.0, -1.0)):
+        states.append({
+            "label": str(k),
+            "mean": {"cell_rise": table(lambda i, j: 0.1 + 0.01 * i + tilt * 0.004 * (j - 1), slews, loads)},
+            "sigma": {"cell_rise": table(lambda i, j: 0.002 + 0.001 * k + 0.0003 * i * j, slews, loads)},
+            "nominal": {"cell_rise": table(lambda i, j: 0.099 + 0.005 * i + tilt * 0.002 * (j - 2), fine_slews,
+                                           fine_loads)}})
+    return {"related_pin": "A", "output": "Y", "timing_sense": "negative_unate", "index_1": fine_slews,
+            "index_2": fine_loads, "sigma_index_1": slews, "sigma_index_2": loads, "states": states}
+
+
+# TRIPLES OFF THE GRID
+
+@pytest.mark.parametrize("arc", [two_state_arc(), REDUCED["arcs"][1]], ids=["two states", "case"])
+def test_triple_at_a_grid_point_is_the_triple(arc):
+    checked = 0
+    for slew in arc["sigma_index_1"]:
+        for load in arc["sigma_index_2"]:
+            if slew in arc["index_1"] and load in arc["index_2"]:
+                expected = triple(arc, "cell_rise", slew, load)
+                assert sdf.triple_at(arc, "cell_rise", slew, load) == {key: expected[key] for key in sdf.KEYS}
+                checked += 1
+    assert checked == len(arc["sigma_index_1"]) * len(arc["sigma_index_2"])
+
+
+def test_triple_between_points_interpolates_the_three_tables():
+    arc = two_state_arc()
+    slew, load = 0.3, 0.004
+    states = arc["states"]
+    low = [[min(s["mean"]["cell_rise"][i][j] for s in states) - 3 * min(
+        states, key=lambda s: s["mean"]["cell_rise"][i][j])["sigma"]["cell_rise"][i][j] for j in range(3)]
+        for i in range(3)]
+    high = [[max(s["mean"]["cell_rise"][i][j] for s in states) + 3 * max(
+        states, key=lambda s: s["mean"]["cell_rise"][i][j])["sigma"]["cell_rise"][i][j] for j in range(3)]
+        for i in range(3)]
+    typical = [[max(s["nominal"]["cell_rise"][i][j] for s in states) for j in range(5)] for i in range(5)]
+    result = sdf.triple_at(arc, "cell_rise", slew, load)
+    assert result["min"] == interpolate.lookup(arc["sigma_index_1"], arc["sigma_index_2"], low, slew, load)
+    assert result["typ"] == interpolate.lookup(arc["index_1"], arc["index_2"], typical, slew, load)
+    assert result["max"] == interpolate.lookup(arc["sigma_index_1"], arc["sigma_index_2"], high, slew, load)
+    # By hand: halfway between slews 0.2 and 0.4, a third of the way from load 0.001 to 0.01.
+    corners = [[low[1][0], low[1][1]], [low[2][0], low[2][1]]]
+    by_hand = (corners[0][0] * 2 / 3 + corners[0][1] / 3 + corners[1][0] * 2 / 3 + corners[1][1] / 3) / 2
+    assert result["min"] == pytest.approx(by_hand, rel=1e-6)
+
+
+def test_triple_text_rounds_to_a_picosecond():
+    assert sdf.triple_text({"min": 0.0784999, "typ": 0.0785001, "max": -0.0000004}) == "0.078:0.079:0.000"
+
+
+# WRITER
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    if shutil.which("sta") is None:
+        pytest.skip("OpenSTA (sta) is not on PATH")
+    folder = tmp_path_factory.mktemp("sdf")
+    paths, count = sdf.write_views(CASE / "case.lib", CASE / "design.v", TOP, CASE / "reduced", CASE / "nominal", folder)
+    text, _ = sdf.run_sta("timing", CASE / "case.lib", CASE / "design.v", TOP, folder / "sta")
+    instances, timing = sdf.read_timing(text)
+    cells = sdf.load_cells(CASE / "reduced", CASE / "nominal", [CELL])
+    return {"folder": folder, "paths": paths, "count": count, "instances": instances, "timing": timing,
+            "cells": cells}
+
+
+def test_the_writer_writes_both_files_with_edge_iopaths(written):
+    assert [path.name for path in written["paths"]] == [f"{TOP}.sdf", f"{TOP}.instance.sdf"]
+    assert written["count"] == 16
+    for path in written["paths"]:
+        text = path.read_text()
+        assert "(TIMESCALE 1ns)" in text and '(SDFVERSION "3.0")' in text and "COND" not in text
+        assert text.count("(IOPATH (posedge A) Y (") == 4 and text.count("(IOPATH (negedge B) Y (") == 4
+
+
+def test_two_instances_with_different_loads_get_different_triples(written):
+    timing, cells = written["timing"], written["cells"]
+    path = next(path for path in sdf.paths(cells[CELL]["reduced"]) if path.edge == "posedge" and path.input == "A")
+    points = [sdf.instance_point(timing, instance, path, "rise") for instance in ("x1", "x2")]
+    assert points[0]["slew"] == points[1]["slew"]
+    assert points[0]["load"] > points[1]["load"] * 2
+    triples = [sdf.triple_at(path.arcs["rise"], "cell_rise", point["slew"], point["load"]) for point in points]
+    assert all(triples[0][key] > triples[1][key] for key in sdf.KEYS)
+    _, iopaths = gate.read_sdf(written["paths"][1].read_text())
+    rows = [row for row in iopaths if row["edge"] == "posedge" and row["input"] == "A"]
+    by_instance = {row["instance"]: row["rise"] for row in rows}
+    assert by_instance["x1"] != by_instance["x2"]
+
+
+@needs_sta
+def test_the_writer_fails_on_an_instance_whose_slew_opensta_did_not_report(tmp_path):
+    netlist = tmp_path / "open.v"
+    netlist.write_text((CASE / "design.v").read_text().replace(".A(c), .B(n)", ".A(c), .B()"))
+    with pytest.raises(sdf.SdfError, match="OpenSTA reported no input slew and load for x4 B"):
+        sdf.write_views(CASE / "case.lib", netlist, TOP, CASE / "reduced", CASE / "nominal", tmp_path)
+    assert not (tmp_path / f"{TOP}.instance.sdf").exists()
+
+
+def test_the_instance_view_fails_on_a_missing_report(written):
+    timing = {key: value for key, value in written["timing"].items() if key[0] != "x3"}
+    with pytest.raises(sdf.SdfError, match="no input slew and load for x3"):
+        sdf.instance_view(written["instances"], written["cells"], timing)
+
+
+# GATES
+
+def typ_summary(written, share=None):
+    """The typ gate on the written instance SDF, with the first OpenSTA delay moved share of the bound from ours."""
+    bound_ps = spec.load()["bounds"]["interpolation_ps"]
+    timing = copy.deepcopy(written["timing"])
+    if share is not None:
+        path = sdf.paths(written["cells"][CELL]["reduced"])[0]
+        point = sdf.instance_point(timing, "x1", path, "rise")
+        ours = sdf.triple_at(path.arcs["rise"], "cell_rise", point["slew"], point["load"])["typ"]
+        point["delay"] = ours - share * bound_ps * 1e-3
+    _, iopaths = gate.read_sdf(written["paths"][1].read_text())
+    return gate.compare_view(iopaths, written["instances"], written["cells"], bound_ps, timing)
+
+
+@pytest.mark.parametrize("share, misses", [(-1.001, 1), (-0.999, 0), (0.999, 0), (1.001, 1)])
+def test_typ_gate_bound_in_each_direction(written, share, misses):
+    summary = typ_summary(written, share)
+    assert len(summary["misses"]) == misses and summary["failures"] == []
+    assert summary["compared"] == 32
+
+
+def test_typ_gate_passes_on_the_written_file(written):
+    summary = typ_summary(written)
+    assert summary["misses"] == [] and summary["failures"] == []
+    assert abs(summary["worst"]["difference_ps"]) < 0.001
+
+
+def test_typ_gate_fails_on_a_written_value_that_is_not_ours_rounded(written):
+    bound_ps = spec.load()["bounds"]["interpolation_ps"]
+    _, iopaths = gate.read_sdf(written["paths"][1].read_text())
+    iopaths[0]["fall"]["typ"] += 0.001
+    summary = gate.compare_view(iopaths, written["instances"], written["cells"], bound_ps, written["timing"])
+    assert len(summary["failures"]) == 1 and "does not round" in summary["failures"][0]
+
+
+def test_design_point_gate_finds_a_missing_iopath(written):
+    _, iopaths = gate.read_sdf(written["paths"][0].read_text())
+    summary = gate.compare_view(iopaths[1:], written["instances"], written["cells"], 0.01)
+    assert summary["failures"] == ["IOPATH x1 posedge A Y is missing"]
+
+
+def test_read_sdf_gate_passes_on_both_files(written):
+    for path in written["paths"]:
+        result = gate.read_gate(CASE / "case.lib", CASE / "design.v", TOP, path, written["folder"])
+        assert result == {"total": 16, "annotated": 16, "failures": []}
+
+
+def test_read_sdf_gate_fails_on_a_misspelt_instance(written, tmp_path):
+    path = tmp_path / "misspelt.sdf"
+    path.write_text(written["paths"][1].read_text().replace("(INSTANCE x2)", "(INSTANCE x22)"))
+    result = gate.read_gate(CASE / "case.lib", CASE / "design.v", TOP, path, tmp_path)
+    assert any("instance x22 not found" in failure for failure in result["failures"])
+    assert result["annotated"] == 12
+
+
+def test_read_sdf_gate_fails_on_an_edge_left_out(written, tmp_path):
+    path = tmp_path / "posedge.sdf"
+    lines = written["paths"][1].read_text().splitlines()
+    path.write_text("\n".join(line for line in lines if "(negedge A)" not in line) + "\n")
+    result = gate.read_gate(CASE / "case.lib", CASE / "design.v", TOP, path, tmp_path)
+    assert result["annotated"] == 8 and "8 of 16 cell arcs not annotated" in result["failures"][0]
+
+
+@needs_sta
+def test_case_gate_passes(tmp_path):
+    summary = gate.case_gate(CASE, tmp_path)
+    assert not gate.show(summary)
+    model = (tmp_path / f"{CELL}.v").read_text()
+    assert "(posedge A => (Y : A)) = (" in model and "(negedge B => (Y : B)) = (" in model
+    assert summary["files"][f"{TOP}.instance.sdf"]["compared"] == 32
+
+
+def test_sdf_reader_reads_escaped_names_and_edges():
+    text = ('(DELAYFILE (SDFVERSION "3.0") (DESIGN "t") (TIMESCALE 1ns) (CELL (CELLTYPE "c") '
+            '(INSTANCE a\\.b) (DELAY (ABSOLUTE (IOPATH (negedge A) Y (0.1:0.2:0.3) (0.4:0.5:0.6))))))')
+    header, iopaths = gate.read_sdf(text)
+    assert gate.check_header(header, "t") == []
+    assert iopaths == [{"instance": "a.b", "cell": "c", "edge": "negedge", "input": "A", "output": "Y",
+                        "rise": {"min": 0.1, "typ": 0.2, "max": 0.3}, "fall": {"min": 0.4, "typ": 0.5, "max": 0.6}}]

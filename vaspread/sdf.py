@@ -1,0 +1,344 @@
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import grid, liberty, logic
+from .checks.dcalc_read import DcalcError, Reader, Report, read_report, unit_scale
+from .interpolate import lookup
+from .spec import ROOT
+from .stats import early_late
+from .triples import TripleError, index_of
+
+TCL = ROOT / "sta" / "sdf.tcl"
+BUILD = ROOT / "build"
+EDGES = {"rise": "cell_rise", "fall": "cell_fall"}
+KEYS = ("min", "typ", "max")
+DECIMALS = 3                         # 1 ps at the 1 ns timescale
+INPUT_TRANSITION = 0.1               # ns, on every input port
+OUTPUT_LOAD = 0.01                   # pF, on every output port
+DIGITS = 9
+STA_TIMEOUT = 600                    # s
+
+
+class SdfError(Exception):
+    pass
+
+
+# TRIPLES ANYWHERE
+
+def design_point(nominal):
+    axes = nominal["sigma_axes"]
+    return axes["slew"][grid.design_index(len(axes["slew"]))], axes["load"][grid.design_index(len(axes["load"]))]
+
+
+def bound_tables(arc, quantity):
+    """Point by point on the LVF axes: the early state's mean less three sigma, the late state's mean plus three."""
+    states = arc["states"]
+    low, high = [], []
+    for i in range(len(arc["sigma_index_1"])):
+        low.append([])
+        high.append([])
+        for j in range(len(arc["sigma_index_2"])):
+            early, late = early_late([state["mean"][quantity][i][j] for state in states])
+            low[i].append(states[early]["mean"][quantity][i][j] - 3 * states[early]["sigma"][quantity][i][j])
+            high[i].append(states[late]["mean"][quantity][i][j] + 3 * states[late]["sigma"][quantity][i][j])
+    return low, high
+
+
+def at(index_1, index_2, table, slew, load):
+    # A grid point keeps its value to the bit, as triples.triple gives it; lookup rounds to float as OpenSTA does.
+    try:
+        return table[index_of(index_1, slew, "")][index_of(index_2, load, "")]
+    except TripleError:
+        return lookup(index_1, index_2, table, slew, load)
+
+
+def triple_at(arc, quantity, slew, load):
+    """min:typ:max of one delay table of a reduced arc at any slew (ns) and load (pF), in ns."""
+    if not arc["states"]:
+        raise SdfError(f"{liberty.arc_name(arc)}: no states")
+    low, high = bound_tables(arc, quantity)
+    typical = liberty.default_nominal(arc["states"], quantity)
+    sigma_axes = arc["sigma_index_1"], arc["sigma_index_2"]
+    return {"min": at(*sigma_axes, low, slew, load),
+            "typ": at(arc["index_1"], arc["index_2"], typical, slew, load),
+            "max": at(*sigma_axes, high, slew, load)}
+
+
+def number(value):
+    text = f"{value:.{DECIMALS}f}"
+    return text[1:] if text == f"-{0:.{DECIMALS}f}" else text
+
+
+def triple_text(values):
+    return ":".join(number(values[key]) for key in KEYS)
+
+
+# PATHS
+
+@dataclass
+class Iopath:
+    input: str
+    output: str
+    edge: str                        # posedge or negedge for a non-unate input, else empty
+    arcs: dict                       # output edge -> reduced arc
+
+
+def paths(reduced, functions=None):
+    """Per input and output, one unate path, or an edge path each way where the input's sense hangs on the others.
+
+    Every arc the function implies must be in the reduced results: a model without it would switch in no time.
+    """
+    functions = functions or {pin: data["function"] for pin, data in reduced["outputs"].items()}
+    cell = logic.Cell(reduced["cell"], list(reduced["inputs"]), dict(functions), {})
+    have = {(arc["related_pin"], arc["output"], arc["timing_sense"]): arc for arc in reduced["arcs"]}
+    senses = {}
+    for arc in cell.arcs():
+        key = (arc.related_pin, arc.output, arc.timing_sense)
+        if key not in have:
+            raise SdfError(f"{reduced['cell']} {arc.name} is not in the reduced results")
+        senses.setdefault((arc.related_pin, arc.output), []).append(have[key])
+    found = []
+    for (pin, output), arcs in senses.items():
+        if len(arcs) == 1:
+            found.append(Iopath(pin, output, "", {"rise": arcs[0], "fall": arcs[0]}))
+            continue
+        by_sense = {arc["timing_sense"]: arc for arc in arcs}
+        positive, negative = by_sense["positive_unate"], by_sense["negative_unate"]
+        found.append(Iopath(pin, output, "posedge", {"rise": positive, "fall": negative}))
+        found.append(Iopath(pin, output, "negedge", {"rise": negative, "fall": positive}))
+    return found
+
+
+def input_edge(arc, output_edge):
+    if arc["timing_sense"] == "positive_unate":
+        return output_edge
+    return "fall" if output_edge == "rise" else "rise"
+
+
+# VERILOG MODEL
+
+OPERATORS = {"and": "&", "or": "|", "xor": "^"}
+
+
+def expression(tree):
+    kind = tree[0]
+    if kind == "pin":
+        return tree[1]
+    if kind == "not":
+        inner = expression(tree[1])
+        return f"~{inner}" if tree[1][0] == "pin" else f"~({inner})"
+    terms, pending = [], [tree[1], tree[2]]
+    while pending:
+        branch = pending.pop(0)
+        if branch[0] == kind:
+            pending[:0] = [branch[1], branch[2]]
+            continue
+        text = expression(branch)
+        terms.append(f"({text})" if branch[0] in OPERATORS else text)
+    return f" {OPERATORS[kind]} ".join(terms)
+
+
+def model(reduced, design, functions):
+    """The Verilog model of a cell: its function, and each path's min:typ:max at the design point in ns."""
+    name, outputs, inputs = reduced["cell"], list(functions), list(reduced["inputs"])
+    lines = [f"// Written by vaspread from the reduced results of {name}: min:typ:max in ns",
+             f"// at input slew {design[0]:g} ns and load {design[1]:g} pF.",
+             "`timescale 1ns/1ps", "", f"module {name} ({', '.join(outputs + inputs)});"]
+    lines += [f"  output {pin};" for pin in outputs] + [f"  input {pin};" for pin in inputs] + [""]
+    for output, function in functions.items():
+        lines.append(f"  assign {output} = {expression(logic.Parser(function).parse())};")
+    lines += ["", "  specify"]
+    for path in paths(reduced, functions):
+        delays = ", ".join(triple_text(triple_at(path.arcs[edge], quantity, *design))
+                           for edge, quantity in EDGES.items())
+        if path.edge:
+            lines.append(f"    ({path.edge} {path.input} => ({path.output} : {path.input})) = ({delays});")
+        else:
+            lines.append(f"    ({path.input} => {path.output}) = ({delays});")
+    lines += ["  endspecify", "endmodule"]
+    return "\n".join(lines) + "\n"
+
+
+# SDF
+
+def sdf_name(name):
+    return re.sub(r"([^A-Za-z0-9_/])", r"\\\1", name)
+
+
+def sdf_text(top, program, instances):
+    """instances: (instance, cell, [(path, {output edge: triple})]) in the order to write."""
+    lines = ["(DELAYFILE", ' (SDFVERSION "3.0")', f' (DESIGN "{top}")', ' (VENDOR "vaspread")',
+             f' (PROGRAM "{program}")', " (DIVIDER /)", " (TIMESCALE 1ns)"]
+    for instance, cell, entries in instances:
+        lines += [" (CELL", f'  (CELLTYPE "{cell}")', f"  (INSTANCE {sdf_name(instance)})", "  (DELAY", "   (ABSOLUTE"]
+        for path, triples in entries:
+            port = f"({path.edge} {path.input})" if path.edge else path.input
+            values = " ".join(f"({triple_text(triples[edge])})" for edge in EDGES)
+            lines.append(f"    (IOPATH {port} {path.output} {values})")
+        lines += ["   )", "  )", " )"]
+    lines.append(")")
+    return "\n".join(lines) + "\n"
+
+
+# OPENSTA
+
+def run_sta(mode, liberty_path, netlist, top, folder, sdf_path=None):
+    """Result text and warning lines of sta/sdf.tcl in one mode: timing or read."""
+    if shutil.which("sta") is None:
+        raise SdfError("OpenSTA (sta) is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    stem = mode if sdf_path is None else f"{mode}.{Path(sdf_path).name}"
+    result = folder / f"{stem}.txt"
+    result.unlink(missing_ok=True)
+    settings = {"MODE": mode, "LIBERTY": Path(liberty_path).resolve(), "NETLIST": Path(netlist).resolve(),
+                "TOP": top, "SDF": Path(sdf_path).resolve() if sdf_path else "-", "DIGITS": DIGITS,
+                "INPUT_TRANSITION": INPUT_TRANSITION, "LOAD": OUTPUT_LOAD, "RESULT": result.resolve()}
+    environment = dict(os.environ)
+    environment.update({f"VASPREAD_SDF_{key}": str(value) for key, value in settings.items()})
+    try:
+        completed = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(TCL)], env=environment,
+                                   capture_output=True, text=True, timeout=STA_TIMEOUT)
+    except subprocess.TimeoutExpired as error:
+        raise SdfError(f"OpenSTA did not finish in {STA_TIMEOUT} s") from error
+    log = completed.stdout + completed.stderr
+    (folder / f"{stem}.log").write_text(log)
+    if completed.returncode != 0 or not result.is_file():
+        lines = (completed.stderr.strip() or completed.stdout.strip()).splitlines()
+        raise SdfError(f"OpenSTA failed (exit {completed.returncode}): {' | '.join(lines[-3:])}")
+    warnings = [line for line in log.splitlines() if line.startswith(("Warning", "Error"))]
+    return result.read_text(), warnings
+
+
+def read_timing(text):
+    """Instances with their cells, and OpenSTA's slew (ns), load (pF) and delay (ns) of each default arc,
+    by instance, from pin, to pin, sense and output edge."""
+    reader = Reader(text)
+    try:
+        reader.digits = int(reader.expect(r"digits (\d+)", "digits", skip_blank=False).group(1))
+        reader.expect(r"units begin", "units begin")
+        while reader.peek(skip_blank=True) != "units end":
+            quantity, unit = reader.expect(r"(\w+) (\S+)", "unit").groups()
+            reader.units[quantity] = unit_scale(quantity, unit)
+        reader.next("units end", skip_blank=True)
+        instances, timing = {}, {}
+        while True:
+            line = reader.next("an instance, a report or done", skip_blank=True)
+            words = line.split()
+            if line == "done":
+                break
+            if len(words) == 3 and words[0] == "instance":
+                instances[words[1]] = words[2]
+            elif len(words) == 6 and words[0] == "report" and words[1] == "max" and words[2] in instances:
+                report = Report("scalar", "sdf", *words[1:])
+                read_report(reader, report)
+                for block in [block for block in report.blocks if not block.cond]:
+                    for arc in block.arcs:
+                        key = (report.instance, report.from_pin, report.to_pin, block.sense, arc.output_edge)
+                        if key in timing:
+                            reader.fail(f"{' '.join(key)} is reported twice")
+                        table = arc.tables["Delay"]
+                        timing[key] = {"slew": table.slew / 1e-9, "load": table.load / 1e-12,
+                                       "delay": table.value / 1e-9}
+            else:
+                reader.fail("line is not understood")
+    except DcalcError as error:
+        raise SdfError(str(error)) from error
+    return instances, timing
+
+
+# VIEWS OF A DESIGN
+
+def load_cells(reduced_folder, nominal_folder, names):
+    cells = {}
+    for name in sorted(set(names)):
+        files = [Path(reduced_folder) / f"{name}.json", Path(nominal_folder) / f"{name}.json"]
+        missing = [str(path) for path in files if not path.is_file()]
+        if missing:
+            raise SdfError(f"cell {name} has no {' or '.join(missing)}")
+        reduced, nominal = (json.loads(path.read_text()) for path in files)
+        cells[name] = {"reduced": reduced, "design": design_point(nominal)}
+    return cells
+
+
+def design_view(instances, cells):
+    return [(instance, cell, [(path, {edge: triple_at(path.arcs[edge], quantity, *cells[cell]["design"])
+                                      for edge, quantity in EDGES.items()})
+                              for path in paths(cells[cell]["reduced"])])
+            for instance, cell in sorted(instances.items())]
+
+
+def instance_point(timing, instance, path, edge):
+    """Slew, load and OpenSTA's delay of the arc behind one output edge of a path of an instance."""
+    arc = path.arcs[edge]
+    key = (instance, path.input, path.output, arc["timing_sense"], edge)
+    if key not in timing:
+        raise SdfError(f"OpenSTA reported no input slew and load for {instance} {path.input} "
+                       f"{input_edge(arc, edge)} -> {path.output} {edge} ({arc['timing_sense']})")
+    return timing[key]
+
+
+def instance_view(instances, cells, timing):
+    view = []
+    for instance, cell in sorted(instances.items()):
+        entries = []
+        for path in paths(cells[cell]["reduced"]):
+            triples = {}
+            for edge, quantity in EDGES.items():
+                point = instance_point(timing, instance, path, edge)
+                triples[edge] = triple_at(path.arcs[edge], quantity, point["slew"], point["load"])
+            entries.append((path, triples))
+        view.append((instance, cell, entries))
+    return view
+
+
+def write_views(liberty_path, netlist, top, reduced_folder, nominal_folder, folder):
+    """TOP.sdf at each cell's design point and TOP.instance.sdf at each instance's slew and load."""
+    folder = Path(folder)
+    targets = [folder / f"{top}.sdf", folder / f"{top}.instance.sdf"]
+    for path in targets:
+        path.unlink(missing_ok=True)
+    text, warnings = run_sta("timing", liberty_path, netlist, top, folder / "sta")
+    if warnings:
+        raise SdfError(f"OpenSTA warns: {' | '.join(warnings[:3])}")
+    instances, timing = read_timing(text)
+    if not instances:
+        raise SdfError(f"{netlist} has no instance")
+    cells = load_cells(reduced_folder, nominal_folder, instances.values())
+    design = design_view(instances, cells)
+    texts = [sdf_text(top, "vaspread.sdf design point", design),
+             sdf_text(top, "vaspread.sdf instance slew and load", instance_view(instances, cells, timing))]
+    for path, text in zip(targets, texts):
+        path.write_text(text)
+    return targets, sum(len(entries) for _, _, entries in design)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="vaspread.sdf")
+    parser.add_argument("liberty", type=Path)
+    parser.add_argument("netlist", type=Path, help="gate-level Verilog")
+    parser.add_argument("top", help="top module")
+    parser.add_argument("--reduced", type=Path, default=BUILD / "reduced")
+    parser.add_argument("--nominal", type=Path, default=BUILD / "nominal")
+    parser.add_argument("--folder", type=Path, default=BUILD / "sdf")
+    arguments = parser.parse_args(argv)
+    try:
+        written, count = write_views(arguments.liberty, arguments.netlist, arguments.top, arguments.reduced,
+                                     arguments.nominal, arguments.folder)
+    except (SdfError, OSError, json.JSONDecodeError, logic.LogicError) as error:
+        print(f"sdf: FAIL {error}")
+        return 1
+    for path in written:
+        print(f"sdf: {path} ({count} IOPATHs)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -25,6 +25,7 @@ sg13g2_buf_8) into `build/lib/vaspread_typ_1p20V_25C.lib`.
 | ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (OSDI models) | every measurement |
 | OpenSTA (`sta`) | reads our Liberty, times the path gates (`write_path_spice`), `report_dcalc` gate |
 | Yosys with ABC | maps the small design onto our Liberty; reads it through `signoff` |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | simulates the models and the SDF-annotated mapped design at min, typ and max |
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
 | Python 3.11 with `venv` | the characteriser; `make lib` installs its packages |
 | `pdftoppm` and `pdftotext` (poppler-utils) | the tests render the datasheet pages; `.ci/run` installs them |
@@ -50,6 +51,7 @@ with `.venv/bin/python -m vaspread STAGE --cells CELL ... --jobs N`.
 | reduce | `vaspread/stages/reduce.py` | `build/reduced/CELL.json`, `build/figures/CELL.json` |
 | kfactor | `vaspread/stages/kfactor.py` | `build/kfactor/CELL.json` (the paper's delay equation fitted for Df and Ds of every arc and edge) |
 | write | `vaspread/stages/write.py` | `build/lib/vaspread_typ_1p20V_25C.lib` |
+| verilog | `vaspread/stages/verilog.py` | `build/verilog/CELL.v` (function and `specify` triples at the design point) |
 | datasheet | `vaspread/stages/datasheet.py` | `build/datasheet/CELL.pdf` |
 
 A stage imports `vaspread/shared.py` (run context, point keys, results under `build/`, errors)

@@ -9,7 +9,7 @@ ngspice runs; nothing is taken from the kit's Liberty apart from its header.
 
 ## Flow
 
-The characteriser runs as eleven stages, one module each under `vaspread/stages/`. Each stage
+The characteriser runs as twelve stages, one module each under `vaspread/stages/`. Each stage
 reads the files that earlier stages wrote under `build/` and writes its own.
 
 | stage | decks it runs | result |
@@ -24,6 +24,7 @@ reads the files that earlier stages wrote under `build/` and writes its own.
 | reduce | none | per-state tables, default-group inputs, DD and ordering, arcs left out |
 | kfactor | nominal, the fastest and slowest state of each arc and edge on a local 5 x 5 grid | the paper's equation per arc, edge and state |
 | write | none | the Liberty |
+| verilog | none | a Verilog model per cell with its specify triples |
 | datasheet | none | a PDF per cell |
 
 Points become decks, runs and retries in `vaspread/runs.py`, the Monte Carlo windows and sample
@@ -203,6 +204,32 @@ writer picks them (`vaspread/triples.py`).
   (max report) and early (min report) sigmas. OpenSTA prints the late table under both sigma
   labels of a max report, so each label is compared where it means its own table. Nine digits
   are printed, because six left up to 0.003 ps from the rounding of the load.
+
+## Verilog models and SDF
+
+- Every cell written to the Liberty gets `build/verilog/CELL.v` (`timescale 1ns/1ps`): its
+  function from the catalog and a `specify` block with each arc's min:typ:max triple at the
+  design point, to 1 ps. A unate input has one path, `(A => Y) = (rise triple, fall triple)`.
+  An input that is positive in some states and negative in others gets edge-sensitive paths,
+  `(posedge A => (Y : A))` and `(negedge A => (Y : A))`, each with its own sense's triples.
+- The mapped design gets two SDF files. `mapped_design.sdf` holds each instance's arcs at their
+  design-point triples. `mapped_design.instance.sdf` holds the triples at each instance's own
+  input slew and output load as OpenSTA computes them (all inputs 0.1 ns, all outputs 0.01 pF).
+  Off the grid, typ is the default group's nominal interpolated on the nominal axes, min and
+  max the early and late bounds interpolated on the LVF axes.
+- A non-unate input gets edge-qualified IOPATHs, `(IOPATH (posedge A) Y ...)` and
+  `(IOPATH (negedge A) Y ...)`, matching the edge-sensitive specify paths. The SDF holds no
+  `COND`: Icarus 13 parses `COND` entries and does not apply them, while edge-qualified
+  IOPATHs against edge-sensitive specify paths give each pair of input and output edge its own
+  delay. None of the CI cells has a non-unate input, so a hand-made xnor-like case
+  (`tests/cases/sdf/`, four distinct triples) goes through the same writers and gates.
+- Gates: the typ entry of every IOPATH of the instance SDF against OpenSTA's delay of that arc
+  and edge within 0.01 ps (unrounded), every written entry equal to ours rounded to 1 ps,
+  OpenSTA's `read_sdf` of both files with no warning and every cell arc annotated
+  (`report_annotated_delay`), and Icarus simulating every arc of every model and every
+  instance of both annotated designs at `-T min`, `typ` and `max`, where each output delay
+  must equal its triple entry to 1 ps. signoff's liberty check reads the models
+  (`verilog` in `[library]`) and requires every specify delay to lie within its Liberty tables.
 
 ## Gates
 
