@@ -19,8 +19,8 @@ lib: $(VENV)/installed
 test: lib
 	$(PYTHON) -m pytest -q
 	$(MAKE) gates
-	$(MAKE) report
 	$(MAKE) signoff
+	$(MAKE) report
 
 # Every gate runs even when an earlier one fails, so one run shows all of them.
 gates:

@@ -3,6 +3,9 @@
 .lib cornerMOSlv.lib {{ model }}
 .temp {{ temperature }}
 .option noinit
+{% for probe in probes %}
+.csparam {{ probe.vector }} = {{ "{" ~ probe.parameter ~ "}" }}
+{% endfor %}
 
 * CELL
 {{ netlist }}
@@ -23,6 +26,12 @@ set num_threads=1
 setseed {{ seed }}
 reset
 {% endif %}
+{% for alteration in alterations %}
+alterparam {{ alteration.name }} = {{ alteration.value }}
+{% endfor %}
+{% if alterations %}
+reset
+{% endif %}
 {% if devices %}
 echo "@@ PARAMETERS"
 {% for device in devices %}
@@ -30,6 +39,15 @@ print {% for parameter in parameters %}@{{ device }}[{{ parameter }}] {% endfor 
 
 {% endfor %}
 echo "@@ END PARAMETERS"
+{% endif %}
+{% if probes %}
+* Fifteen digits show a draw as small as the kit's 1e-9 relative sigmas; measurements keep their own format.
+set numdgt=15
+echo "@@ BEGIN globals {{ probes|map(attribute='vector')|join(' ') }}"
+print {% for probe in probes %}{{ probe.vector }} {% endfor %}
+
+echo "@@ END globals"
+set numdgt=6
 {% endif %}
 {% for point in points %}
 

@@ -93,7 +93,7 @@ def test_every_stage_module_is_a_stage_of_the_command_line():
     modules = {path.stem for path in (PACKAGE / "stages").glob("*.py") if path.stem != "__init__"}
     assert modules == set(STAGES)
     assert list(STAGES) == ["prepare", "maxload", "nominal", "capacitance", "sample", "lvf", "independent",
-                            "reduce", "kfactor", "write", "verilog", "datasheet"]
+                            "globalset", "reduce", "kfactor", "write", "verilog", "datasheet"]
 
 
 # SIZE AND NGSPICE

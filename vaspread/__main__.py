@@ -4,11 +4,11 @@ import time
 
 from . import logic, shared, spec
 from .kit import KitError
-from .stages import (capacitance, datasheet, independent, kfactor, lvf, maxload, nominal, prepare, reduce, sample,
-                     verilog, write)
+from .stages import (capacitance, datasheet, globalset, independent, kfactor, lvf, maxload, nominal, prepare, reduce,
+                     sample, verilog, write)
 
 STAGES = {"prepare": prepare, "maxload": maxload, "nominal": nominal, "capacitance": capacitance, "sample": sample,
-          "lvf": lvf, "independent": independent, "reduce": reduce, "kfactor": kfactor, "write": write,
+          "lvf": lvf, "independent": independent, "globalset": globalset, "reduce": reduce, "kfactor": kfactor, "write": write,
           "verilog": verilog, "datasheet": datasheet}
 
 

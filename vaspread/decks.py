@@ -13,7 +13,7 @@ SETTLE_BAND = 0.01                   # share of the supply
 STEPS_NOMINAL = 12                   # steps across an expected output transition
 STEPS_SAMPLE = 12
 PARAMETERS = ("delvto", "factuo", "w", "l")
-MODELS = {"nominal": "mos_tt", "mismatch": "mos_tt_mismatch"}
+MODELS = {"nominal": "mos_tt", "mismatch": "mos_tt_mismatch", "global": "mos_tt_stat"}
 
 
 def environment():
@@ -214,7 +214,21 @@ def devices(netlist):
     return found
 
 
-def render(cell, netlist, points, thresholds, purpose, model="nominal", seed=None, read_parameters=False):
+def models(netlist):
+    """Model of every transistor: the kit defines one inside each transistor's subcircuit."""
+    found = []
+    for line in netlist.splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "Xx" and re.fullmatch(r"sg13_lv_[np]mos", words[5]):
+            found.append(f"xdut.{words[0].lower()}:sg13g2_lv_{words[5][-4:]}_psp")
+    return found
+
+
+def render(cell, netlist, points, thresholds, purpose, model="nominal", seed=None, read_parameters=False,
+           statistical=(), alterations=()):
+    """A deck of the points. Given statistical, (type, name) pairs of the kit's global parameters, the deck
+    prints each parameter's .param value and every transistor's model parameter after the draw and any
+    alterations (.param name and value pairs)."""
     from .kit import subcircuit_ports
     ports = [port.lower() for port in subcircuit_ports(netlist)]
     expected = {pin.lower() for pin in cell.inputs} | {pin.lower() for pin in cell.outputs} | {"vdd", "vss"}
@@ -222,12 +236,17 @@ def render(cell, netlist, points, thresholds, purpose, model="nominal", seed=Non
         raise ValueError(f"{cell.name}: subcircuit ports {ports} differ from the catalog's pins")
     rendered = [{"tag": point.tag, "loads": {point.arc.output: spice_number(point.load)},
                  "transients": transients(point, cell, thresholds)} for point in points]
+    probes = [{"vector": f"{kind}_{name}", "parameter": f"sg13g2_lv_{kind}_{name}"} for kind, name in statistical]
+    if statistical:
+        read, parameters = models(netlist), sorted({name for _, name in statistical})
+    else:
+        read, parameters = (devices(netlist) if read_parameters else []), PARAMETERS
     template = environment().get_template("arcs.sp.j2")
     return template.render(cell=cell.name, purpose=purpose, seed=seed, model=MODELS[model],
                            temperature=spice_number(thresholds.temperature), netlist=netlist.strip(),
                            vdd=spice_number(thresholds.vdd), inputs=cell.inputs, outputs=list(cell.outputs),
-                           ports=ports, points=rendered,
-                           devices=devices(netlist) if read_parameters else [], parameters=PARAMETERS)
+                           ports=ports, points=rendered, devices=read, parameters=parameters, probes=probes,
+                           alterations=[{"name": name, "value": f"{value:.12g}"} for name, value in alterations])
 
 
 # RESULTS

@@ -4,7 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import mismatch, spec, stats
+from . import histograms, mismatch, spec, statistics, stats
+from .stages import globalset
 from .shared import BUILD, Context, FlowError, read_json
 from .spec import ROOT
 
@@ -86,6 +87,7 @@ def main(argv=None):
            f"{', '.join(cells)}.", ""]
 
     samples = configuration["samples"]
+    global_count, global_seed = globalset.read_settings()
     out += ["## Runs and seeds", "",
             table(["run", "samples", "run seed", "seed of sample k"], [
                 ["LVF tables (local mismatch, `mos_tt_mismatch`)", samples["tables"], samples["tables_seed"],
@@ -93,6 +95,8 @@ def main(argv=None):
                 ["independent sigma run", samples["independent"], samples["independent_seed"],
                  f"{samples['independent_seed']} * 100000 + k"],
                 ["path run", samples["path"], samples["tables_seed"], f"{samples['tables_seed']} * 100000 + k"],
+                ["global set (`mos_tt_stat`, design point)", global_count, global_seed,
+                 f"{global_seed} * 100000 + k"],
                 ["nominal tables (`mos_tt`)", 1, "-", "-"]]), ""]
 
     try:
@@ -103,6 +107,21 @@ def main(argv=None):
                       applied_parameters(context, cells)), ""]
     except (FlowError, mismatch.MismatchError, KeyError) as error:
         out += ["## Statistical parameters as ngspice applied them", "", f"Not available: {error}", ""]
+    try:
+        out += ["## Statistical sections of the corner library", "",
+                "Every parameter that each section we run varies, from the kit's files and as ngspice drew it "
+                "over the samples (read back from the decks).", "",
+                table(["cell", "section", "parameter", "kit nominal", "kit sigma", "drawn mean", "drawn sigma",
+                       "ratio", "note"], statistics.report_rows(context, cells)), "",
+                table(["section", "", "use, or why not run"], statistics.section_rows(context.kit)), ""]
+        out += ["## Global set at the design point", "",
+                f"Sigma in ps over {global_count} samples of `mos_tt_stat` (run seed {global_seed}) at index 2 of "
+                "the sigma axes, fastest and slowest state of each edge, beside the table run's local sigma and "
+                "their root-sum-square. Reported only: the Liberty's LVF tables hold the local part.", "",
+                table(["cell", "arc", "edge", "role", "state", "delay global", "local", "RSS",
+                       "transition global", "local", "RSS"], statistics.sigma_rows(cells)), ""]
+    except (FlowError, statistics.StatisticsError, KeyError) as error:
+        raise SystemExit(f"report: the statistical sections cannot be written: {error}")
 
     gates = []
     sigma = optional(BUILD / "report" / "sigma.json")
@@ -219,6 +238,7 @@ def main(argv=None):
             table(["cell", "arc", "LVF axes", "misses that added points"], lvf_rows), ""]
     out += ["## Arcs left out", "", table(["cell", "arc", "cause"], left) if left else "None.", ""]
 
+    out += histograms.section(BUILD)
     REPORT.parent.mkdir(parents=True, exist_ok=True)
     REPORT.write_text("\n".join(out) + "\n")
     print(f"report: {REPORT.relative_to(ROOT)}")

@@ -48,6 +48,7 @@ with `.venv/bin/python -m vaspread STAGE --cells CELL ... --jobs N`.
 | sample | `vaspread/stages/sample.py` | `build/samples/CELL.tables.json` (100 samples, run seed 1) |
 | lvf | `vaspread/stages/lvf.py` | `build/lvf/CELL.json` (LVF axes), more points in `build/samples/CELL.tables.json` |
 | independent | `vaspread/stages/independent.py` | `build/samples/CELL.independent.json` (200 samples at the fixed sigma points, run seed 2) |
+| globalset | `vaspread/stages/globalset.py` | `build/globalset/CELL.json` (100 samples of `mos_tt_stat` at the design point, run seed 5, reported only) |
 | reduce | `vaspread/stages/reduce.py` | `build/reduced/CELL.json`, `build/figures/CELL.json` |
 | kfactor | `vaspread/stages/kfactor.py` | `build/kfactor/CELL.json` (the paper's delay equation fitted for Df and Ds of every arc and edge) |
 | write | `vaspread/stages/write.py` | `build/lib/vaspread_typ_1p20V_25C.lib` |

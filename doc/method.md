@@ -9,7 +9,7 @@ ngspice runs; nothing is taken from the kit's Liberty apart from its header.
 
 ## Flow
 
-The characteriser runs as twelve stages, one module each under `vaspread/stages/`. Each stage
+The characteriser runs as thirteen stages, one module each under `vaspread/stages/`. Each stage
 reads the files that earlier stages wrote under `build/` and writes its own.
 
 | stage | decks it runs | result |
@@ -21,6 +21,7 @@ reads the files that earlier stages wrote under `build/` and writes its own.
 | sample | 100 mismatch samples, every state at the LVF grid and one unseen point | sample values per point |
 | lvf | 100 mismatch samples at the midpoints added where the unseen sigma misses | LVF axes |
 | independent | 200 mismatch samples at the fixed sigma points | sample values per point |
+| globalset | 100 samples of `mos_tt_stat`, fastest and slowest state of each edge, design point | global sigma beside the local one |
 | reduce | none | per-state tables, default-group inputs, DD and ordering, arcs left out |
 | kfactor | nominal, the fastest and slowest state of each arc and edge on a local 5 x 5 grid | the paper's equation per arc, edge and state |
 | write | none | the Liberty |
@@ -125,6 +126,36 @@ capacitor. Thresholds, slew derate, supply and temperature come from the header 
   samples their sigma lies between 0.87 and 1.10 of the kit's formula for that device (report,
   section "Statistical parameters as ngspice applied them").
 - Per state and point we keep the sample mean and the sample standard deviation (n - 1).
+
+## Global statistical set
+
+- The kit's corner library holds one global statistical section we run, `mos_tt_stat`, beside
+  the local mismatch section `mos_tt_mismatch`. Its `mc_*` parameters are top-level `.param`
+  lines drawn with `gauss(nominal, relative sigma, num_sigmas)` once per parse, so `setseed`
+  then `reset` draws them again and every device of a deck shares the draw. The decks print
+  them back (`.csparam`), and the stage checks that every transistor's model carries the draw.
+  The report lists every parameter of both sections, from the kit's files and as drawn, and
+  every section we do not run with the reason (the ss, ff, sf and fs corners are not
+  characterised yet).
+- At the design point of every arc and edge, 100 samples (run seed 5) for the fastest and the
+  slowest state give the global sigma, reported beside the table run's local sigma and their
+  root-sum-square. It is not written into the Liberty. LVF stands for the local, on-chip part of
+  the spread; the global part moves every cell of a die together and belongs to the corners.
+- In the kit's `sg13g2_moslv_stat.lib` the line of `mc_sg13g2_lv_pmos_muew` lacks the comma
+  before `num_sigmas`. ngspice 45 reads it without a message and never varies that parameter;
+  the reader flags it as not drawn. At one kit sigma it moves nand4_1 A rise delay by 0.03 ps.
+- A first-order estimate from +1 sigma runs of each global parameter agrees with the Monte
+  Carlo sigma of nand4_1 A at the design point within 3 to 8 % (`tests/test_globalset.py`).
+
+## Error histograms
+
+The report ends with histograms of the errors of every gate that compares a value with a direct
+run, per arc class: the output edge, and whether the arc has one side-input state or several
+(`arc_class` in `vaspread/histograms.py`). The gates are signoff's arcs items (delay and slew,
+table against ngspice), the kit median comparison, the unseen points and the independent sigma
+run. Each value is the error as a share of its bound, with the bound drawn and a count table. An
+empty class is reported as empty. A missing section of signoff's report fails the report. The
+report runs after signoff so that its `report.json` is there.
 
 ## Models
 
