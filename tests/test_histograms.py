@@ -9,7 +9,7 @@ from matplotlib.image import imread
 from vaspread import histograms
 from vaspread.histograms import ArcClass, HistogramError
 
-CASES = Path(__file__).resolve().parent / "cases" / "histograms" / "build"
+CASES = Path(__file__).resolve().parent / "cases" / "histograms" / "tree"
 REPORT = Path("signoff") / "vaspread" / "report.json"
 REFERENCE = Path("signoff") / "vaspread" / "models" / "reference.tt.csv"
 

@@ -1,4 +1,4 @@
-# Method note: local-mismatch tables of sg13g2_nand4_1 and sg13g2_a221oi_1
+# Method note: local-mismatch tables of the CI cells
 
 We characterise each combinational arc of a cell for every side-input state that sensitises it,
 on the kit's own transistor netlist, once on the nominal model (`mos_tt`) and 100 times on the
@@ -279,54 +279,48 @@ roughly) are not repeated by our own code.
 
 ## Figures of the CI run
 
-The figures below come from `.ci/run` on a clean clone of revision 5ab168f with an empty HOME,
-on a machine of 8 cores (so `make test` ran with 8 workers). The commits after it replace the
-Liberty sample in `lib/` with the one this run wrote (its `[[rebuilt]]` check had failed against
-the sample of the earlier decks) and change only documents and the pending list.
+The figures below come from `.ci/run` on a clean clone of revision bcf24f0 with an empty HOME,
+pinned to 6 cores (`taskset -c 2-7`, so `make test` ran with 6 workers), on the five CI cells.
+Two other runs measured the time on two cores directly (`taskset -c 0,1`, 2 workers).
 
 | figure | value |
 |---|---|
-| `make test`, wall time with the set-up | 19.0 minutes on 8 workers |
-| CPU time of the run | 113 minutes (6494 s user, 306 s system) |
-| projected on two cores | 59 minutes, against the limit of 60 (the two-core run below measured 36) |
-| stages on 8 workers | nominal 97 s, sample 594 s, lvf 208 s, independent 48 s |
-| `make bench` (2 workers) | deck start 295 ms, one point 61.5 ms at 155 time points |
-| Liberty consistency | 15512 points, none differ |
-| sigma against the independent run | worst 0.649 ps against 0.952 ps (nand4_1 C fall transition, design point); 0.28 chance misses expected, none seen |
-| unseen points, nominal | worst 10.8 ps against 15.8 ps (nand4_1 C cell_rise at 1.74 ns, 7.76 fF) |
+| `make test`, wall time with the set-up | 19 minutes on 6 workers |
+| CPU time of the run | 78 minutes (4412 s user, 301 s system) |
+| projected on two cores | 42 minutes (limit 60) |
+| measured on two cores, revision 3f4237d (five cells) | 41 minutes, CPU 75 minutes (target 50) |
+| measured on two cores, revision 0b8715c (first two cells) | 36 minutes, CPU 69 minutes (target 45) |
+| `make bench` (2 workers, 3f4237d) | deck start 254 ms, one point 32.6 ms at 155 time points; CI table run 27.1 minutes |
+| Liberty consistency | 17436 points, none differ |
+| sigma against the independent run, 16 points | worst 0.649 ps against 0.952 ps (nand4_1 C fall transition, design point) |
+| unseen points, nominal | worst 5.26 ps against 7.02 ps (nand2_1 A cell_rise at 1.74 ns, 2.21 fF) |
 | unseen points, sample mean and sigma | worst 5.72 ps against 13.4 ps; sigma 0.454 ps against 0.500 ps (a221oi_1 C1 fall transition at 0.389 ns, 27.3 fF) |
 | sensitivity | table over predicted sigma 0.94 to 1.08 (nand4_1 A), 0.89 to 1.07 (a221oi_1 C1) |
-| steps | worst 0.27 of its bound (nand4_1 A rise transition mean, 0.28 ps) |
-| path mean against OpenSTA | rise -1.90 %, fall -5.51 % (bound 10 %) |
-| signoff | lock, liberty, reference, logic and arcs (249 items) pass; faults 6 of 7 caught, slow_state open as a `tool:` row |
+| steps, nine points | worst 0.27 of its bound (nand4_1 A rise transition mean); buf_8 at 5.0 pF 0.12 |
+| k-factor fits, 52 | worst 2.23 ps against 8.71 ps (inv_1 rise) |
+| path mean against OpenSTA | mapped design rise -5.24 %, fall -6.07 %; hand-written path rise -1.90 %, fall -5.51 % (bound 10 %) |
+| mapping | 22 instances of all five cells |
+| `report_dcalc` against our interpolation | 3216 comparisons, worst 0.00024 ps (bound 0.01 ps) |
+| SDF typ against OpenSTA | 92 edges, worst 0.00015 ps; `read_sdf` annotates 67 of 67 arcs of each file |
+| Icarus | every arc of the five models and of 22 instances in both SDF files at min, typ and max, all to 1 ps; the non-unate case keeps four delays apart |
+| signoff | lock, rebuilt, liberty (with the Verilog models), reference, logic and arcs (285 items) pass; faults 6 of 7 caught, slow_state open as a `tool:` row |
 
-Monte Carlo tables take 87 % of the run's ngspice CPU time (a221oi_1 4669 s, nand4_1 817 s, the
-LVF points added after the table run included), the nominal grid with its refinement and unseen
-points 358 s, the independent run 274 s, the path gate 96 s and the step gate about 80 s.
-Dropping the floor of 50
-steps a run would save 14 % of their points, but in a trial it nearly doubled the step gate's worst figure
-(0.49 of its bound, a221oi_1 B1 fall transition sigma at 2.5 ns and 202 fF), so the decks keep
-it.
-
-A second run measured the two-core time directly: `.ci/run` on a clean clone of revision 0b8715c
-with an empty HOME, pinned to two cores (`taskset -c 0,1`, so `nproc` and the worker count were
-2). The characteriser and its results are those of the run above; 0b8715c only splits the flow
-by stage, and the Liberty written from the same cache is byte-identical.
-
-| figure | value |
-|---|---|
-| `make test`, wall time with the set-up, 2 workers on 2 cores | 36 minutes (target 45) |
-| CPU time of the run | 69 minutes (3966 s user, 228 s system) |
-| stages on 2 workers | nominal 112 s, sample 1316 s, lvf 467 s, independent 84 s |
-| `make bench` (2 workers, same clone) | deck start 240 ms, one point 36.6 ms at 155 time points; CI table run 26.4 minutes |
-| signoff | as above: SIGNOFF OPEN, faults 6 of 7 caught, slow_state open as a `tool:` row |
-
-The run above took 113 minutes of CPU for the same decks that took 69 minutes here and 73 minutes
-in an 8-worker run of 0b8715c (projected 38 minutes on two cores). The machine's speed varied
-between those sessions, so the two-core figure is the measured wall time, not a projection.
+Monte Carlo tables take most of the run's ngspice time. The machine's speed varied between
+sessions: an earlier run of the first two cells took 113 CPU minutes for decks that took 69 to 73
+minutes in this session, so the two-core figures are measured wall times, not projections.
 
 ## Known limits
 
+- Between grid points the LVF transition sigma can be far off. 200 samples (run seed 3) at 28
+  off-grid points and two review points, from a development run of the LVF pilot that has not
+  landed, against the Liberty of the CI run of revision 369c61c, missed 25 % or 0.5 ps at 11 of
+  145 comparisons (0.71 expected by chance). The worst is nand4_1 B rise transition sigma at
+  1.20 ns and 104.6 fF, 9.05 ps written against 5.85 ps measured, and a221oi_1 A1 and B1 fall
+  transition sigma also miss. The pilot that would settle the axes and the gate that would find
+  such misses stand in `signoff/pending` (`brief:lvf_pilot`, `brief:offgrid_sigma_gate`).
+- Off the grid, an instance's SDF triple takes typ from the nominal axes and min and max from the
+  coarser LVF axes, so its max can come within a few tenths of a picosecond of typ where the
+  design point spreads 8 ps.
 - signoff's arcs check passes the default group of a221oi_1 C1 when it holds the fastest state's
   tables (it judges the range over the states). The fault that plants this stays open in
   `signoff/pending` with a `tool:` row; our consistency gate catches it instead.
