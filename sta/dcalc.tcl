@@ -1,19 +1,5 @@
-proc setting {name} {
-  set key "VASPREAD_DCALC_$name"
-  if { ![info exists ::env($key)] || $::env($key) == "" } {
-    error "$key is not set"
-  }
-  return $::env($key)
-}
-
-proc captured {command} {
-  sta::redirect_string_begin
-  if { [catch {uplevel 1 $command} message] } {
-    sta::redirect_string_end
-    error $message
-  }
-  return [sta::redirect_string_end]
-}
+set setting_prefix VASPREAD_DCALC_
+source [file join [file dirname [info script]] common.tcl]
 
 # CONSTRAINTS
 # Each case gives every cell its slews and loads. An input port takes the slew of the first cell
@@ -69,29 +55,6 @@ proc pins_of {instance direction} {
     }
   }
   return [lsort -command compare_names $found]
-}
-
-proc compare_names {a b} {
-  return [string compare [get_full_name $a] [get_full_name $b]]
-}
-
-# The timing arc sets between two pins in the order report_dcalc reports them; its report
-# does not name the when of a set, so each is listed here with its cond.
-proc arc_sets {from to} {
-  set found {}
-  foreach from_vertex [$from vertices] {
-    foreach to_vertex [$to vertices] {
-      set iter [$from_vertex out_edge_iterator]
-      while {[$iter has_next]} {
-        set edge [$iter next]
-        if { [$edge to] == $to_vertex } {
-          lappend found $edge
-        }
-      }
-      $iter finish
-    }
-  }
-  return $found
 }
 
 proc report_arcs {result digits min_max} {

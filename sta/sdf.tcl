@@ -1,23 +1,5 @@
-proc setting {name} {
-  set key "VASPREAD_SDF_$name"
-  if { ![info exists ::env($key)] || $::env($key) == "" } {
-    error "$key is not set"
-  }
-  return $::env($key)
-}
-
-proc captured {command} {
-  sta::redirect_string_begin
-  if { [catch {uplevel 1 $command} message] } {
-    sta::redirect_string_end
-    error $message
-  }
-  return [sta::redirect_string_end]
-}
-
-proc compare_names {a b} {
-  return [string compare [get_full_name $a] [get_full_name $b]]
-}
+set setting_prefix VASPREAD_SDF_
+source [file join [file dirname [info script]] common.tcl]
 
 # ARCS
 # A pin on no net has no slew or load of its own, so none of its arcs is reported. Its net is
@@ -31,23 +13,6 @@ proc connected_pins {instance direction} {
     }
   }
   return [lsort -command compare_names $found]
-}
-
-proc arc_sets {from to} {
-  set found {}
-  foreach from_vertex [$from vertices] {
-    foreach to_vertex [$to vertices] {
-      set iter [$from_vertex out_edge_iterator]
-      while {[$iter has_next]} {
-        set edge [$iter next]
-        if { [$edge to] == $to_vertex } {
-          lappend found $edge
-        }
-      }
-      $iter finish
-    }
-  }
-  return $found
 }
 
 proc report_timing_arcs {result digits} {

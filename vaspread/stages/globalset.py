@@ -26,19 +26,6 @@ def read_settings(path=CHECKS):
     return settings["samples"], settings["run_seed"]
 
 
-def extremes(arc, results, slew, load, quantity):
-    """The states of the smallest and the largest nominal delay of one edge, the rule of the k-factor stage."""
-    delays = []
-    for state in arc.states:
-        value = results.get(shared.point_key(arc.name, state.label, slew, load))
-        if value is None or "failure" in value:
-            raise shared.FlowError(f"{arc.name} state {state.label}: no nominal run at {slew:g} ns, {load:g} pF")
-        delays.append(value[quantity])
-    fastest = min(range(len(delays)), key=lambda k: (delays[k], k))
-    slowest = max(range(len(delays)), key=lambda k: (delays[k], -k))
-    return arc.states[fastest], arc.states[slowest]
-
-
 # SAMPLES
 
 def read_deck(result, batch, thresholds, parameters, coefficients, models, earlier):
@@ -153,7 +140,7 @@ def run(context, name):
         if arc.name in nominal["left_out"]:
             continue
         for edge, quantities in EDGES.items():
-            fastest, slowest = extremes(arc, nominal["results"], slew, load, quantities["delay"])
+            fastest, slowest = shared.edge_extremes(arc, nominal["results"], slew, load, quantities["delay"])
             for role, state in (("fast", fastest), ("slow", slowest)):
                 plans.append((arc, edge, role, state))
                 if (arc, state, slew, load, "design") not in wanted:

@@ -54,21 +54,6 @@ def withheld_errors(coefficients, design, slews, loads, values, bounds, withheld
     return sorted(rows, key=lambda row: -row["ratio"])
 
 
-# STATES
-
-def extremes(arc, results, slew, load, quantity):
-    """The states of the smallest and the largest nominal delay of one edge at the design point (Df, Ds)."""
-    delays = []
-    for state in arc.states:
-        value = results.get(shared.point_key(arc.name, state.label, slew, load))
-        if value is None or "failure" in value:
-            raise shared.FlowError(f"{arc.name} state {state.label}: no nominal run at {slew:g} ns, {load:g} pF")
-        delays.append(value[quantity])
-    fastest = min(range(len(delays)), key=lambda k: (delays[k], k))
-    slowest = max(range(len(delays)), key=lambda k: (delays[k], -k))
-    return arc.states[fastest], arc.states[slowest]
-
-
 # STAGE
 
 def run(context, name):
@@ -84,7 +69,7 @@ def run(context, name):
         if arc.name in nominal["left_out"]:
             continue
         for edge, quantity in EDGES.items():
-            fastest, slowest = extremes(arc, nominal["results"], *design, quantity)
+            fastest, slowest = shared.edge_extremes(arc, nominal["results"], *design, quantity)
             plans += [(arc, edge, quantity, "fast", fastest), (arc, edge, quantity, "slow", slowest)]
 
     wanted = {}
