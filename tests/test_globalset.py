@@ -80,6 +80,9 @@ def test_settings(tmp_path):
     path.write_text("[global_set]\nsamples = 1\nrun_seed = 5\n")
     with pytest.raises(shared.FlowError, match="global_set.samples 1 gives no sigma"):
         globalset.read_settings(path)
+    path.write_text("[global_set]\nsamples = 100\nrun_seed = 5.5\n")
+    with pytest.raises(shared.FlowError, match="no whole number global_set.run_seed"):
+        globalset.read_settings(path)
 
 
 # STAGE WITH A STAND-IN FOR NGSPICE

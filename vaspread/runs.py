@@ -14,10 +14,17 @@ REPEAT_TOLERANCE = 1e-15             # s, printing resolution of the repeated po
 
 # RUNNING POINTS
 
-def run_points(context, cell, points, purpose, model="nominal", seeds=(None,), read_parameters=False, label=None):
-    """Results per seed and point tag; failed points are retried twice with twice the window and half the step."""
+def run_points(context, cell, points, purpose, model="nominal", seeds=(None,), read_parameters=False, label=None,
+               statistical=(), read_draw=None):
+    """Results per seed and point tag; failed points are retried twice with twice the window and half the step.
+
+    A sampled model runs one deck a seed with the first point repeated at the end. With read_draw, a
+    function of a deck's result giving (draw, cause), every deck of a seed must read back the draw of the
+    seed's first deck, and the draws are returned in place of the device parameters.
+    """
     netlist = context.netlist(cell.name)
     thresholds = context.thresholds
+    sampled = model != "nominal"
     outcome = {seed: {} for seed in seeds}
     parameters = {}
     pending = {seed: list(points) for seed in seeds}
@@ -29,15 +36,16 @@ def run_points(context, cell, points, purpose, model="nominal", seeds=(None,), r
             scaled = [point.retried(attempt) if attempt else point for point in pending[seed]]
             # Nominal decks are split so that every worker has one; a sample stays one deck,
             # because its draw belongs to the whole deck.
-            size = len(scaled) if model == "mismatch" else NOMINAL_CHUNK
+            size = len(scaled) if sampled else NOMINAL_CHUNK
             for start in range(0, len(scaled), size):
                 batch = scaled[start: start + size]
                 originals = pending[seed][start: start + size]
-                if model == "mismatch":
+                if sampled:
                     repeat = decks.Point(**{**batch[0].__dict__, "label": "-repeat"})
                     batch = batch + [repeat]
                 text = decks.render(cell, netlist, batch, thresholds, f"{purpose} attempt {attempt + 1}",
-                                    model=model, seed=seed, read_parameters=read_parameters and attempt == 0)
+                                    model=model, seed=seed, read_parameters=read_parameters and attempt == 0,
+                                    statistical=statistical)
                 jobs.append(simulate.Job(text, f"{cell.name} {purpose} seed {seed}"))
                 owners.append((seed, batch, originals))
         if not jobs:
@@ -46,15 +54,22 @@ def run_points(context, cell, points, purpose, model="nominal", seeds=(None,), r
                                label or f"{cell.name} {purpose}")
         retry = {seed: [] for seed in seeds}
         for (seed, batch, originals), result in zip(owners, results):
-            if result.get("parameters"):
-                parameters[seed] = result["parameters"]
-            interpreted = {}
-            for point in batch:
-                if "error" in result:
-                    interpreted[point.tag] = {"failure": f"deck: {result['error']}"}
-                else:
-                    interpreted[point.tag] = decks.interpret(point, decks.joined(result["blocks"], point.tag), thresholds)
-            if model == "mismatch":
+            cause = f"deck: {result['error']}" if "error" in result else None
+            if read_draw is None:
+                if result.get("parameters"):
+                    parameters[seed] = result["parameters"]
+            elif cause is None:
+                draw, cause = read_draw(result)
+                if cause is None and seed in parameters and draw != parameters[seed]:
+                    cause = "a later deck of this seed drew other global parameters"
+                if cause is None:
+                    parameters[seed] = draw
+            if cause:
+                interpreted = {point.tag: {"failure": cause} for point in batch}
+            else:
+                interpreted = {point.tag: decks.interpret(point, decks.joined(result["blocks"], point.tag), thresholds)
+                               for point in batch}
+            if sampled:
                 first, repeat = interpreted[batch[0].tag], interpreted.pop(batch[-1].tag)
                 if "failure" not in first and "failure" not in repeat:
                     drift = max(abs(first[key] - repeat[key]) for key in QUANTITIES)

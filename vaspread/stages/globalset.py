@@ -3,8 +3,7 @@ import tomllib
 
 import numpy as np
 
-from .. import decks, grid, montecarlo, shared, simulate, spec, statistics
-from ..runs import REPEAT_TOLERANCE, RETRIES
+from .. import decks, grid, montecarlo, runs, shared, spec, statistics
 from ..shared import QUANTITIES
 from ..spec import ROOT
 
@@ -28,74 +27,25 @@ def read_settings(path=CHECKS):
 
 # SAMPLES
 
-def read_deck(result, batch, thresholds, parameters, coefficients, models, earlier):
-    """Results per point tag of one sample's deck and its draw; any cause fails every point of the deck."""
-    cause, draw = None, None
-    if "error" in result:
-        cause = f"deck: {result['error']}"
-    else:
-        try:
-            draw = statistics.applied(result, parameters, coefficients, models)
-        except statistics.StatisticsError as error:
-            cause = f"global parameters: {error}"
-        if draw is not None and earlier is not None and draw != earlier:
-            cause, draw = "a later deck of this seed drew other global parameters", None
-    if cause:
-        return {point.tag: {"failure": cause} for point in batch[:-1]}, None
-    interpreted = {point.tag: decks.interpret(point, decks.joined(result["blocks"], point.tag), thresholds)
-                   for point in batch}
-    first, repeat = interpreted[batch[0].tag], interpreted.pop(batch[-1].tag)
-    if "failure" not in first and "failure" not in repeat:
-        drift = max(abs(first[key] - repeat[key]) for key in QUANTITIES)
-        if drift > REPEAT_TOLERANCE:
-            cause = f"first point repeated at the end moved by {drift * 1e12:.4f} ps"
-            return {tag: {"failure": cause} for tag in interpreted}, draw
-    return interpreted, draw
-
-
 def sample(context, cell, points, seeds, purpose="global set"):
-    """Results per seed and point tag, and the global parameters each seed drew.
-
-    One deck a seed holds every point and a repeat of the first; failed points are retried twice in a deck
-    of their own with longer windows, which must draw the same parameters as the first deck of the seed.
-    """
+    """Results per seed and point tag, and the global parameters each seed drew: one deck a seed, its
+    failed points retried in decks that must draw the same parameters as the first deck of the seed."""
     try:
         parameters = statistics.global_parameters(context.kit)
         coefficients = statistics.model_coefficients(context.kit)
     except statistics.StatisticsError as error:
         raise shared.FlowError(f"global set: {error}") from error
-    netlist = context.netlist(cell.name)
-    models = decks.models(netlist)
-    statistical = [(entry["type"], entry["name"]) for entry in parameters.values()]
-    outcome, draws = {seed: {} for seed in seeds}, {}
-    pending = {seed: list(points) for seed in seeds}
-    for attempt in range(RETRIES + 1):
-        jobs, owners = [], []
-        for seed in seeds:
-            if not pending[seed]:
-                continue
-            batch = [point.retried(attempt) if attempt else point for point in pending[seed]]
-            batch.append(decks.Point(**{**batch[0].__dict__, "label": "-repeat"}))
-            text = decks.render(cell, netlist, batch, context.thresholds, f"{purpose} attempt {attempt + 1}",
-                                model="global", seed=seed, statistical=statistical)
-            jobs.append(simulate.Job(text, f"{cell.name} {purpose} seed {seed}"))
-            owners.append((seed, batch, pending[seed]))
-        if not jobs:
-            break
-        results = simulate.run(jobs, context.simulation, context.workers, context.progress,
-                               f"{cell.name} {purpose}")
-        retry = {seed: [] for seed in seeds}
-        for (seed, batch, originals), result in zip(owners, results):
-            interpreted, draw = read_deck(result, batch, context.thresholds, parameters, coefficients, models,
-                                          draws.get(seed))
-            if draw is not None:
-                draws[seed] = draw
-            for point, original in zip(batch, originals):
-                value = {**interpreted[point.tag], "attempts": attempt + 1}
-                outcome[seed][original.tag] = value
-                if "failure" in value:
-                    retry[seed].append(original)
-        pending = retry
+    models = decks.models(context.netlist(cell.name))
+
+    def read_draw(result):
+        try:
+            return statistics.applied(result, parameters, coefficients, models), None
+        except statistics.StatisticsError as error:
+            return None, f"global parameters: {error}"
+
+    outcome, draws = runs.run_points(context, cell, points, purpose, model="global", seeds=seeds,
+                                     statistical=[(entry["type"], entry["name"]) for entry in parameters.values()],
+                                     read_draw=read_draw)
     return outcome, draws, parameters
 
 

@@ -1,4 +1,4 @@
-// One instance of each of the five cells, written by hand for the netlist check
+// One instance of each of the five cells, for the netlist check
 module five (a, b, c, d, e, y, z);
   input a, b, c, d, e;
   output y, z;
