@@ -143,7 +143,8 @@ capacitor. Thresholds, slew derate, supply and temperature come from the header 
   the spread; the global part moves every cell of a die together and belongs to the corners.
 - In the kit's `sg13g2_moslv_stat.lib` the line of `mc_sg13g2_lv_pmos_muew` lacks the comma
   before `num_sigmas`. ngspice 45 reads it without a message and never varies that parameter;
-  the reader flags it as not drawn. At one kit sigma it moves nand4_1 A rise delay by 0.03 ps.
+  the reader flags it as not drawn. In a development run on the build of revision 3f4237d, one kit
+  sigma of it moved nand4_1 A rise delay at the design point by 0.03 ps.
 - A first-order estimate from +1 sigma runs of each global parameter agrees with the Monte
   Carlo sigma of nand4_1 A at the design point within 3 to 8 % (`tests/test_globalset.py`).
 
@@ -234,7 +235,8 @@ writer picks them (`vaspread/triples.py`).
   and load OpenSTA reports must agree within 0.01 ps for the delay and slew and for the late
   (max report) and early (min report) sigmas. OpenSTA prints the late table under both sigma
   labels of a max report, so each label is compared where it means its own table. Nine digits
-  are printed, because six left up to 0.003 ps from the rounding of the load.
+  are printed, because with six a development run on the committed two-cell Liberty sample left
+  up to 0.003 ps from the rounding of the load.
 
 ## Verilog models and SDF
 
