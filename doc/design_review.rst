@@ -272,7 +272,9 @@ and names its row in ``signoff/pending``, or says that it has none.
      - The design searches the intervals with a 25-draw same-draw pilot on the fastest and the
        slowest state, and gates a fixed, counted list of points under run seed 3. Today the LVF
        axes grow after the table run from one off-grid sample point per state (C2).
-     - Not built yet (``brief:lvf_pilot``, ``brief:offgrid_sigma_gate``).
+     - Not built yet (``brief:lvf_pilot``, ``brief:offgrid_sigma_gate``). A development run of
+       the pilot held the off-grid points on every arc, but it filled most axes to 9 x 9 and would
+       take CI to 85 to 90 minutes on two cores (method note, section "LVF between grid points").
 
    * - R19
      - A 100-sample gate against 100-sample tables splits on noise, and a split point drawn with

@@ -103,7 +103,7 @@ def test_gate_exit_code_follows_the_bound(timed, tmp_path, monkeypatch, capsys, 
     assert f"{(factor - 1) * 100:+7.2f}" in printed.out
     figures = json.loads((tmp_path / "out" / "path.json").read_text())
     assert figures["samples"] == samples
-    assert figures["seeds"] == [spec.seed(spec.load()["samples"]["tables_seed"], k) for k in range(samples)]
+    assert figures["seeds"] == [spec.seed(path.read_seed(), k) for k in range(samples)]
     assert figures["edges"]["rise"]["pass"] is (code == 0)
     assert figures["edges"]["fall"]["pass"] is True
     assert figures["comparison"] == "local mismatch: RSS"
@@ -155,7 +155,7 @@ def test_truncated_line_fails_the_gate(timed, tmp_path, monkeypatch, capsys):
     outputs = spread_outputs(timed.timing, 1.0, 1.0, samples)
     outputs[37] = ngspice_stdout(0, 0, ["path_rise           =  5.1583", measure_line("path_fall", 2e-10, 2.1e-9)])
     assert run_main(timed, tmp_path, monkeypatch, outputs) == 1
-    assert f"seed {spec.seed(spec.load()['samples']['tables_seed'], 37)}" in capsys.readouterr().err
+    assert f"seed {spec.seed(path.read_seed(), 37)}" in capsys.readouterr().err
     assert not (tmp_path / "out" / "path.json").exists()
 
 
@@ -415,3 +415,33 @@ def test_one_sample_runs_in_ngspice(timed, tmp_path, monkeypatch):
     window = path.window_of(timed.timing, emitted["rise"].ramp)
     delays = path.sample_delays(result, "seed 100000", window)
     assert delays["rise"] > delays["fall"] > 0
+
+
+# RUN SEED
+
+def test_the_path_run_draws_under_a_run_seed_of_its_own():
+    samples = spec.load()["samples"]
+    seed = path.read_seed()
+    assert seed not in (samples["tables_seed"], samples["independent_seed"])
+    assert {spec.seed(seed, k) for k in range(samples["path"])}.isdisjoint(
+        spec.seed(samples["tables_seed"], k) for k in range(samples["tables"]))
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[other]\nrun_seed = 4\n", "no whole number path.run_seed"),
+    ("[path]\nrun_seed = 4.0\n", "no whole number path.run_seed"),
+    ("[path]\nrun_seed = true\n", "no whole number path.run_seed"),
+    ("[path]\nrun_seed = 1\n", "samples.tables_seed"),
+    ("[path]\nrun_seed = 2\n", "samples.independent_seed"),
+    ("[path\nrun_seed = 4\n", "does not parse"),
+])
+def test_a_missing_garbled_or_shared_path_seed_fails(tmp_path, text, message):
+    settings = tmp_path / "checks.toml"
+    settings.write_text(text)
+    with pytest.raises(PathError, match=message):
+        path.read_seed(settings)
+
+
+def test_a_missing_settings_file_fails(tmp_path):
+    with pytest.raises(PathError, match="missing"):
+        path.read_seed(tmp_path / "checks.toml")

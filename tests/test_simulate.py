@@ -1,3 +1,5 @@
+import hashlib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -188,3 +190,58 @@ def test_span_names_come_from_the_deck():
             "MEAS TRAN t2 TRIG v(y) val=0.24 rise=1 targ v(y) val=0.96 rise=1\n"
             "meas tran v1 find v(y) at=4e-10\n")
     assert simulate.spans(deck) == {"d1", "t2"}
+
+
+# CPU LEDGER
+
+def fake_run(tmp_path, monkeypatch, seconds):
+    monkeypatch.setattr(simulate, "BUILD", tmp_path)
+    monkeypatch.setattr(simulate, "CACHE", tmp_path / "cache")
+    monkeypatch.setattr(simulate, "executor", lambda workers, scheduler=None: ThreadPoolExecutor(max_workers=1))
+    monkeypatch.setattr(simulate, "job_key", lambda job, context: hashlib.sha256(job.deck.encode()).hexdigest())
+    spent = iter(seconds)
+    monkeypatch.setattr(simulate, "execute", lambda *arguments: {"blocks": {}, "parameters": {}, "returncode": 0,
+                                                                 "cpu_seconds": next(spent), "rows": 0})
+
+
+def test_every_deck_ngspice_ran_is_in_the_ledger_and_a_cache_hit_is_not(tmp_path, monkeypatch):
+    fake_run(tmp_path, monkeypatch, [1.5, 2.25, 4.0])
+    jobs = [simulate.Job("deck one", "sg13g2_nand4_1 tables seed 100000"),
+            simulate.Job("deck two", "sg13g2_nand4_1 tables seed 100001")]
+    context = simulate.Context("nokit", str(tmp_path), b"")
+    simulate.run(jobs, context, workers=1, progress=False, label="sg13g2_nand4_1 tables")
+    simulate.run(jobs, context, workers=1, progress=False, label="sg13g2_nand4_1 tables")
+    simulate.run([simulate.Job("deck three", "path seed 400000")], context, workers=1, progress=False,
+                 label="path samples")
+    rows = simulate.read_ledger(tmp_path / simulate.LEDGER)
+    assert sorted(rows) == [("path samples", 4.0), ("tables", 1.5), ("tables", 2.25)]
+
+
+def test_cpu_by_run_sums_runs_and_halves_the_total_on_two_workers():
+    # Hand sum: tables 30 + 50 = 80 s over 2 decks, path 100 s over 1 deck; 180 s in all, 90 s on two.
+    for rows in ([("tables", 30.0), ("path samples", 100.0), ("tables", 50.0)],
+                 [("tables", 50.0), ("tables", 30.0), ("path samples", 100.0)]):
+        runs, total, two = simulate.cpu_by_run(rows, workers=2)
+        assert runs == [("path samples", (1, 100.0)), ("tables", (2, 80.0))]
+        assert (total, two) == (180.0, 90.0)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    ('{"label": "tables", "cpu_seconds": 1.0}\n{"label": "tables", "cpu_sec', "line 2 does not parse"),
+    ('{"label": "tables"}\n', "line 1 does not parse"),
+    ('{"label": "tables", "cpu_seconds": "1.0"}\n', "no CPU seconds"),
+    ('{"label": "tables", "cpu_seconds": -1.0}\n', "no CPU seconds"),
+    ('{"label": 7, "cpu_seconds": 1.0}\n', "no label"),
+    ('[1, 2]\n', "line 1 does not parse"),
+])
+def test_a_garbled_or_empty_ledger_fails(tmp_path, text, message):
+    ledger = tmp_path / simulate.LEDGER
+    ledger.write_text(text)
+    with pytest.raises(simulate.SimulationError, match=message):
+        simulate.read_ledger(ledger)
+
+
+def test_a_missing_ledger_fails(tmp_path):
+    with pytest.raises(simulate.SimulationError, match="missing"):
+        simulate.read_ledger(tmp_path / simulate.LEDGER)

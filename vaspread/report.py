@@ -4,7 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import histograms, mismatch, spec, statistics, stats
+from . import histograms, mismatch, simulate, spec, statistics, stats
+from .checks import path as path_check
 from .stages import globalset
 from .shared import BUILD, Context, FlowError, read_json
 from .spec import ROOT
@@ -78,6 +79,19 @@ def ordering_section(rows):
                    "points missing", "class"], rows), "", DEFAULT_GROUP_NOTE, ""]
 
 
+def run_time_section(ledger):
+    """ngspice CPU of the decks this build ran, per run, and their wall time on two workers."""
+    runs, total, two = simulate.cpu_by_run(simulate.read_ledger(ledger), workers=2)
+    rows = [[run, decks, f"{seconds:.0f}"] for run, (decks, seconds) in runs]
+    rows.append(["all decks", sum(decks for _, (decks, _) in runs), f"{total:.0f}"])
+    return ["## Run time", "",
+            f"ngspice CPU seconds of every deck that ran under `build/` since it was made "
+            f"(`build/{simulate.LEDGER}`; decks taken from the cache spend none). In all {total:.0f} s, {total / 60:.1f} minutes; on two workers the decks "
+            f"alone take {two / 60:.1f} minutes of wall time. The projection of the whole CI run on two cores, "
+            f"with the unit tests, OpenSTA, Yosys and signoff, is printed by `.ci/run`.", "",
+            table(["run", "decks", "CPU s"], rows), ""]
+
+
 def main(argv=None):
     context = Context(progress=False)
     configuration = spec.load()
@@ -88,13 +102,14 @@ def main(argv=None):
 
     samples = configuration["samples"]
     global_count, global_seed = globalset.read_settings()
+    path_seed = path_check.read_seed(configuration=configuration)
     out += ["## Runs and seeds", "",
             table(["run", "samples", "run seed", "seed of sample k"], [
                 ["LVF tables (local mismatch, `mos_tt_mismatch`)", samples["tables"], samples["tables_seed"],
                  f"{samples['tables_seed']} * 100000 + k"],
                 ["independent sigma run", samples["independent"], samples["independent_seed"],
                  f"{samples['independent_seed']} * 100000 + k"],
-                ["path run", samples["path"], samples["tables_seed"], f"{samples['tables_seed']} * 100000 + k"],
+                ["path runs", samples["path"], path_seed, f"{path_seed} * 100000 + k"],
                 ["global set (`mos_tt_stat`, design point)", global_count, global_seed,
                  f"{global_seed} * 100000 + k"],
                 ["nominal tables (`mos_tt`)", 1, "-", "-"]]), ""]
@@ -238,6 +253,11 @@ def main(argv=None):
             table(["cell", "arc", "LVF axes", "misses that added points"], lvf_rows), ""]
     out += ["## Arcs left out", "", table(["cell", "arc", "cause"], left) if left else "None.", ""]
 
+    try:
+        out += run_time_section(BUILD / simulate.LEDGER)
+    except simulate.SimulationError as error:
+        print(f"report: {error}", file=sys.stderr)
+        return 1
     out += histograms.section(BUILD)
     REPORT.parent.mkdir(parents=True, exist_ok=True)
     REPORT.write_text("\n".join(out) + "\n")

@@ -14,6 +14,7 @@ from .spec import ROOT
 
 BUILD = ROOT / "build"
 CACHE = BUILD / "cache"
+LEDGER = "ngspice_cpu.jsonl"         # under BUILD: one line per deck that ngspice ran in this build
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # ngspice prints every measured or printed value as %e, with at least two exponent digits. A value
 # of any other form is a line cut short.
@@ -238,6 +239,7 @@ def run(jobs, context, workers=None, progress=True, label="decks"):
                 result = future.result()
                 result["tag"] = jobs[index].tag
                 store(keys[index], result)
+                record(label, result)
                 results[index] = result
                 if bar:
                     bar.update(1)
@@ -245,3 +247,45 @@ def run(jobs, context, workers=None, progress=True, label="decks"):
             bar.close()
         shutil.rmtree(run_base, ignore_errors=True)
     return results
+
+
+# CPU LEDGER
+
+def record(label, result):
+    """One ledger line for a deck that ngspice ran; decks taken from the cache spend nothing here."""
+    with (BUILD / LEDGER).open("a") as ledger:
+        ledger.write(json.dumps({"label": label, "tag": result["tag"], "cpu_seconds": result["cpu_seconds"]}) + "\n")
+
+
+def read_ledger(path):
+    """Ledger lines as (run, CPU seconds); the run is the label without its leading cell name."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"the ngspice CPU ledger {path.name} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        try:
+            entry = json.loads(line)
+            label, seconds = entry["label"], entry["cpu_seconds"]
+        except (json.JSONDecodeError, KeyError, TypeError) as error:
+            raise SimulationError(f"{path.name} line {number} does not parse: {line[:80]!r}") from error
+        if not isinstance(label, str) or isinstance(seconds, bool) or not isinstance(seconds, (int, float)) \
+                or not seconds >= 0:
+            raise SimulationError(f"{path.name} line {number} has no label or no CPU seconds: {line[:80]!r}")
+        rows.append((re.sub(r"^sg13g2_\w+\s+", "", label), float(seconds)))
+    if not rows:
+        raise SimulationError(f"the ngspice CPU ledger {path.name} is empty")
+    return rows
+
+
+def cpu_by_run(rows, workers=2):
+    """Decks and CPU seconds per run, largest first, and the total with its wall time on that many
+    workers: each worker runs one single-threaded deck at a time, so the decks alone take the CPU
+    seconds over the workers."""
+    runs = {}
+    for run, seconds in rows:
+        decks, total = runs.get(run, (0, 0.0))
+        runs[run] = (decks + 1, total + seconds)
+    ordered = sorted(runs.items(), key=lambda item: (-item[1][1], item[0]))
+    total = sum(seconds for _, seconds in rows)
+    return ordered, total, total / workers

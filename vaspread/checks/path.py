@@ -4,6 +4,7 @@ import math
 import statistics
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import jinja2
@@ -14,6 +15,7 @@ from vaspread.checks.path_sta import (EDGES, PathError, check_side_sources, path
 from vaspread.spec import ROOT
 
 CASE = ROOT / "tests" / "cases" / "path"
+CHECKS = ROOT / "spec" / "checks.toml"
 DECKS = ROOT / "decks"
 RAMP_TOLERANCE = 0.01                # share, emitted input ramp against the input transition
 STEPS_PER_RAMP = 20
@@ -22,6 +24,27 @@ LEAD_FLOOR = 50e-12                  # s, quiet time before the first input edge
 WINDOW_DELAYS = 3                    # STA path delays given to each input edge to settle
 WINDOW_FLOOR = 0.5e-9                # s
 COMPARISON = "local mismatch: RSS"
+
+
+# SEED
+
+def read_seed(path=CHECKS, configuration=None):
+    """The path run's own run seed; it must differ from the run seeds of the table and independent runs."""
+    path = Path(path)
+    if not path.is_file():
+        raise PathError(f"{path.name} is missing")
+    try:
+        section = tomllib.loads(path.read_text()).get("path", {})
+    except tomllib.TOMLDecodeError as error:
+        raise PathError(f"{path.name} does not parse: {error}") from error
+    seed = section.get("run_seed")
+    if not isinstance(seed, int) or isinstance(seed, bool) or seed < 0:
+        raise PathError(f"{path.name} has no whole number path.run_seed")
+    samples = (configuration or spec.load())["samples"]
+    for name in ("tables_seed", "independent_seed"):
+        if seed == samples[name]:
+            raise PathError(f"path.run_seed {seed} is the run seed samples.{name} of the specification")
+    return seed
 
 
 # DECK
@@ -185,7 +208,7 @@ def report(summary):
 def run_gate(liberty, netlists, output, workers, case=CASE):
     settings = spec.load()
     samples = settings["samples"]["path"]
-    run_seed = settings["samples"]["tables_seed"]
+    run_seed = read_seed(configuration=settings)
     bound_pct = settings["bounds"]["path_mean_pct"]
     if samples < 2:
         raise PathError(f"samples.path is {samples}; a sigma needs two samples or more")

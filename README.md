@@ -63,7 +63,8 @@ Gate figures are computed in `vaspread/checks/` from the stage results. The redu
 unseen-point figures from there, so that an arc that misses is left out of the Liberty.
 
 Results of ngspice decks are cached in `build/cache/` under a hash of the deck and of every kit
-file that can change it, so an interrupted run resumes.
+file that can change it, so an interrupted run resumes. Every deck that ngspice runs adds its CPU
+seconds to `build/ngspice_cpu.jsonl`, and the report's section "Run time" sums them per run.
 
 ## Layout
 

@@ -118,8 +118,15 @@ capacitor. Thresholds, slew derate, supply and temperature come from the header 
 - One ngspice process runs one deck per cell and sample. Its control block starts with
   `setseed SEED` and `reset` and changes slew, load and side inputs with `alter` only, so every
   point of the deck sees the same draw. The first point is repeated at the end and must agree to
-  0.001 ps. The seed of sample k is `run_seed * 100000 + k` (run seed 1 for the tables, 2 for the
-  independent run).
+  0.001 ps. The seed of sample k is `run_seed * 100000 + k`: run seed 1 for the tables, 2 for the
+  independent run, 4 for the path runs (`spec/checks.toml` [path]) and 5 for the global set. Run
+  seed 3 is kept for the off-grid sigma run, which is not built yet. The path runs drew with run
+  seed 1 until revision e1b4e58, so their samples repeated the tables' draws device for device.
+- Two checks still share the table run's draws. The steps gate reruns the table run's first 25
+  draws at a quarter of the step, which is its purpose: it measures the step's share of each
+  draw's value. The unseen-point 100-sample point rides in the table decks, so its sigma shares
+  the tables' draws; the LVF refinement reads it there, and the off-grid sigma gate under run
+  seed 3 (not built) is the independent comparison.
 - A later deck of the same seed (LVF points added afterwards) must read back exactly the device
   parameters that the first deck drew.
 - Each deck prints the `delvto`, `factuo`, `w` and `l` that every device received. Over the 100
@@ -273,7 +280,7 @@ writer picks them (`vaspread/triples.py`).
 | unseen points: nominal runs a third into intervals (diagonal, last row and column), 100-sample mean and sigma at one point per state | 5 % or 2 ps; sigma 25 % or 0.5 ps | the written tables |
 | sensitivity: each device's `delvto`, `factuo`, `w`, `l` moved by one kit sigma in nominal runs, root-sum-square against the table sigma | 30 % both ways | `spec/checks.toml` |
 | steps: nine fixed points (the last buf_8 at 2.51 ns and 5.0 pF), the table run's first 25 draws against the same draws run again at a quarter of the step | mean 1 % or 0.4 ps; sigma 5 % or 0.1 ps (a fifth of the unseen-point and sigma bounds) | `spec/checks.toml` |
-| path: a four-stage path written as a netlist, `write_path_spice`, 100 samples | mean within 10 % of OpenSTA | `tests/cases/path/` |
+| path: a four-stage path written as a netlist, `write_path_spice`, 100 samples (run seed 4) | mean within 10 % of OpenSTA | `tests/cases/path/` |
 | k-factor: every arc, edge and Df or Ds state, the fit at its 8 withheld points against direct nominal runs | 5 % or 2 ps; a missed fit stands in `signoff/pending` | `vaspread/stages/kfactor.py` |
 
 signoff's checks (logic, liberty, arcs between and on grid points, kit median, capacitance
@@ -313,13 +320,8 @@ minutes in this session, so the two-core figures are measured wall times, not pr
 
 ## Known limits
 
-- Between grid points the LVF transition sigma can be far off. 200 samples (run seed 3) at 28
-  off-grid points and two review points, from a development run of the LVF pilot that has not
-  landed, against the Liberty of the CI run of revision 369c61c, missed 25 % or 0.5 ps at 11 of
-  145 comparisons (0.71 expected by chance). The worst is nand4_1 B rise transition sigma at
-  1.20 ns and 104.6 fF, 9.05 ps written against 5.85 ps measured, and a221oi_1 A1 and B1 fall
-  transition sigma also miss. The pilot that would settle the axes and the gate that would find
-  such misses stand in `signoff/pending` (`brief:lvf_pilot`, `brief:offgrid_sigma_gate`).
+- Between grid points the LVF transition sigma can be far off. The section below gives the
+  misses and why the pilot that would cure them has not landed.
 - Off the grid, an instance's SDF triple takes typ from the nominal axes and min and max from the
   coarser LVF axes, so its max can come within a few tenths of a picosecond of typ where the
   design point spreads 8 ps.
@@ -335,3 +337,63 @@ minutes in this session, so the two-core figures are measured wall times, not pr
   0.216 ns and 1 fF the table of the CI run named above holds 146.0 ps, and a nominal run of the
   earlier two-edge decks at 12 steps (1.3 times the settling window) read 128.4 ps. Early analysis
   that must bound such a history is not covered by the tables.
+
+## LVF between grid points
+
+These figures come from development runs of the branch `issue-8-pilot` (revision 68fd48f), which
+holds the same-draw pilot on cell centres, one deck per table sample and the off-grid sigma run.
+None of it is on main.
+
+- **The landed tables miss off the grid.** 200 samples (run seed 3) at the off-grid points of the
+  first two cells (0.4 of the way, geometrically, into the LVF interval after the design point and
+  into the last one, for the fastest and the slowest state) and at the two review points, against
+  the state tables of the CI run of revision cf9e266, miss 25 % or 0.5 ps at 11 of 120
+  comparisons. Ten are nand4_1 rise transition sigma and a221oi_1 A1 and B1 fall transition
+  sigma, the worst nand4_1 B at 1.20 ns and 104.6 fF (9.04 ps written, 5.85 ps measured, 2.19 of
+  the bound). The eleventh is the review point of a221oi_1 C1 state 0000 at 0.283 ns and 24.9 fF
+  (fall transition sigma 1.32 ps written, 0.79 ps measured). Every miss is written above measured.
+- **Transition sigma has a valley across the table.** In the development run's 100-sample tables
+  of nand4_1 B (state 111), rise transition sigma at 119.9 fF reads 13.5 ps at 0.063 ns, 10.7 ps at
+  0.736 ns, 7.4 ps at 1.358 ns, 6.9 ps at 1.846 ns and 8.3 ps at 2.507 ns. The minimum over slew
+  moves to slower slews as the load grows (3.8 ps at 0.736 ns and 60.5 fF, 9.6 ps at 2.507 ns and
+  168.8 fF), so the valley runs diagonally through the cells of the 5 x 5 grid and bilinear
+  interpolation lifts its floor towards the cell corners. First-order runs (each device's
+  `delvto`, `factuo`, `w` and `l` moved by one kit sigma in nominal decks, the sensitivity code of
+  main) show every term of the B-gated pmos shrinking in the valley, its channel length the
+  largest, while the `delvto` term of the B-gated nmos that turns off grows with slew. No term
+  changes sign. The predicted root-sum-square is 75 to 94 % of the Monte Carlo sigma at the 14
+  points run.
+- **The pilot fills the axes.** With the split at half of the sigma bound, the pilot's worst
+  same-draw miss stays between 0.6 and 0.9 of the bound from 7 x 7 on, so most axes reach 9
+  points. Repeating the comparison on draws 26 to 50 moved it by an RMS of 0.05 to 0.07 of the
+  bound, at most 0.53. The table below replays the pilot's own history on the development run's
+  100-sample tables. The off-grid points settled nothing; the last column only shows where along
+  that history they would first have passed.
+
+| arc | axes the pilot settled | pilot's worst at the end | first axes of its history that pass the off-grid points |
+|---|---|---|---|
+| nand4_1 A | 9 x 9 | 0.68 | 8 x 7 (0.84) |
+| nand4_1 B | 9 x 9 | 0.58 | 7 x 7 (0.95) |
+| nand4_1 C | 9 x 9 | 0.84 | 7 x 7 (0.75) |
+| nand4_1 D | 9 x 9 | 0.68 | 7 x 6 (0.98) |
+| a221oi_1 A1 | 9 x 9 | 0.74 | 7 x 6 (0.77) |
+| a221oi_1 A2 | 6 x 7 | 0.45 | 5 x 5 (0.88) |
+| a221oi_1 B1 | 9 x 8 | 0.49 | 5 x 6 (0.92) |
+| a221oi_1 B2 | 7 x 7 | 0.35 | 5 x 5 (0.42) |
+| a221oi_1 C1 | 9 x 9 | 1.04 | 8 x 8 (0.51) |
+
+- **On the settled axes the tables hold.** The pilot left a221oi_1 C1 out at 1.04 of the bound.
+  A table run with C1 kept on its 9 x 9 axes (100 samples, run seed 1, all nine states) passes
+  all 16 off-grid comparisons of C1 and both review points. State 0000 fall transition sigma at
+  0.283 ns and 24.9 fF reads 1.00 ps written against 0.79 ps measured (0.41 of the bound), and
+  state 1010 rise transition sigma at 0.511 ns and 16.6 fF reads 3.27 ps against 2.90 ps (0.51).
+  The other arcs on their settled axes passed with a worst of 0.80.
+- **It does not fit the CI limit.** The development run's pilot ran 55,625 point-samples and its
+  tables on the settled axes, C1 included, 180,100. The CI run of cf9e266 spent 49 CPU minutes on
+  85,800 point-samples of the same two cells (32.8 ms a point on a221oi_1, 44.0 ms on nand4_1). At
+  those rates the pilot takes 34 CPU minutes and the tables 105, about 90 more than today. The
+  whole CI run would take about 170 CPU minutes, 85 to 90 minutes on two cores by the projection
+  of `.ci/run`, before the mapping cells' axes grow and the off-grid run is added. The limit is 60.
+  The pilot, the one-deck tables and the off-grid sigma gate therefore stay in `signoff/pending`
+  (`brief:lvf_pilot`, `brief:offgrid_sigma_gate`).
+
