@@ -125,7 +125,7 @@ and names its row in ``signoff/pending``, or says that it has none.
        Verilog and SDF writers and their gates: ``tests/test_triples.py`` (a hand calculation with
        the early and late states in both orders), ``tests/test_sdf.py``
        ``test_triple_at_a_grid_point_is_the_triple`` and
-       ``test_triple_between_points_interpolates_the_three_tables``.
+       ``test_triple_between_points_adds_the_interpolated_offsets_to_typ``.
 
    * - R8
      - In a three-state cell an enabled driver undoes an ``.ic`` at once, a disabled Z floats
@@ -402,6 +402,7 @@ and names its row in ``signoff/pending``, or says that it has none.
        one round can also spend the points on the wrong intervals: on made-up delays curved along
        slew (``tests/test_nominal.py``), a curvature of 3.1 filled the axis and left the last
        interval at 1.39 times the whole bound.
+     - none given
      - The inserted point is the geometric midpoint of the interval, so the geometric axis stays
        geometric (``midpoints`` in ``vaspread/grid.py``), and only the worst midpoint of each axis
        joins in a round. On the made-up delays the same case then ends at 0.50 of the whole
@@ -591,3 +592,16 @@ and names its row in ``signoff/pending``, or says that it has none.
      - Tests of times in seconds give ``rel`` and ``abs=0`` (``tests/test_decks.py``,
        ``tests/test_capacitance.py``, ``tests/test_path.py``, ``tests/test_runs.py``).
      - The tests named.
+
+   * - N14
+     - Off the grid, the instance SDF interpolated min and max on the LVF axes and typ on the
+       finer nominal axes. Where the delay bends between LVF points the bounds fell towards typ
+       (inv_1 u0 rise 0.070:0.079:0.079 ns at 0.1 ns and 10 fF, where a direct 100-sample run gave
+       a mean less and plus three sigma of 75.8 and 83.6 ps).
+     - none given
+     - min and max are typ plus the early and late bounds' offsets from the nominal, interpolated
+       on the LVF axes (``triple_at`` in ``vaspread/sdf.py``). u0 rise now reads 74.37:78.82:83.24
+       ps.
+     - ``tests/test_sdf.py`` ``test_triple_between_points_adds_the_interpolated_offsets_to_typ``
+       (by hand, off the grid in both axes and in the last interval of each) and
+       ``test_a_bent_delay_keeps_its_three_sigma_off_the_grid``.

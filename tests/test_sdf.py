@@ -50,25 +50,68 @@ def test_triple_at_a_grid_point_is_the_triple(arc):
     assert checked == len(arc["sigma_index_1"]) * len(arc["sigma_index_2"])
 
 
-def test_triple_between_points_interpolates_the_three_tables():
-    arc = two_state_arc()
-    slew, load = 0.3, 0.004
+def bounds_of(arc):
     states = arc["states"]
-    low = [[min(s["mean"]["cell_rise"][i][j] for s in states) - 3 * min(
-        states, key=lambda s: s["mean"]["cell_rise"][i][j])["sigma"]["cell_rise"][i][j] for j in range(3)]
-        for i in range(3)]
-    high = [[max(s["mean"]["cell_rise"][i][j] for s in states) + 3 * max(
-        states, key=lambda s: s["mean"]["cell_rise"][i][j])["sigma"]["cell_rise"][i][j] for j in range(3)]
-        for i in range(3)]
-    typical = [[max(s["nominal"]["cell_rise"][i][j] for s in states) for j in range(5)] for i in range(5)]
+
+    def bound(pick, sign):
+        return [[pick(s["mean"]["cell_rise"][i][j] for s in states) + sign * 3 * pick(
+            states, key=lambda s: s["mean"]["cell_rise"][i][j])["sigma"]["cell_rise"][i][j] for j in range(3)]
+            for i in range(3)]
+    return bound(min, -1), bound(max, 1)
+
+
+@pytest.mark.parametrize("slew, load, rows, columns, weights", [
+    # halfway into the last slew interval, a third into the first load interval
+    (0.3, 0.004, (1, 2), (0, 1), (0.5, 1 / 3)),
+    # a quarter into the first slew interval, halfway into the last load interval
+    (0.125, 0.055, (0, 1), (1, 2), (0.25, 0.5)),
+])
+def test_triple_between_points_adds_the_interpolated_offsets_to_typ(slew, load, rows, columns, weights):
+    arc = two_state_arc()
+    # Uneven sigmas, so that the four offsets around each point differ.
+    for k, state in enumerate(arc["states"]):
+        for i in range(3):
+            for j in range(3):
+                state["sigma"]["cell_rise"][i][j] += 0.0001 * (3 * i + j + k) ** 1.5
+    low, high = bounds_of(arc)
+    typical = [[max(s["nominal"]["cell_rise"][i][j] for s in arc["states"]) for j in range(5)] for i in range(5)]
+    fine_slew, fine_load = {0.1: 0, 0.2: 2, 0.4: 4}, {0.001: 0, 0.01: 2, 0.1: 4}
     result = sdf.triple_at(arc, "cell_rise", slew, load)
-    assert result["min"] == interpolate.lookup(arc["sigma_index_1"], arc["sigma_index_2"], low, slew, load)
-    assert result["typ"] == interpolate.lookup(arc["index_1"], arc["index_2"], typical, slew, load)
-    assert result["max"] == interpolate.lookup(arc["sigma_index_1"], arc["sigma_index_2"], high, slew, load)
-    # By hand: halfway between slews 0.2 and 0.4, a third of the way from load 0.001 to 0.01.
-    corners = [[low[1][0], low[1][1]], [low[2][0], low[2][1]]]
-    by_hand = (corners[0][0] * 2 / 3 + corners[0][1] / 3 + corners[1][0] * 2 / 3 + corners[1][1] / 3) / 2
-    assert result["min"] == pytest.approx(by_hand, rel=1e-6)
+    typ = interpolate.lookup(arc["index_1"], arc["index_2"], typical, slew, load)
+    assert result["typ"] == typ
+    # By hand: offsets from typ at the four LVF corners, weighted bilinearly.
+    u, v = weights
+    for key, bound in (("min", low), ("max", high)):
+        corners = [[bound[i][j] - typical[fine_slew[arc["sigma_index_1"][i]]][fine_load[arc["sigma_index_2"][j]]]
+                    for j in columns] for i in rows]
+        assert len({value for row in corners for value in row}) == 4
+        by_hand = ((1 - u) * ((1 - v) * corners[0][0] + v * corners[0][1])
+                   + u * ((1 - v) * corners[1][0] + v * corners[1][1]))
+        assert result[key] == pytest.approx(typ + by_hand, rel=1e-6)
+    assert result["min"] < result["typ"] < result["max"]
+
+
+def test_a_bent_delay_keeps_its_three_sigma_off_the_grid():
+    # The delay bends between the LVF loads while its sigma stays 2 ps: max must stay 6 ps above typ.
+    slews, loads = [0.1, 0.2, 0.4], [0.001, 0.01, 0.1]
+    fine_loads = [0.001, 0.003, 0.01, 0.03, 0.1]
+
+    def delay(load):
+        return 0.05 + 0.4 * load ** 0.5
+
+    state = {"label": "-",
+             "mean": {"cell_rise": [[delay(c) for c in loads] for _ in slews]},
+             "sigma": {"cell_rise": [[0.002 for _ in loads] for _ in slews]},
+             "nominal": {"cell_rise": [[delay(c) for c in fine_loads] for _ in slews]}}
+    arc = {"related_pin": "A", "output": "Y", "timing_sense": "negative_unate", "index_1": slews,
+           "index_2": fine_loads, "sigma_index_1": slews, "sigma_index_2": loads, "states": [state]}
+    result = sdf.triple_at(arc, "cell_rise", 0.15, 0.003)
+    # lookup rounds to single precision, as OpenSTA does
+    assert result["max"] - result["typ"] == pytest.approx(0.006, abs=1e-9)
+    assert result["typ"] - result["min"] == pytest.approx(0.006, abs=1e-9)
+    # Interpolating the bound itself on the LVF loads would have left less than half of the 6 ps.
+    old = interpolate.lookup(slews, loads, [[delay(c) + 0.006 for c in loads] for _ in slews], 0.15, 0.003)
+    assert old - result["typ"] < 0.003
 
 
 def test_triple_text_rounds_to_a_picosecond():

@@ -60,15 +60,30 @@ def at(index_1, index_2, table, slew, load):
 
 
 def triple_at(arc, quantity, slew, load):
-    """min:typ:max of one delay table of a reduced arc at any slew (ns) and load (pF), in ns."""
+    """min:typ:max of one delay table of a reduced arc at any slew (ns) and load (pF), in ns.
+
+    typ is the default group's nominal on the nominal axes. min and max are typ plus the early and
+    late bounds' offsets from typ, interpolated on the LVF axes: the offsets (three sigma and the
+    spread of the states) vary slowly, while the delay itself bends between the coarser LVF points.
+    On a point of the LVF axes the bounds are the triple's own.
+    """
     if not arc["states"]:
         raise SdfError(f"{liberty.arc_name(arc)}: no states")
     low, high = bound_tables(arc, quantity)
     typical = liberty.default_nominal(arc["states"], quantity)
-    sigma_axes = arc["sigma_index_1"], arc["sigma_index_2"]
-    return {"min": at(*sigma_axes, low, slew, load),
-            "typ": at(arc["index_1"], arc["index_2"], typical, slew, load),
-            "max": at(*sigma_axes, high, slew, load)}
+    slews, loads = arc["sigma_index_1"], arc["sigma_index_2"]
+    typ = at(arc["index_1"], arc["index_2"], typical, slew, load)
+    try:
+        i, j = index_of(slews, slew, ""), index_of(loads, load, "")
+        return {"min": low[i][j], "typ": typ, "max": high[i][j]}
+    except TripleError:
+        pass
+    nominal_on_lvf = [[at(arc["index_1"], arc["index_2"], typical, s, c) for c in loads] for s in slews]
+    below = [[low[i][j] - nominal_on_lvf[i][j] for j in range(len(loads))] for i in range(len(slews))]
+    above = [[high[i][j] - nominal_on_lvf[i][j] for j in range(len(loads))] for i in range(len(slews))]
+    return {"min": typ + lookup(slews, loads, below, slew, load),
+            "typ": typ,
+            "max": typ + lookup(slews, loads, above, slew, load)}
 
 
 def number(value):

@@ -255,8 +255,16 @@ writer picks them (`vaspread/triples.py`).
 - The mapped design gets two SDF files. `mapped_design.sdf` holds each instance's arcs at their
   design-point triples. `mapped_design.instance.sdf` holds the triples at each instance's own
   input slew and output load as OpenSTA computes them (all inputs 0.1 ns, all outputs 0.01 pF).
-  Off the grid, typ is the default group's nominal interpolated on the nominal axes, min and
-  max the early and late bounds interpolated on the LVF axes.
+  Off the grid, typ is the default group's nominal interpolated on the nominal axes. min and max
+  are typ plus the offsets of the early and late bounds from the nominal at the LVF points,
+  interpolated on the LVF axes. The offsets (three sigma and the spread of the states) change
+  slowly, while the delay bends between the coarser LVF points. At instance u0 (inv_1, 0.1 ns, 10
+  fF) of the cf9e266 CI run's tables this gives cell_rise 74.37:78.82:83.24 ps, where the earlier
+  form, the bounds themselves interpolated on the LVF axes, wrote 0.070:0.079:0.079 ns. A direct
+  100-sample run at that point (run seed 7, a development run, not in CI) read a mean of 79.68 ps
+  and a sigma of 1.31 ps, so mean less and plus three sigma are 75.77 and 83.59 ps. cell_fall
+  reads 67.71:73.37:79.38 ps against 68.82 and 79.67 ps direct (earlier form 0.063:0.073:0.075
+  ns).
 - A non-unate input gets edge-qualified IOPATHs, `(IOPATH (posedge A) Y ...)` and
   `(IOPATH (negedge A) Y ...)`, matching the edge-sensitive specify paths. The SDF holds no
   `COND`: Icarus 13 parses `COND` entries and does not apply them, while edge-qualified
@@ -308,6 +316,7 @@ Two other runs measured the time on two cores directly (`taskset -c 0,1`, 2 work
 | steps, nine points | worst 0.27 of its bound (nand4_1 A rise transition mean); buf_8 at 5.0 pF 0.12 |
 | k-factor fits, 52 | worst 2.23 ps against 8.71 ps (inv_1 rise) |
 | path mean against OpenSTA | mapped design rise -5.24 %, fall -6.07 %; hand-written path rise -1.90 %, fall -5.51 % (bound 10 %) |
+| path mean, run seed 4 (CI run of revision 087c459, 8 workers) | mapped design rise -5.20 %, fall -6.15 %; hand-written path rise -2.08 %, fall -5.71 % (bound 10 %) |
 | mapping | 22 instances of all five cells |
 | `report_dcalc` against our interpolation | 3216 comparisons, worst 0.00024 ps (bound 0.01 ps) |
 | SDF typ against OpenSTA | 92 edges, worst 0.00015 ps; `read_sdf` annotates 67 of 67 arcs of each file |
@@ -322,9 +331,6 @@ minutes in this session, so the two-core figures are measured wall times, not pr
 
 - Between grid points the LVF transition sigma can be far off. The section below gives the
   misses and why the pilot that would cure them has not landed.
-- Off the grid, an instance's SDF triple takes typ from the nominal axes and min and max from the
-  coarser LVF axes, so its max can come within a few tenths of a picosecond of typ where the
-  design point spreads 8 ps.
 - signoff's arcs check passes the default group of a221oi_1 C1 when it holds the fastest state's
   tables (it judges the range over the states). The fault that plants this stays open in
   `signoff/pending` with a `tool:` row; our consistency gate catches it instead.
@@ -394,6 +400,10 @@ None of it is on main.
   those rates the pilot takes 34 CPU minutes and the tables 105, about 90 more than today. The
   whole CI run would take about 170 CPU minutes, 85 to 90 minutes on two cores by the projection
   of `.ci/run`, before the mapping cells' axes grow and the off-grid run is added. The limit is 60.
-  The pilot, the one-deck tables and the off-grid sigma gate therefore stay in `signoff/pending`
-  (`brief:lvf_pilot`, `brief:offgrid_sigma_gate`).
+  Even the smallest axes of the last column of the table, which only the off-grid points could
+  have named, would need 113,800 point-samples of tables (66 CPU minutes, 17 more than today)
+  and leave about 18 CPU minutes for the pilot and the off-grid run together before the two-core
+  projection reaches 60 minutes. The off-grid run takes about 9 of them, and a pilot of 25 draws
+  on two states at those grid points and one point inside each interval takes about 10. The pilot, the one-deck tables and the off-grid sigma gate therefore stay in
+  `signoff/pending` (`brief:lvf_pilot`, `brief:offgrid_sigma_gate`).
 
