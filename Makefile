@@ -33,6 +33,7 @@ gates:
 	$(PYTHON) -m vaspread.checks.steps --jobs $(JOBS) || status=1; \
 	$(PYTHON) -m vaspread.checks.path $(LIBRARY) build/netlists build/path_mapped --jobs $(JOBS) --case tests/cases/mapped_path || status=1; \
 	$(PYTHON) -m vaspread.checks.path $(LIBRARY) build/netlists build/path --jobs $(JOBS) || status=1; \
+	$(PYTHON) -m vaspread.checks.path $(LIBRARY) build/netlists build/path_buffer --jobs $(JOBS) --case tests/cases/buffer_path || status=1; \
 	$(PYTHON) -m vaspread.checks.mapping $(LIBRARY) tests/cases/mapped/design.v build/mapped/mapped_design.v || status=1; \
 	$(PYTHON) -m vaspread.checks.dcalc $(LIBRARY) build/mapped/mapped_design.v mapped_design || status=1; \
 	$(PYTHON) -m vaspread.sdf $(LIBRARY) build/mapped/mapped_design.v mapped_design || status=1; \

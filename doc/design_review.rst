@@ -605,3 +605,14 @@ and names its row in ``signoff/pending``, or says that it has none.
      - ``tests/test_sdf.py`` ``test_triple_between_points_adds_the_interpolated_offsets_to_typ``
        (by hand, off the grid in both axes and in the last interval of each) and
        ``test_a_bent_delay_keeps_its_three_sigma_off_the_grid``.
+
+   * - N15
+     - No path gate timed a buf_8 arc. ABC puts the buffer on the strobe's fan-out of the mapped
+       design, but the path with ports of its own (select to gated_path) stays on the inverter's
+       side of the fan-out.
+     - none given
+     - A third path case, ``tests/cases/buffer_path/``: nand2_1 and inv_1 drive the input of a
+       buf_8, which drives 0.5 pF at the output port (``make gates``, build folder
+       ``build/path_buffer``, report section "Path through the netlist with the buffer").
+     - The path gate in ``make gates``; ``tests/test_path.py``
+       ``test_the_buffer_case_times_buf_8_into_a_heavy_load``.

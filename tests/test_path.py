@@ -445,3 +445,14 @@ def test_a_missing_garbled_or_shared_path_seed_fails(tmp_path, text, message):
 def test_a_missing_settings_file_fails(tmp_path):
     with pytest.raises(PathError, match="missing"):
         path.read_seed(tmp_path / "checks.toml")
+
+
+# BUFFER CASE
+
+def test_the_buffer_case_times_buf_8_into_a_heavy_load():
+    case = CASE.parent / "buffer_path"
+    top, cells = path_sta.read_netlist(case / "path.v")
+    constraints = path_sta.read_constraints(case / "path.sdc")
+    assert (top, cells) == ("buffer_path", ["sg13g2_buf_8", "sg13g2_inv_1", "sg13g2_nand2_1"])
+    assert (constraints.start, constraints.end, constraints.case) == ("path_in", "path_out", {"stage1_A": 1})
+    assert constraints.load == 0.5

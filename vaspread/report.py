@@ -11,7 +11,8 @@ from .shared import BUILD, Context, FlowError, read_json
 from .spec import ROOT
 
 REPORT = BUILD / "report" / "report.md"
-PATHS = [("mapped design", "path_mapped", "tests/cases/mapped_path/"), ("hand-written netlist", "path", "tests/cases/path/")]
+PATHS = [("mapped design", "path_mapped", "tests/cases/mapped_path/"), ("hand-written netlist", "path", "tests/cases/path/"),
+         ("netlist with the buffer", "path_buffer", "tests/cases/buffer_path/")]
 
 
 def table(headers, rows):

@@ -288,7 +288,7 @@ writer picks them (`vaspread/triples.py`).
 | unseen points: nominal runs a third into intervals (diagonal, last row and column), 100-sample mean and sigma at one point per state | 5 % or 2 ps; sigma 25 % or 0.5 ps | the written tables |
 | sensitivity: each device's `delvto`, `factuo`, `w`, `l` moved by one kit sigma in nominal runs, root-sum-square against the table sigma | 30 % both ways | `spec/checks.toml` |
 | steps: nine fixed points (the last buf_8 at 2.51 ns and 5.0 pF), the table run's first 25 draws against the same draws run again at a quarter of the step | mean 1 % or 0.4 ps; sigma 5 % or 0.1 ps (a fifth of the unseen-point and sigma bounds) | `spec/checks.toml` |
-| path: a four-stage path written as a netlist, `write_path_spice`, 100 samples (run seed 4) | mean within 10 % of OpenSTA | `tests/cases/path/` |
+| path, `write_path_spice`, 100 samples (run seed 4), on three netlists: the Yosys-mapped design (select to gated_path through nand2_1, inv_1 and nand2_1), a hand-written four-stage path (nand4_1 and a221oi_1 C1), and a hand-written three-stage path whose buf_8 drives 0.5 pF | mean within 10 % of OpenSTA | `tests/cases/mapped_path/`, `tests/cases/path/`, `tests/cases/buffer_path/` |
 | k-factor: every arc, edge and Df or Ds state, the fit at its 8 withheld points against direct nominal runs | 5 % or 2 ps; a missed fit stands in `signoff/pending` | `vaspread/stages/kfactor.py` |
 
 signoff's checks (logic, liberty, arcs between and on grid points, kit median, capacitance
@@ -317,6 +317,7 @@ Two other runs measured the time on two cores directly (`taskset -c 0,1`, 2 work
 | k-factor fits, 52 | worst 2.23 ps against 8.71 ps (inv_1 rise) |
 | path mean against OpenSTA | mapped design rise -5.24 %, fall -6.07 %; hand-written path rise -1.90 %, fall -5.51 % (bound 10 %) |
 | path mean, run seed 4 (CI run of revision 087c459, 8 workers) | mapped design rise -5.20 %, fall -6.15 %; hand-written path rise -2.08 %, fall -5.71 % (bound 10 %) |
+| path mean through buf_8 into 0.5 pF, run seed 4 (the path gate on the build of the CI run of revision 387276b, before the case joined `make gates`) | rise -0.01 %, fall -1.01 %; path sigma over the RSS of the arc sigmas 1.00 and 1.06 |
 | mapping | 22 instances of all five cells |
 | `report_dcalc` against our interpolation | 3216 comparisons, worst 0.00024 ps (bound 0.01 ps) |
 | SDF typ against OpenSTA | 92 edges, worst 0.00015 ps; `read_sdf` annotates 67 of 67 arcs of each file |
