@@ -317,6 +317,7 @@ Two other runs measured the time on two cores directly (`taskset -c 0,1`, 2 work
 | k-factor fits, 52 | worst 2.23 ps against 8.71 ps (inv_1 rise) |
 | path mean against OpenSTA | mapped design rise -5.24 %, fall -6.07 %; hand-written path rise -1.90 %, fall -5.51 % (bound 10 %) |
 | path mean, run seed 4 (CI run of revision 087c459, 8 workers) | mapped design rise -5.20 %, fall -6.15 %; hand-written path rise -2.08 %, fall -5.71 % (bound 10 %) |
+| CI run of revision ef109a6 (clean clone, empty HOME, 8 workers) | 12 minutes, CPU 70 minutes, projected 37 minutes on two cores; 646 tests; path through buf_8 rise -0.01 %, fall -1.01 % |
 | path mean through buf_8 into 0.5 pF, run seed 4 (the path gate on the build of the CI run of revision 387276b, before the case joined `make gates`) | rise -0.01 %, fall -1.01 %; path sigma over the RSS of the arc sigmas 1.00 and 1.06 |
 | mapping | 22 instances of all five cells |
 | `report_dcalc` against our interpolation | 3216 comparisons, worst 0.00024 ps (bound 0.01 ps) |
@@ -389,10 +390,11 @@ None of it is on main.
 | a221oi_1 B2 | 7 x 7 | 0.35 | 5 x 5 (0.42) |
 | a221oi_1 C1 | 9 x 9 | 1.04 | 8 x 8 (0.51) |
 
-- **On the settled axes the tables hold.** The pilot left a221oi_1 C1 out at 1.04 of the bound.
-  A table run with C1 kept on its 9 x 9 axes (100 samples, run seed 1, all nine states) passes
-  all 16 off-grid comparisons of C1 and both review points. State 0000 fall transition sigma at
-  0.283 ns and 24.9 fF reads 1.00 ps written against 0.79 ps measured (0.41 of the bound), and
+- **On the settled axes the tables hold.** The pilot left a221oi_1 C1 out at 1.04 of the bound. A
+  table run with C1 kept on its 9 x 9 axes (100 samples, run seed 1, all nine states) passes all
+  44 comparisons of C1 at its off-grid and review points, with the state tables and the default
+  group's early and late tables where they stand for the state. State 0000 fall transition sigma
+  at 0.283 ns and 24.9 fF reads 1.00 ps written against 0.79 ps measured (0.41 of the bound), and
   state 1010 rise transition sigma at 0.511 ns and 16.6 fF reads 3.27 ps against 2.90 ps (0.51).
   The other arcs on their settled axes passed with a worst of 0.80.
 - **It does not fit the CI limit.** The development run's pilot ran 55,625 point-samples and its
