@@ -603,7 +603,8 @@ and names its row in ``signoff/pending``, or says that it has none.
        on the LVF axes (``triple_at`` in ``vaspread/sdf.py``). u0 rise now reads 74.37:78.82:83.24
        ps.
      - ``tests/test_sdf.py`` ``test_triple_between_points_adds_the_interpolated_offsets_to_typ``
-       (by hand, off the grid in both axes and in the last interval of each) and
+       (the expected bounds weighted from the four corner offsets in the test itself, off the
+       grid in both axes and in the last interval of each) and
        ``test_a_bent_delay_keeps_its_three_sigma_off_the_grid``.
 
    * - N15

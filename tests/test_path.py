@@ -6,7 +6,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from vaspread import kit, logic, simulate, spec
+from vaspread import kit, logic, opensta, simulate, spec
 from vaspread.checks import path, path_sta
 from vaspread.checks.path_sta import PathError
 
@@ -315,7 +315,7 @@ def test_no_conditional_arc_for_the_state_fails(timed, tmp_path):
 
 
 def test_missing_sta_fails(timed, tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(path_sta.shutil, "which", lambda name: None)
+    monkeypatch.setattr(opensta.shutil, "which", lambda name: None)
     fake_simulation(monkeypatch, [])
     assert path.main([str(LIBERTY), str(timed.netlists), str(tmp_path / "out")]) == 1
     assert "sta" in capsys.readouterr().err
@@ -428,7 +428,8 @@ def test_the_path_run_draws_under_a_run_seed_of_its_own():
 
 
 @pytest.mark.parametrize("text, message", [
-    ("[other]\nrun_seed = 4\n", "no whole number path.run_seed"),
+    ("[other]\nrun_seed = 4\n", r"has no \[path\] section"),
+    ("[path]\nseed = 4\n", "no whole number path.run_seed"),
     ("[path]\nrun_seed = 4.0\n", "no whole number path.run_seed"),
     ("[path]\nrun_seed = true\n", "no whole number path.run_seed"),
     ("[path]\nrun_seed = 1\n", "samples.tables_seed"),

@@ -239,5 +239,5 @@ def test_an_unknown_list_fails(tmp_path):
 def test_settings_without_the_mapping_count_fail(tmp_path):
     path = tmp_path / "checks.toml"
     path.write_text("[sigma]\n")
-    with pytest.raises(SigmaError, match="has no \\[sigma\\] mapping_points"):
+    with pytest.raises(SigmaError, match="has no sigma.mapping_points"):
         sigma.read_settings(path)

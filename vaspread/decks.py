@@ -1,7 +1,5 @@
-import math
 import re
-from dataclasses import dataclass, field, replace
-from pathlib import Path
+from dataclasses import dataclass, replace
 
 import jinja2
 
@@ -205,23 +203,21 @@ def joined(blocks, tag):
     return {**rise, **fall}
 
 
-def devices(netlist):
-    found = []
+def transistors(netlist):
+    """Instance name and kit device (sg13_lv_nmos or sg13_lv_pmos) of every transistor of a cell."""
     for line in netlist.splitlines():
         words = line.split()
         if len(words) > 5 and words[0][0] in "Xx" and re.fullmatch(r"sg13_lv_[np]mos", words[5]):
-            found.append(f"n.xdut.{words[0].lower()}.n{words[5]}")
-    return found
+            yield words[0].lower(), words[5]
+
+
+def devices(netlist):
+    return [f"n.xdut.{instance}.n{device}" for instance, device in transistors(netlist)]
 
 
 def models(netlist):
     """Model of every transistor: the kit defines one inside each transistor's subcircuit."""
-    found = []
-    for line in netlist.splitlines():
-        words = line.split()
-        if len(words) > 5 and words[0][0] in "Xx" and re.fullmatch(r"sg13_lv_[np]mos", words[5]):
-            found.append(f"xdut.{words[0].lower()}:sg13g2_lv_{words[5][-4:]}_psp")
-    return found
+    return [f"xdut.{instance}:sg13g2_lv_{device[-4:]}_psp" for instance, device in transistors(netlist)]
 
 
 def render(cell, netlist, points, thresholds, purpose, model="nominal", seed=None, read_parameters=False,

@@ -1,14 +1,11 @@
 import argparse
 import json
-import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import grid, liberty, logic
+from . import grid, liberty, logic, opensta
 from .checks.dcalc_read import DcalcError, Reader, Report, read_report, unit_scale
 from .interpolate import lookup
 from .spec import ROOT
@@ -23,7 +20,6 @@ DECIMALS = 3                         # 1 ps at the 1 ns timescale
 INPUT_TRANSITION = 0.1               # ns, on every input port
 OUTPUT_LOAD = 0.01                   # pF, on every output port
 DIGITS = 9
-STA_TIMEOUT = 600                    # s
 
 
 class SdfError(Exception):
@@ -206,30 +202,14 @@ def sdf_text(top, program, instances):
 
 def run_sta(mode, liberty_path, netlist, top, folder, sdf_path=None):
     """Result text and warning lines of sta/sdf.tcl in one mode: timing or read."""
-    if shutil.which("sta") is None:
-        raise SdfError("OpenSTA (sta) is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     stem = mode if sdf_path is None else f"{mode}.{Path(sdf_path).name}"
     result = folder / f"{stem}.txt"
-    result.unlink(missing_ok=True)
-    settings = {"MODE": mode, "LIBERTY": Path(liberty_path).resolve(), "NETLIST": Path(netlist).resolve(),
-                "TOP": top, "SDF": Path(sdf_path).resolve() if sdf_path else "-", "DIGITS": DIGITS,
-                "INPUT_TRANSITION": INPUT_TRANSITION, "LOAD": OUTPUT_LOAD, "RESULT": result.resolve()}
-    environment = dict(os.environ)
-    environment.update({f"VASPREAD_SDF_{key}": str(value) for key, value in settings.items()})
-    try:
-        completed = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(TCL)], env=environment,
-                                   capture_output=True, text=True, timeout=STA_TIMEOUT)
-    except subprocess.TimeoutExpired as error:
-        raise SdfError(f"OpenSTA did not finish in {STA_TIMEOUT} s") from error
-    log = completed.stdout + completed.stderr
-    (folder / f"{stem}.log").write_text(log)
-    if completed.returncode != 0 or not result.is_file():
-        lines = (completed.stderr.strip() or completed.stdout.strip()).splitlines()
-        raise SdfError(f"OpenSTA failed (exit {completed.returncode}): {' | '.join(lines[-3:])}")
-    warnings = [line for line in log.splitlines() if line.startswith(("Warning", "Error"))]
-    return result.read_text(), warnings
+    settings = {"MODE": mode, "LIBERTY": Path(liberty_path), "NETLIST": Path(netlist), "TOP": top,
+                "SDF": Path(sdf_path) if sdf_path else "-", "DIGITS": DIGITS,
+                "INPUT_TRANSITION": INPUT_TRANSITION, "LOAD": OUTPUT_LOAD, "RESULT": result}
+    return opensta.run(TCL, "VASPREAD_SDF_", settings, folder / f"{stem}.log", result, SdfError)
 
 
 def read_timing(text):

@@ -3,6 +3,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC_PATH = ROOT / "spec" / "vaspread.toml"
+CHECKS_PATH = ROOT / "spec" / "checks.toml"       # bounds and points of our own checks
 
 SECTIONS = {
     "release": ["cells", "mapping_cells", "corner", "header"],
@@ -18,14 +19,18 @@ class SpecError(Exception):
     pass
 
 
-def load(path=SPEC_PATH):
+def read_toml(path, title):
     path = Path(path)
     if not path.is_file():
-        raise SpecError(f"specification {path} is missing")
+        raise SpecError(f"{title}{path} is missing")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"specification {path} does not parse: {error}") from error
+        raise SpecError(f"{title}{path} does not parse: {error}") from error
+
+
+def load(path=SPEC_PATH):
+    data = read_toml(path, "specification ")
     for section, keys in SECTIONS.items():
         if section not in data:
             raise SpecError(f"specification {path} has no [{section}]")
@@ -33,6 +38,17 @@ def load(path=SPEC_PATH):
             if key not in data[section]:
                 raise SpecError(f"specification {path} has no {section}.{key}")
     return data
+
+
+def checks(section, keys=(), path=CHECKS_PATH):
+    """One section of our own checks' settings, holding every key asked for."""
+    found = read_toml(path, "").get(section)
+    if not isinstance(found, dict):
+        raise SpecError(f"{path} has no [{section}] section")
+    for key in keys:
+        if key not in found:
+            raise SpecError(f"{path} has no {section}.{key}")
+    return found
 
 
 def seed(run_seed, sample):

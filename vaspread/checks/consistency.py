@@ -103,18 +103,25 @@ def read_group(timing, where):
     return group
 
 
-def read_liberty(path):
+def parse_library(path, error):
+    """The library group of a Liberty file, parsed strictly; any fault raises error."""
     path = Path(path)
     if not path.is_file():
-        raise ConsistencyError(f"Liberty {path} is missing")
+        raise error(f"Liberty {path} is missing")
     parser = LibertyParser()
     parser.strict = True
     try:
         library = parser.parse_liberty(path.read_text())
-    except Exception as error:
-        raise ConsistencyError(f"Liberty {path} does not parse: {error}") from error
+    except Exception as failure:
+        raise error(f"Liberty {path} does not parse: {failure}") from failure
     if library.group_name != "library":
-        raise ConsistencyError(f"Liberty {path} has no library group")
+        raise error(f"Liberty {path} has no library group")
+    return library
+
+
+def read_liberty(path):
+    path = Path(path)
+    library = parse_library(path, ConsistencyError)
     cells = {}
     for cell in library.get_groups("cell"):
         if len(cell.args) != 1:

@@ -1,14 +1,11 @@
 import argparse
 import json
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-from vaspread import spec
+from vaspread import opensta, spec
 from vaspread.checks.consistency import ConsistencyError, read_liberty
 from vaspread.checks.dcalc_compare import compare
 from vaspread.checks.dcalc_read import KINDS, QUANTITIES, DcalcError, liberty_units, library_name, parse_result
@@ -18,7 +15,6 @@ TCL = ROOT / "sta" / "dcalc.tcl"
 FOLDER = ROOT / "build" / "dcalc"
 REPORT = ROOT / "build" / "report" / "dcalc.json"
 DIGITS = 9                           # at 6, a load rounded to 1e-6 pF moves a delay by up to 0.005 ps
-STA_TIMEOUT = 600                    # s
 
 
 # CASES
@@ -89,31 +85,12 @@ def tcl_cases(cases):
 # OPENSTA
 
 def run_sta(liberty, netlist, top, cases, folder):
-    if shutil.which("sta") is None:
-        raise DcalcError("OpenSTA (sta) is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     result = folder / "sta.txt"
-    result.unlink(missing_ok=True)
-    settings = {"LIBERTY": Path(liberty).resolve(), "NETLIST": Path(netlist).resolve(), "TOP": top,
-                "CASES": tcl_cases(cases),
-                "DIGITS": DIGITS, "RESULT": result.resolve()}
-    environment = dict(os.environ)
-    environment.update({f"VASPREAD_DCALC_{key}": str(value) for key, value in settings.items()})
-    try:
-        completed = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(TCL)], env=environment,
-                                   capture_output=True, text=True, timeout=STA_TIMEOUT)
-    except subprocess.TimeoutExpired as error:
-        raise DcalcError(f"OpenSTA did not finish in {STA_TIMEOUT} s") from error
-    log = completed.stdout + completed.stderr
-    (folder / "sta.log").write_text(log)
-    if completed.returncode != 0:
-        lines = (completed.stderr.strip() or completed.stdout.strip()).splitlines()
-        raise DcalcError(f"OpenSTA failed (exit {completed.returncode}): {' | '.join(lines[-3:])}")
-    if not result.is_file():
-        raise DcalcError(f"OpenSTA wrote no {result.name}")
-    warnings = [line for line in log.splitlines() if line.startswith(("Warning", "Error"))]
-    return result.read_text(), warnings
+    settings = {"LIBERTY": Path(liberty), "NETLIST": Path(netlist), "TOP": top, "CASES": tcl_cases(cases),
+                "DIGITS": DIGITS, "RESULT": result}
+    return opensta.run(TCL, "VASPREAD_DCALC_", settings, folder / "sta.log", result, DcalcError)
 
 
 # GATE

@@ -10,7 +10,7 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import LibertyParser
+from vaspread.checks.consistency import parse_library
 from liberty.types import EscapedString
 
 CELLS = ["sg13g2_a221oi_1", "sg13g2_nand4_1", "sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_buf_8"]
@@ -43,15 +43,8 @@ def text_of(value):
 def read_library(path):
     """Library name and the pin names of each cell."""
     path = Path(path)
-    if not path.is_file():
-        raise MappingError(f"Liberty {path} is missing")
-    parser = LibertyParser()
-    parser.strict = True
-    try:
-        library = parser.parse_liberty(path.read_text())
-    except Exception as error:
-        raise MappingError(f"Liberty {path} does not parse: {error}") from error
-    if library.group_name != "library" or len(library.args) != 1:
+    library = parse_library(path, MappingError)
+    if len(library.args) != 1:
         raise MappingError(f"Liberty {path} has no named library group")
     cells = {}
     for cell in library.get_groups("cell"):

@@ -4,7 +4,6 @@ import math
 import statistics
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import jinja2
@@ -15,7 +14,6 @@ from vaspread.checks.path_sta import (EDGES, PathError, check_side_sources, path
 from vaspread.spec import ROOT
 
 CASE = ROOT / "tests" / "cases" / "path"
-CHECKS = ROOT / "spec" / "checks.toml"
 DECKS = ROOT / "decks"
 RAMP_TOLERANCE = 0.01                # share, emitted input ramp against the input transition
 STEPS_PER_RAMP = 20
@@ -28,18 +26,14 @@ COMPARISON = "local mismatch: RSS"
 
 # SEED
 
-def read_seed(path=CHECKS, configuration=None):
+def read_seed(path=spec.CHECKS_PATH, configuration=None):
     """The path run's own run seed; it must differ from the run seeds of the table and independent runs."""
-    path = Path(path)
-    if not path.is_file():
-        raise PathError(f"{path.name} is missing")
     try:
-        section = tomllib.loads(path.read_text()).get("path", {})
-    except tomllib.TOMLDecodeError as error:
-        raise PathError(f"{path.name} does not parse: {error}") from error
-    seed = section.get("run_seed")
+        seed = spec.checks("path", (), path).get("run_seed")
+    except spec.SpecError as error:
+        raise PathError(str(error)) from error
     if not isinstance(seed, int) or isinstance(seed, bool) or seed < 0:
-        raise PathError(f"{path.name} has no whole number path.run_seed")
+        raise PathError(f"{Path(path).name} has no whole number path.run_seed")
     samples = (configuration or spec.load())["samples"]
     for name in ("tables_seed", "independent_seed"):
         if seed == samples[name]:

@@ -1,12 +1,9 @@
 import math
-import os
 import re
-import shutil
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from vaspread import kit
+from vaspread import kit, opensta
 from vaspread.spec import ROOT
 
 TCL = ROOT / "sta" / "path.tcl"
@@ -15,7 +12,6 @@ SYMBOLS = {"^": "rise", "v": "fall"}
 POWER, GROUND = "VDD", "VSS"
 SHORT_OHMS = 1.0                     # replaces OpenSTA's 0.1 mOhm for nets without parasitics
 VOLTS_TOLERANCE = 1e-6
-STA_TIMEOUT = 600                    # s
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -150,30 +146,17 @@ class Timing:
 
 
 def run_sta(liberty, netlist, top, sdc, subckts, constraints, folder):
-    if shutil.which("sta") is None:
-        raise PathError("OpenSTA (sta) is not on PATH")
     folder = Path(folder)
     spice_dir = folder / "sta"
     spice_dir.mkdir(parents=True, exist_ok=True)
     models = folder / "models.sp"
     models.write_text(".lib cornerMOSlv.lib mos_tt_mismatch\n")
     result = folder / "sta.txt"
-    result.unlink(missing_ok=True)
-    settings = {"LIBERTY": liberty, "NETLIST": netlist, "TOP": top, "SDC": sdc,
-                "SUBCKTS": subckts, "MODELS": models, "SPICE_DIR": spice_dir,
+    settings = {"LIBERTY": Path(liberty), "NETLIST": Path(netlist), "TOP": top, "SDC": Path(sdc),
+                "SUBCKTS": Path(subckts), "MODELS": models, "SPICE_DIR": spice_dir,
                 "START": constraints.start, "END": constraints.end, "RESULT": result}
-    environment = dict(os.environ)
-    environment.update({f"VASPREAD_PATH_{key}": str(Path(value).resolve()) if isinstance(value, Path)
-                        else str(value) for key, value in settings.items()})
-    completed = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(TCL)], env=environment,
-                               capture_output=True, text=True, timeout=STA_TIMEOUT)
-    (folder / "sta.log").write_text(completed.stdout + completed.stderr)
-    if completed.returncode != 0:
-        lines = (completed.stderr.strip() or completed.stdout.strip()).splitlines()
-        raise PathError(f"OpenSTA failed (exit {completed.returncode}): {' | '.join(lines[-3:])}")
-    if not result.is_file():
-        raise PathError(f"OpenSTA wrote no {result.name}")
-    return parse_timing(result.read_text())
+    text, _ = opensta.run(TCL, "VASPREAD_PATH_", settings, folder / "sta.log", result, PathError)
+    return parse_timing(text)
 
 
 def time_scale(value):

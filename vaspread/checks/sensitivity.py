@@ -1,16 +1,14 @@
 import argparse
 import json
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from .. import mismatch, shared
+from .. import mismatch, shared, spec
 from ..grid import design_index
-from ..spec import ROOT
 
-CHECKS = ROOT / "spec" / "checks.toml"
+CHECKS = spec.CHECKS_PATH
 QUANTITIES = shared.QUANTITIES
 
 
@@ -19,12 +17,12 @@ class SensitivityError(Exception):
 
 
 def read_checks(path=CHECKS):
-    path = Path(path)
-    if not path.is_file():
-        raise SensitivityError(f"{path} is missing")
-    data = tomllib.loads(path.read_text()).get("sensitivity")
-    if not data or "sigma_pct" not in data or not data.get("points"):
-        raise SensitivityError(f"{path} has no [sensitivity] sigma_pct and points")
+    try:
+        data = spec.checks("sensitivity", ("sigma_pct", "points"), path)
+    except spec.SpecError as error:
+        raise SensitivityError(str(error)) from error
+    if not data["points"]:
+        raise SensitivityError(f"{path} lists no sensitivity.points")
     return data
 
 

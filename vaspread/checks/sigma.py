@@ -16,7 +16,7 @@ POINTS = ROOT / "cells" / "sigma_points.toml"
 FLOOR_SHARE = 0.25                   # a sigma under this share of the hand estimate means no mismatch was drawn
 FIRST, MAPPING = "first cells", "mapping cells"
 LISTS = (FIRST, MAPPING)
-CHECKS = ROOT / "spec" / "checks.toml"
+CHECKS = specification.CHECKS_PATH
 MINIMUM_RATIO = 1.6                  # late-to-early sigma at the point aimed at the early/late swap
 
 
@@ -55,16 +55,10 @@ def counted(points, spec, settings):
 
 
 def read_settings(path=CHECKS):
-    path = Path(path)
-    if not path.is_file():
-        raise SigmaError(f"{path} is missing")
     try:
-        found = tomllib.loads(path.read_text()).get("sigma")
-    except tomllib.TOMLDecodeError as error:
-        raise SigmaError(f"{path} does not parse: {error}") from error
-    if not found or "mapping_points" not in found:
-        raise SigmaError(f"{path} has no [sigma] mapping_points")
-    return found
+        return specification.checks("sigma", ("mapping_points",), path)
+    except specification.SpecError as error:
+        raise SigmaError(str(error)) from error
 
 
 def read_samples(folder, cell, run):

@@ -1,15 +1,13 @@
 import argparse
 import dataclasses
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
 from .. import kit, logic, montecarlo, runs, shared, simulate, spec
-from ..spec import ROOT
 
-CHECKS = ROOT / "spec" / "checks.toml"
+CHECKS = spec.CHECKS_PATH
 QUANTITIES = shared.QUANTITIES
 KEYS = ("factor", "samples", "mean_pct", "mean_ps", "sigma_pct", "sigma_ps", "points")
 POINT_KEYS = ("cell", "arc", "state", "slew_index", "load_index")
@@ -23,18 +21,10 @@ class StepError(Exception):
 
 def read_settings(path=CHECKS):
     path = Path(path)
-    if not path.is_file():
-        raise StepError(f"{path} is missing")
     try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise StepError(f"{path} does not parse: {error}") from error
-    settings = data.get("steps")
-    if settings is None:
-        raise StepError(f"{path} has no [steps] section")
-    for key in KEYS:
-        if key not in settings:
-            raise StepError(f"{path} has no steps.{key}")
+        settings = spec.checks("steps", KEYS, path)
+    except spec.SpecError as error:
+        raise StepError(str(error)) from error
     if not isinstance(settings["factor"], int) or settings["factor"] < 2:
         raise StepError(f"{path}: steps.factor must be a whole number of at least 2")
     if not isinstance(settings["samples"], int) or settings["samples"] < 2:

@@ -1,22 +1,21 @@
 import math
-import tomllib
 
 import numpy as np
 
 from .. import decks, grid, montecarlo, runs, shared, spec, statistics
 from ..shared import QUANTITIES
-from ..spec import ROOT
 
-CHECKS = ROOT / "spec" / "checks.toml"
+CHECKS = spec.CHECKS_PATH
 EDGES = {"rise": {"delay": "cell_rise", "transition": "rise_transition"},
          "fall": {"delay": "cell_fall", "transition": "fall_transition"}}
 
 
 def read_settings(path=CHECKS):
     """Samples and run seed of the global set."""
-    if not path.is_file():
-        raise shared.FlowError(f"{shared.shown(path)} is missing")
-    settings = tomllib.loads(path.read_text()).get("global_set", {})
+    try:
+        settings = spec.checks("global_set", (), path)
+    except spec.SpecError as error:
+        raise shared.FlowError(str(error)) from error
     for key in ("samples", "run_seed"):
         if not isinstance(settings.get(key), int) or isinstance(settings.get(key), bool):
             raise shared.FlowError(f"{shared.shown(path)} has no whole number global_set.{key}")
