@@ -47,3 +47,10 @@ def test_a_missing_sta_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(ScriptError, match="not on PATH"):
         opensta.run("script.tcl", "CASE_", {}, tmp_path / "sta.log", tmp_path / "out.txt", ScriptError)
+
+
+def test_a_script_past_its_time_fails(tmp_path, monkeypatch):
+    fake_sta(tmp_path, monkeypatch, "sleep 5\n")
+    monkeypatch.setattr(opensta, "TIMEOUT", 0.5)
+    with pytest.raises(ScriptError, match="did not finish in 0.5 s"):
+        opensta.run("script.tcl", "CASE_", {}, tmp_path / "sta.log", tmp_path / "out.txt", ScriptError)

@@ -432,6 +432,7 @@ def test_the_path_run_draws_under_a_run_seed_of_its_own():
     ("[path]\nseed = 4\n", "no whole number path.run_seed"),
     ("[path]\nrun_seed = 4.0\n", "no whole number path.run_seed"),
     ("[path]\nrun_seed = true\n", "no whole number path.run_seed"),
+    ("[path]\nrun_seed = -1\n", "no whole number path.run_seed"),
     ("[path]\nrun_seed = 1\n", "samples.tables_seed"),
     ("[path]\nrun_seed = 2\n", "samples.independent_seed"),
     ("[path\nrun_seed = 4\n", "does not parse"),
