@@ -596,12 +596,13 @@ and names its row in ``signoff/pending``, or says that it has none.
    * - N14
      - Off the grid, the instance SDF interpolated min and max on the LVF axes and typ on the
        finer nominal axes. Where the delay bends between LVF points the bounds fell towards typ
-       (inv_1 u0 rise 0.070:0.079:0.079 ns at 0.1 ns and 10 fF, where a direct 100-sample run gave
-       a mean less and plus three sigma of 75.8 and 83.6 ps).
+       (inv_1 u0 rise 0.070:0.079:0.079 ns at 0.1 ns and 10 fF in the CI run of cf9e266, where a
+       direct 100-sample run under run seed 7 gave a mean less and plus three sigma of 75.8 and
+       83.6 ps).
      - none given
      - min and max are typ plus the early and late bounds' offsets from the nominal, interpolated
-       on the LVF axes (``triple_at`` in ``vaspread/sdf.py``). u0 rise now reads 74.37:78.82:83.24
-       ps.
+       on the LVF axes (``triple_at`` in ``vaspread/sdf.py``). On the tables of the CI run of
+       cf9e266, u0 rise now reads 74.37:78.82:83.24 ps.
      - ``tests/test_sdf.py`` ``test_triple_between_points_adds_the_interpolated_offsets_to_typ``
        (the expected bounds weighted from the four corner offsets in the test itself, off the
        grid in both axes and in the last interval of each) and
