@@ -28,6 +28,7 @@ gates:
 	$(PYTHON) -m vaspread.checks.consistency $(LIBRARY) build/reduced || status=1; \
 	$(PYTHON) -m vaspread.checks.sigma $(LIBRARY) || status=1; \
 	$(PYTHON) -m vaspread.checks.unseen $(LIBRARY) || status=1; \
+	$(PYTHON) -m vaspread.checks.operating --jobs $(JOBS) || status=1; \
 	$(PYTHON) -m vaspread.checks.kfactor || status=1; \
 	$(PYTHON) -m vaspread.checks.sensitivity --jobs $(JOBS) || status=1; \
 	$(PYTHON) -m vaspread.checks.steps --jobs $(JOBS) || status=1; \
@@ -55,8 +56,9 @@ signoff:
 	    "SIGNOFF OPEN"*) echo "not signed off: open items stand in signoff/pending";; \
 	    *) echo "signoff failed: $$last"; exit 1;; esac
 
+# The frozen reference deck, one run at a time; build/bench.json holds the host's speed factor.
 bench: $(VENV)/installed
-	$(PYTHON) -m vaspread.bench --jobs 2
+	$(PYTHON) -m vaspread.bench
 
 # Builds of the planted faults: each remakes only what its catching check reads.
 fault-seed:

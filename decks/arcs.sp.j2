@@ -3,6 +3,9 @@
 .lib cornerMOSlv.lib {{ model }}
 .temp {{ temperature }}
 .option noinit
+{% for option in options %}
+.option {{ option }}
+{% endfor %}
 {% for probe in probes %}
 .csparam {{ probe.vector }} = {{ "{" ~ probe.parameter ~ "}" }}
 {% endfor %}

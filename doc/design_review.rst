@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows each finding of the design review of the architecture (R1 to R22), each case
+This table follows each finding of the design review of the architecture (R1 to R27), each case
 of the second review of the plan (C1 to C5) and each finding of our own runs (N1 onwards) from the
 failing case to the fix and to the test or run that covers it. Severities are those of the design
 review of the architecture, and the C and N rows carry none. A part that is not built yet says so
@@ -208,9 +208,8 @@ and names its row in ``signoff/pending``, or says that it has none.
        (``decks/arcs.sp.j2``). ``alter`` keeps the draw.
      - ``tests/test_decks.py`` ``test_seed_lines_only_with_a_seed`` (one ``setseed`` and one
        ``reset`` a deck) and ``test_alter_lines_per_point`` (the ``alter`` lines, one ``tran``
-       and eight ``meas`` lines for each point). ``make bench`` (``vaspread/bench.py``) times
-       the deck start and one loop step (``alter``, ``tran``, ``meas``) of sg13g2_a221oi_1
-       sample decks on two workers and scales them to the CI table run.
+       and eight ``meas`` lines for each point). The report's section "Run time" sums the ngspice
+       CPU of every table deck of the run (``build/ngspice_cpu.jsonl``).
 
    * - R14
      - Linear interpolation across nand4_1's slew intervals misses by 4.5 % to 8 %, so
@@ -313,6 +312,52 @@ and names its row in ``signoff/pending``, or says that it has none.
      - ``mapped_design.sdf`` holds the design-point triples and ``mapped_design.instance.sdf``
        each instance's own.
      - ``tests/test_sdf.py`` ``test_the_writer_writes_both_files_with_edge_iopaths``.
+
+   * - R23
+     - An off-grid gate against independent runs fails correct tables by chance: about 150
+       comparisons of 100-sample tables against 200-sample runs expect 0.7 chance misses, and at
+       half the bound of interpolation error a comparison misses about 7 % of the time.
+     - serious
+     - The gate between grid points compares with the tables' own draws, and the independent run
+       off the grid is a printed score with its expected misses.
+     - Not built on main (``brief:offgrid_sigma_gate``). Built and run on the branch
+       ``issue-16-pilot``; it does not land while the pilot's keep rule leaves CI arcs out (method
+       note, section "LVF between grid points").
+
+   * - R24
+     - A bench of the current decks cancels a change in their cost, so a deck that became twice
+       as costly would still pass the budget.
+     - serious
+     - ``make bench`` times the frozen reference deck ``decks/reference.sp``, whose SHA-256
+       stands in ``spec/checks.toml`` [bench], and refuses a deck whose text differs.
+     - ``tests/test_bench.py`` ``test_one_changed_character_fails``,
+       ``test_the_bench_refuses_a_changed_deck_in_one_line`` and
+       ``test_projection_and_scaling_against_a_hand_calculation``.
+
+   * - R25
+     - Committed release outputs go stale while CI stays green.
+     - serious
+     - ``release/`` will hold the reduced results and the fingerprints of every deck, checked on
+       every landing.
+     - Not built yet (``brief:release``).
+
+   * - R26
+     - The pilot keeps arcs up to the whole bound on a noisy estimate.
+     - serious
+     - An arc is kept only when its worst same-draw difference plus the pilot's measured noise
+       stays within the bound, and every kept arc's worst interval is on the gate's list.
+     - Not built on main (``brief:lvf_pilot``). On the branch ``issue-16-pilot`` the rule leaves
+       out a221oi_1 C1, inv_1 A and nand2_1 B, which the CI library needs (method note, section
+       "LVF between grid points").
+
+   * - R27
+     - The CI budget does not close on two cores, and a limit judged on raw CPU seconds passes
+       or fails with the host.
+     - serious
+     - ``.ci/run`` fails when its own elapsed time passes 60 minutes and prints the CPU and the
+       two-core projection scaled to the reference speed, for reading only.
+     - ``tests/test_bench.py`` ``test_elapsed_time_against_sixty_minutes`` and
+       ``test_the_command_fails_past_sixty_minutes``; ``.ci/run`` on every landing.
 
    * - C1
      - SDF written at one fixed design point for every instance would ignore each instance's
@@ -442,7 +487,7 @@ and names its row in ``signoff/pending``, or says that it has none.
      - none given
      - The maximum step of each run is set from its own expected output transition (N8), and no
        tolerance option is changed.
-     - The step gate (N11) and ``make bench``, which prints the cost of a loop step.
+     - The step gate (N11) and the report's section "Run time", which sums the CPU of every deck.
 
    * - N4
      - In OpenSTA 3.1.0 ``report_dcalc`` segfaults when ``sta::set_pocv_mode normal`` is set

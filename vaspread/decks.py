@@ -242,6 +242,7 @@ def render(cell, netlist, points, thresholds, purpose, model="nominal", seed=Non
                            temperature=spice_number(thresholds.temperature), netlist=netlist.strip(),
                            vdd=spice_number(thresholds.vdd), inputs=cell.inputs, outputs=list(cell.outputs),
                            ports=ports, points=rendered, devices=read, parameters=parameters, probes=probes,
+                           options=cell.options,
                            alterations=[{"name": name, "value": f"{value:.12g}"} for name, value in alterations])
 
 

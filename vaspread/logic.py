@@ -7,6 +7,7 @@ from pathlib import Path
 from .spec import ROOT
 
 CATALOG_PATH = ROOT / "cells" / "catalog.toml"
+OPTIONS = {"noopiter"}                # deck options a cell may choose by its measured cost
 
 
 class LogicError(Exception):
@@ -154,6 +155,7 @@ class Cell:
     outputs: dict                    # output pin -> function text
     pg_pins: dict
     three_state: dict = field(default_factory=dict)
+    options: tuple = ()              # ngspice .option words of every deck of the cell
 
     def arcs(self):
         found = []
@@ -195,5 +197,9 @@ def cell(name, catalog=None):
     if name not in catalog["cell"]:
         raise LogicError(f"cell {name} is not in the catalog")
     entry = catalog["cell"][name]
+    options = tuple(entry.get("options", ()))
+    unknown = [word for word in options if word not in OPTIONS]
+    if unknown:
+        raise LogicError(f"cell {name}: options {unknown} are not among {sorted(OPTIONS)}")
     return Cell(name, list(entry["inputs"]), dict(entry["outputs"]), dict(entry["pg_pins"]),
-                dict(entry.get("three_state", {})))
+                dict(entry.get("three_state", {})), options)

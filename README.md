@@ -18,6 +18,14 @@ make test
 sg13g2_buf_8) into `build/lib/vaspread_typ_1p20V_25C.lib`.
 `make test` runs the unit tests, our own gates and then `signoff run signoff/vaspread.toml`.
 
+`make bench` runs the frozen reference deck `decks/reference.sp` and writes the host's speed
+factor against the reference figure of `spec/checks.toml` [bench] to `build/bench.json`. It
+refuses a deck whose SHA-256 differs from the one recorded there.
+
+`.ci/run` fails when it takes more than 60 minutes from its first line to its end. After
+`make test` it runs `make bench` and prints the run's CPU time and its two-core projection at the
+reference speed, for reading only. A failed bench fails the run.
+
 ## Tools the project needs
 
 | tool | use |
@@ -71,9 +79,9 @@ seconds to `build/ngspice_cpu.jsonl`, and the report's section "Run time" sums t
 | path | contents |
 |---|---|
 | `vaspread/stages/` | one module per stage of the flow |
-| `vaspread/` | the layers below the stages: `shared`, `runs`, `montecarlo`, `simulate`, `decks`, `kit`, `logic`, `grid`, `stats`, `liberty`, `interpolate`, `mismatch`, and the `bench` and `report` commands |
+| `vaspread/` | the layers below the stages: `shared`, `runs`, `montecarlo`, `simulate`, `decks`, `kit`, `logic`, `grid`, `stats`, `liberty`, `interpolate`, `mismatch`, and the `bench`, `budget` and `report` commands |
 | `vaspread/checks/` | our own gates, each a command |
-| `decks/` | Jinja2 SPICE deck templates |
+| `decks/` | Jinja2 SPICE deck templates and the bench's frozen reference deck |
 | `sta/` | Tcl for OpenSTA |
 | `cells/` | cell catalog and the fixed list of sigma points |
 | `spec/vaspread.toml` | bounds, grid, samples and seeds (locked) |

@@ -290,6 +290,7 @@ writer picks them (`vaspread/triples.py`).
 | steps: nine fixed points (the last buf_8 at 2.51 ns and 5.0 pF), the table run's first 25 draws against the same draws run again at a quarter of the step | mean 1 % or 0.4 ps; sigma 5 % or 0.1 ps (a fifth of the unseen-point and sigma bounds) | `spec/checks.toml` |
 | path, `write_path_spice`, 100 samples (run seed 4), on three netlists: the Yosys-mapped design (select to gated_path through nand2_1, inv_1 and nand2_1), a hand-written four-stage path (nand4_1 and a221oi_1 C1), and a hand-written three-stage path whose buf_8 drives 0.5 pF | mean within 10 % of OpenSTA | `tests/cases/mapped_path/`, `tests/cases/path/`, `tests/cases/buffer_path/` |
 | k-factor: every arc, edge and Df or Ds state, the fit at its 8 withheld points against direct nominal runs | 5 % or 2 ps; a missed fit stands in `signoff/pending` | `vaspread/stages/kfactor.py` |
+| operating points: sample 0 of every cell with a deck option, the table deck with and without it | every measured time within 0.001 ps | `cells/catalog.toml` |
 
 signoff's checks (logic, liberty, arcs between and on grid points, kit median, capacitance
 roughly) are not repeated by our own code.
@@ -328,6 +329,67 @@ Two other runs measured the time on two cores directly (`taskset -c 0,1`, 2 work
 Monte Carlo tables take most of the run's ngspice time. The machine's speed varied between
 sessions: an earlier run of the first two cells took 113 CPU minutes for decks that took 69 to 73
 minutes in this session, so the two-core figures are measured wall times, not projections.
+
+### Time limit and the reference deck
+
+A projection from raw CPU seconds passes or fails with the host's speed, so `.ci/run` now judges
+the limit of 60 minutes on its own elapsed time, from its first line to its end. It still prints
+the run's CPU time and the two-core projection, but scaled to a reference speed and for reading
+only.
+
+- `make bench` measures that speed on `decks/reference.sp`, a frozen deck of our own. It holds
+  a chain of eight inverters into a four-high nmos stack of `sg13_lv_nmos` and `sg13_lv_pmos`
+  instances on `mos_tt_mismatch` with a fixed seed, and six transients with `alter` between them.
+  Like the table decks, it spends its time on PSP device evaluation, operating points and
+  transients, but it never changes with the flow.
+- `spec/checks.toml` [bench] holds the deck's SHA-256, the reference CPU seconds of one run, how
+  they were measured and the number of runs. The bench refuses a deck whose text differs from the
+  fingerprint, so it measures the host and never a changed deck.
+- The bench runs the deck one run at a time and takes the least of the ngspice CPU seconds. Other
+  work on the host only adds CPU time to a run (shared caches, a busy sibling thread, a lower
+  clock), so the least run is the nearest to the host's own speed. The reference is a least as
+  well.
+- The speed factor is the reference over the measured seconds. `.ci/run` multiplies the CPU time
+  of `make test` and its two-core projection by it. A failed bench or a missing or garbled
+  `build/bench.json` fails the run.
+
+The `make bench` row in the table above comes from the earlier bench, which timed the table decks
+themselves and so would have hidden a change in their cost.
+
+## Operating points
+
+Every run of a table deck starts from its own DC operating point. A cell may choose ngspice's
+`.option noopiter` (`options` in `cells/catalog.toml`, written into every arcs deck of the cell),
+which goes to gmin stepping at once, where it saves measured analysis time and keeps every measured
+time within 0.001 ps. We measured it in a development run on 2026-12-20 on this session's host
+(not in CI), on one table sample deck per cell and sample as the sample stage builds it (every state
+at the 25 points of the sigma axes and the repeated first point), without and with the option, one
+ngspice thread per deck and four decks at a time. Every pair ran two to four times in alternating
+order. The host was loaded by other runs, so the CPU seconds spread by up to 30 % between repeats,
+while iteration counts and measured values repeated exactly. Operating-point time is ngspice's total
+analysis time less its transient time, both from `rusage`.
+
+| cell | samples | CPU s without | CPU s with | operating point s without | with | iterations per operating point without | with | largest difference |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_nand4_1 | 6 | 5.87 | 5.20 | 1.15 | 0.75 | 32 to 87 | 37 | 0.030 ps |
+| sg13g2_a221oi_1 | 6 | 30.77 | 33.53 | 2.71 | 5.86 | 16 to 22 | 45 to 46 | 0.011 ps |
+| sg13g2_inv_1 | 6 | 0.67 | 0.71 | 0.02 | 0.06 | 8 | 29 | 0.001 ps |
+| sg13g2_nand2_1 | 10 | 1.61 | 1.67 | 0.19 | 0.20 | 15 to 71 | 34 | 0.0023 ps |
+| sg13g2_buf_8 | 6 | 1.43 | 1.43 | 0.04 | 0.11 | 10 | 34 | 0 ps |
+
+- No CI cell takes the option. It moves nand4_1 arcs C and D and every arc of a221oi_1 by more
+  than 0.001 ps, and three of ten nand2_1 samples as well (0.0016, 0.0020 and 0.0023 ps), and it
+  makes a221oi_1, inv_1 and buf_8 spend longer in their operating points.
+- The saving seen in the design review holds for nand4_1 arc A alone. Before A's rising input edge
+  the direct Newton iteration runs out at 100 iterations and takes 132 in all, against 31 with the
+  option, and A's values do not move. Over the whole deck 26 of 202 operating points run out.
+- Transient iterations and time points are the same with and without the option.
+- Every point of one state and input edge solves the same DC problem, because load and slew do not
+  enter it, so a table deck computes the same operating point once a point. We have not changed
+  that.
+- The operating-point gate (`vaspread/checks/operating.py`) runs sample 0 of every cell that has an
+  option both ways and fails past 0.001 ps, a failed deck, a missing value or another device draw.
+  With no cell taking the option it lists each cell as having none.
 
 ## Known limits
 
