@@ -42,6 +42,8 @@ gates:
 	$(PYTHON) -m vaspread.checks.sdf case || status=1; \
 	$(PYTHON) -m vaspread.checks.icarus --models build/verilog --sdf build/sdf --netlist build/mapped/mapped_design.v --top mapped_design || status=1; \
 	$(PYTHON) -m vaspread.checks.icarus --case build/sdf_case || status=1; \
+	$(PYTHON) -m vaspread.checks.sdf three-state || status=1; \
+	$(PYTHON) -m vaspread.checks.icarus --case build/three_state_case --three-state || status=1; \
 	exit $$status
 
 report:

@@ -132,10 +132,19 @@ and names its row in ``signoff/pending``, or says that it has none.
        5 % above the rail and fails the settle rule, and the enable edge finds Z already at A's
        level. One deck per cell would fail every sample and take A to Z with it.
      - serious
-     - Three-state benches of their own. The enable bench starts disabled with Z at the
-       opposite rail. The disable bench uses the criterion of signoff's arcs check and is exempt
-       from the settle rule while Z floats.
-     - Not built yet (``brief:three_state``, ``brief:cell:sg13g2_ebufn_4``).
+     - Three-state benches of their own (``decks/three_state.sp.j2``, ``vaspread/tristate.py``).
+       The enable run holds Z at the opposite rail with a pull that lets go before TE_B moves, as
+       signoff's arcs check does, and fails when Z is not there at the edge. signoff does not
+       simulate disable arcs, so the disable run is our own: Z held by a source 10 % of the supply
+       short of its driven rail, delay to the driver's current falling through 10 % of its held
+       value; it never waits for a floating node.
+     - On the real sg13g2_ebufn_4 at its design point, nominal: ``tests/test_benches.py``
+       ``test_every_arc_and_state_agrees_with_the_hand_written_deck`` (enable and disable, A low
+       and high, against ``tests/cases/benches/sg13g2_ebufn_4.sp``) and
+       ``test_the_disable_criterion_on_the_wrong_rail_fails``; ``tests/test_tristate.py``
+       ``test_an_enable_run_that_starts_enabled_fails`` and
+       ``test_a_disable_run_whose_criterion_never_triggers_fails``. The sampled tables of the
+       three-state arcs are not built yet (``brief:three_state``).
 
    * - R9
      - ABC refuses nand4_1 and a221oi_1 alone, and aborts with inv_1 and nand2_1 added. It maps
@@ -293,7 +302,10 @@ and names its row in ``signoff/pending``, or says that it has none.
      - ``tests/test_verilog.py`` ``test_a_non_unate_input_gets_edge_paths_with_four_triples``,
        ``tests/test_icarus.py`` ``test_non_unate_case_keeps_four_delays_apart``, and the
        hand-made xnor-like case of ``tests/cases/sdf/`` through ``vaspread.checks.sdf case`` and
-       the Icarus gate in ``make gates``.
+       the Icarus gate in ``make gates``. On the real sg13g2_xnor2_1 only its benches run so far:
+       ``tests/test_benches.py`` compares each sense of A and B at the design point with a
+       hand-written deck, and a swapped sense fails (``test_a_swapped_sense_fails``). Its SDF and
+       model wait for its tables (``brief:cell:sg13g2_xnor2_1``).
 
    * - R21
      - Points added in later decks of the same seed parse sample k again, and adding them to the

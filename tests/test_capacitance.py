@@ -8,6 +8,8 @@ from vaspread.stages import capacitance, prepare
 from vaspread.stages.capacitance import CapacitanceError
 from vaspread.spec import ROOT
 
+from conftest import add_netlist
+
 NAND4 = "sg13g2_nand4_1"
 A221OI = "sg13g2_a221oi_1"
 SUPPLY = 1.2
@@ -88,9 +90,13 @@ def test_holding_states_keep_every_output():
     assert all(capacitance.output_levels(cell, "A", state.side)["Y"] == (1, 1) for state in states)
 
 
-def test_pin_that_no_output_follows_fails(context):
-    with pytest.raises(CapacitanceError, match="sg13g2_ebufn_4 pin TE_B: no side-input state"):
-        capacitance.measure(context, "sg13g2_ebufn_4")
+def test_pin_that_no_output_follows_fails(context, monkeypatch):
+    # B enters no function and switches no driver. TE_B of sg13g2_ebufn_4 was such a pin until its
+    # three-state arcs gave it states of its own.
+    unused = logic.Cell("case_unused", ["A", "B"], {"Y": "A"}, {"VDD": "primary_power", "VSS": "primary_ground"})
+    monkeypatch.setattr(context, "cell", lambda name: unused)
+    with pytest.raises(CapacitanceError, match="case_unused pin B: no side-input state"):
+        capacitance.measure(context, "case_unused")
 
 
 def test_disabled_three_state_output_is_not_sensitising():
@@ -285,3 +291,38 @@ def test_charge_over_swing_agrees_with_the_small_signal_average(context):
         assert abs(charge[holding.label][edge] / average["capacitance"] - 1) <= AGREEMENT, edge
         # Miller charge of the switching output
         assert charge[sensitising.label][edge] > 1.3 * charge[holding.label][edge], edge
+
+
+# THREE-STATE OUTPUT
+
+def test_the_output_of_a_three_state_cell_is_measured_in_every_state_that_turns_its_driver_off():
+    cell = logic.cell("sg13g2_ebufn_4")
+    assert [state.side for state in capacitance.off_states(cell, "Z")] == [{"A": 0, "TE_B": 1}, {"A": 1, "TE_B": 1}]
+    assert [state.label for state in capacitance.sensitising_states(cell, "TE_B")] == ["0", "1"]
+    with pytest.raises(KeyError):
+        capacitance.off_states(logic.cell(NAND4), "Y")
+
+
+def test_charge_over_swing_at_the_disabled_output_agrees_with_the_small_signal_average(context):
+    # With TE_B high the driver is off in both states of A. In a development run the charge read 8.37 fF on
+    # both edges with A low and 10.71 fF rising and 9.91 fF falling with A high, against small-signal
+    # averages of 8.72 fF and 10.44 fF. A factor of 2 is far outside the bound.
+    name = "sg13g2_ebufn_4"
+    add_netlist(context, name)
+    cell = context.cell(name)
+    states = capacitance.off_states(cell, "Z")
+    charge = capacitance.charge_over_swing(context, name, {"Z": states})["Z"]
+    for state in states:
+        average = capacitance.ac_average(context, name, "Z", state)["capacitance"]
+        for edge in ("rise", "fall"):
+            assert abs(charge[state.label][edge] / average - 1) <= AGREEMENT, (state.label, edge)
+    picked = capacitance.pick(states, charge)
+    assert picked["rise_capacitance"] == max(charge[state.label]["rise"] for state in states)
+
+
+def test_the_output_with_its_driver_left_on_fails(context):
+    name = "sg13g2_ebufn_4"
+    add_netlist(context, name)
+    on = logic.State({"A": 1, "TE_B": 0})
+    with pytest.raises(CapacitanceError, match=r"pin Z when A&!TE_B: Z at 0 V at mark 0, not within 1 % of 1.2 V"):
+        capacitance.charge_over_swing(context, name, {"Z": [on]})

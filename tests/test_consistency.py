@@ -11,7 +11,8 @@ from vaspread.checks.consistency import ConsistencyError
 
 CASES = Path(__file__).resolve().parent / "cases" / "liberty"
 TABLES = liberty.TABLES
-CASE_POINTS = 3520              # 11 timing groups, 4 nominal tables of 5 x 6 and 8 sigma tables of 5 x 5
+CASE_POINTS = 7040              # 22 timing groups of 4 nominal tables of 5 x 6 and 8 sigma tables of 5 x 5
+NON_UNATE = {"A_X_non", "B_X_non", "A_Y_non", "B_Y_non"}
 
 
 def header():
@@ -55,6 +56,15 @@ def two_state_cell(slower):
                       "states": states}]}
 
 
+def non_unate_two_cell(slower):
+    """The two states of two_state_cell as the two senses of one pin."""
+    data = two_state_cell(slower)
+    arc = data["arcs"][0]
+    data["arcs"] = [dict(arc, timing_sense=sense, states=[state])
+                    for sense, state in zip(("positive_unate", "negative_unate"), arc["states"])]
+    return data
+
+
 def write_cell(tmp_path, data, name="two.lib"):
     folder = tmp_path / "reduced_two"
     folder.mkdir(exist_ok=True)
@@ -69,9 +79,9 @@ def late_from(state):
     return pick
 
 
-def edit_table(text, anchor, table, sigma_type, row, column, change):
-    """Change one printed number of one table of the timing group that holds anchor."""
-    start = text.index(anchor)
+def edit_table(text, anchor, table, sigma_type, row, column, change, cell=None):
+    """Change one printed number of one table of the timing group that holds anchor, in cell if given."""
+    start = text.index(anchor, text.index(f"cell ({cell})") if cell else 0)
     group_start = text.rindex("timing () {", 0, start)
     group_end = text.index("\n      }\n", start)
     group = text[group_start:group_end]
@@ -120,7 +130,7 @@ def test_default_late_and_early_swapped_fails(tmp_path, monkeypatch, capsys):
     failures, points = consistency.check(path, CASES / "reduced")
     assert points == CASE_POINTS
     assert failures
-    assert {failure.arc for failure in failures} == {"B1_Y_neg"}
+    assert {failure.arc for failure in failures} == {"B1_Y_neg"} | NON_UNATE
     assert {failure.table for failure in failures} == \
         {f"default ocv_sigma_{table} {sigma_type}" for table in TABLES for sigma_type in ("early", "late")}
     assert consistency.main([str(path), str(CASES / "reduced")]) == 1
@@ -167,6 +177,151 @@ def test_equal_means_go_to_the_lower_state(tmp_path, monkeypatch):
     path, folder = write_cell(tmp_path, data, "upper.lib")
     failures, _ = consistency.check(path, folder)
     assert {failure.table for failure in failures} == {f"default ocv_sigma_{table} late" for table in TABLES}
+
+
+@pytest.mark.parametrize("slower", [0, 1])
+def test_non_unate_means_in_both_orders(tmp_path, monkeypatch, slower):
+    data = non_unate_two_cell(slower)
+    path, folder = write_cell(tmp_path, data)
+    assert consistency.check(path, folder) == ([], 3 * (4 * 6 + 8 * 4))
+    for state in (0, 1):
+        monkeypatch.setattr(liberty, "default_sigma", late_from(state))
+        path, folder = write_cell(tmp_path, data, f"late_{state}.lib")
+        failures, _ = consistency.check(path, folder)
+        if state == slower:
+            assert failures == []
+        else:
+            assert {(failure.arc, failure.table) for failure in failures} == \
+                {("A_Y_non", f"default ocv_sigma_{table} {sigma_type}") for table in TABLES
+                 for sigma_type in ("early", "late")}
+
+
+def test_non_unate_pin_as_two_unate_groups_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(liberty, "non_unate_sets", lambda arcs: {})
+    failures, _ = consistency.check(write_cases(tmp_path), CASES / "reduced")
+    assert {(failure.cell, failure.arc, failure.table, failure.written) for failure in failures} == \
+        {(cell, arc, "timing groups", "missing") for cell, arc in
+         [("case_xnor2_1", "A_Y_non"), ("case_xnor2_1", "B_Y_non"), ("case_xor2_1", "A_X_non"),
+          ("case_xor2_1", "B_X_non")]}
+
+
+# NEW CASES
+
+def test_new_cases_alone_pass(tmp_path):
+    folder = tmp_path / "reduced"
+    folder.mkdir()
+    for name in ("case_xnor2_1.json", "case_ebufn_4.json"):
+        shutil.copy(CASES / "reduced" / name, folder / name)
+    path = liberty.write(header(), liberty.load_reduced(folder), tmp_path / "new.lib", "vaspread_case")
+    assert consistency.check(path, folder) == ([], 6 * 320 + 3 * 320)
+
+
+NON_UNATE_ANCHOR = 'related_pin : "A";\n        timing_sense : non_unate;'
+
+
+@pytest.mark.parametrize("table, sigma_type, label", [
+    ("cell_fall", None, "default cell_fall"),
+    ("ocv_sigma_rise_transition", "early", "default ocv_sigma_rise_transition early"),
+    ("ocv_sigma_cell_rise", "late", "default ocv_sigma_cell_rise late"),
+])
+def test_non_unate_default_one_unit_off_fails(tmp_path, table, sigma_type, label):
+    text = write_cases(tmp_path).read_text()
+    path = tmp_path / "edited.lib"
+    path.write_text(edit_table(text, NON_UNATE_ANCHOR, table, sigma_type, 3, 1, one_unit_up, "case_xnor2_1"))
+    failures, _ = consistency.check(path, CASES / "reduced")
+    assert [(failure.cell, failure.arc, failure.table, failure.point[:6]) for failure in failures] == \
+        [("case_xnor2_1", "A_Y_non", label, "(3, 1)")]
+
+
+def test_non_unate_conditional_one_unit_off_fails(tmp_path):
+    text = write_cases(tmp_path).read_text()
+    path = tmp_path / "edited.lib"
+    path.write_text(edit_table(text, 'when : "!B";', "ocv_sigma_cell_fall", "early", 0, 4, one_unit_up, "case_xnor2_1"))
+    failures, _ = consistency.check(path, CASES / "reduced")
+    # The default group's early table follows the edited one where the !B state has the smaller mean.
+    arcs = json.loads((CASES / "reduced" / "case_xnor2_1.json").read_text())["arcs"]
+    means = [item["states"][0]["mean"]["cell_fall"][0][4] for item in arcs[:2]]
+    expected = [("A_Y_neg", "when !B ocv_sigma_cell_fall early", "(0, 4)")]
+    if means[1] < means[0]:
+        expected.append(("A_Y_non", "default ocv_sigma_cell_fall early", "(0, 4)"))
+    assert [(failure.arc, failure.table, failure.point[:6]) for failure in failures] == expected
+
+
+@pytest.mark.parametrize("kind, table, sigma_type, label", [
+    ("enable", "cell_rise", None, "single cell_rise"),
+    ("enable", "ocv_sigma_fall_transition", "late", "single ocv_sigma_fall_transition late"),
+    ("disable", "cell_fall", None, "single cell_fall"),
+    ("disable", "ocv_sigma_cell_rise", "early", "single ocv_sigma_cell_rise early"),
+    ("disable", "rise_transition", None, "single rise_transition"),
+    ("disable", "ocv_sigma_fall_transition", "late", "single ocv_sigma_fall_transition late"),
+])
+def test_three_state_one_unit_off_fails(tmp_path, kind, table, sigma_type, label):
+    text = write_cases(tmp_path).read_text()
+    path = tmp_path / "edited.lib"
+    path.write_text(edit_table(text, f"timing_type : three_state_{kind};", table, sigma_type, 4, 5 if sigma_type is None
+                               else 4, one_unit_up, "case_ebufn_4"))
+    failures, _ = consistency.check(path, CASES / "reduced")
+    assert [(failure.arc, failure.table, failure.point[:6]) for failure in failures] == \
+        [(f"TE_B_Z_{kind}", label, "(4, 5)" if sigma_type is None else "(4, 4)")]
+
+
+def test_three_state_groups_do_not_mix(tmp_path):
+    text = write_cases(tmp_path).read_text()
+    swapped = text.replace("timing_type : three_state_enable;", "timing_type : SWAP;").replace(
+        "timing_type : three_state_disable;", "timing_type : three_state_enable;").replace(
+        "timing_type : SWAP;", "timing_type : three_state_disable;")
+    path = tmp_path / "swapped.lib"
+    path.write_text(swapped)
+    failures, _ = consistency.check(path, CASES / "reduced")
+    assert {(failure.arc, failure.table) for failure in failures} == \
+        {(arc, table) for arc in ("TE_B_Z_enable", "TE_B_Z_disable")
+         for table in ["timing_sense"] + [f"single {name}" for name in TABLES]
+         + [f"single ocv_sigma_{name} {sigma_type}" for name in TABLES for sigma_type in ("early", "late")]}
+
+    combinational = text.replace("timing_type : three_state_enable;", "timing_type : combinational;")
+    path.write_text(combinational)
+    failures, _ = consistency.check(path, CASES / "reduced")
+    assert [(failure.arc, failure.table, failure.written) for failure in failures] == \
+        [("TE_B_Z_enable", "timing groups", "missing"), ("TE_B_Z_neg", "timing groups", "present")]
+
+
+@pytest.mark.parametrize("table, sigma_type, label", [
+    ("rise_transition", None, "single nominal rise_transition"),
+    ("fall_transition", None, "single nominal fall_transition"),
+    ("ocv_sigma_rise_transition", "early", "single early rise_transition"),
+    ("ocv_sigma_fall_transition", "late", "single late fall_transition"),
+])
+def test_disable_group_without_a_transition_fails(tmp_path, table, sigma_type, label):
+    text = write_cases(tmp_path).read_text()
+    start = text.index("timing_type : three_state_disable;")
+    end = text.index("\n      }\n", start)
+    group = text[start:end]
+    for match in re.finditer(rf"\n\s*{table} \(\w+\) \{{\n.*?\n\s*\}}", group, re.S):
+        if sigma_type is None or f"sigma_type : {sigma_type};" in match.group(0):
+            group = group[:match.start()] + group[match.end():]
+            break
+    else:
+        raise AssertionError(f"no {table} {sigma_type} in the disable group")
+    path = tmp_path / "edited.lib"
+    path.write_text(text[:start] + group + text[end:])
+    failures, _ = consistency.check(path, CASES / "reduced")
+    assert [(failure.arc, failure.table, failure.written, failure.expected) for failure in failures] == \
+        [("TE_B_Z_disable", label, "missing", "present")]
+
+
+def test_disable_group_written_without_transitions_fails(tmp_path, monkeypatch):
+    original = liberty.write_group
+
+    def delays_only(out, arc, nominal, early, late, state=None, sense=None):
+        if liberty.timing_type(arc) == "three_state_disable":
+            nominal = {table: values for table, values in nominal.items() if table.startswith("cell_")}
+        original(out, arc, nominal, early, late, state, sense)
+
+    monkeypatch.setattr(liberty, "write_group", delays_only)
+    failures, _ = consistency.check(write_cases(tmp_path), CASES / "reduced")
+    assert sorted((failure.arc, failure.table, failure.written) for failure in failures) == \
+        sorted(("TE_B_Z_disable", f"single {kind} {table}", "missing") for kind in ("nominal", "early", "late")
+               for table in ("rise_transition", "fall_transition"))
 
 
 # ONE PRINTED UNIT
@@ -219,7 +374,7 @@ def test_missing_reduced_file_fails(tmp_path, capsys):
 
 
 def test_reduced_cell_missing_from_liberty_fails(tmp_path):
-    path = liberty.write(header(), liberty.load_reduced(CASES / "reduced")[:2], tmp_path / "two.lib", "vaspread_case")
+    path = liberty.write(header(), liberty.load_reduced(CASES / "reduced")[:-1], tmp_path / "four.lib", "vaspread_case")
     failures, _ = consistency.check(path, CASES / "reduced")
     assert [(failure.cell, failure.table) for failure in failures] == [("case_xor2_1", "cell")]
 
@@ -269,6 +424,31 @@ def test_garbled_reduced_fails(tmp_path):
     (folder / "case_inv_1.json").write_text((CASES / "reduced" / "case_inv_1.json").read_text())
     (folder / "case_a21oi_1.json").write_text(json.dumps(data))
     with pytest.raises(ConsistencyError, match="mean cell_rise holds None"):
+        consistency.check(path, folder)
+
+
+def test_garbled_new_cases_fail(tmp_path):
+    path = write_cases(tmp_path)
+    folder = copy_reduced(tmp_path)
+    original = json.loads((CASES / "reduced" / "case_ebufn_4.json").read_text())
+    for change, words in [
+        (lambda data: data["arcs"][1]["states"][0].pop("edges"), "incomplete"),
+        (lambda data: data["arcs"][2]["states"].pop(), "one rise and one fall state"),
+        (lambda data: data["arcs"][2]["states"][1].update({"edges": ["rise"]}), "one rise and one fall state"),
+        (lambda data: data["arcs"][1].update({"timing_type": "three_state"}), "three_state arc"),
+        (lambda data: data["arcs"][1]["states"][1]["nominal"].pop("cell_rise"), "nominal cell_rise is missing"),
+    ]:
+        data = json.loads(json.dumps(original))
+        change(data)
+        (folder / "case_ebufn_4.json").write_text(json.dumps(data))
+        with pytest.raises(ConsistencyError, match=words):
+            consistency.check(path, folder)
+    shutil.copy(CASES / "reduced" / "case_ebufn_4.json", folder / "case_ebufn_4.json")
+
+    data = json.loads((CASES / "reduced" / "case_xnor2_1.json").read_text())
+    data["arcs"][1]["sigma_index_2"][-1] += 0.01
+    (folder / "case_xnor2_1.json").write_text(json.dumps(data))
+    with pytest.raises(ConsistencyError, match="A_Y_non: the arcs of both senses differ in sigma_index_2"):
         consistency.check(path, folder)
 
 

@@ -51,6 +51,18 @@ def two_state_arc(nominal, means, sigmas):
     return states
 
 
+def non_unate_cell(nominals, means, sigmas):
+    """The xnor2 case with one number per state and table on pin A: state 0 of A_Y_pos, state 1 of A_Y_neg."""
+    data = copy.deepcopy(cell("case_xnor2_1"))
+    for k, item in enumerate(item for item in data["arcs"] if item["related_pin"] == "A"):
+        nominal_size = len(item["index_1"]), len(item["index_2"])
+        sigma_size = len(item["sigma_index_1"]), len(item["sigma_index_2"])
+        item["states"][0].update({"nominal": {table: constant(nominals[k], *nominal_size) for table in TABLES},
+                                  "mean": {table: constant(means[k], *sigma_size) for table in TABLES},
+                                  "sigma": {table: constant(sigmas[k], *sigma_size) for table in TABLES}})
+    return data
+
+
 def timing_groups(text, cell_name, related_pin):
     body = text[text.index(f"cell ({cell_name})"):]
     body = body[: body.index("\n  }\n") if "\n  }\n" in body else len(body)]
@@ -96,6 +108,19 @@ def test_reduced_cases_match_their_generator():
     module_spec.loader.exec_module(module)
     for name, text in module.texts().items():
         assert (CASES / "reduced" / name).read_text() == text, name
+
+
+def test_new_cases_have_distinct_corners_and_values():
+    for name in ("case_xnor2_1", "case_ebufn_4"):
+        values = []
+        for item in cell(name)["arcs"]:
+            for state in item["states"]:
+                for kind in ("nominal", "mean", "sigma"):
+                    for table in state[kind].values():
+                        assert len({table[0][0], table[0][-1], table[-1][0], table[-1][-1]}) == 4, name
+                        values += [value for row in table for value in row]
+        if name == "case_ebufn_4":
+            assert len(set(values)) == len(values)
 
 
 # NUMBERS
@@ -212,8 +237,8 @@ def test_every_table_states_its_axes(tmp_path):
     tables = re.findall(r"^\s*(\w+) \((vaspread_delay|vaspread_sigma)_\d+x\d+\) \{\n(.*?)\n\s*\}", text,
                         re.M | re.S)
     tables = [table for table in tables if table[0] != "lu_table_template"]
-    groups = 1 + 1 + (1 + 3) + 1 + 4
-    assert len(tables) == groups * 12
+    combinational = 1 + 1 + (1 + 3) + 1 + 2 * (1 + 2) + 2 * (1 + 2) + 1
+    assert len(tables) == combinational * 12 + 2 * 12
     for name, template, body in tables:
         assert "index_1 (" in body and "index_2 (" in body, name
         assert (template == "vaspread_sigma") == name.startswith("ocv_sigma_")
@@ -238,7 +263,96 @@ def test_both_senses_of_one_pin(tmp_path):
     text = liberty.write(header(), cells(), tmp_path / "case.lib", "vaspread_case").read_text()
     groups = timing_groups(text, "case_xor2_1", "A")
     assert sorted(re.search(r"timing_sense : (\w+);", group).group(1) for group in groups) == \
-        ["negative_unate", "positive_unate"]
+        ["negative_unate", "non_unate", "positive_unate"]
+
+
+@pytest.mark.parametrize("name", ["case_xnor2_1", "case_xor2_1"])
+@pytest.mark.parametrize("pin", ["A", "B"])
+def test_non_unate_pin(tmp_path, name, pin):
+    text = liberty.write(header(), cells(), tmp_path / "case.lib", "vaspread_case").read_text()
+    members = [item for item in cell(name)["arcs"] if item["related_pin"] == pin]
+    assert sorted(item["timing_sense"] for item in members) == ["negative_unate", "positive_unate"]
+    states = [state for item in members for state in item["states"]]
+    groups = timing_groups(text, name, pin)
+    assert len(groups) == 1 + len(states)
+    default = [group for group in groups if "when :" not in group]
+    assert len(default) == 1 and "sdf_cond" not in default[0]
+    assert "timing_sense : non_unate;\n        timing_type : combinational;" in default[0]
+    for item in members:
+        for state in item["states"]:
+            group = next(group for group in groups if f'when : "{state["when"]}";' in group)
+            assert f'sdf_cond : "{state["sdf_cond"]}";' in group
+            assert f"timing_sense : {item['timing_sense']};\n        timing_type : combinational;" in group
+            for table in TABLES:
+                assert table_values(group, table) == printed(state["nominal"][table])
+                for sigma_type in ("early", "late"):
+                    assert table_values(group, f"ocv_sigma_{table}", sigma_type) == printed(state["sigma"][table])
+
+    # the cases put the larger nominal and the larger mean at either sense's state across the grid
+    slower, picked = set(), set()
+    for table in TABLES:
+        assert table_values(default[0], table) == printed(slowest(states, table))
+        early, late = by_mean(states, table)
+        assert table_values(default[0], f"ocv_sigma_{table}", "late") == printed(late)
+        assert table_values(default[0], f"ocv_sigma_{table}", "early") == printed(early)
+        for row, nominal in enumerate(states[0]["nominal"][table]):
+            slower.update(int(value < states[1]["nominal"][table][row][j]) for j, value in enumerate(nominal))
+        for row, mean in enumerate(states[0]["mean"][table]):
+            picked.update(int(value < states[1]["mean"][table][row][j]) for j, value in enumerate(mean))
+    assert slower == {0, 1} and picked == {0, 1}
+
+
+@pytest.mark.parametrize("slower", [0, 1])
+def test_non_unate_default_in_both_orders(tmp_path, slower):
+    means = [0.3, 0.1] if slower == 0 else [0.1, 0.3]
+    nominals = [0.1, 0.2] if slower == 0 else [0.2, 0.1]
+    data = non_unate_cell(nominals, means, [0.004, 0.002])
+    text = liberty.write(header(), [data], tmp_path / "case.lib", "vaspread_case").read_text()
+    default = [group for group in timing_groups(text, "case_xnor2_1", "A") if "when :" not in group]
+    assert len(default) == 1
+    for table in TABLES:
+        assert table_values(default[0], table) == constant(0.2, 5, 6)
+        assert table_values(default[0], f"ocv_sigma_{table}", "late") == constant([0.004, 0.002][slower], 5, 5)
+        assert table_values(default[0], f"ocv_sigma_{table}", "early") == constant([0.004, 0.002][1 - slower], 5, 5)
+
+
+def test_non_unate_tie_goes_to_the_first_arc(tmp_path):
+    for sigmas in ([0.004, 0.002], [0.002, 0.004]):
+        data = non_unate_cell([0.1, 0.1], [0.2, 0.2], sigmas)
+        text = liberty.write(header(), [data], tmp_path / "case.lib", "vaspread_case").read_text()
+        default = [group for group in timing_groups(text, "case_xnor2_1", "A") if "when :" not in group][0]
+        for sigma_type in ("early", "late"):
+            assert table_values(default, "ocv_sigma_cell_fall", sigma_type) == constant(sigmas[0], 5, 5)
+
+
+def test_three_state_output(tmp_path):
+    text = liberty.write(header(), cells(), tmp_path / "case.lib", "vaspread_case").read_text()
+    data = cell("case_ebufn_4")
+    body = text[text.index("cell (case_ebufn_4)"):]
+    assert ('pin (Z) {\n      direction : output;\n      function : "A";\n      three_state : "TE_B";\n'
+            "      capacitance : 0.0117;\n      rise_capacitance : 0.0089;\n      fall_capacitance : 0.0143;\n"
+            "      max_capacitance : 0.21;\n") in body
+    groups = timing_groups(text, "case_ebufn_4", "A")
+    assert len(groups) == 1 and "when :" not in groups[0]
+    assert "timing_sense : positive_unate;\n        timing_type : combinational;" in groups[0]
+    state = arc(data, "A_Z_pos")["states"][0]
+    for table in TABLES:
+        assert table_values(groups[0], table) == printed(state["nominal"][table])
+
+    groups = timing_groups(text, "case_ebufn_4", "TE_B")
+    assert len(groups) == 2
+    for kind, sense, rising in (("enable", "negative_unate", 1), ("disable", "positive_unate", 0)):
+        group = next(group for group in groups if f"timing_type : three_state_{kind};" in group)
+        assert f"timing_sense : {sense};" in group and "when :" not in group and "sdf_cond" not in group
+        by_edge = {state["edges"][0]: state for state in arc(data, f"TE_B_Z_{kind}")["states"]}
+        assert by_edge["rise"]["level"] == rising and by_edge["fall"]["level"] == 1 - rising
+        names = re.findall(r"^\s*(\w+) \(vaspread_\w+\) \{", group, re.M)
+        assert names == TABLES + [f"ocv_sigma_{table}" for table in TABLES for _ in ("early", "late")]
+        for table in TABLES:
+            state = by_edge["rise" if "rise" in table else "fall"]
+            assert table_values(group, table) == printed(state["nominal"][table])
+            for sigma_type in ("early", "late"):
+                assert table_values(group, f"ocv_sigma_{table}", sigma_type) == printed(state["sigma"][table])
 
 
 def test_multi_state_arc(tmp_path):
@@ -361,6 +475,108 @@ def test_conditional_state_needs_when(tmp_path):
     assert_refused(tmp_path, data, "case_a21oi_1", "B1_Y_neg", "sdf_cond is missing")
 
 
+def ebufn(change):
+    data = copy.deepcopy(cell("case_ebufn_4"))
+    change(data)
+    return data
+
+
+def three_state(data, kind):
+    return arc(data, f"TE_B_Z_{kind}")
+
+
+def edge_state(data, kind, edge):
+    return next(state for state in three_state(data, kind)["states"] if state["edges"] == [edge])
+
+
+@pytest.mark.parametrize("kind", ["enable", "disable"])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_three_state_arc_missing_an_edge_is_refused(tmp_path, kind, edge):
+    def change(data):
+        three_state(data, kind)["states"].remove(edge_state(data, kind, edge))
+    assert_refused(tmp_path, ebufn(change), "case_ebufn_4", f"TE_B_Z_{kind}", f"0 states for the {edge} edge")
+
+    def twice(data):
+        other = "fall" if edge == "rise" else "rise"
+        copied = copy.deepcopy(edge_state(data, kind, edge))
+        copied["when"] = "A&!A"
+        three_state(data, kind)["states"] = [edge_state(data, kind, other), edge_state(data, kind, edge), copied]
+    assert_refused(tmp_path, ebufn(twice), "case_ebufn_4", f"TE_B_Z_{kind}", f"2 states for the {edge} edge")
+
+
+@pytest.mark.parametrize("kind", ["enable", "disable"])
+@pytest.mark.parametrize("table_kind", ["nominal", "mean", "sigma"])
+@pytest.mark.parametrize("table", ["cell_fall", "fall_transition"])
+def test_three_state_state_with_the_other_edge_is_refused(tmp_path, kind, table_kind, table):
+    def change(data):
+        tables = edge_state(data, kind, "rise")[table_kind]
+        tables[table] = copy.deepcopy(tables["cell_rise"])
+    assert_refused(tmp_path, ebufn(change), "case_ebufn_4", f"TE_B_Z_{kind}", f"{table_kind} {table}",
+                   "not a table of a rise")
+
+
+@pytest.mark.parametrize("kind", ["enable", "disable"])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("table_kind", ["nominal", "mean", "sigma"])
+def test_three_state_state_without_its_transition_is_refused(tmp_path, kind, edge, table_kind):
+    def change(data):
+        edge_state(data, kind, edge)[table_kind].pop(f"{edge}_transition")
+    assert_refused(tmp_path, ebufn(change), "case_ebufn_4", f"TE_B_Z_{kind}", table_kind,
+                   f"{edge}_transition is missing")
+
+
+@pytest.mark.parametrize("kind", ["enable", "disable"])
+def test_three_state_edge_unlike_its_level_is_refused(tmp_path, kind):
+    def change(data):
+        state = edge_state(data, kind, "rise")
+        state["level"] = 1 - state["level"]
+    assert_refused(tmp_path, ebufn(change), f"TE_B_Z_{kind}", "is a fall edge, not rise")
+    assert_refused(tmp_path, ebufn(lambda data: edge_state(data, kind, "rise").update({"edges": ["rise", "fall"]})),
+                   f"TE_B_Z_{kind}", "edges")
+    assert_refused(tmp_path, ebufn(lambda data: edge_state(data, kind, "rise").pop("level")),
+                   f"TE_B_Z_{kind}", "level is missing")
+
+
+@pytest.mark.parametrize("key", ["capacitance", "rise_capacitance", "fall_capacitance"])
+def test_three_state_output_without_capacitance_is_refused(tmp_path, key):
+    assert_refused(tmp_path, ebufn(lambda data: data["outputs"]["Z"].pop(key)), "case_ebufn_4", "pin Z",
+                   f"{key} is missing")
+    assert_refused(tmp_path, ebufn(lambda data: data["outputs"]["Z"].update({key: -1e-4})), "pin Z", "negative")
+
+
+def test_three_state_arc_needs_a_three_state_output(tmp_path):
+    assert_refused(tmp_path, ebufn(lambda data: data["outputs"]["Z"].pop("three_state")), "TE_B_Z_enable",
+                   "no three_state")
+    assert_refused(tmp_path, ebufn(lambda data: data["outputs"]["Z"].update({"three_state": ""})), "three_state")
+    assert_refused(tmp_path, ebufn(lambda data: three_state(data, "enable").update({"timing_type": "three_state"})),
+                   "timing_type 'three_state'")
+
+
+@pytest.mark.parametrize("axis", ["index_1", "index_2", "sigma_index_1", "sigma_index_2"])
+def test_non_unate_merge_on_other_axes_is_refused(tmp_path, axis):
+    def change(data):
+        data["arcs"][1][axis][-1] *= 1.01
+    data = copy.deepcopy(cell("case_xnor2_1"))
+    change(data)
+    assert liberty.arc_name(data["arcs"][1]) == "A_Y_neg"
+    assert_refused(tmp_path, data, "case_xnor2_1", axis, "A_Y_neg", "differs")
+
+
+def test_non_unate_reduced_sense_is_refused(tmp_path):
+    data = copy.deepcopy(cell("case_xnor2_1"))
+    data["arcs"][0]["timing_sense"] = "non_unate"
+    assert_refused(tmp_path, data, "case_xnor2_1", "non_unate", "is not unate")
+
+
+def test_non_unate_state_needs_when(tmp_path):
+    data = copy.deepcopy(cell("case_xnor2_1"))
+    data["arcs"][1]["states"][0]["when"] = ""
+    assert_refused(tmp_path, data, "case_xnor2_1", "A_Y_neg", "needs when")
+    data = copy.deepcopy(cell("case_xnor2_1"))
+    data["arcs"][1]["states"][0]["when"] = data["arcs"][0]["states"][0]["when"]
+    assert_refused(tmp_path, data, "case_xnor2_1", "repeats")
+
+
 def test_header_problems_are_refused(tmp_path):
     for key in ("nom_voltage", "slew_upper_threshold_pct_fall", "default_max_transition", "operating_conditions"):
         values = header()
@@ -386,7 +602,7 @@ def test_opensta_reads_without_any_warning(tmp_path):
     run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120)
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
-    assert "READ 3" in output
+    assert "READ 5" in output
     assert not re.search(r"warning|error", output, re.I), output
 
 
@@ -396,7 +612,29 @@ def test_yosys_reads(tmp_path):
     run = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True, timeout=120)
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
-    assert "Imported 3 cell types from liberty file." in output
+    assert "Imported 5 cell types from liberty file." in output
+    assert not re.search(r"warning|error", output, re.I), output
+
+
+XNOR_ARCS = (" A -> Y\n  combinational\n  v -> v\n  ^ -> v\n  ^ -> ^\n  v -> ^\n"
+             " A -> Y\n  combinational\n  when B\n  ^ -> ^\n  v -> v\n"
+             " A -> Y\n  combinational\n  when !B\n  ^ -> v\n  v -> ^\n")
+EBUFN_ARCS = (" Z tristate enable=!TE_B function=A",
+              " TE_B -> Z\n  tristate enable\n  v -> Z1\n  v -> Z0\n",
+              " TE_B -> Z\n  tristate disable\n  ^ -> 0Z\n  ^ -> 1Z\n")
+
+
+@pytest.mark.parametrize("name, expected", [("case_xnor2_1", (XNOR_ARCS,)), ("case_ebufn_4", EBUFN_ARCS)])
+def test_opensta_reads_each_new_case_without_any_warning(tmp_path, name, expected):
+    assert shutil.which("sta"), "sta (OpenSTA) is not on PATH"
+    path = liberty.write(header(), [cell(name)], tmp_path / "case.lib", "vaspread_case")
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nreport_lib_cell vaspread_case/{name}\n")
+    run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    for text in expected:
+        assert text in output, (text, output)
     assert not re.search(r"warning|error", output, re.I), output
 
 
@@ -418,7 +656,7 @@ def dcalc_blocks(text):
 def test_opensta_pocv_prints_written_sigma(tmp_path):
     assert shutil.which("sta"), "sta (OpenSTA) is not on PATH"
     bound_ns = spec.load()["bounds"]["interpolation_ps"] / 1000.0
-    path = liberty.write(header(), cells(), tmp_path / "case.lib", "vaspread_case")
+    path = liberty.write(header(), [cell("case_a21oi_1")], tmp_path / "case.lib", "vaspread_case")
     data = arc(cell("case_a21oi_1"), "B1_Y_neg")
     states = data["states"]
     slew, load = 0.23, 0.027

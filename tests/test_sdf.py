@@ -1,5 +1,6 @@
 import copy
 import json
+import re
 import shutil
 from pathlib import Path
 
@@ -251,3 +252,80 @@ def test_sdf_reader_reads_escaped_names_and_edges():
     assert gate.check_header(header, "t") == []
     assert iopaths == [{"instance": "a.b", "cell": "c", "edge": "negedge", "input": "A", "output": "Y",
                         "rise": {"min": 0.1, "typ": 0.2, "max": 0.3}, "fall": {"min": 0.4, "typ": 0.5, "max": 0.6}}]
+
+
+# THREE-STATE CASE
+
+THREE_STATE = Path(__file__).resolve().parent / "cases" / "icarus_three_state" / "case"
+ENTRIES = ["01", "10", "0z", "z1", "1z", "z0"]
+
+
+def three_state_cells():
+    return sdf.load_cells(THREE_STATE / "reduced", THREE_STATE / "nominal", ["case_ebufn_1"])
+
+
+def alone(arc, level):
+    """One state of a three-state arc as a one-state combinational arc."""
+    state = next(state for state in arc["states"] if state["level"] == level)
+    return {**{key: value for key, value in arc.items() if key != "timing_type"}, "states": [state]}
+
+
+def test_three_state_case_gate_writes_six_values_as_the_model(tmp_path):
+    summary = gate.three_state_gate(THREE_STATE, tmp_path)
+    assert not gate.show(summary)
+    assert summary["files"]["three_state_design.sdf"]["failures"] == []
+    text = (tmp_path / "three_state_design.sdf").read_text()
+    model = (tmp_path / "case_ebufn_1.v").read_text()
+    six = re.search(r"\(TE_B => Z\) = \((.*)\);", model).group(1).split(", ")
+    assert len(set(six)) == 6
+    assert text.count(f"(IOPATH TE_B Z {' '.join(f'({value})' for value in six)})") == 2
+    assert text.count(f"(IOPATH A Z ({six[0]}) ({six[1]}))") == 2
+    _, iopaths = gate.read_sdf(text)
+    assert [sorted(row) for row in iopaths if row["input"] == "TE_B"][0] == sorted(
+        ["instance", "cell", "edge", "input", "output", *ENTRIES])
+
+
+def test_three_state_entries_off_the_grid_come_from_their_own_state():
+    cells = three_state_cells()
+    reduced = cells["case_ebufn_1"]["reduced"]
+    data, enable, disable = reduced["arcs"]
+    # Off both the nominal and the LVF axes, with another slew on each pin
+    slews, loads = {"A": 0.064, "TE_B": 0.13}, {"u0": 0.0095}
+    timing = {("u0", arc["related_pin"], "Z", arc["timing_sense"], edge): {"slew": slews[arc["related_pin"]],
+                                                                         "load": loads["u0"], "delay": 0.0}
+              for arc, edges in ((data, ("rise", "fall")), (enable, ("z1", "z0")), (disable, ("0z", "1z")))
+              for edge in edges}
+    _, _, entries = sdf.instance_view({"u0": "case_ebufn_1"}, cells, timing)[0]
+    path, triples = entries[1]
+    assert path.three_state and list(triples) == ENTRIES
+
+    def at(arc, quantity, pin):
+        return sdf.triple_at(arc, quantity, slews[pin], loads["u0"])
+    assert triples == {"01": at(data, "cell_rise", "A"), "10": at(data, "cell_fall", "A"),
+                       "0z": at(alone(disable, 0), "cell_rise", "TE_B"), "z1": at(alone(enable, 1), "cell_rise", "TE_B"),
+                       "1z": at(alone(disable, 1), "cell_fall", "TE_B"), "z0": at(alone(enable, 0), "cell_fall", "TE_B")}
+    assert len({sdf.triple_text(value) for value in triples.values()}) == 6
+    assert all(value["min"] < value["typ"] < value["max"] for value in triples.values())
+    del timing["u0", "TE_B", "Z", "positive_unate", "1z"]
+    with pytest.raises(sdf.SdfError, match=r"no input slew and load for u0 TE_B rise -> Z 1z \(positive_unate\)"):
+        sdf.instance_view({"u0": "case_ebufn_1"}, cells, timing)
+
+
+def test_a_three_state_iopath_written_with_two_values_fails():
+    cells = three_state_cells()
+    text = sdf.sdf_text("t", "p", sdf.design_view({"u0": "case_ebufn_1"}, cells))
+    _, iopaths = gate.read_sdf(text)
+    row = next(row for row in iopaths if row["input"] == "TE_B")
+    for entry in ENTRIES:
+        row.pop(entry)
+    row.update(rise={"min": 0.1, "typ": 0.2, "max": 0.3}, fall={"min": 0.1, "typ": 0.2, "max": 0.3})
+    summary = gate.compare_view(iopaths, {"u0": "case_ebufn_1"}, cells, 0.01)
+    assert summary["failures"] == [f"u0 TE_B -> Z: written entries ['rise', 'fall'], the path has {ENTRIES}"]
+
+
+def test_an_iopath_of_five_values_is_not_read():
+    text = ('(DELAYFILE (SDFVERSION "3.0") (DESIGN "t") (TIMESCALE 1ns) (CELL (CELLTYPE "c") (INSTANCE u0) '
+            '(DELAY (ABSOLUTE (IOPATH TE_B Z (0.1:0.2:0.3) (0.1:0.2:0.3) (0.1:0.2:0.3) (0.1:0.2:0.3) '
+            '(0.1:0.2:0.3))))))')
+    with pytest.raises(sdf.SdfError, match="only ABSOLUTE IOPATHs with a rise and a fall triple, or the six"):
+        gate.read_sdf(text)

@@ -103,6 +103,72 @@ def test_a_function_other_than_the_catalog_fails(fresh_flow):
         verilog.run(fresh_flow, "sg13g2_nand2_1")
 
 
+# THREE-STATE OUTPUT
+
+THREE_STATE = json.loads((CASE.parent / "icarus_three_state" / "case" / "reduced" / "case_ebufn_1.json").read_text())
+
+
+def as_ebufn(order=(0, 1)):
+    """The three-state case under sg13g2_ebufn_4, the states of each three-state arc in the given order."""
+    reduced = copy.deepcopy(THREE_STATE)
+    reduced["cell"] = "sg13g2_ebufn_4"
+    for arc in reduced["arcs"][1:]:
+        arc["states"] = [arc["states"][k] for k in order]
+    return reduced
+
+
+def single(arc, level, quantity):
+    """The triple of one state taken alone, as a one-state combinational arc gives it."""
+    state = next(state for state in arc["states"] if state["level"] == level)
+    plain = {key: value for key, value in arc.items() if key != "timing_type"}
+    return sdf.triple_text(triple({**plain, "states": [state]}, quantity, *DESIGN))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_three_state_output_gets_six_triples_in_verilog_order(fresh_flow, order):
+    reduced = as_ebufn(order)
+    put(fresh_flow, reduced)
+    text = verilog.run(fresh_flow, "sg13g2_ebufn_4").read_text()
+    data, enable, disable = (next(arc for arc in reduced["arcs"] if arc.get("timing_type", "combinational") == kind)
+                             for kind in ("combinational", "three_state_enable", "three_state_disable"))
+    six = [sdf.triple_text(triple(data, "cell_rise", *DESIGN)), sdf.triple_text(triple(data, "cell_fall", *DESIGN)),
+           single(disable, 0, "cell_rise"), single(enable, 1, "cell_rise"),
+           single(disable, 1, "cell_fall"), single(enable, 0, "cell_fall")]
+    assert len(set(six)) == 6
+    assert "  assign Z = TE_B ? 1'bz : A;" in text
+    paths = re.findall(r"^    (.*);$", text.split("specify")[1], re.M)
+    assert paths == [f"(A => Z) = ({six[0]}, {six[1]})", f"(TE_B => Z) = ({', '.join(six)})"]
+
+
+@pytest.mark.parametrize("kind, level, message", [
+    ("three_state_enable", 1, "TE_B to Z three_state_enable cell_rise: 0 states of edge rise"),
+    ("three_state_disable", 1, "TE_B to Z three_state_disable cell_fall: 0 states of edge fall"),
+])
+def test_a_three_state_arc_without_a_state_of_an_edge_fails(fresh_flow, kind, level, message):
+    reduced = as_ebufn()
+    arc = next(arc for arc in reduced["arcs"] if arc.get("timing_type") == kind)
+    arc["states"] = [state for state in arc["states"] if state["level"] != level]
+    put(fresh_flow, reduced)
+    with pytest.raises(shared.FlowError, match=re.escape(message)):
+        verilog.run(fresh_flow, "sg13g2_ebufn_4")
+
+
+def test_a_three_state_arc_left_out_fails(fresh_flow):
+    reduced = as_ebufn()
+    reduced["arcs"] = [arc for arc in reduced["arcs"] if arc.get("timing_type") != "three_state_disable"]
+    put(fresh_flow, reduced)
+    with pytest.raises(shared.FlowError, match="TE_B_Z_disable is not in the reduced results"):
+        verilog.run(fresh_flow, "sg13g2_ebufn_4")
+
+
+def test_a_three_state_condition_other_than_the_catalog_fails(fresh_flow):
+    reduced = as_ebufn()
+    del reduced["outputs"]["Z"]["three_state"]
+    put(fresh_flow, reduced)
+    with pytest.raises(shared.FlowError, match="three-state conditions {}, the catalog {'Z': 'TE_B'}"):
+        verilog.run(fresh_flow, "sg13g2_ebufn_4")
+
+
 # ICARUS
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not on PATH")

@@ -1,22 +1,16 @@
 import json
-import math
-import re
 from pathlib import Path
 
 from .kit import HEADER_KEYS
+from .libertycheck import (COMBINATIONAL, EDGES, PG_VOLTAGES, TABLES, LibertyError, arc_name,  # noqa: F401
+                           check_cell, check_header, check_name, edge_of, edge_tables, non_unate_sets,
+                           timing_type)
 from .stats import early_late
 
-TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
 DELAY_TEMPLATE = "vaspread_delay"
 SIGMA_TEMPLATE = "vaspread_sigma"
 DECIMALS = 7                     # 0.1 fs at ns scale
-PG_VOLTAGES = {"primary_power": "VDD", "primary_ground": "VSS"}
 COMMENT = "Vaspread characterisation from ngspice Monte Carlo runs, LVF sigma tables"
-NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
-
-
-class LibertyError(Exception):
-    pass
 
 
 def number(value):
@@ -26,11 +20,6 @@ def number(value):
 
 def header_number(value):
     return str(int(value)) if float(value).is_integer() else repr(float(value))
-
-
-def arc_name(arc):
-    sense = "pos" if arc["timing_sense"] == "positive_unate" else "neg"
-    return f"{arc['related_pin']}_{arc['output']}_{sense}"
 
 
 def load_reduced(folder):
@@ -76,158 +65,6 @@ def default_sigma(states, table):
     return early, late
 
 
-# VALIDATION
-
-def require(mapping, key, where):
-    if not isinstance(mapping, dict):
-        raise LibertyError(f"{where}: expected a mapping, found {type(mapping).__name__}")
-    if key not in mapping:
-        raise LibertyError(f"{where}: {key} is missing")
-    return mapping[key]
-
-
-def is_number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-
-
-def check_number(value, where, positive=False, non_negative=False):
-    if not is_number(value):
-        raise LibertyError(f"{where}: {value!r} is not a finite number")
-    if positive and value <= 0:
-        raise LibertyError(f"{where}: {value!r} is not positive")
-    if non_negative and value < 0:
-        raise LibertyError(f"{where}: {value!r} is negative")
-
-
-def check_name(name, where):
-    if not isinstance(name, str) or not NAME.fullmatch(name):
-        raise LibertyError(f"{where}: {name!r} is not a Liberty name")
-
-
-def check_text(text, where):
-    if not isinstance(text, str) or '"' in text or "\n" in text or "\\" in text:
-        raise LibertyError(f"{where}: {text!r} cannot be written as a quoted Liberty string")
-
-
-def check_axis(axis, where):
-    if not isinstance(axis, list) or len(axis) < 2:
-        raise LibertyError(f"{where}: axis needs at least two points")
-    for value in axis:
-        check_number(value, where)
-    for low, high in zip(axis, axis[1:]):
-        if not high > low:
-            raise LibertyError(f"{where}: axis is not increasing at {low} -> {high}")
-
-
-def check_table(table, index_1, index_2, where, sigma=False):
-    if not isinstance(table, list) or len(table) != len(index_1):
-        raise LibertyError(f"{where}: expected {len(index_1)} rows for index_1")
-    for i, row in enumerate(table):
-        if not isinstance(row, list) or len(row) != len(index_2):
-            raise LibertyError(f"{where}: row {i} does not have {len(index_2)} columns for index_2")
-        for j, value in enumerate(row):
-            if not is_number(value):
-                raise LibertyError(f"{where}: point ({i}, {j}) is {value!r}, not a finite number")
-            if sigma and value < 0:
-                raise LibertyError(f"{where}: point ({i}, {j}) is a negative sigma {value!r}")
-
-
-def check_header(header):
-    for key in HEADER_KEYS:
-        check_number(require(header, key, "header"), f"header {key}")
-    for key in ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
-                "pulling_resistance_unit"):
-        check_text(require(header, key, "header"), f"header {key}")
-    if require(header, "time_unit", "header") != "1ns":
-        raise LibertyError(f"header time_unit is {header['time_unit']!r}; reduced tables are in ns")
-    if list(require(header, "capacitive_load_unit", "header")) != [1.0, "pf"]:
-        raise LibertyError("header capacitive_load_unit must be (1,pf); reduced tables are in pF")
-    conditions = require(header, "operating_conditions", "header")
-    check_name(require(conditions, "name", "header operating_conditions"),
-               "header operating_conditions name")
-    for key in ("process", "temperature", "voltage"):
-        check_number(require(conditions, key, "header operating_conditions"),
-                     f"header operating_conditions {key}")
-
-
-def check_arc(cell, arc, inputs, outputs):
-    for key in ("output", "related_pin", "timing_sense"):
-        check_name(require(arc, key, f"cell {cell}, an arc"), f"cell {cell}, an arc, {key}")
-    name = arc_name(arc)
-    where = f"cell {cell}, arc {name}"
-    if arc["timing_sense"] not in ("positive_unate", "negative_unate"):
-        raise LibertyError(f"{where}: timing_sense {arc['timing_sense']!r} is not unate")
-    if arc["output"] not in outputs:
-        raise LibertyError(f"{where}: output {arc['output']} is not an output pin")
-    if arc["related_pin"] not in inputs:
-        raise LibertyError(f"{where}: related_pin {arc['related_pin']} is not an input pin")
-    for key in ("index_1", "index_2", "sigma_index_1", "sigma_index_2"):
-        check_axis(require(arc, key, where), f"{where}, {key}")
-    states = require(arc, "states", where)
-    if not isinstance(states, list) or not states:
-        raise LibertyError(f"{where}: no states")
-    whens = set()
-    for k, state in enumerate(states):
-        state_where = f"{where}, state {k}"
-        when = require(state, "when", state_where)
-        sdf_cond = require(state, "sdf_cond", state_where)
-        check_text(when, f"{state_where}, when")
-        check_text(sdf_cond, f"{state_where}, sdf_cond")
-        if len(states) > 1:
-            if not when or not sdf_cond:
-                raise LibertyError(f"{state_where}: a conditional state needs when and sdf_cond")
-            if when in whens:
-                raise LibertyError(f"{state_where}: when {when!r} repeats")
-            whens.add(when)
-        samples = require(state, "samples", state_where)
-        if not isinstance(samples, int) or isinstance(samples, bool) or samples < 2:
-            raise LibertyError(f"{state_where}: samples {samples!r} is not an integer of at least 2")
-        for kind in ("nominal", "mean", "sigma"):
-            tables = require(state, kind, state_where)
-            index_1, index_2 = (arc["index_1"], arc["index_2"]) if kind == "nominal" else \
-                (arc["sigma_index_1"], arc["sigma_index_2"])
-            for table in TABLES:
-                check_table(require(tables, table, f"{state_where}, {kind}"), index_1, index_2,
-                            f"{where}, table {kind} {table}, state {k}", sigma=kind == "sigma")
-
-
-def check_cell(reduced):
-    cell = require(reduced, "cell", "reduced cell")
-    check_name(cell, "reduced cell")
-    where = f"cell {cell}"
-    check_number(require(reduced, "area", where), f"{where}, area", positive=True)
-    pg_pins = require(reduced, "pg_pins", where)
-    if not isinstance(pg_pins, dict) or sorted(pg_pins.values()) != sorted(PG_VOLTAGES):
-        raise LibertyError(f"{where}: pg_pins must hold one primary_power and one primary_ground")
-    for pin in pg_pins:
-        check_name(pin, f"{where}, pg_pin")
-    inputs = require(reduced, "inputs", where)
-    if not isinstance(inputs, dict) or not inputs:
-        raise LibertyError(f"{where}: no input pins")
-    for pin, data in inputs.items():
-        check_name(pin, f"{where}, input pin")
-        for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
-            check_number(require(data, key, f"{where}, pin {pin}"), f"{where}, pin {pin}, {key}",
-                         non_negative=True)
-    outputs = require(reduced, "outputs", where)
-    if not isinstance(outputs, dict) or not outputs:
-        raise LibertyError(f"{where}: no output pins")
-    for pin, data in outputs.items():
-        check_name(pin, f"{where}, output pin")
-        check_text(require(data, "function", f"{where}, pin {pin}"), f"{where}, pin {pin}, function")
-        check_number(require(data, "max_capacitance", f"{where}, pin {pin}"),
-                     f"{where}, pin {pin}, max_capacitance", positive=True)
-    arcs = require(reduced, "arcs", where)
-    if not isinstance(arcs, list) or not arcs:
-        raise LibertyError(f"{where}: no arcs")
-    names = set()
-    for arc in arcs:
-        check_arc(cell, arc, inputs, outputs)
-        if arc_name(arc) in names:
-            raise LibertyError(f"{where}: arc {arc_name(arc)} repeats")
-        names.add(arc_name(arc))
-
-
 # WRITER
 
 class Writer:
@@ -271,21 +108,31 @@ def write_table(out, name, kind, index_1, index_2, table, sigma_type=None):
     out.close()
 
 
-def write_group(out, arc, nominal, early, late, state=None):
+def write_group(out, arc, nominal, early, late, state=None, sense=None):
+    """One timing group of the tables that nominal holds, in the order of TABLES."""
+    tables = [table for table in TABLES if table in nominal]
     out.open("timing ()")
     out.attribute("related_pin", f'"{arc["related_pin"]}"')
-    out.attribute("timing_sense", arc["timing_sense"])
-    out.attribute("timing_type", "combinational")
+    out.attribute("timing_sense", sense or arc["timing_sense"])
+    out.attribute("timing_type", timing_type(arc))
     if state is not None:
         out.attribute("when", f'"{state["when"]}"')
         out.attribute("sdf_cond", f'"{state["sdf_cond"]}"')
-    for table in TABLES:
+    for table in tables:
         write_table(out, table, DELAY_TEMPLATE, arc["index_1"], arc["index_2"], nominal[table])
-    for table in TABLES:
+    for table in tables:
         for sigma_type, sigma in (("early", early), ("late", late)):
             write_table(out, f"ocv_sigma_{table}", SIGMA_TEMPLATE, arc["sigma_index_1"],
                         arc["sigma_index_2"], sigma[table], sigma_type)
     out.close()
+
+
+def write_default(out, arc, states, sense=None):
+    nominal = {table: default_nominal(states, table) for table in TABLES}
+    early, late = {}, {}
+    for table in TABLES:
+        early[table], late[table] = default_sigma(states, table)
+    write_group(out, arc, nominal, early, late, sense=sense)
 
 
 def write_arc(out, arc):
@@ -294,17 +141,31 @@ def write_arc(out, arc):
         state = states[0]
         write_group(out, arc, state["nominal"], state["sigma"], state["sigma"])
         return
-    nominal = {table: default_nominal(states, table) for table in TABLES}
-    early, late = {}, {}
-    for table in TABLES:
-        early[table], late[table] = default_sigma(states, table)
-    write_group(out, arc, nominal, early, late)
+    write_default(out, arc, states)
     for state in states:
         write_group(out, arc, state["nominal"], state["sigma"], state["sigma"], state)
 
 
+def write_non_unate(out, members):
+    """The non_unate default group over the states of both senses, then every state as its own group."""
+    write_default(out, members[0], [state for arc in members for state in arc["states"]], "non_unate")
+    for arc in members:
+        for state in arc["states"]:
+            write_group(out, arc, state["nominal"], state["sigma"], state["sigma"], state)
+
+
+def write_three_state(out, arc):
+    """Each table from the state whose output edge it describes."""
+    by_edge = {state["edges"][0]: state for state in arc["states"]}
+    tables = [table for edge in EDGES for table in edge_tables(edge)]
+    nominal = {table: by_edge[edge_of(table)]["nominal"][table] for table in tables}
+    sigma = {table: by_edge[edge_of(table)]["sigma"][table] for table in tables}
+    write_group(out, arc, nominal, sigma, sigma)
+
+
 def write_cell(out, reduced):
     power = {pg_type: pin for pin, pg_type in reduced["pg_pins"].items()}
+    merged = non_unate_sets(reduced["arcs"])
     out.open(f"cell ({reduced['cell']})")
     out.attribute("area", number(reduced["area"]))
     for pin, pg_type in reduced["pg_pins"].items():
@@ -324,12 +185,23 @@ def write_cell(out, reduced):
         out.open(f"pin ({pin})")
         out.attribute("direction", "output")
         out.attribute("function", f'"{data["function"]}"')
+        if "three_state" in data:
+            out.attribute("three_state", f'"{data["three_state"]}"')
+            for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                out.attribute(key, number(data[key]))
         out.attribute("max_capacitance", number(data["max_capacitance"]))
         out.attribute("related_power_pin", f'"{power["primary_power"]}"')
         out.attribute("related_ground_pin", f'"{power["primary_ground"]}"')
         for arc in reduced["arcs"]:
-            if arc["output"] == pin:
+            if arc["output"] != pin:
+                continue
+            members = merged.get((arc["output"], arc["related_pin"]))
+            if timing_type(arc) != COMBINATIONAL:
+                write_three_state(out, arc)
+            elif members is None:
                 write_arc(out, arc)
+            elif arc is members[0]:
+                write_non_unate(out, members)
         out.close()
     out.close()
 

@@ -141,11 +141,25 @@ class Arc:
     related_pin: str
     timing_sense: str                # positive_unate or negative_unate
     states: list = field(default_factory=list)
+    timing_type: str = "combinational"   # or three_state_enable, three_state_disable
+    levels: dict = field(default_factory=dict)    # state label -> output level while driven (three-state arcs)
 
     @property
     def name(self):
+        if self.timing_type != "combinational":
+            return f"{self.related_pin}_{self.output}_{self.timing_type.split('_')[-1]}"
         sense = "pos" if self.timing_sense == "positive_unate" else "neg"
         return f"{self.related_pin}_{self.output}_{sense}"
+
+    def output_edges(self, state):
+        """Output edges a state's table holds: both for a combinational arc; for a three-state arc the
+        edge of Liberty's tables, rise for z to 1 and 0 to z, fall for z to 0 and 1 to z."""
+        if self.timing_type == "combinational":
+            return ("rise", "fall")
+        high = self.levels[state.label]
+        if self.timing_type == "three_state_enable":
+            return ("rise",) if high else ("fall",)
+        return ("fall",) if high else ("rise",)
 
 
 @dataclass
@@ -161,14 +175,25 @@ class Cell:
         found = []
         for output, function in self.outputs.items():
             tree = Parser(function).parse()
-            unknown = pins_of(tree) - set(self.inputs)
+            disable = Parser(self.three_state[output]).parse() if output in self.three_state else None
+            unknown = (pins_of(tree) | (pins_of(disable) if disable else set())) - set(self.inputs)
             if unknown:
                 raise LogicError(f"{self.name}: function of {output} names unknown pins {sorted(unknown)}")
             for pin in self.inputs:
                 others = [other for other in self.inputs if other != pin]
                 by_sense = {"positive_unate": [], "negative_unate": []}
+                enabling, levels_of = [], {}
                 for levels in itertools.product((0, 1), repeat=len(others)):
                     side = dict(zip(others, levels))
+                    off = [disable is not None and evaluate(disable, {**side, pin: level}) for level in (0, 1)]
+                    if off[0] != off[1]:
+                        # The pin switches the driver: a three-state arc, whose state sets the driven level.
+                        on = 0 if off[1] else 1
+                        enabling.append((State(side), 1 if off[1] else 0))
+                        levels_of[State(side).label] = int(evaluate(tree, {**side, pin: on}))
+                        continue
+                    if off[0]:
+                        continue
                     low = evaluate(tree, {**side, pin: 0})
                     high = evaluate(tree, {**side, pin: 1})
                     if low == high:
@@ -178,6 +203,19 @@ class Cell:
                 for sense in ("positive_unate", "negative_unate"):
                     if by_sense[sense]:
                         found.append(Arc(self.name, output, pin, sense, by_sense[sense]))
+                for kind, sense_when_high in (("three_state_enable", "negative_unate"),
+                                              ("three_state_disable", "positive_unate")):
+                    states = [state for state, _ in enabling]
+                    if not states:
+                        continue
+                    if len({high for _, high in enabling}) != 1:
+                        raise LogicError(f"{self.name}: {pin} disables {output} at one level in some states and "
+                                         f"at the other in others")
+                    # A pin that disables when high enables on its falling edge and disables on its rising one.
+                    high = enabling[0][1]
+                    flip = {"negative_unate": "positive_unate", "positive_unate": "negative_unate"}
+                    sense = sense_when_high if high else flip[sense_when_high]
+                    found.append(Arc(self.name, output, pin, sense, states, kind, dict(levels_of)))
         return found
 
 

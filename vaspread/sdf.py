@@ -10,11 +10,16 @@ from .checks.dcalc_read import DcalcError, Reader, Report, read_report, unit_sca
 from .interpolate import lookup
 from .spec import ROOT
 from .stats import early_late
-from .triples import TripleError, index_of
+from .triples import TripleError, edge_states, index_of, is_three_state
 
 TCL = ROOT / "sta" / "sdf.tcl"
 BUILD = ROOT / "build"
 EDGES = {"rise": "cell_rise", "fall": "cell_fall"}
+# Entries of a three-state path in Verilog's order, each with the table it comes from
+THREE_STATE_ENTRIES = {"01": "cell_rise", "10": "cell_fall", "0z": "cell_rise", "z1": "cell_rise",
+                       "1z": "cell_fall", "z0": "cell_fall"}
+QUANTITY = {**EDGES, **THREE_STATE_ENTRIES}
+COUNTS = (1, 2, 3, 6, 12)            # value counts of a path or IOPATH that Icarus 13 reads
 KEYS = ("min", "typ", "max")
 DECIMALS = 3                         # 1 ps at the 1 ns timescale
 INPUT_TRANSITION = 0.1               # ns, on every input port
@@ -35,7 +40,7 @@ def design_point(nominal):
 
 def bound_tables(arc, quantity):
     """Point by point on the LVF axes: the early state's mean less three sigma, the late state's mean plus three."""
-    states = arc["states"]
+    states = edge_states(arc, quantity)
     low, high = [], []
     for i in range(len(arc["sigma_index_1"])):
         low.append([])
@@ -61,12 +66,15 @@ def triple_at(arc, quantity, slew, load):
     typ is the default group's nominal on the nominal axes. min and max are typ plus the early and
     late bounds' offsets from typ, interpolated on the LVF axes: the offsets (three sigma and the
     spread of the states) vary slowly, while the delay itself bends between the coarser LVF points.
-    On a point of the LVF axes the bounds are the triple's own.
+    On a point of the LVF axes the bounds are the triple's own. A three-state arc's tables come from its
+    one state of the table's edge.
     """
-    if not arc["states"]:
-        raise SdfError(f"{liberty.arc_name(arc)}: no states")
+    try:
+        states = edge_states(arc, quantity)
+    except TripleError as error:
+        raise SdfError(str(error)) from error
     low, high = bound_tables(arc, quantity)
-    typical = liberty.default_nominal(arc["states"], quantity)
+    typical = liberty.default_nominal(states, quantity)
     slews, loads = arc["sigma_index_1"], arc["sigma_index_2"]
     typ = at(arc["index_1"], arc["index_2"], typical, slew, load)
     try:
@@ -98,36 +106,62 @@ class Iopath:
     input: str
     output: str
     edge: str                        # posedge or negedge for a non-unate input, else empty
-    arcs: dict                       # output edge -> reduced arc
+    arcs: dict                       # entry (output edge, or one of THREE_STATE_ENTRIES) -> reduced arc
+
+    @property
+    def three_state(self):
+        return "0z" in self.arcs
 
 
-def paths(reduced, functions=None):
-    """Per input and output, one unate path, or an edge path each way where the input's sense hangs on the others.
+def three_state_of(reduced):
+    return {pin: data["three_state"] for pin, data in reduced["outputs"].items() if "three_state" in data}
+
+
+def paths(reduced, functions=None, three_state=None):
+    """Per input and output, one unate path, or an edge path each way where the input's sense hangs on the others,
+    or a six-entry path from a pin that switches a three-state output's driver.
 
     Every arc the function implies must be in the reduced results: a model without it would switch in no time.
     """
     functions = functions or {pin: data["function"] for pin, data in reduced["outputs"].items()}
-    cell = logic.Cell(reduced["cell"], list(reduced["inputs"]), dict(functions), {})
-    have = {(arc["related_pin"], arc["output"], arc["timing_sense"]): arc for arc in reduced["arcs"]}
-    senses = {}
+    three_state = three_state_of(reduced) if three_state is None else three_state
+    cell = logic.Cell(reduced["cell"], list(reduced["inputs"]), dict(functions), {}, dict(three_state))
+    have = {(arc["related_pin"], arc["output"], arc.get("timing_type", "combinational"), arc["timing_sense"]): arc
+            for arc in reduced["arcs"]}
+    senses, switches = {}, {}
     for arc in cell.arcs():
-        key = (arc.related_pin, arc.output, arc.timing_sense)
+        key = (arc.related_pin, arc.output, arc.timing_type, arc.timing_sense)
         if key not in have:
             raise SdfError(f"{reduced['cell']} {arc.name} is not in the reduced results")
-        senses.setdefault((arc.related_pin, arc.output), []).append(have[key])
+        group = senses if arc.timing_type == "combinational" else switches
+        group.setdefault((arc.related_pin, arc.output), {})[arc.timing_type, arc.timing_sense] = have[key]
     found = []
     for (pin, output), arcs in senses.items():
         if len(arcs) == 1:
-            found.append(Iopath(pin, output, "", {"rise": arcs[0], "fall": arcs[0]}))
+            arc, = arcs.values()
+            found.append(Iopath(pin, output, "", {"rise": arc, "fall": arc}))
             continue
-        by_sense = {arc["timing_sense"]: arc for arc in arcs}
-        positive, negative = by_sense["positive_unate"], by_sense["negative_unate"]
+        positive, negative = arcs["combinational", "positive_unate"], arcs["combinational", "negative_unate"]
         found.append(Iopath(pin, output, "posedge", {"rise": positive, "fall": negative}))
         found.append(Iopath(pin, output, "negedge", {"rise": negative, "fall": positive}))
+    for (pin, output), arcs in switches.items():
+        kinds = {kind: arc for (kind, _), arc in arcs.items()}
+        data = [found_path for found_path in found if found_path.output == output]
+        if len(kinds) != 2 or len(data) != 1 or data[0].edge:
+            raise SdfError(f"{reduced['cell']} {pin} to {output}: a three-state path needs one enable and one disable "
+                           f"arc and one unate data input, found {sorted(kinds)} and "
+                           f"{[(path.edge + ' ' + path.input).strip() for path in data]}")
+        # 01 and 10 take the data path's triples. Icarus uses them only when the data input switches in the
+        # same step, and then takes the smaller of the two paths' delays, which these leave unchanged.
+        enable, disable, data_arc = kinds["three_state_enable"], kinds["three_state_disable"], data[0].arcs["rise"]
+        found.append(Iopath(pin, output, "", {"01": data_arc, "10": data_arc, "0z": disable, "z1": enable,
+                                              "1z": disable, "z0": enable}))
     return found
 
 
 def input_edge(arc, output_edge):
+    if is_three_state(arc):
+        return "rise" if arc["timing_sense"] == "positive_unate" else "fall"
     if arc["timing_sense"] == "positive_unate":
         return output_edge
     return "fall" if output_edge == "rise" else "rise"
@@ -156,25 +190,36 @@ def expression(tree):
     return f" {OPERATORS[kind]} ".join(terms)
 
 
-def model(reduced, design, functions):
+def model(reduced, design, functions, three_state=None):
     """The Verilog model of a cell: its function, and each path's min:typ:max at the design point in ns."""
     name, outputs, inputs = reduced["cell"], list(functions), list(reduced["inputs"])
+    three_state = three_state_of(reduced) if three_state is None else three_state
     lines = [f"// Written by vaspread from the reduced results of {name}: min:typ:max in ns",
              f"// at input slew {design[0]:g} ns and load {design[1]:g} pF.",
              "`timescale 1ns/1ps", "", f"module {name} ({', '.join(outputs + inputs)});"]
     lines += [f"  output {pin};" for pin in outputs] + [f"  input {pin};" for pin in inputs] + [""]
     for output, function in functions.items():
-        lines.append(f"  assign {output} = {expression(logic.Parser(function).parse())};")
+        driven = expression(logic.Parser(function).parse())
+        if output in three_state:
+            # A continuous assignment, not bufif0: when the data input switches in the same delta as the
+            # enable, bufif0 passes it on before the enable's event counts and hides the enable path's 01 and 10.
+            driven = f"{expression(logic.Parser(three_state[output]).parse())} ? 1'bz : {driven}"
+        lines.append(f"  assign {output} = {driven};")
     lines += ["", "  specify"]
-    for path in paths(reduced, functions):
-        delays = ", ".join(triple_text(triple_at(path.arcs[edge], quantity, *design))
-                           for edge, quantity in EDGES.items())
+    for path, triples in entries_at(reduced, functions, three_state, *design):
+        delays = ", ".join(triple_text(values) for values in triples.values())
         if path.edge:
             lines.append(f"    ({path.edge} {path.input} => ({path.output} : {path.input})) = ({delays});")
         else:
             lines.append(f"    ({path.input} => {path.output}) = ({delays});")
     lines += ["  endspecify", "endmodule"]
     return "\n".join(lines) + "\n"
+
+
+def entries_at(reduced, functions, three_state, slew, load):
+    """Each path with its triples at one slew and load, in the order of its entries."""
+    return [(path, {entry: triple_at(arc, QUANTITY[entry], slew, load) for entry, arc in path.arcs.items()})
+            for path in paths(reduced, functions, three_state)]
 
 
 # SDF
@@ -184,14 +229,16 @@ def sdf_name(name):
 
 
 def sdf_text(top, program, instances):
-    """instances: (instance, cell, [(path, {output edge: triple})]) in the order to write."""
+    """instances: (instance, cell, [(path, {entry: triple})]) in the order to write."""
     lines = ["(DELAYFILE", ' (SDFVERSION "3.0")', f' (DESIGN "{top}")', ' (VENDOR "vaspread")',
              f' (PROGRAM "{program}")', " (DIVIDER /)", " (TIMESCALE 1ns)"]
     for instance, cell, entries in instances:
         lines += [" (CELL", f'  (CELLTYPE "{cell}")', f"  (INSTANCE {sdf_name(instance)})", "  (DELAY", "   (ABSOLUTE"]
         for path, triples in entries:
             port = f"({path.edge} {path.input})" if path.edge else path.input
-            values = " ".join(f"({triple_text(triples[edge])})" for edge in EDGES)
+            if len(triples) not in COUNTS:
+                raise SdfError(f"{instance} {port} {path.output}: {len(triples)} values, Icarus reads {COUNTS}")
+            values = " ".join(f"({triple_text(triples[entry])})" for entry in path.arcs)
             lines.append(f"    (IOPATH {port} {path.output} {values})")
         lines += ["   )", "  )", " )"]
     lines.append(")")
@@ -264,18 +311,21 @@ def load_cells(reduced_folder, nominal_folder, names):
 
 
 def design_view(instances, cells):
-    return [(instance, cell, [(path, {edge: triple_at(path.arcs[edge], quantity, *cells[cell]["design"])
-                                      for edge, quantity in EDGES.items()})
-                              for path in paths(cells[cell]["reduced"])])
+    return [(instance, cell, entries_at(cells[cell]["reduced"], None, None, *cells[cell]["design"]))
             for instance, cell in sorted(instances.items())]
 
 
-def instance_point(timing, instance, path, edge):
-    """Slew, load and OpenSTA's delay of the arc behind one output edge of a path of an instance."""
-    arc = path.arcs[edge]
-    key = (instance, path.input, path.output, arc["timing_sense"], edge)
+def instance_point(timing, instance, path, entry):
+    """Slew, load and OpenSTA's delay of the arc behind one entry of a path of an instance.
+
+    01 and 10 of a three-state path are its data input's rise and fall; 0z, z1, 1z and z0 are keyed
+    by themselves, as OpenSTA names the output edges of three-state arcs.
+    """
+    arc = path.arcs[entry]
+    edge = {"01": "rise", "10": "fall"}.get(entry, entry)
+    key = (instance, arc["related_pin"], path.output, arc["timing_sense"], edge)
     if key not in timing:
-        raise SdfError(f"OpenSTA reported no input slew and load for {instance} {path.input} "
+        raise SdfError(f"OpenSTA reported no input slew and load for {instance} {arc['related_pin']} "
                        f"{input_edge(arc, edge)} -> {path.output} {edge} ({arc['timing_sense']})")
     return timing[key]
 
@@ -286,9 +336,9 @@ def instance_view(instances, cells, timing):
         entries = []
         for path in paths(cells[cell]["reduced"]):
             triples = {}
-            for edge, quantity in EDGES.items():
-                point = instance_point(timing, instance, path, edge)
-                triples[edge] = triple_at(path.arcs[edge], quantity, point["slew"], point["load"])
+            for entry, arc in path.arcs.items():
+                point = instance_point(timing, instance, path, entry)
+                triples[entry] = triple_at(arc, QUANTITY[entry], point["slew"], point["load"])
             entries.append((path, triples))
         view.append((instance, cell, entries))
     return view

@@ -11,6 +11,8 @@ from vaspread.liberty import DECIMALS
 
 TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
 SIGMA_TYPES = ["early", "late"]
+SENSES = {"positive_unate": "pos", "negative_unate": "neg", "non_unate": "non"}
+THREE_STATE = {"three_state_enable": "enable", "three_state_disable": "disable"}
 
 
 class ConsistencyError(Exception):
@@ -35,9 +37,15 @@ def printed(value):
     return float(f"{value:.{DECIMALS}f}")
 
 
-def arc_label(output, related_pin, timing_sense):
-    sense = "pos" if timing_sense == "positive_unate" else "neg"
-    return f"{related_pin}_{output}_{sense}"
+def arc_label(output, related_pin, timing_sense, timing_type="combinational"):
+    if timing_type != "combinational":
+        return f"{related_pin}_{output}_{THREE_STATE.get(timing_type, timing_type)}"
+    return f"{related_pin}_{output}_{SENSES.get(timing_sense, timing_sense)}"
+
+
+def reduced_label(data):
+    return arc_label(data["output"], data["related_pin"], data["timing_sense"],
+                     data.get("timing_type", "combinational"))
 
 
 # LIBERTY READING
@@ -83,8 +91,9 @@ def read_table(group, where):
     return table
 
 
-def read_group(timing, where):
-    group = {"when": optional_attribute(timing, "when", where), "nominal": {}, "early": {}, "late": {}}
+def read_group(timing, where, timing_sense):
+    group = {"when": optional_attribute(timing, "when", where), "timing_sense": timing_sense,
+             "nominal": {}, "early": {}, "late": {}}
     for table in timing.groups:
         name = table.group_name
         table_where = f"{where} {name}"
@@ -136,8 +145,9 @@ def read_liberty(path):
                 where = f"cell {name} pin {output} timing"
                 related_pin = text_of(attribute(timing, "related_pin", where))
                 timing_sense = text_of(attribute(timing, "timing_sense", where))
-                key = arc_label(output, related_pin, timing_sense)
-                groups.setdefault(key, []).append(read_group(timing, f"{where} {key}"))
+                timing_type = optional_attribute(timing, "timing_type", where) or "combinational"
+                key = arc_label(output, related_pin, timing_sense, timing_type)
+                groups.setdefault(key, []).append(read_group(timing, f"{where} {key}", timing_sense))
         cells[name] = groups
     return cells
 
@@ -206,32 +216,21 @@ def state_tables(state, kind, table, index_1, index_2, where):
     return values
 
 
-def largest_mean(means, i, j):
-    chosen = 0
-    for k, mean in enumerate(means):
-        if mean[i][j] > means[chosen][i][j]:
-            chosen = k
-    return chosen
-
-
-def smallest_mean(means, i, j):
-    chosen = 0
-    for k, mean in enumerate(means):
-        if mean[i][j] < means[chosen][i][j]:
-            chosen = k
-    return chosen
+def extreme_mean(means, i, j, larger):
+    """Index of the largest or smallest mean at one point; equal means go to the lower index."""
+    values = [mean[i][j] for mean in means]
+    return values.index(max(values) if larger else min(values))
 
 
 def complete(comparison, cell, arc, label, group):
-    missing = [f"{kind} {table}" for kind in ("nominal", "early", "late") for table in TABLES
-               if table not in group[kind]]
-    for name in missing:
-        comparison.fail(cell, arc, f"{label} {name}", "table", "missing", "present")
+    missing = [(kind, table) for kind in ("nominal", *SIGMA_TYPES) for table in TABLES if table not in group[kind]]
+    for kind, table in missing:
+        comparison.fail(cell, arc, f"{label} {kind} {table}", "table", "missing", "present")
     return not missing
 
 
-def compare_state(comparison, cell, arc, label, group, data, state, where):
-    for table in TABLES:
+def compare_state(comparison, cell, arc, label, group, data, state, where, tables=TABLES):
+    for table in tables:
         nominal = state_tables(state, "nominal", table, data["index_1"], data["index_2"], where)
         if comparison.axes(cell, arc, f"{label} {table}", group["nominal"][table],
                            data["index_1"], data["index_2"]):
@@ -264,7 +263,7 @@ def compare_default(comparison, cell, arc, default, conditional, data, states, w
 
         means = [state_tables(state, "mean", table, data["sigma_index_1"], data["sigma_index_2"], where)
                  for state in states]
-        for sigma_type, pick in (("late", largest_mean), ("early", smallest_mean)):
+        for sigma_type, larger in (("late", True), ("early", False)):
             name = f"default ocv_sigma_{table} {sigma_type}"
             if not comparison.axes(cell, arc, name, default[sigma_type][table],
                                    data["sigma_index_1"], data["sigma_index_2"]) or \
@@ -272,37 +271,79 @@ def compare_default(comparison, cell, arc, default, conditional, data, states, w
                                   data["sigma_index_1"], data["sigma_index_2"]):
                 continue
             sigmas = [group[sigma_type][table]["values"] for group in conditional]
-            expected = [[sigmas[pick(means, i, j)][i][j] for j in range(len(sigmas[0][0]))]
+            expected = [[sigmas[extreme_mean(means, i, j, larger)][i][j] for j in range(len(sigmas[0][0]))]
                         for i in range(len(sigmas[0]))]
             comparison.table(cell, arc, name, default[sigma_type][table], expected)
 
 
-def compare_arc(comparison, cell, data, groups):
-    arc = arc_label(data["output"], data["related_pin"], data["timing_sense"])
+def compare_arc(comparison, cell, members, groups):
+    """A unate arc, or the arcs of both senses of one pin under one non_unate default group."""
+    first = members[0]
+    arc = reduced_label(first) if len(members) == 1 else arc_label(first["output"], first["related_pin"], "non_unate")
     where = f"reduced {cell} arc {arc}"
-    states = data["states"]
-    for group in groups:
-        if not complete(comparison, cell, arc, group["when"] or "default", group):
-            return
-    if len(states) == 1:
-        if len(groups) != 1 or groups[0]["when"] is not None:
-            comparison.fail(cell, arc, "timing groups", "-", [group["when"] for group in groups],
-                            "one group without when")
-            return
-        compare_state(comparison, cell, arc, "single", groups[0], data, states[0], where)
+    for key in ("index_1", "index_2", "sigma_index_1", "sigma_index_2"):
+        if any(data[key] != first[key] for data in members):
+            raise ConsistencyError(f"{where}: the arcs of both senses differ in {key}")
+    found = {label: groups.pop(label, []) for label in dict.fromkeys([arc] + [reduced_label(data) for data in members])}
+    for label in [label for label, written in found.items() if not written]:
+        comparison.fail(cell, label, "timing groups", "-", "missing", "present")
+    if not all(found.values()) or not all(complete(comparison, cell, label, group["when"] or "default", group)
+                                          for label in found for group in found[label]):
         return
+    states = [state for data in members for state in data["states"]]
+    written = [group["when"] for label in found for group in found[label]]
+    if len(members) == 1 and len(states) == 1:
+        if written != [None]:
+            comparison.fail(cell, arc, "timing groups", "-", written, "one group without when")
+            return
+        compare_state(comparison, cell, arc, "single", found[arc][0], first, states[0], where)
+        return
+    defaults = [group for group in found[arc] if group["when"] is None]
+    by_when = {label: {group["when"]: group for group in found[label] if group["when"] is not None}
+               for label in found}
+    if len(defaults) != 1 or len(written) != 1 + len(states) or \
+            any(sorted(by_when[reduced_label(data)]) != sorted(state["when"] for state in data["states"])
+                for data in members):
+        comparison.fail(cell, arc, "timing groups", "-", written, [None] + [state["when"] for state in states])
+        return
+    conditional = []
+    for data in members:
+        for state in data["states"]:
+            group = by_when[reduced_label(data)][state["when"]]
+            compare_state(comparison, cell, reduced_label(data), f"when {state['when']}", group, data, state, where)
+            conditional.append(group)
+    compare_default(comparison, cell, arc, defaults[0], conditional, first, states, where)
 
-    defaults = [group for group in groups if group["when"] is None]
-    by_when = {group["when"]: group for group in groups if group["when"] is not None}
-    whens = [state["when"] for state in states]
-    if len(defaults) != 1 or len(by_when) != len(groups) - 1 or sorted(by_when) != sorted(whens):
-        comparison.fail(cell, arc, "timing groups", "-", [group["when"] for group in groups],
-                        [None] + whens)
+
+def compare_three_state(comparison, cell, data, groups):
+    """One group; each table from the state of its output edge."""
+    arc = reduced_label(data)
+    where = f"reduced {cell} arc {arc}"
+    by_edge = {state["edges"][0]: state for state in data["states"] if state["edges"] in (["rise"], ["fall"])}
+    if data["timing_type"] not in THREE_STATE or len(by_edge) != 2 or len(data["states"]) != 2:
+        raise ConsistencyError(f"{where}: a {data['timing_type']} arc with states for edges "
+                               f"{[state['edges'] for state in data['states']]}; one rise and one fall state needed")
+    groups = groups.pop(arc, [])
+    if len(groups) != 1 or groups[0]["when"] is not None:
+        comparison.fail(cell, arc, "timing groups", "-", [group["when"] for group in groups] or "missing",
+                        "one group without when")
         return
-    conditional = [by_when[when] for when in whens]
-    for state, group in zip(states, conditional):
-        compare_state(comparison, cell, arc, f"when {state['when']}", group, data, state, where)
-    compare_default(comparison, cell, arc, defaults[0], conditional, data, states, where)
+    group = groups[0]
+    if group["timing_sense"] != data["timing_sense"]:
+        comparison.fail(cell, arc, "timing_sense", "-", group["timing_sense"], data["timing_sense"])
+    if not complete(comparison, cell, arc, "single", group):
+        return
+    for edge in ("rise", "fall"):
+        compare_state(comparison, cell, arc, "single", group, data, by_edge[edge], where,
+                      [table for table in TABLES if edge in table])
+
+
+def non_unate_sets(arcs):
+    sets = {}
+    for data in arcs:
+        if data.get("timing_type", "combinational") == "combinational":
+            sets.setdefault((data["output"], data["related_pin"]), []).append(data)
+    return {key: members for key, members in sets.items() if len({data["timing_sense"] for data in members}) > 1}
 
 
 def check(liberty_path, reduced_dir):
@@ -318,14 +359,14 @@ def check(liberty_path, reduced_dir):
             continue
         groups = dict(cells[name])
         try:
-            arcs = reduced[name]["arcs"]
-            for data in arcs:
-                arc = arc_label(data["output"], data["related_pin"], data["timing_sense"])
-                if arc not in groups:
-                    comparison.fail(name, arc, "timing groups", "-", "missing", "present")
-                    continue
-                compare_arc(comparison, name, data, groups.pop(arc))
-        except (KeyError, TypeError, IndexError) as error:
+            merged = non_unate_sets(reduced[name]["arcs"])
+            for data in reduced[name]["arcs"]:
+                members = merged.get((data["output"], data["related_pin"]), [data])
+                if data.get("timing_type", "combinational") != "combinational":
+                    compare_three_state(comparison, name, data, groups)
+                elif data is members[0]:
+                    compare_arc(comparison, name, members, groups)
+        except (KeyError, TypeError, IndexError, AttributeError) as error:
             raise ConsistencyError(f"reduced file of cell {name} is incomplete: {error!r}") from error
         for arc in sorted(groups):
             comparison.fail(name, arc, "timing groups", "-", "present", "no reduced arc")

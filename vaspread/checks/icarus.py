@@ -5,10 +5,10 @@ import math
 import re
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
-from vaspread import logic
+from vaspread.checks.icarus_read import TRIPLE, TRANSITIONS, Delay, IcarusError, Model, read_model, read_sdf
 from vaspread.checks.mapping import CONSTANT, MappingError, read_mapped
 from vaspread.spec import ROOT
 
@@ -16,155 +16,6 @@ CORNERS = ("min", "typ", "max")
 TOLERANCE = 0.5                      # ps; Icarus rounds every delay to the 1 ps precision
 FOLDER = ROOT / "build" / "icarus"
 REPORT = ROOT / "build" / "report" / "icarus.json"
-NAME = r"[A-Za-z_][A-Za-z0-9_$]*"
-TRIPLE = r"(\d+(?:\.\d+)?):(\d+(?:\.\d+)?):(\d+(?:\.\d+)?)"
-
-
-class IcarusError(Exception):
-    pass
-
-
-@dataclass
-class Delay:
-    source: str
-    output: str
-    edge: str                        # posedge, negedge, or "" for both
-    rise: tuple                      # ps at min, typ, max for a rising output
-    fall: tuple
-    where: str
-
-
-def add(delays, match, output_group, where):
-    values = [float(value) * 1000 for value in match.group(*range(output_group + 1, output_group + 7))]
-    source, output, edge = match.group(2), match.group(output_group), match.group(1) or ""
-    if any(other[:2] == (source, output) and (other[2] == edge or not other[2] or not edge) for other in delays):
-        raise IcarusError(f"{where}: a second delay of {source} to {output}")
-    delays[source, output, edge] = Delay(source, output, edge, tuple(values[:3]), tuple(values[3:]), where)
-
-
-# MODELS
-
-# Single-bit pins with ~ & | ^ read as a Liberty function once ~ becomes !
-UNREAD = r"~\s*[&|^]|\^\s*~|&&|\|\||(?<![\w$])\d"
-MODEL_LINES = {
-    "timescale": r"`timescale\s+1\s*ns\s*/\s*1\s*ps",
-    "module": rf"module\s+({NAME})\s*\(\s*({NAME}(?:\s*,\s*{NAME})*)\s*\)\s*;",
-    "port": rf"(input|output)\s+(?:wire\s+)?({NAME}(?:\s*,\s*{NAME})*)\s*;",
-    "assign": rf"assign\s+({NAME})\s*=\s*(?!.*(?:{UNREAD}))([\w$~!&|^()\s]+?)\s*;",
-    "specify": r"specify", "endspecify": r"endspecify", "endmodule": r"endmodule",
-    "path": rf"\(\s*(?:(posedge|negedge)\s+)?({NAME})\s*=>\s*(\(\s*)?({NAME})(?(3)\s*[+-]?:\s*{NAME}\s*\))\s*\)"
-            rf"\s*=\s*\(\s*{TRIPLE}\s*,\s*{TRIPLE}\s*\)\s*;",
-}
-ALLOWED = {"top": ("timescale",), "header": ("module",), "module": ("port", "assign", "specify", "endmodule"),
-           "specify": ("path", "endspecify"), "end": ()}
-NEXT = {"timescale": "header", "module": "module", "specify": "specify", "endspecify": "module", "endmodule": "end"}
-
-
-@dataclass
-class Model:
-    name: str
-    file: Path
-    inputs: list = field(default_factory=list)
-    outputs: list = field(default_factory=list)
-    functions: dict = field(default_factory=dict)    # output -> Liberty function
-    paths: dict = field(default_factory=dict)        # (source, output, edge) -> Delay
-    arcs: list = field(default_factory=list)
-
-
-def read_model(path):
-    path, model, state = Path(path), None, "top"
-    for number, raw in enumerate(path.read_text().splitlines(), 1):
-        line, where = raw.split("//", 1)[0].strip(), f"{path.name} line {number}"
-        kind, match = next(((kind, re.fullmatch(MODEL_LINES[kind], line)) for kind in ALLOWED[state]
-                            if re.fullmatch(MODEL_LINES[kind], line)), (None, None))
-        if line and kind is None:
-            raise IcarusError(f"{where}: line not understood: {line[:80]!r}")
-        state = NEXT.get(kind, state)
-        if kind == "module":
-            model, listed = Model(match.group(1), path), set(re.split(r"\s*,\s*", match.group(2)))
-        elif kind == "port":
-            getattr(model, match.group(1) + "s").extend(re.split(r"\s*,\s*", match.group(2)))
-        elif kind == "assign":
-            model.functions[match.group(1)] = re.sub(r"\s+", " ", match.group(2).replace("~", "!"))
-        elif kind == "path":
-            add(model.paths, match, 4, where)
-    if state != "end" or set(model.functions) != set(model.outputs) or listed != {*model.inputs, *model.outputs}:
-        raise IcarusError(f"{path.name}: no complete module, ports as declared and one assignment per output")
-    try:
-        model.arcs = logic.Cell(model.name, model.inputs, dict(sorted(model.functions.items())), {}).arcs()
-        # Same arcs in the same order of pins means the same function
-        entry = logic.load_catalog()["cell"].get(model.name)
-        if entry and logic.Cell(model.name, model.inputs, dict(sorted(entry["outputs"].items())), {}).arcs() != \
-                model.arcs:
-            raise IcarusError(f"{path.name}: the functions {model.functions} are not the catalog's")
-    except logic.LogicError as error:
-        raise IcarusError(f"{path.name}: {error}") from error
-    if {key[:2] for key in model.paths} - {(arc.related_pin, arc.output) for arc in model.arcs}:
-        raise IcarusError(f"{path.name}: no state sensitises a specify path")
-    return model
-
-
-# SDF
-
-SDF_TOKEN = re.compile(r'\s+|//[^\n]*|/\*.*?\*/|(\()|(\))|("[^"()\n]*"|[^\s()"]+)|(.)', re.S)
-# Icarus 13 reads every value in the unit of the annotated module, 1ns, whatever TIMESCALE says
-HEADER = {"SDFVERSION": r'"3\.0"', "TIMESCALE": r"1 ?ns", **dict.fromkeys(
-    ["DESIGN", "DATE", "VENDOR", "PROGRAM", "VERSION", "DIVIDER", "VOLTAGE", "PROCESS", "TEMPERATURE"], r"[^()]*")}
-CELL = re.compile(rf'CELL \(CELLTYPE "({NAME})"\) \(INSTANCE ((?:[\w$]|\\[^\s()])+)\)')
-IOPATH = re.compile(rf"\(IOPATH (?:\((posedge|negedge) )?({NAME})(?(1)\)) ({NAME}) \({TRIPLE}\) \({TRIPLE}\)\)")
-
-
-def sdf_tree(text, name):
-    stack, line, last = [[1]], 1, 0
-    for match in SDF_TOKEN.finditer(text):
-        line, last = line + text.count("\n", last, match.start()), match.start()
-        opening, closing, atom, junk = match.groups()
-        if junk or closing and len(stack) < 2:
-            raise IcarusError(f"{name} line {line}: {match.group()!r} is not understood")
-        if opening:
-            stack.append([line])
-        elif closing:
-            stack[-2].append(stack.pop())
-        elif atom:
-            stack[-1].append(atom)
-    if len(stack) != 1 or len(stack[0]) != 2 or not isinstance(stack[0][1], list):
-        raise IcarusError(f"{name}: not one balanced DELAYFILE")
-    return stack[0][1]
-
-
-def flat(items):
-    return " ".join(f"({flat(item[1:])})" if isinstance(item, list) else item for item in items)
-
-
-def children(node, key, where):
-    if not isinstance(node, list) or node[1:2] != [key] or not all(isinstance(item, list) for item in node[2:]):
-        raise IcarusError(f"{where}: expected ({key} ...), found {flat([node])[:60]}")
-    return node[2:]
-
-
-def read_sdf(path):
-    """Per (cell type, instance) the IOPATH delays, keyed as the specify paths are."""
-    path, delays, header = Path(path), {}, set()
-    for item in children(sdf_tree(path.read_text(), path.name), "DELAYFILE", path.name):
-        where, key = f"{path.name} line {item[0]}", item[1] if len(item) > 1 else None
-        if key in HEADER and key not in header and re.fullmatch(HEADER[key], flat(item[2:])):
-            header.add(key)
-            continue
-        cell = CELL.fullmatch(flat(item[1:4]))
-        if cell is None:
-            raise IcarusError(f"{where}: ({flat(item[1:])[:60]}) is not understood")
-        entries = delays.setdefault((cell.group(1), cell.group(2).replace("\\", "")), {})
-        for delay in item[4:]:
-            for absolute in children(delay, "DELAY", where):
-                for entry in children(absolute, "ABSOLUTE", where):
-                    match = IOPATH.fullmatch(flat([entry]))
-                    if match is None:
-                        raise IcarusError(f"{path.name} line {entry[0]}: {flat([entry])[:80]} is not understood")
-                    add(entries, match, 3, f"{path.name} line {entry[0]}")
-    if "SDFVERSION" not in header:
-        raise IcarusError(f"{path.name}: no SDFVERSION")
-    return delays
-
 
 # PROBES
 
@@ -173,31 +24,72 @@ class Probe:
     group: str                       # the file whose triples are compared
     scope: str                       # hierarchical name of the instance in the bench
     model: Model
-    pin: str
+    pin: str                         # the input that switches
     output: str
     side: dict
-    edge: str                        # of the input, rise or fall
-    rises: bool                      # of the output
+    edge: str                        # of the switching input, rise or fall
+    entry: str                       # the output's transition, one of TRANSITIONS
     delay: Delay
+    path: str = ""                   # for 01 and 10 of a three-state path: its pin, which gets an event too
+
+    @property
+    def source(self):
+        return self.path or self.pin
+
+    @property
+    def three_state(self):
+        return bool(self.path) or "z" in self.entry
 
 
-def probes_of(model, group, scope, delays, what):
-    """Every sensitising state of every arc in both input edges, each with the delay entry that applies."""
-    found = []
+def delay_of(delays, pair, edge, what):
+    delay = delays.get((*pair, "posedge" if edge == "rise" else "negedge")) or delays.get((*pair, ""))
+    if delay is None:
+        raise IcarusError(f"{what}: no delay of {pair[0]} {edge} to {pair[1]}")
+    return delay
+
+
+def probes_of(model, group, scope, delays, what, problems=None):
+    """Every sensitising state of every arc in both input edges, each with the delay entry that applies.
+
+    A three-state path adds 01 and 10: its pin gets an event at its enabling level while the data input switches.
+    """
+    found, problems = [], [] if problems is None else problems
+    data = [arc for arc in model.arcs if arc.timing_type == "combinational"]
     for arc in model.arcs:
         pair = (arc.related_pin, arc.output)
-        if sum((other.related_pin, other.output) == pair for other in model.arcs) == 2 and (*pair, "") in delays:
+        if arc.timing_type != "combinational":
+            edge = "rise" if arc.timing_sense == "positive_unate" else "fall"
+            enable = arc.timing_type == "three_state_enable"
+            for state in arc.states:
+                level = arc.levels[state.label]
+                entry = f"z{level}" if enable else f"{level}z"
+                found.append(Probe(group, scope, model, *pair, state.side, edge, entry,
+                                   delay_of(delays, pair, edge, what)))
+            continue
+        if sum((other.related_pin, other.output) == pair for other in data) == 2 and (*pair, "") in delays:
             raise IcarusError(f"{what}: non-unate {arc.related_pin} has one delay to {arc.output} for both edges")
         for state, edge in itertools.product(arc.states, ("rise", "fall")):
-            delay = delays.get((*pair, "posedge" if edge == "rise" else "negedge")) or delays.get((*pair, ""))
-            if delay is None:
-                raise IcarusError(f"{what}: no delay of {arc.related_pin} {edge} to {arc.output}")
             rises = (edge == "rise") == (arc.timing_sense == "positive_unate")
-            found.append(Probe(group, scope, model, *pair, state.side, edge, rises, delay))
+            found.append(Probe(group, scope, model, *pair, state.side, edge, "01" if rises else "10",
+                               delay_of(delays, pair, edge, what)))
+    for arc in [arc for arc in model.arcs if arc.timing_type == "three_state_enable"]:
+        path = (arc.related_pin, arc.output)
+        # An event without a change of level has no edge, so only a path without one applies
+        if path + ("",) not in delays:
+            problems.append(f"{what}: 01 and 10 of {arc.related_pin} to {arc.output} need a delay without an edge")
+            continue
+        on = 1 if arc.timing_sense == "positive_unate" else 0
+        for other in [other for other in data if other.output == arc.output]:
+            for state, edge in itertools.product(other.states, ("rise", "fall")):
+                if state.side.get(arc.related_pin) != on:
+                    continue
+                rises = (edge == "rise") == (other.timing_sense == "positive_unate")
+                found.append(Probe(group, scope, model, other.related_pin, other.output, state.side, edge,
+                                   "01" if rises else "10", delays[path + ("",)], arc.related_pin))
     return found
 
 
-def design_probes(models, instances, delays, group):
+def design_probes(models, instances, delays, group, problems):
     # An IOPATH that matches no instance or path makes Icarus print an SDF ERROR line, which fails the output
     by_name, probes = {model.name: model for model in models}, []
     for instance in instances:
@@ -209,8 +101,28 @@ def design_probes(models, instances, delays, group):
         if len(set(nets)) != len(nets):
             raise IcarusError(f"instance {instance.name} ties inputs to one net; its arcs cannot be driven apart")
         raw, scope = instance.name.lstrip("\\"), f"dut.{instance.name}" + " " * instance.name.startswith("\\")
-        probes += probes_of(model, group, scope, delays.get((instance.cell, raw), {}), f"{group} instance {raw}")
+        probes += probes_of(model, group, scope, delays.get((instance.cell, raw), {}), f"{group} instance {raw}",
+                            problems)
     return probes
+
+
+# COPIES
+
+def rewritten(source, target, lines, value):
+    """A copy of source with every triple on the given lines replaced by value."""
+    text = Path(source).read_text().splitlines(keepends=True)
+    for line in lines:
+        text[line - 1] = re.sub(TRIPLE, value, text[line - 1])
+    Path(target).parent.mkdir(parents=True, exist_ok=True)
+    Path(target).write_text("".join(text))
+    return Path(target)
+
+
+def data_lines(model, delays):
+    """Lines of the paths from a data input to a three-state output, to be raised so that 01 and 10 show."""
+    switching = {(arc.related_pin, arc.output) for arc in model.arcs if arc.timing_type != "combinational"}
+    return [delay.line for delay in delays.values() if delay.output in model.three_state
+            and (delay.source, delay.output) not in switching]
 
 
 # BENCH
@@ -226,9 +138,13 @@ def bench_text(probes, gap, top=None, sdf=None, models=()):
     for scope, group in itertools.groupby(enumerate(probes), key=lambda pair: pair[1].scope):
         for number, probe in group:
             start = {**probe.side, probe.pin: 0 if probe.edge == "rise" else 1}
+            switch = f"force {scope}.{probe.pin} = 1'b{1 - start[probe.pin]};"
+            if probe.path:
+                # Forcing the level it holds gives the pin an event; the data input follows one delta later
+                switch = f"force {scope}.{probe.path} = 1'b{start[probe.path]}; #0 {switch}"
             lines += [f"    force {scope}.{pin} = 1'b{level};" for pin, level in start.items()] + [
                 f'    #{gap} $display("STEP {number} %t %b", $realtime, {scope}.{probe.output});',
-                f"    force {scope}.{probe.pin} = 1'b{1 - start[probe.pin]};", f'    #{gap} $display("DONE {number}");']
+                f"    {switch}", f'    #{gap} $display("DONE {number}");']
         lines += [f"    release {scope}.{pin};" for pin in start] + [f"    #{gap};"]
     lines += ['    $display("END %t", $realtime);', "  end", "endmodule", ""]
     return "\n".join(lines), outputs
@@ -240,12 +156,16 @@ def simulate(folder, label, corner, bench, sources):
     (folder / f"{label}.v").write_text(bench)
     compiled = folder / f"{label}_{corner}.vvp"
     for command in (["iverilog", "-gspecify", f"-T{corner}", "-s", "icarus_bench", "-o", str(compiled),
-                     str(folder / f"{label}.v"), *map(str, sources)], ["vvp", "-n", str(compiled)]):
+                     str(folder / f"{label}.v"), *map(str, sources)], ["vvp", "-n", str(compiled), "-sdf-warn"]):
         result = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
         if result.returncode != 0 or result.stderr.strip():
             told = " | ".join(line for line in (result.stderr + result.stdout).splitlines() if line.strip())
             raise IcarusError(f"{command[0]} exit {result.returncode}: {told[:400]}")
     (folder / f"{label}_{corner}.out").write_text(result.stdout)
+    # vvp reports an IOPATH it cannot match or does not apply on stdout and still ends with status 0
+    told = [line for line in result.stdout.splitlines() if re.match(r"SDF (ERROR|WARNING)", line)]
+    if told:
+        raise IcarusError(" | ".join(told)[:400])
     return result.stdout
 
 
@@ -275,7 +195,7 @@ def read_output(text, probes, outputs):
 
 
 def measure(probe, record):
-    start, end = ("0", "1") if probe.rises else ("1", "0")
+    start, end = probe.entry
     if record is None or record[1] != start:
         return f"output {record[1] if record else 'never stepped'} before the edge, expected {start}"
     if len(record[2]) != 1 or record[2][0][1] != end:
@@ -285,8 +205,10 @@ def measure(probe, record):
 
 def describe(probe):
     side = " ".join(f"{pin}={level}" for pin, level in probe.side.items()) or "no side input"
+    change = {"01": "rise", "10": "fall"}[probe.entry] if not probe.three_state else probe.entry
+    path = f" on the {probe.path} path" if probe.path else ""
     return (f"{probe.scope.removeprefix('dut.').strip()} {probe.model.name} {probe.pin} {probe.edge} "
-            f"{probe.output} {'rise' if probe.rises else 'fall'} ({side})")
+            f"{probe.output} {change}{path} ({side})")
 
 
 # GATE
@@ -294,7 +216,7 @@ def describe(probe):
 def compare(probes, results, corner, summary, measured):
     for probe, result in zip(probes, results):
         row = summary["files"].setdefault(probe.group, {}).setdefault(corner, {"compared": 0, "worst_ps": None})
-        expected = (probe.delay.rise if probe.rises else probe.delay.fall)[CORNERS.index(corner)]
+        expected = probe.delay.values[probe.entry][CORNERS.index(corner)]
         if isinstance(result, str):
             summary["failures"].append(f"{probe.group} {corner}: {describe(probe)}: {result}")
             continue
@@ -304,60 +226,94 @@ def compare(probes, results, corner, summary, measured):
         row["compared"] += 1
         if row["worst_ps"] is None or abs(result - expected) > abs(row["worst_ps"]):
             row.update(worst_ps=result - expected, where=describe(probe))
-        key = (probe.group, probe.scope, probe.pin, probe.output, corner)
-        measured.setdefault(key, {}).setdefault((probe.edge, probe.rises), set()).add(result)
+        key = (probe.group, probe.scope, probe.source, probe.output, corner, probe.three_state)
+        measured.setdefault(key, {}).setdefault((probe.edge, probe.entry), set()).add(result)
 
 
-def apart(measured, summary):
-    """A non-unate input must give four different delays, one per pair of input and output edge."""
-    for (group, scope, pin, output, corner), pairs in measured.items():
-        if {rises for _, rises in pairs} != {True, False} or len(pairs) < 3:
-            continue
-        delays = {f"{pin} {edge} {output} {'rise' if rises else 'fall'}": sorted(values)
-                  for (edge, rises), values in sorted(pairs.items())}
+def apart(measured, summary, kind):
+    """A non-unate input must give four different delays, one per pair of input and output edge, and a
+    three-state path six, one per entry."""
+    for (group, scope, pin, output, corner, three_state), pairs in measured.items():
         where = f"{group} {corner}: {scope.removeprefix('dut.').strip()} {pin} to {output}"
+        if three_state:
+            delays = {entry: sorted(values) for (_, entry), values in sorted(pairs.items())}
+            summary["three_state"].append({"where": where, "delays_ps": delays})
+            values = [value for each in delays.values() for value in each]
+            if sorted(delays) != sorted(TRANSITIONS) or len(values) != 6 or len(set(values)) != 6:
+                summary["failures"].append(f"{where}: the six entries do not keep six delays apart: {delays}")
+            continue
+        if {entry for _, entry in pairs} != {"01", "10"} or len(pairs) < 3:
+            continue
+        delays = {f"{pin} {edge} {output} {'rise' if entry == '01' else 'fall'}": sorted(values)
+                  for (edge, entry), values in sorted(pairs.items())}
         summary["non_unate"].append({"where": where, "delays_ps": delays})
         values = [value for each in delays.values() for value in each]
         if len(values) != 4 or len(set(values)) != 4:
             summary["failures"].append(f"{where}: the four edge pairs do not keep four delays apart: {delays}")
-    if not summary["non_unate"]:
+    if kind == "non-unate" and not summary["non_unate"]:
         summary["failures"].append("the case holds no non-unate input")
+    if kind == "three-state" and not summary["three_state"]:
+        summary["failures"].append("the case holds no three-state path")
 
 
-def run_gate(model_files, sdf_files, netlist, top, folder, reference=None, non_unate=False):
-    """reference maps a simulated file to the file whose triples are expected, by default itself."""
-    reference, measured = reference or {}, {}
-    summary = {"corners": list(CORNERS), "tolerance_ps": TOLERANCE, "files": {}, "non_unate": [], "failures": []}
+def run_gate(model_files, sdf_files, netlist, top, folder, reference=None, kind=None):
+    """reference maps a simulated file to the file whose triples are expected, by default itself.
+    kind, non-unate or three-state, is what a case must hold."""
+    reference, measured, folder = reference or {}, {}, Path(folder)
+    summary = {"corners": list(CORNERS), "tolerance_ps": TOLERANCE, "files": {}, "non_unate": [], "three_state": [],
+               "failures": []}
     expected = [read_model(reference.get(path, path)) for path in model_files]
+    simulated = [read_model(path) for path in model_files]
     probes = [probe for index, model in enumerate(expected)
-              for probe in probes_of(model, model.file.name, f"m{index}", model.paths, model.file.name)]
-    jobs = [("models", probes, {"models": expected}, model_files)]
+              for probe in probes_of(model, model.file.name, f"m{index}", model.paths, model.file.name,
+                                     summary["failures"])]
     module, instances = read_mapped(netlist) if sdf_files else (top, [])
     if module != top:
         raise IcarusError(f"{netlist} holds module {module}, expected {top}")
+    longest = max([0] + [max(max(values) for values in path.values.values())
+                         for model in expected for path in model.paths.values()])
+    sdf_probes = []
+    for sdf in sdf_files:
+        found = design_probes(expected, instances, read_sdf(reference.get(sdf, sdf)), Path(sdf).name,
+                              summary["failures"])
+        sdf_probes.append(found)
+        longest = max([longest] + [max(max(values) for values in probe.delay.values.values()) for probe in found])
+    gap = max(1, math.ceil(2 * longest / 1000))
     # The designs run on copies of the models with zero delays: an arc the SDF misses cannot pass on the model's
-    zeroed = [Path(folder) / "zero" / Path(path).name for path in model_files]
+    zeroed = [folder / "zero" / Path(path).name for path in model_files]
     for path, copy in zip(model_files, zeroed):
         copy.parent.mkdir(parents=True, exist_ok=True)
         copy.write_text(re.sub(TRIPLE, "0:0:0", Path(path).read_text()))
-    for sdf in sdf_files:
-        probes = design_probes(expected, instances, read_sdf(reference.get(sdf, sdf)), Path(sdf).name)
-        jobs.append((Path(sdf).name.replace(".", "_"), probes, {"top": top, "sdf": sdf}, [*zeroed, netlist]))
-    longest = max([0] + [max(path.rise + path.fall) for model in expected for path in model.paths.values()] +
-                  [max(probe.delay.rise + probe.delay.fall) for job in jobs for probe in job[1]])
+    # 01 and 10 of a three-state path show only where they beat the data path's delay, so they run on
+    # copies with the data paths raised to the gap
+    high, by_name = f"{gap}:{gap}:{gap}", {model.name: model for model in simulated}
+    jobs = [("models", [probe for probe in probes if not probe.path], {"models": expected}, model_files)]
+    if any(probe.path for probe in probes):
+        raised = [rewritten(path, folder / "raised" / Path(path).name, data_lines(model, model.paths), high)
+                  for path, model in zip(model_files, simulated)]
+        jobs.append(("models_raised", [probe for probe in probes if probe.path], {"models": expected}, raised))
+    for sdf, found in zip(sdf_files, sdf_probes):
+        label, options = Path(sdf).name.replace(".", "_"), {"top": top, "sdf": sdf}
+        jobs.append((label, [probe for probe in found if not probe.path], options, [*zeroed, netlist]))
+        if any(probe.path for probe in found):
+            lines = [line for (cell, _), delays in read_sdf(sdf).items() if cell in by_name
+                     for line in data_lines(by_name[cell], delays)]
+            copy = rewritten(sdf, folder / "raised" / Path(sdf).name, lines, high)
+            jobs.append((f"{label}_raised", [probe for probe in found if probe.path], {**options, "sdf": copy},
+                         [*zeroed, netlist]))
     for label, probes, options, sources in jobs:
         if not probes:
             summary["failures"].append(f"{label}: no arc to compare")
-        bench, outputs = bench_text(probes, max(1, math.ceil(2 * longest / 1000)), **options)
+        bench, outputs = bench_text(probes, gap, **options)
         for corner in CORNERS:
             try:
-                results = read_output(simulate(Path(folder), label, corner, bench, sources), probes, outputs)
+                results = read_output(simulate(folder, label, corner, bench, sources), probes, outputs)
             except IcarusError as error:
                 summary["failures"].append(f"{label} {corner}: {error}")
                 continue
             compare(probes, results, corner, summary, measured)
-    if non_unate:
-        apart(measured, summary)
+    if kind:
+        apart(measured, summary, kind)
     return summary
 
 
@@ -366,8 +322,9 @@ def show(summary):
     for name, corner, row in [(name, *item) for name, corners in summary["files"].items() for item in corners.items()]:
         worst = "-" if row["worst_ps"] is None else f"{row['worst_ps']:+.3f}"
         print(f"icarus: {name:32s} {corner:6s} {row['compared']:8d} {worst:>9s}  {row.get('where', '')}")
-    for row in summary["non_unate"]:
-        print(f"icarus: non-unate {row['where']}: {json.dumps(row['delays_ps'])}")
+    for kind in ("non_unate", "three_state"):
+        for row in summary[kind]:
+            print(f"icarus: {kind.replace('_', '-')} {row['where']}: {json.dumps(row['delays_ps'])}")
     print("".join(f"icarus: FAIL {failure}\n" for failure in summary["failures"]), end="")
 
 
@@ -378,8 +335,12 @@ def main(argv=None):
     parser.add_argument("--netlist", type=Path, default=ROOT / "build" / "mapped" / "mapped_design.v")
     parser.add_argument("--top", default="mapped_design")
     parser.add_argument("--case", type=Path, help="folder of models, design.v and its SDF, with non-unate inputs")
+    parser.add_argument("--three-state", action="store_true", help="the case holds three-state paths instead")
     arguments = parser.parse_args(argv)
-    case, suffix = arguments.case, "_case" if arguments.case else ""
+    case, kind = arguments.case, "three-state" if arguments.three_state else "non-unate"
+    if arguments.three_state and not case:
+        parser.error("--three-state needs --case")
+    suffix = ("_three_state_case" if arguments.three_state else "_case") if case else ""
     netlist, sdf = (case / "design.v", case) if case else (arguments.netlist, arguments.sdf)
     models = sorted(path for path in (case or arguments.models).glob("*.v") if path != netlist)
     sdf_files = sorted(sdf.glob("*.sdf")) if sdf.is_dir() else [sdf]
@@ -387,9 +348,9 @@ def main(argv=None):
         if not models or not sdf_files or not all(path.is_file() for path in sdf_files):
             raise IcarusError(f"no model in {case or arguments.models} or no SDF file at {sdf}")
         summary = run_gate(models, sdf_files, netlist, read_mapped(netlist)[0] if case else arguments.top,
-                           FOLDER.with_name("icarus" + suffix), non_unate=bool(case))
+                           FOLDER.with_name("icarus" + suffix), kind=kind if case else None)
     except (IcarusError, MappingError, OSError) as error:
-        summary = {"corners": list(CORNERS), "files": {}, "non_unate": [], "failures": [str(error)]}
+        summary = {"corners": list(CORNERS), "files": {}, "non_unate": [], "three_state": [], "failures": [str(error)]}
     REPORT.parent.mkdir(parents=True, exist_ok=True)
     REPORT.with_name(f"icarus{suffix}.json").write_text(json.dumps(summary, indent=1))
     show(summary)

@@ -5,15 +5,19 @@ import sys
 from pathlib import Path
 
 from vaspread import logic, sdf, spec
-from vaspread.sdf import EDGES, KEYS, SdfError
+from vaspread.checks.mapping import MappingError, read_mapped
+from vaspread.sdf import EDGES, KEYS, QUANTITY, THREE_STATE_ENTRIES, SdfError
 from vaspread.spec import ROOT
 
 FOLDER = ROOT / "build" / "sdf"
 CASE = ROOT / "tests" / "cases" / "sdf"
 CASE_FOLDER = ROOT / "build" / "sdf_case"
+THREE_STATE_CASE = ROOT / "tests" / "cases" / "icarus_three_state" / "case"
+THREE_STATE_FOLDER = ROOT / "build" / "three_state_case"
 REPORT = ROOT / "build" / "report" / "sdf.json"
 HALF = 0.5 * 10 ** -sdf.DECIMALS + 1e-12     # ns, the most a written value may lie from ours
 EDGE_PATH = re.compile(r"\((posedge|negedge) (\w+) => \((\w+) : (\w+)\)\) = \(([\d.:-]+), ([\d.:-]+)\);")
+SIX = re.compile(r"\((\w+) => (\w+)\) = \(((?:[\d.:]+, ){5}[\d.:]+)\);")
 
 
 # READING SDF
@@ -62,12 +66,14 @@ def read_sdf(text):
         for delay in fields.get("DELAY", []):
             for item in delay[1:]:
                 where = f"instance {instance}, {item[:3]}"
-                if delay[0] != "ABSOLUTE" or item[0] != "IOPATH" or len(item) != 5:
-                    raise SdfError(f"{where}: only ABSOLUTE IOPATHs with a rise and a fall triple are read")
+                if delay[0] != "ABSOLUTE" or item[0] != "IOPATH" or len(item) not in (5, 9):
+                    raise SdfError(f"{where}: only ABSOLUTE IOPATHs with a rise and a fall triple, or the six "
+                                   f"of a three-state path, are read")
                 port = item[1]
                 edge, pin = (port[0], port[1]) if isinstance(port, list) else ("", port)
+                names = EDGES if len(item) == 5 else THREE_STATE_ENTRIES
                 iopaths.append({"instance": instance, "cell": cell, "edge": edge, "input": pin, "output": item[2],
-                                "rise": triple_of(item[3], where), "fall": triple_of(item[4], where)})
+                                **{name: triple_of(value, where) for name, value in zip(names, item[3:])}})
     return header, iopaths
 
 
@@ -103,8 +109,12 @@ def compare_view(iopaths, instances, cells, bound_ps, timing=None):
         if row["cell"] != cell:
             failures.append(f"{where}: CELLTYPE {row['cell']}, the netlist has {cell}")
             continue
-        for edge, quantity in EDGES.items():
-            arc = path.arcs[edge]
+        written = [name for name in QUANTITY if name in row]
+        if written != list(path.arcs):
+            failures.append(f"{where}: written entries {written}, the path has {list(path.arcs)}")
+            continue
+        for edge, arc in path.arcs.items():
+            quantity = QUANTITY[edge]
             try:
                 point = sdf.instance_point(timing, key[0], path, edge) if timing is not None else None
             except SdfError as error:
@@ -206,8 +216,49 @@ def case_gate(case, folder):
         if plain or "(IOPATH (posedge " not in path.read_text():
             failures.append(f"{path.name}: {len(plain)} IOPATHs without an edge")
     summary = design_gate(case / "case.lib", netlist, top, folder, case / "reduced", case / "nominal")
-    summary["case"] = {"iopaths": count, "failures": failures}
+    summary["case"] = {"iopaths": count, "failures": failures, "checked": "edge paths in the models and SDFs"}
     return summary
+
+
+def three_state_gate(case, folder):
+    """The hand-made three-state case at its design point: six distinct triples per three-state path in the
+    models and in TOP.sdf, each entry ours rounded. The case has no Liberty, so it has no instance SDF and
+    OpenSTA reads nothing here."""
+    folder, netlist = Path(folder), Path(case) / "design.v"
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in [*folder.glob("*.v"), *folder.glob("*.sdf")]:
+        stale.unlink()
+    top, listed = read_mapped(netlist)
+    (folder / "design.v").write_text(netlist.read_text())
+    names = [path.stem for path in sorted((Path(case) / "reduced").glob("*.json"))]
+    cells = sdf.load_cells(Path(case) / "reduced", Path(case) / "nominal", names)
+    failures = []
+    for name in names:
+        reduced, design = cells[name]["reduced"], cells[name]["design"]
+        functions = {pin: data["function"] for pin, data in reduced["outputs"].items()}
+        text = sdf.model(reduced, design, functions)
+        (folder / f"{name}.v").write_text(text)
+        six = SIX.findall(text)
+        if not six:
+            failures.append(f"{name} model: no six-entry path")
+        for pin, output, values in six:
+            triples = values.split(", ")
+            if len(set(triples)) != 6 or any(len(set(value.split(":"))) != 3 for value in triples):
+                failures.append(f"{name} model: {pin} to {output} has not six distinct triples of distinct "
+                                f"min, typ and max: {triples}")
+    instances = {instance.name: instance.cell for instance in listed}
+    if set(instances.values()) - set(names):
+        raise SdfError(f"{netlist.name} uses cells {sorted(set(instances.values()) - set(names))} the case lacks")
+    path = folder / f"{top}.sdf"
+    path.write_text(sdf.sdf_text(top, "vaspread.sdf design point", sdf.design_view(instances, cells)))
+    header, iopaths = read_sdf(path.read_text())
+    figures = compare_view(iopaths, instances, cells, spec.load()["bounds"]["interpolation_ps"])
+    figures["failures"] = check_header(header, top) + figures["failures"]
+    figures["read_sdf"] = None
+    if not any("0z" in row for row in iopaths):
+        failures.append(f"{path.name}: no six-entry IOPATH")
+    return {"files": {path.name: figures}, "case": {"iopaths": len(iopaths), "failures": failures,
+                                                    "checked": "six-entry paths in the models and SDF"}}
 
 
 def show(summary):
@@ -219,8 +270,11 @@ def show(summary):
                   f"worst {worst['difference_ps']:+.6f} ps at {worst['where']} (bound {summary['bound_ps']:g} ps)")
         else:
             print(f"sdf: {name}: {figures['iopaths']} IOPATHs at the design point")
-        read = figures["read_sdf"]
-        print(f"sdf: {name}: read_sdf annotates {read['annotated']} of {read['total']} cell arcs")
+        read = figures["read_sdf"] or {"failures": []}
+        if figures["read_sdf"] is None:
+            print(f"sdf: {name}: OpenSTA does not read this case, which has no Liberty")
+        else:
+            print(f"sdf: {name}: read_sdf annotates {read['annotated']} of {read['total']} cell arcs")
         for miss in figures["misses"]:
             print(f"sdf: MISS {name} {miss['where']} at {miss['slew_ns']:.6f} ns, {miss['load_pf']:.6f} pF: "
                   f"OpenSTA {miss['opensta_ps']:.6f} ps, ours {miss['ours_ps']:.6f} ps")
@@ -228,7 +282,7 @@ def show(summary):
             print(f"sdf: FAIL {name}: {failure}")
         failed |= bool(figures["misses"] or figures["failures"] or read["failures"] or not figures["iopaths"])
     if "case" in summary:
-        print(f"sdf: case: {summary['case']['iopaths']} IOPATHs, edge paths in the models and SDFs checked")
+        print(f"sdf: case: {summary['case']['iopaths']} IOPATHs, {summary['case']['checked']} checked")
         for failure in summary["case"]["failures"]:
             print(f"sdf: FAIL case: {failure}")
         failed |= bool(summary["case"]["failures"])
@@ -249,6 +303,9 @@ def main(argv=None):
     case = commands.add_parser("case", help="the hand-made non-unate case, written and checked")
     case.add_argument("case", type=Path, nargs="?", default=CASE)
     case.add_argument("--folder", type=Path, default=CASE_FOLDER)
+    three_state = commands.add_parser("three-state", help="the hand-made three-state case, written and checked")
+    three_state.add_argument("case", type=Path, nargs="?", default=THREE_STATE_CASE)
+    three_state.add_argument("--folder", type=Path, default=THREE_STATE_FOLDER)
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "design":
@@ -256,9 +313,11 @@ def main(argv=None):
                                   arguments.reduced, arguments.nominal)
             arguments.report.parent.mkdir(parents=True, exist_ok=True)
             arguments.report.write_text(json.dumps(summary, indent=1))
-        else:
+        elif arguments.command == "case":
             summary = case_gate(arguments.case, arguments.folder)
-    except (SdfError, OSError, json.JSONDecodeError, logic.LogicError, spec.SpecError) as error:
+        else:
+            summary = three_state_gate(arguments.case, arguments.folder)
+    except (SdfError, OSError, json.JSONDecodeError, logic.LogicError, spec.SpecError, MappingError) as error:
         print(f"sdf: FAIL {error}")
         return 1
     return 1 if show(summary) else 0

@@ -42,6 +42,11 @@ def sensitising_states(cell, pin):
     for arc in cell.arcs():
         if arc.related_pin != pin:
             continue
+        if arc.timing_type != "combinational":
+            # An enable pin moves no output level; its states are those of its three-state arcs.
+            for state in arc.states:
+                found.setdefault(state.label, state)
+            continue
         for state in arc.states:
             levels = output_levels(cell, pin, state.side).get(arc.output)
             if levels and levels[0] != levels[1]:
@@ -59,6 +64,22 @@ def holding_states(cell, pin):
         if levels and all(low == high for low, high in levels.values()):
             found.append(logic.State(side))
     return found
+
+
+def off_states(cell, output):
+    """Every input state in which the three-state output's driver is off."""
+    condition = parsed(cell.three_state[output])
+    found = []
+    for values in itertools.product((0, 1), repeat=len(cell.inputs)):
+        side = dict(zip(cell.inputs, values))
+        if logic.evaluate(condition, side):
+            found.append(logic.State(side))
+    return found
+
+
+def bench_pins(cell, pin):
+    """Sources of the deck, the pin included when it is an output, and the outputs that get a load."""
+    return list(cell.inputs) + ([pin] if pin not in cell.inputs else []), [o for o in cell.outputs if o != pin]
 
 
 def describe(state):
@@ -112,9 +133,10 @@ def render_charge(cell, netlist, pin, states, thresholds, slew):
             sources[other] = [number(vdd * level)] * 2 + [0, "1n", "1n", "1n", 1]
         points.append({"tag": f"{pin}.{state.label}", "sources": sources})
     template = decks.environment().get_template("capacitance.sp.j2")
+    sources, loaded = bench_pins(cell, pin)
     return template.render(cell=cell.name, pin=pin, model=decks.MODELS["nominal"],
                            temperature=number(thresholds.temperature), netlist=netlist.strip(),
-                           vdd=number(vdd), inputs=cell.inputs, outputs=list(cell.outputs),
+                           vdd=number(vdd), inputs=sources, outputs=loaded,
                            ports=ports_of(cell, netlist), load=number(LOAD),
                            points=points, measures=charge_measures(cell, times), step=number(step),
                            stop=number(times["end"] + 2 * step))
@@ -205,15 +227,20 @@ def pick(states, measured):
 
 
 def measure(context, cell_name):
-    """Input pin capacitances in pF from charge over swing in the sensitising states."""
+    """Pin capacitances in pF from charge over swing: each input in its sensitising states, each three-state
+    output in every state that turns its driver off."""
     cell = context.cell(cell_name)
     plans = {}
     for pin in cell.inputs:
         plans[pin] = sensitising_states(cell, pin)
         if not plans[pin]:
             raise CapacitanceError(f"{cell_name} pin {pin}: no side-input state lets an enabled output follow it")
+    for output in cell.three_state:
+        plans[output] = off_states(cell, output)
+        if not plans[output]:
+            raise CapacitanceError(f"{cell_name} pin {output}: no input state turns its driver off")
     measured = charge_over_swing(context, cell_name, plans)
-    return {pin: pick(plans[pin], measured[pin]) for pin in cell.inputs}
+    return {pin: pick(plans[pin], measured[pin]) for pin in plans}
 
 
 def run(context, name):
@@ -231,13 +258,14 @@ def bias_levels(vdd, count=AC_LEVELS):
 def render_ac(cell, netlist, pin, state, thresholds, count=AC_LEVELS, frequency=AC_FREQUENCY):
     number = decks.spice_number
     vdd = thresholds.vdd
-    levels = {name: number(vdd * state.side[name]) if name != pin else "0" for name in cell.inputs}
+    sources, loaded = bench_pins(cell, pin)
+    levels = {name: number(vdd * state.side[name]) if name != pin else "0" for name in sources}
     points = [{"tag": f"{pin}.{state.label}.{k}", "bias": number(bias)}
               for k, bias in enumerate(bias_levels(vdd, count))]
     template = decks.environment().get_template("capacitance_ac.sp.j2")
     return template.render(cell=cell.name, pin=pin, when=describe(state), model=decks.MODELS["nominal"],
                            temperature=number(thresholds.temperature), netlist=netlist.strip(),
-                           vdd=number(vdd), levels=levels, outputs=list(cell.outputs),
+                           vdd=number(vdd), levels=levels, outputs=loaded,
                            ports=ports_of(cell, netlist), load=number(LOAD),
                            points=points, frequency=number(frequency))
 

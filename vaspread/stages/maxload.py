@@ -10,7 +10,8 @@ def run(context, name):
     header = context.header
     target = header["default_max_transition"] * 1e-9
     slew = header["smallest_slew"] * 1e-9
-    states = context.states(cell)
+    # Three-state arcs have benches of their own; the combinational arcs size the load.
+    states = [(arc, state) for arc, state in context.states(cell) if arc.timing_type == "combinational"]
     evaluations = []
     loads = [10e-15, 100e-15]
     for iteration in range(ITERATIONS):

@@ -6,13 +6,14 @@ def run(context, name):
     cell = context.cell(name)
     reduced = shared.result("reduced", name, "reduce")
     nominal = shared.result("nominal", name)
-    if cell.three_state:
-        raise shared.FlowError(f"{name}: a three-state output has no Verilog model yet")
     written = {pin: data["function"] for pin, data in reduced["outputs"].items()}
     if written != cell.outputs:
         raise shared.FlowError(f"{name}: the reduced results hold the functions {written}, the catalog {cell.outputs}")
+    if sdf.three_state_of(reduced) != cell.three_state:
+        raise shared.FlowError(f"{name}: the reduced results hold the three-state conditions "
+                               f"{sdf.three_state_of(reduced)}, the catalog {cell.three_state}")
     try:
-        text = sdf.model(reduced, sdf.design_point(nominal), cell.outputs)
+        text = sdf.model(reduced, sdf.design_point(nominal), cell.outputs, cell.three_state)
     except (sdf.SdfError, logic.LogicError) as error:
         raise shared.FlowError(f"{name}: {error}") from error
     path = shared.BUILD / "verilog" / f"{name}.v"

@@ -79,13 +79,13 @@ seconds to `build/ngspice_cpu.jsonl`, and the report's section "Run time" sums t
 | path | contents |
 |---|---|
 | `vaspread/stages/` | one module per stage of the flow |
-| `vaspread/` | the layers below the stages: `shared`, `runs`, `montecarlo`, `simulate`, `decks`, `kit`, `logic`, `grid`, `stats`, `liberty`, `interpolate`, `mismatch`, and the `bench`, `budget` and `report` commands |
+| `vaspread/` | the layers below the stages: `shared`, `runs`, `montecarlo`, `simulate`, `decks`, `tristate` (the three-state benches), `kit`, `logic`, `grid`, `stats`, `liberty` and `libertycheck`, `interpolate`, `mismatch`, and the `bench`, `budget` and `report` commands |
 | `vaspread/checks/` | our own gates, each a command |
 | `decks/` | Jinja2 SPICE deck templates and the bench's frozen reference deck |
 | `sta/` | Tcl for OpenSTA |
 | `cells/` | cell catalog and the fixed list of sigma points |
 | `spec/vaspread.toml` | bounds, grid, samples and seeds (locked) |
 | `signoff/` | signoff configuration, locked limits, `pending` |
-| `tests/` | unit tests; `cases/` our inputs, `fixtures/` files from elsewhere, `faults/` planted faults |
+| `tests/` | unit tests; `cases/` our inputs (among them the hand-written decks of `cases/benches/` that the benches of sg13g2_xnor2_1 and sg13g2_ebufn_4 are compared with), `fixtures/` files from elsewhere, `faults/` planted faults |
 | `doc/` | method note and design review table |
 | `lib/` | committed Liberty sample of the CI cells |

@@ -89,6 +89,79 @@ capacitor. Thresholds, slew derate, supply and temperature come from the header 
   delays apart. Its stages (nand4_1 and a221oi_1 C1) have no stranded node, and its figures moved
   by less than 0.2 ps when the cell tables changed to DC starts.
 
+## Three-state benches
+
+sg13g2_ebufn_4 drives Z from A while TE_B is low and lets it float while TE_B is high. Its A to Z arc
+(one state, TE_B low) uses the bench above. TE_B gets a `three_state_enable` arc on its falling edge
+and a `three_state_disable` arc on its rising one, each with A low and A high as states. A state
+switches Z one way only, and Liberty files z to 1 and 0 to z under rise, z to 0 and 1 to z under
+fall. Both benches live in `decks/three_state.sp.j2` and `vaspread/tristate.py`, one run per state
+and point. The cell's output reaches its load through a 0 V probe source.
+
+| run | before the edge | edge | delay | transition |
+|---|---|---|---|---|
+| enable | a 1 mS pull holds Z at the rail opposite to A for the operating point and ramps off from 20 to 40 ps; TE_B moves at 100 ps | TE_B falls | TE_B at 50 % to Z at 50 % | Z from 20 % to 80 % (80 % to 20 % falling), over the slew derate |
+| disable | a source holds Z 10 % of the supply short of A's rail through 1 mOhm, so the driver delivers a steady current | TE_B rises | TE_B at 50 % to the last time the probe current falls through 10 % of its held value | the probe current from 80 % to 20 % of its held value, over the slew derate |
+
+- An enable run fails when Z is not within 1 % of the opposite rail when TE_B starts to move, so a
+  run that starts enabled is refused. signoff's arcs check prepares its enable runs the same way,
+  with a conductance to the opposite rail that is released before the edge.
+- A disabled output floats, so a criterion that waits for a capacitor to swing would time the load's
+  leakage. Holding Z with a stiff source makes the disable delay the driver's own turn-off, and it
+  does not depend on the load. A pull resistor to the opposite rail was tried first, in development
+  runs on this session's host at 0.216 ns and 50 fF with A high. With 5, 20 and 100 kOhm, Z sat 17 %,
+  4 % and 0.9 % below its rail, and the current through the pin fell through 10 % of its held value
+  0.38 ns and 1.02 ns after the start of the run and not at all within 2 ns. The node between the
+  stacked p-channel devices keeps feeding Z through the device that stays on, so the fall followed
+  the resistor, not the driver.
+- A disable run fails when Z is not held at its level, when the held current has the wrong sign for
+  the driven level, and when the current is still above 10 % of its held value at the end of the
+  run. Held near the wrong rail, both disable states move (A low 97.7 ps against 110.8 ps, A high
+  26.1 ps against 47.8 ps at 0.216 ns) and the run refuses the level.
+- signoff's arcs check does not simulate `three_state_disable` (its note: "entry types that are not
+  simulated: three_state_disable"), so our criterion has nothing in signoff to agree with. The item
+  stands in `signoff/pending` with a `tool:` row, and the comparison with a hand-written deck below
+  stands in.
+- OpenSTA 3.1 warns on a timing group that has a delay table and no transition table, three-state
+  disable groups included, so the disable group carries the current's fall time as its transition.
+
+## Output capacitance with the driver off
+
+The Z pin of a three-state cell gets `capacitance`, `rise_capacitance` and `fall_capacitance` from
+charge over swing, as the inputs do, in every state that turns its driver off (TE_B high, A low and
+high), each edge taking the larger state. A second method checks it: the small-signal capacitance at
+Z, averaged over 0 V to the supply, in the same states. In a development run on this session's host
+(`tests/test_capacitance.py`, `test_charge_over_swing_at_the_disabled_output_agrees_with_the_small_signal_average`)
+they read:
+
+| state | charge, rise | charge, fall | small-signal average |
+|---|---|---|---|
+| A low, TE_B high | 8.37 fF | 8.37 fF | 8.72 fF |
+| A high, TE_B high | 10.71 fF | 9.91 fF | 10.44 fF |
+
+The test holds every edge within 10 % of the average. With the driver left on (TE_B low) the
+measurement fails, because Z no longer follows its source. TE_B itself is measured in the states of
+its three-state arcs (A low and high), since it moves no output level.
+
+## Benches in CI
+
+sg13g2_xnor2_1 and sg13g2_ebufn_4 belong to the release, not to the CI set, but their benches run in
+the unit tests on every landing (`tests/test_benches.py`). For each cell the tests measure its maximum
+load, take the design point (index 2 of the 5-point axes), run every arc and state there with our
+nominal benches, and run the hand-written deck of `tests/cases/benches/` at the same point. That deck
+is written apart from our templates: its own sources, windows and fixed 0.25 ps (0.1 ps for disable)
+steps, a switch and a resistor for the enable pull instead of our conductance, and the hold source's
+own current for disable. Every delay and transition must agree within 5 % or 2 ps. In a development
+run of `tests/test_benches.py` on this session's host the largest difference was 0.40 ps (xnor2_1
+B to Y, state A low, rise transition, 183.17 ps against 182.77 ps).
+
+| cell | design point | arcs and states | values compared |
+|---|---|---|---|
+| sg13g2_xnor2_1 | 0.216 ns, 17.55 fF | A and B, each positive with the other high and negative with it low | 16 |
+| sg13g2_ebufn_4 | 0.216 ns, 35.25 fF | A to Z; enable and disable, A low and A high | 12 |
+
+A swapped edge, a swapped sense, and a disable run held near the wrong rail each fail the tests.
+
 ## Grid
 
 - Slew: 5 points, geometric from 0.0186 ns to 2.5074 ns. Load: 5 points, geometric from 1 fF to
@@ -179,6 +252,20 @@ report runs after signoff so that its `report.json` is there.
 - The default group stands for all states in late analysis only. Early analysis of an arc with
   more than one state must use the conditional groups, because the default group's early bound
   lies DD above the fastest state's.
+- An input that is positive in some states and negative in others (sg13g2_xnor2_1 A and B) has
+  one arc for each sense. Each of its states is a conditional group with its own `timing_sense`,
+  and one unconditional group with `timing_sense : non_unate` takes the largest nominal over the
+  states of both senses, point by point, and the early and late sigma of the states with the
+  smallest and the largest mean. This is the form of the kit's own sg13g2_stdcell Liberty. Two
+  unconditional groups of opposite sense on one pin would each stand for only half of the pin's
+  states, while the one `non_unate` group lets OpenSTA time both output edges from either input
+  edge when the side inputs are unknown.
+- A three-state output gets `three_state` and its capacitance with the driver off. Each
+  three-state arc is one unconditional group of `timing_type : three_state_enable` or
+  `three_state_disable`, its rise tables from the state that drives z to 1 (enable) or leaves 0
+  for z (disable), its fall tables from the other state. Each state holds one edge only, so no
+  early or late pick is needed. The written library has no three-state or non-unate cell yet: the
+  writer and the consistency gate are exercised on hand-made cases (`tests/cases/liberty/`).
 
 ## Delay equations
 
@@ -278,6 +365,27 @@ writer picks them (`vaspread/triples.py`).
   instance of both annotated designs at `-T min`, `typ` and `max`, where each output delay
   must equal its triple entry to 1 ps. signoff's liberty check reads the models
   (`verilog` in `[library]`) and requires every specify delay to lie within its Liberty tables.
+- A three-state output such as Z of sg13g2_ebufn_4 is modelled as `assign Z = TE_B ? 1'bz : A;`.
+  We do not use `bufif0`, because when A switches in the same delta as TE_B, Icarus passes A
+  through the primitive before TE_B's event counts.
+- TE_B has one path with six min:typ:max triples in the order of IEEE 1364,
+  `(TE_B => Z) = (01, 10, 0z, z1, 1z, z0)`. 0z and 1z come from the disable arc's states of edge
+  rise and fall, z1 and z0 from the enable arc's. A three-state arc has one state per edge, so each
+  triple is that state's mean less and plus three sigma around its nominal, with no early or late
+  pick. Z goes from 0 to 1 or from 1 to 0 only when A switches, and Icarus uses TE_B's 01 and 10
+  only when TE_B has an event in that same step, taking the smaller of the two paths' delays. We
+  write A's rise and fall triples as 01 and 10, so the delay is A's whichever path wins.
+- The SDF files hold the same six triples as `(IOPATH TE_B Z (01) (10) (0z) (z1) (1z) (z0))`, with no
+  edge on TE_B. Measured on Icarus 13 (`tests/cases/icarus_three_state/README.md`): all six entries
+  are applied from the specify block and from the SDF at min, typ and max; an edge-qualified TE_B
+  IOPATH against the plain path is ignored with an `SDF ERROR` line; and vvp stops with a
+  segmentation fault on 4, 5, 7 or 11 values, so the writer refuses any count but 1, 2, 3, 6 and 12.
+  Off the design point each entry is interpolated from its own state's tables.
+- The Icarus gate drives all six entries at min, typ and max. 01 and 10 run on copies whose A path
+  is raised to the bench's step, so an entry moved either way shows. It fails on any `SDF ERROR` or
+  `SDF WARNING` line. None of the CI cells has a three-state output, so a hand-made ebufn-like case
+  (`tests/cases/icarus_three_state/case/`) goes through the same writers and gates in `make gates`.
+  It has no Liberty yet, so OpenSTA reads neither its model nor its SDF.
 
 ## Gates
 

@@ -16,4 +16,12 @@ that the writer, the consistency gate and the interpolation can be exercised.
   A test fails when the committed files differ from the generator's output.
 - The generated states are arranged so that the slowest state and the states with the
   largest and smallest mean change across the grid and from table to table.
-- case_xor2_1 has two arcs from each input, one per timing sense, and pg pins named VPWR and VGND.
+- case_xor2_1 and case_xnor2_1 have two arcs from each input, one per timing sense, on the same
+  axes, which the writer merges under one non_unate group; case_xor2_1 has pg pins named VPWR and
+  VGND.
+- case_ebufn_4 has a three-state output Z (`three_state` TE_B, with its capacitance while off), the
+  arc from A, and the three_state_enable and three_state_disable arcs from TE_B, each with one
+  state for the rising and one for the falling output edge, holding that edge's delay and
+  transition tables only.
+- Every state of a cell has its own tables: the corners of each table differ, and no two values of
+  case_ebufn_4 are equal.
