@@ -502,7 +502,8 @@ analysis time less its transient time, both from `rusage`.
 ## Known limits
 
 - Between grid points the LVF transition sigma can be far off. The section below gives the
-  misses and why the pilot that would cure them has not landed.
+  misses and why the pilot that would cure them has not landed: its rule leaves out three arcs
+  that the CI library needs.
 - signoff's arcs check passes the default group of a221oi_1 C1 when it holds the fastest state's
   tables (it judges the range over the states). The fault that plants this stays open in
   `signoff/pending` with a `tool:` row; our consistency gate catches it instead.
@@ -580,3 +581,60 @@ None of it is on main.
   on two states at those grid points and one point inside each interval takes about 10. The pilot, the one-deck tables and the off-grid sigma gate therefore stay in
   `signoff/pending` (`brief:lvf_pilot`, `brief:offgrid_sigma_gate`).
 
+### The 50-draw pilot outside CI
+
+A second development, on the branch `issue-16-pilot` (revision 1b14a06), built the pilot as a stage
+of its own outside CI (`make pilot`, writing `cells/lvf_axes.toml` with the fingerprints of its
+decks, which the sample stage builds again and compares before the table run), LVF axes per
+output edge, one deck per table sample holding every point and the same-draw points, the
+same-draw gate between grid points, and the independent score under run seed 3. None of it is on
+main. Its rule: the first 50 draws of run seed 1 on the fastest and the slowest state of each
+edge at the design point, the centre of every cell against the interpolation of its corners, a
+split at half of the sigma bound on the axis that the cell's edge probes choose (the worst cell
+of an arc and edge a round), at most 9 points an axis, and the comparison repeated on draws 51 to
+100 at the worst cell of each state and table. An arc is kept when its worst difference plus the
+largest change of those repeats stays within the bound.
+
+| cell | arc | edge | axes | worst | noise | |
+|---|---|---|---|---|---|---|
+| nand4_1 | A, B, C, D | rise | 9 x 9 each | 0.54 to 0.68 | 0.06 to 0.17 | kept |
+| nand4_1 | A, B, C, D | fall | 9 x 9, 7 x 7, 6 x 6, 6 x 6 | 0.47 to 0.61 | 0.07 to 0.11 | kept |
+| a221oi_1 | A1, A2, B1, B2 | both | 6 x 5 to 9 x 9 | 0.33 to 0.57 | 0.09 to 0.27 | kept |
+| a221oi_1 | C1 | rise | 9 x 9 | 0.84 | 0.09 | kept |
+| a221oi_1 | C1 | fall | 9 x 9 | 0.89 | 0.26 | left out |
+| inv_1 | A | rise | 9 x 9 | 0.90 | 0.08 | kept |
+| inv_1 | A | fall | 9 x 9 | 0.86 | 0.18 | left out |
+| nand2_1 | A | rise, fall | 9 x 9 | 0.58, 0.85 | 0.04, 0.14 | kept |
+| nand2_1 | B | rise | 9 x 9 | 0.87 | 0.19 | left out |
+| nand2_1 | B | fall | 6 x 7 | 0.47 | 0.03 | kept |
+| buf_8 | A | rise, fall | 5 x 6 | 0.46, 0.39 | 0.26, 0.09 | kept |
+
+- **The diagonal valley is where the axes run out.** On the settled 9 x 9 axes the cells that stay
+  past half the bound lie along the diagonal of the table (inv_1 A fall transition: 0.78, 0.86,
+  0.71, 0.67, 0.65, 0.78 and 0.64 in the cells from 0.06 ns and 5 fF to 1.8 ns and 0.28 pF), and
+  every interpolated value there is written above the direct sigma (inv_1 A fall at 0.293 ns and
+  37.4 fF: 2.174 ps interpolated, 1.741 ps direct). Nine points an axis cannot follow a valley that
+  runs across two decades of slew and of load.
+- **The noise is mostly the regression of the worst pick.** At C1 fall the worst cell read 0.89 on
+  draws 1 to 50 and 0.90 on draws 51 to 100; the noise of 0.26 came from another cell and state
+  (0.84 then 0.58). At inv_1 A fall the worst cell read 0.86 then 0.68.
+- **The three arcs left out break the CI set.** Without inv_1 A the library has no inverter and
+  ABC cannot map the design; without a221oi_1 C1 the hand-written path gate, the sigma gate's
+  late-to-early pair and the planted faults on C1 have no arc. So this rule cannot land with the
+  CI set as it is, and the rows `brief:lvf_pilot` and `brief:offgrid_sigma_gate` stay open.
+- **Kept, those arcs hold.** A development run of the whole flow on that branch with the three
+  arcs kept (everything else as the pilot settled it) passed the same-draw gate on every written
+  table of the five cells: 521 comparisons at 105 off-grid points, worst 0.88 of the bound
+  (a221oi_1 C1 rise transition, state 0000, 0.940 ns and 43.9 fF: 4.018 ps written against 3.295
+  ps direct), C1 fall 0.79, nand2_1 B rise 0.82, inv_1 A fall 0.69. The independent score (200
+  samples, run seed 3) missed 8 of the 521 comparisons against 12.2 expected from sampling and the
+  measured same-draw errors, every miss a rise transition written above measured. Every other
+  gate of `make gates` passed on it.
+- **Cost.** The pilot's decks took 134 CPU minutes of ngspice on the five cells (a221oi_1 76,
+  nand4_1 37, nand2_1 12, inv_1 6, buf_8 3), about 20 minutes of wall time for a221oi_1, nand2_1
+  and buf_8 together on eight cores. The tables
+  on its axes took 175 CPU minutes of ngspice (a221oi_1 135, its 21 states on up to 9 x 9 points
+  per edge), against about 50 for the 5 x 5-based tables, and 31 minutes of wall time on eight
+  cores with other runs beside them. The sample stage also spends about 4 minutes building the
+  pilot's decks again for their fingerprints. A CI run on those axes would take about 50 minutes on
+  this host's eight cores and about two hours on two.
