@@ -117,7 +117,8 @@ and point. The cell's output reaches its load through a 0 V probe source.
 - A disable run fails when Z is not held at its level, when the held current has the wrong sign for
   the driven level, and when the current is still above 10 % of its held value at the end of the
   run. Held near the wrong rail, both disable states move (A low 97.7 ps against 110.8 ps, A high
-  26.1 ps against 47.8 ps at 0.216 ns) and the run refuses the level.
+  26.1 ps against 47.8 ps at 0.216 ns, in a development run on this session's host) and the run
+  refuses the level.
 - signoff's arcs check does not simulate `three_state_disable` (its note: "entry types that are not
   simulated: three_state_disable"), so our criterion has nothing in signoff to agree with. The item
   stands in `signoff/pending` with a `tool:` row, and the comparison with a hand-written deck below
