@@ -7,7 +7,7 @@ from pathlib import Path
 from liberty.parser import LibertyParser
 from liberty.types import EscapedString
 
-from vaspread.liberty import DECIMALS
+from vaspread.liberty import DECIMALS, non_unate_sets
 
 TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
 SIGMA_TYPES = ["early", "late"]
@@ -336,14 +336,6 @@ def compare_three_state(comparison, cell, data, groups):
     for edge in ("rise", "fall"):
         compare_state(comparison, cell, arc, "single", group, data, by_edge[edge], where,
                       [table for table in TABLES if edge in table])
-
-
-def non_unate_sets(arcs):
-    sets = {}
-    for data in arcs:
-        if data.get("timing_type", "combinational") == "combinational":
-            sets.setdefault((data["output"], data["related_pin"]), []).append(data)
-    return {key: members for key, members in sets.items() if len({data["timing_sense"] for data in members}) > 1}
 
 
 def check(liberty_path, reduced_dir):

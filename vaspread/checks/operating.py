@@ -22,7 +22,7 @@ class OperatingError(Exception):
 
 def table_points(context, cell, nominal):
     """Every state of every arc at every point of the sigma axes, as a table sample deck holds them, and the
-    first point again at the end."""
+    first point again at the end; the table deck's one unseen point a state is left out."""
     slews, loads = nominal["sigma_axes"]["slew"], nominal["sigma_axes"]["load"]
     wanted = [(arc, state, s, c, "grid") for arc, state in context.states(cell)
               if arc.name not in nominal["left_out"] for s in slews for c in loads]
