@@ -6,6 +6,9 @@
 {% for option in options %}
 .option {{ option }}
 {% endfor %}
+{% for probe in probes %}
+.csparam {{ probe.vector }} = {{ "{" ~ probe.parameter ~ "}" }}
+{% endfor %}
 
 * CELL
 {{ netlist }}
@@ -34,6 +37,7 @@ set num_threads=1
 setseed {{ seed }}
 reset
 {% endif %}
+{% include "draw.sp.j2" %}
 {% for point in points %}
 
 * {{ point.tag }}

@@ -47,10 +47,10 @@ proc set_case {values} {
 }
 
 # ARCS
-proc pins_of {instance direction} {
+proc pins_of {instance directions} {
   set found {}
   foreach pin [get_pins -of_objects $instance] {
-    if { [get_property $pin direction] == $direction } {
+    if { [lsearch -exact $directions [get_property $pin direction]] >= 0 } {
       lappend found $pin
     }
   }
@@ -62,7 +62,8 @@ proc report_arcs {result digits min_max} {
     set name [get_full_name $instance]
     set cell [get_property $instance ref_name]
     foreach from [pins_of $instance input] {
-      foreach to [pins_of $instance output] {
+      # OpenSTA gives a three-state output the direction tristate, not output.
+      foreach to [pins_of $instance {output tristate}] {
         set from_pin [get_property $from lib_pin_name]
         set to_pin [get_property $to lib_pin_name]
         puts $result "report $min_max $name $cell $from_pin $to_pin"

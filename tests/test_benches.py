@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from vaspread import simulate, spec, tristate
@@ -129,3 +130,58 @@ def test_a_missing_or_garbled_hand_written_deck_fails(measured, tmp_path):
                                          .replace("targ v(y) val=0.6 rise=1", "targ v(y) val=5 rise=1", 1))
     with pytest.raises(benches.BenchError, match="A_Y_pos.1/rise cell_rise"):
         benches.independent_results(context, "sg13g2_xnor2_1", slew, load, tmp_path / "failing.sp")
+
+
+# SAMPLES UNDER THE SAME DRAWS
+
+SEEDS = [spec.seed(spec.load()["samples"]["tables_seed"], k) for k in range(8)]
+
+
+@pytest.fixture(scope="module")
+def sampled(measured):
+    """ebufn_4 at its design point under eight draws of local mismatch: our benches and the hand-written
+    deck with each draw's seed."""
+    context, found = measured
+    slew, load = found["sg13g2_ebufn_4"]["point"]
+    ours = benches.our_results(context, "sg13g2_ebufn_4", slew, load, model="mismatch", seeds=SEEDS)
+    theirs = {seed: benches.independent_results(context, "sg13g2_ebufn_4", slew, load, model="mismatch", seed=seed)
+              for seed in SEEDS}
+    return ours, theirs
+
+
+def spreads(by_seed):
+    keys = by_seed[SEEDS[0]].keys()
+    return {key: float(np.std([by_seed[seed][key] for seed in SEEDS], ddof=1)) for key in keys}
+
+
+def test_every_draw_agrees_with_the_hand_written_deck_under_its_seed(sampled):
+    ours, theirs = sampled
+    for seed in SEEDS:
+        rows, misses = benches.compare(ours[seed], theirs[seed], BOUNDS)
+        assert misses == []
+        assert {row["key"] for row in rows} == EXPECTED["sg13g2_ebufn_4"]
+
+
+def test_three_state_sigma_agrees_with_the_hand_written_deck(sampled):
+    ours, theirs = sampled
+    found, written = spreads(ours), spreads(theirs)
+    three_state = [key for key in written if not key[0].endswith("pos")]
+    assert len(three_state) == 8
+    for key in written:
+        assert written[key] > 0.05e-12, key
+        assert found[key] == pytest.approx(written[key], rel=0.05, abs=0), key
+    # twice the spread, or the other edge's spread, is caught at this tightness
+    for key in three_state:
+        assert 2 * found[key] != pytest.approx(written[key], rel=0.05, abs=0)
+    edges = {("TE_B_Z_enable", "1", "cell_rise"): ("TE_B_Z_enable", "0", "cell_fall"),
+             ("TE_B_Z_disable", "0", "cell_rise"): ("TE_B_Z_disable", "1", "cell_fall")}
+    assert any(found[other] != pytest.approx(written[key], rel=0.05, abs=0) for key, other in edges.items())
+
+
+def test_a_hand_written_deck_without_its_model_line_cannot_be_sampled(measured, tmp_path):
+    context, found = measured
+    slew, load = found["sg13g2_ebufn_4"]["point"]
+    (tmp_path / "bad.sp").write_text((benches.CASES / "sg13g2_ebufn_4.sp").read_text()
+                                     .replace(".lib cornerMOSlv.lib mos_tt\n", ".lib cornerMOSlv.lib mos_ff\n"))
+    with pytest.raises(benches.BenchError, match="to draw a sample from"):
+        benches.independent_deck(context, "sg13g2_ebufn_4", slew, load, tmp_path / "bad.sp", "mismatch", 3)

@@ -28,9 +28,10 @@ def as_cell(name, function, senses):
     return reduced
 
 
-def put(context, reduced):
+def put(context, reduced, left_out=None):
     shared.write_json(shared.BUILD / "reduced" / f"{reduced['cell']}.json", reduced)
     shared.write_json(shared.BUILD / "nominal" / f"{reduced['cell']}.json", NOMINAL)
+    shared.write_json(shared.BUILD / "figures" / f"{reduced['cell']}.json", {"left_out": left_out or {}})
 
 
 def triples(arc):
@@ -95,6 +96,19 @@ def test_an_arc_left_out_fails(fresh_flow):
     put(fresh_flow, reduced)
     with pytest.raises(shared.FlowError, match="A_Y_neg is not in the reduced results"):
         verilog.run(fresh_flow, "sg13g2_xnor2_1")
+
+
+def test_a_cell_with_an_arc_left_out_of_the_liberty_gets_no_model(fresh_flow):
+    reduced = as_cell("sg13g2_xnor2_1", "!(A^B)", [(arc["related_pin"], arc["timing_sense"])
+                                                   for arc in REDUCED["arcs"]])
+    put(fresh_flow, reduced)
+    path = verilog.run(fresh_flow, "sg13g2_xnor2_1")
+    assert path.is_file()
+    del reduced["arcs"][1]
+    put(fresh_flow, reduced, {"A_Y_neg": "unseen point missed"})
+    assert verilog.run(fresh_flow, "sg13g2_xnor2_1") is None
+    assert not path.exists()
+    assert verilog.left_out("sg13g2_xnor2_1") == "arcs left out of the Liberty: A_Y_neg"
 
 
 def test_a_function_other_than_the_catalog_fails(fresh_flow):

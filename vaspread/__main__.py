@@ -35,6 +35,10 @@ def main(argv=None):
                 print(f"vaspread write: {path.relative_to(spec.ROOT)}")
                 for arc, cause in sorted(left.items()):
                     print(f"vaspread write: left out {arc}: {cause}")
+            elif stage == "verilog":
+                for name in cells:
+                    if verilog.run(context, name) is None:
+                        print(f"vaspread verilog: left out the model of {name}: {verilog.left_out(name)}")
             elif stage == "sample" and (arguments.arcs or arguments.design_point):
                 for name in cells:
                     sample.resample(context, name, arguments.arcs, arguments.design_point)

@@ -220,6 +220,14 @@ def models(netlist):
     return [f"xdut.{instance}:sg13g2_lv_{device[-4:]}_psp" for instance, device in transistors(netlist)]
 
 
+def readouts(netlist, read_parameters=False, statistical=()):
+    """Probes of the kit's global parameters, and the devices and parameters a deck prints after its draw."""
+    probes = [{"vector": f"{kind}_{name}", "parameter": f"sg13g2_lv_{kind}_{name}"} for kind, name in statistical]
+    if statistical:
+        return probes, models(netlist), sorted({name for _, name in statistical})
+    return probes, (devices(netlist) if read_parameters else []), PARAMETERS
+
+
 def render(cell, netlist, points, thresholds, purpose, model="nominal", seed=None, read_parameters=False,
            statistical=(), alterations=()):
     """A deck of the points. Given statistical, (type, name) pairs of the kit's global parameters, the deck
@@ -232,11 +240,7 @@ def render(cell, netlist, points, thresholds, purpose, model="nominal", seed=Non
         raise ValueError(f"{cell.name}: subcircuit ports {ports} differ from the catalog's pins")
     rendered = [{"tag": point.tag, "loads": {point.arc.output: spice_number(point.load)},
                  "transients": transients(point, cell, thresholds)} for point in points]
-    probes = [{"vector": f"{kind}_{name}", "parameter": f"sg13g2_lv_{kind}_{name}"} for kind, name in statistical]
-    if statistical:
-        read, parameters = models(netlist), sorted({name for _, name in statistical})
-    else:
-        read, parameters = (devices(netlist) if read_parameters else []), PARAMETERS
+    probes, read, parameters = readouts(netlist, read_parameters, statistical)
     template = environment().get_template("arcs.sp.j2")
     return template.render(cell=cell.name, purpose=purpose, seed=seed, model=MODELS[model],
                            temperature=spice_number(thresholds.temperature), netlist=netlist.strip(),

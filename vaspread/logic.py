@@ -161,6 +161,16 @@ class Arc:
             return ("rise",) if high else ("fall",)
         return ("fall",) if high else ("rise",)
 
+    def quantities(self, state):
+        """Liberty tables that a state's runs measure: every table of a combinational arc, the delay and
+        transition of its one edge for a three-state arc."""
+        edges = self.output_edges(state)
+        return tuple(f"cell_{edge}" for edge in edges) + tuple(f"{edge}_transition" for edge in edges)
+
+    @property
+    def three_state(self):
+        return self.timing_type != "combinational"
+
 
 @dataclass
 class Cell:
@@ -217,6 +227,16 @@ class Cell:
                     sense = sense_when_high if high else flip[sense_when_high]
                     found.append(Arc(self.name, output, pin, sense, states, kind, dict(levels_of)))
         return found
+
+
+def axis_groups(arcs):
+    """Arc name to the names of the arcs that must share its axes: the combinational arcs of both senses
+    from one pin to one output, which a non_unate group merges; every other arc stands alone."""
+    members = {}
+    for arc in arcs:
+        key = (arc.output, arc.related_pin) if not arc.three_state else (arc.output, arc.related_pin, arc.name)
+        members.setdefault(key, []).append(arc.name)
+    return {name: tuple(names) for names in members.values() for name in names}
 
 
 def load_catalog(path=CATALOG_PATH):

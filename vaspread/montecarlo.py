@@ -1,5 +1,4 @@
-from . import decks, runs, shared, spec
-from .shared import QUANTITIES
+from . import decks, runs, shared, spec, tristate
 
 SAMPLE_MARGIN = 1.1                  # Monte Carlo window over the nominal run's last crossing
 
@@ -10,6 +9,9 @@ def sample_points(context, cell, nominal, wanted):
         reference = nominal["results"].get(shared.point_key(arc.name, state.label, s, c))
         if reference is None or "failure" in reference:
             raise shared.FlowError(f"{cell.name} {arc.name} {state.label}: no nominal run at {s:g} ns, {c:g} pF")
+        if arc.three_state:
+            points.append((three_state_point(context, arc, state, s, c, reference), kind))
+            continue
         probe = decks.Point(arc, state, s * 1e-9, c * 1e-12, 0, 0, 0)
         first, second = probe.edges
         # A run that starts from its DC operating point needs no settled end: it stops a margin
@@ -24,6 +26,19 @@ def sample_points(context, cell, nominal, wanted):
                             steps=decks.STEPS_SAMPLE, settled=False)
         points.append((point, kind))
     return points
+
+
+def three_state_point(context, arc, state, slew, load, reference):
+    """An enable run stops a margin after the nominal run's last crossing, or after the input's own crossing
+    if that is later; a disable run keeps the nominal window, which follows the input ramp alone."""
+    probe = tristate.Point(arc, state, slew * 1e-9, load * 1e-12, window=0.0)
+    edge, ramp = probe.output_edge, context.thresholds.ramp(slew * 1e-9, probe.input_edge)
+    if probe.kind == "disable":
+        return tristate.Point(arc, state, slew * 1e-9, load * 1e-12, window=tristate.disable_window(ramp))
+    crossing = decks.input_crossing(probe, context.thresholds, probe.input_edge)
+    return tristate.Point(arc, state, slew * 1e-9, load * 1e-12,
+                          window=SAMPLE_MARGIN * max(reference[f"cross_{edge}"], crossing) + 20e-12,
+                          transition=reference[f"{edge}_transition"], settled=False)
 
 
 def run_samples(context, cell, nominal, wanted, run, run_seed, samples, merge=False):
@@ -48,14 +63,15 @@ def run_samples(context, cell, nominal, wanted, run, run_seed, samples, merge=Fa
     for point, kind in points:
         slew, load = float(f"{point.slew * 1e9:.6g}"), float(f"{point.load * 1e12:.6g}")
         record = {"arc": point.arc.name, "state": point.state.label, "slew": slew, "load": load,
-                  "kind": kind, "seeds": seeds, "values": {quantity: [] for quantity in QUANTITIES},
+                  "kind": kind, "seeds": seeds,
+                  "values": {quantity: [] for quantity in point.arc.quantities(point.state)},
                   "failures": []}
         for seed in seeds:
             value = outcome[seed][point.tag]
             if "failure" in value:
                 record["failures"].append({"seed": seed, "cause": value["failure"], "attempts": value["attempts"]})
                 continue
-            for quantity in QUANTITIES:
+            for quantity in record["values"]:
                 record["values"][quantity].append(value[quantity] * 1e9)
         records[shared.point_key(point.arc.name, point.state.label, slew, load)] = record
     data = {"cell": cell.name, "run": run, "run_seed": run_seed, "points": list(records.values()),

@@ -1,10 +1,10 @@
 import math
+from dataclasses import replace
 
 import numpy as np
 
-from . import decks, shared, simulate
+from . import decks, shared, simulate, tristate
 from .interpolate import lookup
-from .shared import QUANTITIES
 
 RETRIES = 2
 NOMINAL_CHUNK = 24                   # points in one nominal deck
@@ -18,9 +18,11 @@ def run_points(context, cell, points, purpose, model="nominal", seeds=(None,), r
                statistical=(), read_draw=None):
     """Results per seed and point tag; failed points are retried twice with twice the window and half the step.
 
-    A sampled model runs one deck a seed with the first point repeated at the end. With read_draw, a
-    function of a deck's result giving (draw, cause), every deck of a seed must read back the draw of the
-    seed's first deck, and the draws are returned in place of the device parameters.
+    Combinational points (decks.Point) and three-state points (tristate.Point) run in decks of their own
+    templates, the three-state ones a deck per output. A sampled model runs one deck a seed and template
+    with the first point repeated at the end, and every deck of a seed must print the draw of the seed's
+    first deck. With read_draw, a function of a deck's result giving (draw, cause), the draws are returned
+    in place of the device parameters.
     """
     netlist = context.netlist(cell.name)
     thresholds = context.thresholds
@@ -31,23 +33,25 @@ def run_points(context, cell, points, purpose, model="nominal", seeds=(None,), r
     for attempt in range(RETRIES + 1):
         jobs, owners = [], []
         for seed in seeds:
-            if not pending[seed]:
-                continue
-            scaled = [point.retried(attempt) if attempt else point for point in pending[seed]]
-            # Nominal decks are split so that every worker has one; a sample stays one deck,
-            # because its draw belongs to the whole deck.
-            size = len(scaled) if sampled else NOMINAL_CHUNK
-            for start in range(0, len(scaled), size):
-                batch = scaled[start: start + size]
-                originals = pending[seed][start: start + size]
-                if sampled:
-                    repeat = decks.Point(**{**batch[0].__dict__, "label": "-repeat"})
-                    batch = batch + [repeat]
-                text = decks.render(cell, netlist, batch, thresholds, f"{purpose} attempt {attempt + 1}",
-                                    model=model, seed=seed, read_parameters=read_parameters and attempt == 0,
-                                    statistical=statistical)
-                jobs.append(simulate.Job(text, f"{cell.name} {purpose} seed {seed}"))
-                owners.append((seed, batch, originals))
+            for originals in groups(pending[seed]):
+                scaled = [retried(point, attempt, thresholds) if attempt else point for point in originals]
+                # Nominal decks are split so that every worker has one; a sample stays one deck,
+                # because its draw belongs to the whole deck.
+                size = len(scaled) if sampled else NOMINAL_CHUNK
+                for start in range(0, len(scaled), size):
+                    batch = scaled[start: start + size]
+                    if sampled:
+                        batch = batch + [replace(batch[0], label="-repeat")]
+                    options = dict(model=model, seed=seed, read_parameters=read_parameters and attempt == 0,
+                                   statistical=statistical)
+                    if is_three_state(batch[0]):
+                        text = tristate.render(cell, netlist, batch, thresholds, f"{purpose} attempt {attempt + 1}",
+                                               **options)
+                    else:
+                        text = decks.render(cell, netlist, batch, thresholds, f"{purpose} attempt {attempt + 1}",
+                                            **options)
+                    jobs.append(simulate.Job(text, f"{cell.name} {purpose} seed {seed}"))
+                    owners.append((seed, batch, originals[start: start + size]))
         if not jobs:
             break
         results = simulate.run(jobs, context.simulation, context.workers, context.progress,
@@ -55,24 +59,28 @@ def run_points(context, cell, points, purpose, model="nominal", seeds=(None,), r
         retry = {seed: [] for seed in seeds}
         for (seed, batch, originals), result in zip(owners, results):
             cause = f"deck: {result['error']}" if "error" in result else None
+            # A draw that differs between decks of one seed would differ again, so its points are not retried.
+            final = False
             if read_draw is None:
-                if result.get("parameters"):
-                    parameters[seed] = result["parameters"]
+                if cause is None and result.get("parameters"):
+                    if seed in parameters and result["parameters"] != parameters[seed]:
+                        cause, final = "a later deck of this seed drew other device parameters", True
+                    else:
+                        parameters[seed] = result["parameters"]
             elif cause is None:
                 draw, cause = read_draw(result)
                 if cause is None and seed in parameters and draw != parameters[seed]:
-                    cause = "a later deck of this seed drew other global parameters"
+                    cause, final = "a later deck of this seed drew other global parameters", True
                 if cause is None:
                     parameters[seed] = draw
             if cause:
                 interpreted = {point.tag: {"failure": cause} for point in batch}
             else:
-                interpreted = {point.tag: decks.interpret(point, decks.joined(result["blocks"], point.tag), thresholds)
-                               for point in batch}
+                interpreted = {point.tag: interpret(point, result["blocks"], thresholds) for point in batch}
             if sampled:
                 first, repeat = interpreted[batch[0].tag], interpreted.pop(batch[-1].tag)
                 if "failure" not in first and "failure" not in repeat:
-                    drift = max(abs(first[key] - repeat[key]) for key in QUANTITIES)
+                    drift = max(abs(first[key] - repeat[key]) for key in batch[0].arc.quantities(batch[0].state))
                     if drift > REPEAT_TOLERANCE:
                         cause = f"first point repeated at the end moved by {drift * 1e12:.4f} ps"
                         interpreted = {tag: {"failure": cause} for tag in interpreted}
@@ -83,10 +91,34 @@ def run_points(context, cell, points, purpose, model="nominal", seeds=(None,), r
                 if "failure" in value and original.tag in outcome[seed]:
                     value["earlier"] = outcome[seed][original.tag].get("failure")
                 outcome[seed][original.tag] = value
-                if "failure" in value:
+                if "failure" in value and not final:
                     retry[seed].append(original)
         pending = retry
     return outcome, parameters
+
+
+def is_three_state(point):
+    return isinstance(point, tristate.Point)
+
+
+def groups(points):
+    """The points split by the deck template they need: combinational ones first, then three-state ones
+    by output, each group in the given order."""
+    found = {}
+    for point in points:
+        key = (1, point.arc.output) if is_three_state(point) else (0, "")
+        found.setdefault(key, []).append(point)
+    return [found[key] for key in sorted(found)]
+
+
+def retried(point, attempt, thresholds):
+    return point.retried(attempt, thresholds) if is_three_state(point) else point.retried(attempt)
+
+
+def interpret(point, blocks, thresholds):
+    if is_three_state(point):
+        return tristate.interpret(point, blocks.get(point.tag), thresholds)
+    return decks.interpret(point, decks.joined(blocks, point.tag), thresholds)
 
 
 # WINDOWS FROM EARLIER RUNS
@@ -130,8 +162,50 @@ def estimated_point(context, arc, state, slew, load, evaluations, steps=decks.ST
                        transition_rise=transition[first], transition_fall=transition[second], steps=steps)
 
 
+def three_state_point(context, arc, state, slew, load, results, evaluations, axes=None):
+    """A three-state point in ns and pF. An enable run's window comes from the grid points around it where
+    they exist, else from the nearest larger point of the state, else from the load search of the
+    combinational arcs of its output; a disable run's window follows the input ramp alone."""
+    thresholds = context.thresholds
+    probe = tristate.Point(arc, state, slew * 1e-9, load * 1e-12, window=0.0)
+    edge, ramp = probe.output_edge, thresholds.ramp(slew * 1e-9, probe.input_edge)
+    if probe.kind == "disable":
+        return tristate.Point(arc, state, slew * 1e-9, load * 1e-12, window=tristate.disable_window(ramp))
+    corners = enclosing(results, arc, state, slew, load, axes) if axes else None
+    nearby = sorted((abs(math.log(float(key.split("|")[2]) / slew)) + abs(math.log(float(key.split("|")[3]) / load)),
+                     value) for key, value in results.items()
+                    if key.startswith(f"{arc.name}|{state.label}|") and "failure" not in value
+                    and float(key.split("|")[2]) >= slew and float(key.split("|")[3]) >= load)
+    if corners:
+        (s0, s1), (c0, c1), values = corners
+        table = [[values[0][0][f"settle_{edge}"], values[0][1][f"settle_{edge}"]],
+                 [values[1][0][f"settle_{edge}"], values[1][1][f"settle_{edge}"]]]
+        settle = lookup([s0, s1], [c0, c1], table, slew, load)
+        transition = min(value[f"{edge}_transition"] for row in values for value in row)
+        margin = NOMINAL_MARGIN
+    elif nearby:
+        settle, transition, margin = nearby[0][1][f"settle_{edge}"], nearby[0][1][f"{edge}_transition"], NOMINAL_MARGIN
+    else:
+        # The load search ran the combinational arcs of the output; the enabled driver is the same.
+        known = {}
+        for item in evaluations:
+            for key, value in item["states"].items():
+                if key.split("|")[0].split("_")[-1] in ("pos", "neg") and f"_{arc.output}_" in key.split("|")[0]:
+                    known.setdefault(key, []).append((item["load"], value))
+        if not known:
+            raise shared.FlowError(f"{arc.name}: no combinational run of {arc.output} to size the enable window")
+        settle = max(extrapolate(items, load * 1e-12, f"settle_{edge}") for items in known.values())
+        transition = max(min(extrapolate(items, load * 1e-12, f"{edge}_transition") for items in known.values()),
+                         0.05 * ramp, 1e-12)
+        margin = 1.5
+    return tristate.Point(arc, state, slew * 1e-9, load * 1e-12, window=window(ramp + settle, ramp, margin),
+                          transition=transition)
+
+
 def nominal_point(context, arc, state, slew, load, results, evaluations, axes=None):
     """A point's windows from the grid points around it where they exist, else from the load search."""
+    if arc.three_state:
+        return three_state_point(context, arc, state, slew, load, results, evaluations, axes)
     corners = enclosing(results, arc, state, slew, load, axes) if axes else None
     if corners:
         probe = decks.Point(arc, state, slew * 1e-9, load * 1e-12, 0, 0, 0)
@@ -190,7 +264,8 @@ def enclosing(results, arc, state, slew, load, axes):
         row = []
         for c in (load_axis[j], load_axis[j + 1]):
             value = results.get(shared.point_key(arc.name, state.label, s, c))
-            if value is None or "failure" in value or "settle_rise" not in value or "settle_fall" not in value:
+            if value is None or "failure" in value or any(f"settle_{edge}" not in value
+                                                          for edge in arc.output_edges(state)):
                 return None
             row.append(value)
         values.append(row)

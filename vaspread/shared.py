@@ -52,16 +52,20 @@ def table(arc, state, quantity, slew_axis, load_axis, results):
 
 
 def edge_extremes(arc, results, slew, load, quantity):
-    """The states of the smallest and the largest nominal delay of one edge at a point (the paper's Df and Ds)."""
+    """The states of the smallest and the largest nominal delay of one edge at a point (the paper's Df and Ds),
+    among the states that measure the edge."""
+    states = [state for state in arc.states if quantity in arc.quantities(state)]
+    if not states:
+        raise FlowError(f"{arc.name}: no state measures {quantity}")
     delays = []
-    for state in arc.states:
+    for state in states:
         value = results.get(point_key(arc.name, state.label, slew, load))
         if value is None or "failure" in value:
             raise FlowError(f"{arc.name} state {state.label}: no nominal run at {slew:g} ns, {load:g} pF")
         delays.append(value[quantity])
     fastest = min(range(len(delays)), key=lambda k: (delays[k], k))
     slowest = max(range(len(delays)), key=lambda k: (delays[k], -k))
-    return arc.states[fastest], arc.states[slowest]
+    return states[fastest], states[slowest]
 
 
 # RUN CONTEXT

@@ -44,21 +44,25 @@ def ordering(mean_early, sigma_early, mean_late, sigma_late):
 def arc_ordering(states, means, sigmas):
     """Per edge and grid point: early and late state, DD and whether the ordering holds.
 
-    means and sigmas map state label -> quantity -> 2-D list.
+    means and sigmas map state label -> quantity -> 2-D list. An edge is ordered over the states that
+    measure it, which for a three-state arc is the one state of the edge.
     """
     result = {}
     for edge, quantity in DELAYS.items():
-        rows = len(means[states[0]][quantity])
-        columns = len(means[states[0]][quantity][0])
+        holding = [state for state in states if quantity in means[state]]
+        if not holding:
+            raise StatisticsError(f"no state measures {quantity}")
+        rows = len(means[holding[0]][quantity])
+        columns = len(means[holding[0]][quantity][0])
         table = []
         for i in range(rows):
             row = []
             for j in range(columns):
-                values = [means[state][quantity][i][j] for state in states]
+                values = [means[state][quantity][i][j] for state in holding]
                 early, late = early_late(values)
-                figure = ordering(values[early], sigmas[states[early]][quantity][i][j],
-                                  values[late], sigmas[states[late]][quantity][i][j])
-                figure.update(early=states[early], late=states[late])
+                figure = ordering(values[early], sigmas[holding[early]][quantity][i][j],
+                                  values[late], sigmas[holding[late]][quantity][i][j])
+                figure.update(early=holding[early], late=holding[late])
                 row.append(figure)
             table.append(row)
         result[edge] = table

@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from . import decks
 from .decks import SETTLE_BAND, spice_number
@@ -17,6 +17,12 @@ class TristateError(Exception):
     pass
 
 
+def disable_window(ramp):
+    """Edge start to the end of a disable run: the held output does not charge the load, so the window
+    follows the input ramp alone."""
+    return 3 * ramp + 300e-12
+
+
 @dataclass
 class Point:
     """One state of a three-state arc at one slew and load: a single run of the related pin's edge."""
@@ -28,6 +34,7 @@ class Point:
     transition: float = None         # expected output transition of an enable run, s
     settled: bool = True             # an enable run lasts until the output is within 1 % of its new rail
     label: str = ""
+    fixed_step: float = None         # s, the step of a retry; otherwise from the transition or the ramp
 
     @property
     def kind(self):
@@ -51,10 +58,17 @@ class Point:
         return f"{self.arc.name}.{self.state.label}.{self.slew * 1e12:.4f}.{self.load * 1e15:.5f}{self.label}"
 
     def step(self, thresholds):
+        if self.fixed_step is not None:
+            return self.fixed_step
         ramp = thresholds.ramp(self.slew, self.input_edge)
         if self.kind == "disable":
             return ramp / DISABLE_STEPS
         return min(self.transition / STEPS, (EDGE + self.window) / 50)
+
+    def retried(self, attempt, thresholds):
+        """The point for a later attempt: twice the window each time, and at the last one half the step."""
+        divisor = 2 if attempt >= 2 else 1
+        return replace(self, window=self.window * 2 ** attempt, fixed_step=self.step(thresholds) / divisor)
 
 
 # DECK
@@ -93,6 +107,7 @@ def measures(point, thresholds):
     end = EDGE + point.window
     if point.kind == "disable":
         probe = f"i(vprobe_{point.arc.output.lower()})"
+        start = number(EDGE)
         # The driver's current falls through the slew thresholds, taken as shares of its held value.
         upper = thresholds.upper_fall
         lower = thresholds.lower_fall
@@ -101,9 +116,11 @@ def measures(point, thresholds):
             {"name": "p", "text": f"find {probe} at={number(EDGE)}"},
             {"name": "u", "text": f"find {probe} at={number(end)}"},
             {"name": "s", "text": f"when {related}={number(input_level)} {point.input_edge}=1"},
-            {"name": "q", "let": f"limit = {CURRENT_SHARE}*p", "text": f"when {probe}=$&limit cross=LAST"},
-            {"name": "a", "let": f"upper = {upper}*p", "text": f"when {probe}=$&upper cross=LAST"},
-            {"name": "b", "let": f"lower = {lower}*p", "text": f"when {probe}=$&lower cross=LAST"},
+            # First crossings after the edge: while TE_B still ramps, its coupling through the gate of the
+            # enable device lifts the current again, which a last crossing would time at fast slews.
+            {"name": "q", "let": f"limit = {CURRENT_SHARE}*p", "text": f"when {probe}=$&limit td={start} cross=1"},
+            {"name": "a", "let": f"upper = {upper}*p", "text": f"when {probe}=$&upper td={start} cross=1"},
+            {"name": "b", "let": f"lower = {lower}*p", "text": f"when {probe}=$&lower td={start} cross=1"},
         ]
     edge = point.output_edge
     items = [
@@ -143,7 +160,8 @@ def rendered(point, cell, thresholds):
             "measures": measures(point, thresholds)}
 
 
-def render(cell, netlist, points, thresholds, purpose, model="nominal", seed=None):
+def render(cell, netlist, points, thresholds, purpose, model="nominal", seed=None, read_parameters=False,
+           statistical=()):
     from .kit import subcircuit_ports
     ports = [port.lower() for port in subcircuit_ports(netlist)]
     outputs = {point.arc.output for point in points}
@@ -152,11 +170,13 @@ def render(cell, netlist, points, thresholds, purpose, model="nominal", seed=Non
     for point in points:
         if point.arc.timing_type not in ("three_state_enable", "three_state_disable"):
             raise TristateError(f"{point.tag}: {point.arc.timing_type} is not a three-state arc")
+    probes, read, parameters = decks.readouts(netlist, read_parameters, statistical)
     template = decks.environment().get_template("three_state.sp.j2")
     return template.render(cell=cell.name, purpose=purpose, seed=seed, model=decks.MODELS[model],
                            temperature=spice_number(thresholds.temperature), netlist=netlist.strip(),
                            vdd=spice_number(thresholds.vdd), inputs=cell.inputs, output=outputs.pop(),
                            ports=ports, options=cell.options,
+                           devices=read, parameters=parameters, probes=probes,
                            points=[rendered(point, cell, thresholds) for point in points])
 
 

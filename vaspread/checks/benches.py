@@ -19,79 +19,83 @@ def design_point(context, name):
 
 # OUR BENCHES
 
-def our_results(context, name, slew, load):
+def our_results(context, name, slew, load, model="nominal", seeds=(None,)):
     """Every arc and state of the cell at one point from our own benches, in seconds, keyed by
-    (arc, state label, table)."""
+    (arc, state label, table); under a sampled model, one such mapping per seed."""
     cell = context.cell(name)
     evaluations = shared.result("maxload", name, "maximum load")["evaluations"]
-    combinational = [(arc, state) for arc, state in context.states(cell) if arc.timing_type == "combinational"]
+    combinational = [(arc, state) for arc, state in context.states(cell) if not arc.three_state]
     points = [runs.estimated_point(context, arc, state, slew * 1e-9, load * 1e-12, evaluations)
               for arc, state in combinational]
     outcome, _ = runs.run_points(context, cell, points, "bench comparison")
-    found, reference = {}, {}
+    reference = {}
     for point in points:
         value = outcome[None][point.tag]
         if "failure" in value:
             raise BenchError(f"{point.tag}: {value['failure']}")
-        for edge in ("rise", "fall"):
-            for table in (f"cell_{edge}", f"{edge}_transition"):
-                found[(point.arc.name, point.state.label, table)] = value[table]
         reference[point.arc.output] = value
 
-    three_state = [(arc, state) for arc, state in context.states(cell) if arc.timing_type != "combinational"]
-    if not three_state:
-        return found
     thresholds = context.thresholds
-    tri_points = []
-    for arc, state in three_state:
-        if arc.output not in reference:
+    for arc, state in context.states(cell):
+        if arc.three_state and arc.output not in reference:
             raise BenchError(f"{name} {arc.name}: no combinational run of {arc.output} to size its window")
-        edge = arc.output_edges(state)[0]
-        value = reference[arc.output]
-        ramp = thresholds.ramp(slew * 1e-9, "rise")
+    ramp = thresholds.ramp(slew * 1e-9, "rise")
+    for arc, state in context.states(cell):
+        if not arc.three_state:
+            continue
+        edge, value = arc.output_edges(state)[0], reference[arc.output]
         if arc.timing_type == "three_state_disable":
-            window = 3 * ramp + 300e-12
+            window = tristate.disable_window(ramp)
         else:
             window = runs.window(ramp + value[f"settle_{edge}"], ramp, 1.5)
-        tri_points.append(tristate.Point(arc, state, slew * 1e-9, load * 1e-12, window=window,
-                                         transition=value[f"{edge}_transition"]))
-    outputs = sorted({point.arc.output for point in tri_points})
-    jobs = [simulate.Job(tristate.render(cell, context.netlist(name), [p for p in tri_points if p.arc.output == out],
-                                         thresholds, f"three-state bench comparison {out}"),
-                         f"{name} three-state bench {out}") for out in outputs]
-    results = simulate.run(jobs, context.simulation, context.workers, context.progress, f"{name} three-state bench")
-    for out, result in zip(outputs, results):
-        if "error" in result:
-            raise BenchError(f"{name} three-state deck of {out}: {result['error']}")
-        for point in (p for p in tri_points if p.arc.output == out):
-            value = tristate.interpret(point, result["blocks"].get(point.tag), thresholds)
+        points.append(tristate.Point(arc, state, slew * 1e-9, load * 1e-12, window=window,
+                                     transition=value[f"{edge}_transition"]))
+    if model != "nominal":
+        outcome, _ = runs.run_points(context, cell, points, "bench comparison", model=model, seeds=seeds,
+                                     read_parameters=True)
+    elif any(runs.is_three_state(point) for point in points):
+        three_state, _ = runs.run_points(context, cell, [p for p in points if runs.is_three_state(p)],
+                                         "three-state bench comparison")
+        outcome = {None: {**outcome[None], **three_state[None]}}
+    found = {}
+    for seed in seeds:
+        found[seed] = {}
+        for point in points:
+            value = outcome[seed][point.tag]
             if "failure" in value:
-                raise BenchError(f"{point.tag}: {value['failure']}")
-            for table, number in value.items():
-                if table.startswith("cell_") or table.endswith("_transition"):
-                    found[(point.arc.name, point.state.label, table)] = number
-    return found
+                raise BenchError(f"{point.tag}{'' if seed is None else f' seed {seed}'}: {value['failure']}")
+            for table in point.arc.quantities(point.state):
+                found[seed][(point.arc.name, point.state.label, table)] = value[table]
+    return found[None] if model == "nominal" else found
 
 
 # THE HAND-WRITTEN DECKS
 
-def independent_deck(context, name, slew, load, path=None):
-    """The cell's hand-written deck at one point, its netlist written in place of the include line."""
+def independent_deck(context, name, slew, load, path=None, model="nominal", seed=None):
+    """The cell's hand-written deck at one point, its netlist written in place of the include line; under a
+    sampled model its model line names that model and its control block seeds the draw as ours do."""
     path = Path(path or CASES / f"{name}.sp")
     if not path.is_file():
         raise BenchError(f"the hand-written bench {shared.shown(path)} is missing")
     text = path.read_text()
     if f".include @NETLIST@" not in text:
         raise BenchError(f"{shared.shown(path)} has no .include @NETLIST@ line")
+    if model != "nominal":
+        for line in (f".lib cornerMOSlv.lib {decks.MODELS['nominal']}\n", ".control\nset num_threads=1\n"):
+            if line not in text:
+                raise BenchError(f"{shared.shown(path)} has no line {line.strip()!r} to draw a sample from")
+        text = text.replace(f".lib cornerMOSlv.lib {decks.MODELS['nominal']}\n",
+                            f".lib cornerMOSlv.lib {decks.MODELS[model]}\n")
+        text = text.replace(".control\nset num_threads=1\n", f".control\nset num_threads=1\nsetseed {seed}\nreset\n")
     ramp = context.thresholds.ramp(slew * 1e-9, "rise")
     text = text.replace(".include @NETLIST@", context.netlist(name).strip())
     text = text.replace("@LOAD@", decks.spice_number(load * 1e-12)).replace("@RAMP@", decks.spice_number(ramp))
     return text.replace("@EDGE_END@", decks.spice_number(EDGE_START + ramp))
 
 
-def independent_results(context, name, slew, load, path=None):
+def independent_results(context, name, slew, load, path=None, model="nominal", seed=None):
     """Every block of the hand-written deck, keyed like our_results."""
-    deck = independent_deck(context, name, slew, load, path)
+    deck = independent_deck(context, name, slew, load, path, model, seed)
     result, = simulate.run([simulate.Job(deck, f"{name} hand-written bench")], context.simulation, context.workers,
                            context.progress, f"{name} hand-written bench")
     if "error" in result:

@@ -95,6 +95,12 @@ def run_sta(liberty, netlist, top, cases, folder):
 
 # GATE
 
+def unreported(used, reports):
+    """A cell whose outputs sta/dcalc.tcl does not list would otherwise pass with nothing compared."""
+    reported = {report.cell for report in reports}
+    return [f"{cell} is instantiated, but OpenSTA reports none of its arcs" for cell in sorted(used - reported)]
+
+
 def run_gate(liberty, netlist, top, folder=FOLDER):
     bound_ps = spec.load()["bounds"]["interpolation_ps"]
     cells = read_liberty(liberty)
@@ -109,6 +115,7 @@ def run_gate(liberty, netlist, top, folder=FOLDER):
     if result.cases != sorted(cases):
         raise DcalcError(f"OpenSTA result holds cases {sorted(result.cases)}, not {sorted(cases)}")
     comparison = compare(result, cells, bound_ps, library_name(liberty))
+    comparison.failures += unreported(used_cells(cells, netlist), result.reports)
     return {
         "liberty": str(liberty),
         "netlist": str(netlist),

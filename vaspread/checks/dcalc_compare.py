@@ -1,8 +1,8 @@
 import itertools
 import re
 
-from vaspread.checks.consistency import arc_label
-from vaspread.checks.dcalc_read import LABELS, QUANTITIES, DcalcError
+from vaspread.checks.consistency import SENSES, THREE_STATE, arc_label
+from vaspread.checks.dcalc_read import LABELS, QUANTITIES, ROLES, DcalcError
 from vaspread.interpolate import InterpolationError, axis_index, lookup
 
 
@@ -125,15 +125,16 @@ def corner_problems(table, liberty_table, units, digits):
 
 
 def candidate_groups(cells, report, block):
-    groups = cells[report.cell].get(arc_label(report.to_pin, report.from_pin, block.sense), [])
-    return [group for group in groups if same_when(group["when"], block.cond)]
+    label = arc_label(report.to_pin, report.from_pin, block.sense, ROLES[block.role.strip()])
+    groups = cells[report.cell].get(label, [])
+    return [group for group in groups if group["timing_sense"] == block.sense and same_when(group["when"], block.cond)]
 
 
 def pin_pair_groups(cells, report):
-    groups = []
-    for sense in ("positive_unate", "negative_unate"):
-        groups.extend(cells[report.cell].get(arc_label(report.to_pin, report.from_pin, sense), []))
-    return groups
+    """Every timing group from one pin to another: either unate sense, non_unate, three-state enable and disable."""
+    labels = [arc_label(report.to_pin, report.from_pin, sense) for sense in SENSES]
+    labels += [arc_label(report.to_pin, report.from_pin, "", timing_type) for timing_type in THREE_STATE]
+    return [group for label in labels for group in cells[report.cell].get(label, [])]
 
 
 def matches_corners(group, report, block, units, digits):
@@ -142,7 +143,7 @@ def matches_corners(group, report, block, units, digits):
             _, kind, template, min_max = LABELS[label]
             if min_max is not None and min_max != report.min_max:
                 continue
-            liberty_table = group[kind].get(table_name(template, arc.output_edge))
+            liberty_table = group[kind].get(table_name(template, arc.table_edge))
             if liberty_table is None or corner_problems(table, liberty_table, units, digits):
                 return False
     return True
@@ -167,10 +168,15 @@ class Comparison:
 
     def resolve(self, cells, report, block):
         """The timing group of an arc set, and whether others could not be told from it."""
+        role = block.role.strip()
+        if role not in ROLES:
+            self.fail(report, f"OpenSTA arc type {role!r} is none we compare")
+            return None, False
         candidates = candidate_groups(cells, report, block)
-        key = f"{report.cell} {report.from_pin} -> {report.to_pin} {block.sense} when {block.cond or 'default'}"
+        pins = f"{report.cell} {report.from_pin} -> {report.to_pin}"
+        key = f"{pins} {block.sense} when {block.cond or 'default'}" if role == "combinational" else f"{pins} {role}"
         if not candidates:
-            self.fail(report, f"no Liberty timing group is {block.sense} with when {block.cond or 'default'}")
+            self.fail(report, f"no Liberty timing group is {block.sense} {role} with when {block.cond or 'default'}")
             return None, False
         if len(candidates) == 1:
             self.told_apart["by when"].add(key)
@@ -209,7 +215,7 @@ class Comparison:
         quantity, kind, template, min_max = LABELS[label]
         if min_max is not None and min_max != report.min_max:
             return
-        name = table_name(template, arc.output_edge)
+        name = table_name(template, arc.table_edge)
         liberty_table = group[kind].get(name)
         where = (f"{report.mode} {report.case} {report.min_max} {report.instance} ({report.cell}) "
                  f"{arc.from_pin} {arc.input_edge} -> {arc.to_pin} {arc.output_edge} when {group['when'] or 'default'}")

@@ -5,6 +5,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 EDGES = {"^": "rise", "v": "fall"}
+# OpenSTA names a three-state output's edges 0Z, 1Z, Z1 and Z0. Liberty's three-state rise is Z to 1
+# and 0 to Z, its fall Z to 0 and 1 to Z, so each edge reads the table of that side.
+THREE_STATE_EDGES = {"0Z": "0z", "1Z": "1z", "Z1": "z1", "Z0": "z0"}
+TABLE_EDGES = {"rise": "rise", "fall": "fall", "0z": "rise", "z1": "rise", "1z": "fall", "z0": "fall"}
+ROLES = {"combinational": "combinational", "tristate enable": "three_state_enable",
+         "tristate disable": "three_state_disable"}
 MODES = ("normal", "scalar")
 KINDS = ("nominal", "early", "late")
 
@@ -85,8 +91,13 @@ class Arc:
     from_pin: str
     input_edge: str
     to_pin: str
-    output_edge: str
+    output_edge: str                 # rise, fall, or one of 0z, 1z, z1 and z0 of a three-state arc
     tables: dict = field(default_factory=dict)
+    annotated: float = None          # s, the delay read_sdf set, if any
+
+    @property
+    def table_edge(self):
+        return TABLE_EDGES[self.output_edge]
 
 
 @dataclass
@@ -263,12 +274,16 @@ def read_block(reader, report, block):
     role = reader.expect(r"Arc type: (.+)", "Arc type").group(1)
     if (sense, role) != (block.sense, block.role.strip()):
         reader.fail(f"arc set is {sense} {role}, listed as {block.sense} {block.role}")
-    header = r"(\S+) ([\^v]) -> (\S+) ([\^v])"
+    three_state = ROLES.get(role, "combinational") != "combinational"
+    header = r"(\S+) ([\^v]) -> (\S+) ([\^v]|0Z|1Z|Z1|Z0)"
     while re.fullmatch(header, reader.coming()):
         from_pin, input_symbol, to_pin, output_symbol = reader.expect(header, "arc").groups()
         if (from_pin, to_pin) != (report.from_pin, report.to_pin):
             reader.fail(f"arc is not {report.from_pin} -> {report.to_pin}")
-        arc = Arc(from_pin, EDGES[input_symbol], to_pin, EDGES[output_symbol])
+        if (output_symbol in THREE_STATE_EDGES) != three_state:
+            reader.fail(f"output edge {output_symbol} does not belong to a {role} arc")
+        output_edge = THREE_STATE_EDGES[output_symbol] if three_state else EDGES[output_symbol]
+        arc = Arc(from_pin, EDGES[input_symbol], to_pin, output_edge)
         read_arc(reader, report, block, arc)
         block.arcs.append(arc)
     if not block.arcs:
@@ -292,7 +307,7 @@ def read_arc(reader, report, block, arc):
         reader.fail("Driver waveform slew does not parse")
     reader.measure(match.group(1), "time")
     if reader.coming().startswith("Annotated value = "):
-        reader.measure(reader.next("", skip_blank=True).strip()[len("Annotated value = "):], "time")
+        arc.annotated = reader.measure(reader.next("", skip_blank=True).strip()[len("Annotated value = "):], "time")
         block.annotated = True
     reader.expect(r"\.{45}", "end of arc")
 

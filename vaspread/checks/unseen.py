@@ -44,13 +44,20 @@ def listed(row, cell, arc):
         re.search(rf"(^|[:/]){re.escape(arc)}([:/]|$)", key) is not None
 
 
-def check_group(spec, group, cell, arc, states, nominal, samples):
-    """Rows of (point, quantity, error, bound) for one written timing group; states are the catalog states it stands for."""
+def check_group(spec, group, cell, catalog_arc, states, nominal, samples):
+    """Rows of (point, quantity, error, bound) for one written timing group; states are the catalog states it
+    stands for. Each table is compared with the states that measure it, the one state of its edge for a
+    three-state arc; a table of a single state is compared with that state's unseen samples as well."""
     rows = []
+    arc = catalog_arc.name
     axes = nominal.get("axes", {}).get(arc)
     if axes is None:
         raise UnseenError(f"{cell} {arc}: the nominal runs hold no axes")
+    holding = {quantity: [state for state in states if quantity in catalog_arc.quantities(state)]
+               for quantity in QUANTITIES}
     for quantity in QUANTITIES:
+        if not holding[quantity]:
+            raise UnseenError(f"{cell} {arc}: no state measures {quantity}")
         table = group["nominal"][quantity]
         # The Liberty prints its axes to 0.1 fs and 0.1 aF; the points are those of the runs' own axes.
         for written, measured in ((table["index_1"], axes["slew"]), (table["index_2"], axes["load"])):
@@ -60,7 +67,7 @@ def check_group(spec, group, cell, arc, states, nominal, samples):
         for i, j in unseen_intervals(len(slew_thirds), len(load_thirds)):
             s, c = slew_thirds[i], load_thirds[j]
             direct = []
-            for state in states:
+            for state in holding[quantity]:
                 result = nominal["results"].get(point_key(arc, state.label, s, c))
                 if result is None or "failure" in result:
                     raise UnseenError(f"{cell} {arc} {state.label}: no nominal run at {s:g} ns, {c:g} pF")
@@ -69,25 +76,27 @@ def check_group(spec, group, cell, arc, states, nominal, samples):
             estimate = lookup(table["index_1"], table["index_2"], table["values"], s, c) * 1e3
             rows.append({"kind": "nominal", "point": f"{s:g} ns, {c:g} pF", "quantity": quantity,
                          "error_ps": abs(estimate - value), "bound_ps": bound(spec, value, "unseen_pct", "unseen_ps")})
-    if len(states) == 1:
+    for quantity in QUANTITIES:
+        if len(holding[quantity]) != 1:
+            continue
+        label = holding[quantity][0].label
         for record in samples:
-            if record["arc"] != arc or record["state"] != states[0].label or record["kind"] != "unseen":
+            if record["arc"] != arc or record["state"] != label or record["kind"] != "unseen":
                 continue
             if record["failures"]:
-                raise UnseenError(f"{cell} {arc} {states[0].label}: {len(record['failures'])} unseen samples failed")
-            for quantity in QUANTITIES:
-                values = np.asarray(record["values"][quantity]) * 1e3
-                mean, sigma = float(values.mean()), float(values.std(ddof=1))
-                table = group["nominal"][quantity]
-                estimate = lookup(table["index_1"], table["index_2"], table["values"], record["slew"], record["load"]) * 1e3
-                rows.append({"kind": "sample mean", "point": f"{record['slew']:g} ns, {record['load']:g} pF",
-                             "quantity": quantity, "error_ps": abs(estimate - mean),
-                             "bound_ps": bound(spec, mean, "unseen_pct", "unseen_ps")})
-                table = group["late"][quantity]
-                estimate = lookup(table["index_1"], table["index_2"], table["values"], record["slew"], record["load"]) * 1e3
-                rows.append({"kind": "sample sigma", "point": f"{record['slew']:g} ns, {record['load']:g} pF",
-                             "quantity": quantity, "error_ps": abs(estimate - sigma),
-                             "bound_ps": bound(spec, sigma, "sigma_pct", "sigma_ps")})
+                raise UnseenError(f"{cell} {arc} {label}: {len(record['failures'])} unseen samples failed")
+            values = np.asarray(record["values"][quantity]) * 1e3
+            mean, sigma = float(values.mean()), float(values.std(ddof=1))
+            table = group["nominal"][quantity]
+            estimate = lookup(table["index_1"], table["index_2"], table["values"], record["slew"], record["load"]) * 1e3
+            rows.append({"kind": "sample mean", "point": f"{record['slew']:g} ns, {record['load']:g} pF",
+                         "quantity": quantity, "error_ps": abs(estimate - mean),
+                         "bound_ps": bound(spec, mean, "unseen_pct", "unseen_ps")})
+            table = group["late"][quantity]
+            estimate = lookup(table["index_1"], table["index_2"], table["values"], record["slew"], record["load"]) * 1e3
+            rows.append({"kind": "sample sigma", "point": f"{record['slew']:g} ns, {record['load']:g} pF",
+                         "quantity": quantity, "error_ps": abs(estimate - sigma),
+                         "bound_ps": bound(spec, sigma, "sigma_pct", "sigma_ps")})
     return rows
 
 
@@ -98,7 +107,7 @@ def nominal_figure(arc, axes, results, bounds):
     worst = {"ratio": 0.0, "passes": True, "points": 0, "text": "no point"}
     slew_thirds, load_thirds = thirds(axes["slew"]), thirds(axes["load"])
     for state in arc.states:
-        tables = {q: table(arc, state, q, axes["slew"], axes["load"], results) for q in QUANTITIES}
+        tables = {q: table(arc, state, q, axes["slew"], axes["load"], results) for q in arc.quantities(state)}
         for i, j in unseen_intervals(len(slew_thirds), len(load_thirds)):
             s, c = slew_thirds[i], load_thirds[j]
             direct = results.get(point_key(arc.name, state.label, s, c))
@@ -107,7 +116,7 @@ def nominal_figure(arc, axes, results, bounds):
                 cause = direct["failure"] if direct else "no run"
                 return {"ratio": math.inf, "passes": False, "points": worst["points"],
                         "text": f"{where}: nominal run failed: {cause}"}
-            for q in QUANTITIES:
+            for q in tables:
                 estimate = lookup(axes["slew"], axes["load"], tables[q], s, c)
                 error = abs(estimate - direct[q] * 1e9) * 1e3
                 bound = max(bounds["unseen_pct"] / 100 * abs(direct[q]) * 1e12, bounds["unseen_ps"])
@@ -128,7 +137,7 @@ def sample_figure(arc, state, record, axes, tables, slews, loads, sigma, bounds)
         return {"passes": False, "text": f"{where}: sample seed {failure['seed']} failed: {failure['cause']}"}
     figure = {"state": state.label, "slew": record["slew"], "load": record["load"], "quantities": {},
               "passes": True, "text": ""}
-    for q in QUANTITIES:
+    for q in arc.quantities(state):
         mean, deviation = stats.moments(record["values"][q], where)
         table_mean = lookup(axes["slew"], axes["load"], tables[q], record["slew"], record["load"])
         table_sigma = lookup(slews, loads, sigma[q], record["slew"], record["load"])
@@ -172,12 +181,12 @@ def check(liberty_path, nominal_folder, samples_folder, pending_path=PENDING):
             rows = []
             for group in groups:
                 if group["when"] is None:
-                    rows += check_group(spec, group, name, arc.name, arc.states, nominal, samples)
+                    rows += check_group(spec, group, name, arc, arc.states, nominal, samples)
                 else:
                     states = [state for state in arc.states if state.when == group["when"]]
                     if len(states) != 1:
                         raise UnseenError(f"{name} {arc.name}: no single state has when {group['when']!r}")
-                    rows += check_group(spec, group, name, arc.name, states, nominal, samples)
+                    rows += check_group(spec, group, name, arc, states, nominal, samples)
             if not rows:
                 failures.append(f"{name} {arc.name}: no unseen point was compared")
                 continue

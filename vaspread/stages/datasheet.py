@@ -6,7 +6,7 @@ from matplotlib.figure import Figure
 
 from .. import grid, liberty, shared
 from ..stats import early_late
-from ..triples import TripleError, index_of, triple
+from ..triples import TripleError, edge_states, index_of, triple
 
 A4 = (8.27, 11.69)                   # inches, portrait
 LEFT, TOP, BOTTOM = 0.07, 0.95, 0.05
@@ -95,7 +95,7 @@ def largest_delta(ordering, edge):
 
 def band(arc, table, i):
     """Early-state mean less three early sigma and late-state mean plus three late sigma over the loads at slew i."""
-    states = arc["states"]
+    states = edge_states(arc, table)
     early_sigma, late_sigma = liberty.default_sigma(states, table)
     low, high, early_mean, late_mean = [], [], [], []
     for j in range(len(arc["sigma_index_2"])):
@@ -130,7 +130,7 @@ def plot_arc(sheet, cell, arc, design_slew):
     loads = arc["sigma_index_2"]
     picks = picked_slews(arc, design_slew)
     for column, (edge, table) in enumerate(EDGES.items()):
-        typical = liberty.default_nominal(arc["states"], table)
+        typical = liberty.default_nominal(edge_states(arc, table), table)
         delay, sigma = axes[0][column], axes[1][column]
         for colour, i in zip(COLOURS, picks):
             slew = arc["sigma_index_1"][i]
@@ -152,9 +152,9 @@ def plot_arc(sheet, cell, arc, design_slew):
                      title_fontsize=6, loc="upper left")
         sigma.legend(title="input slew", fontsize=6, title_fontsize=6, loc="upper left")
         spread = axes[2][column]
-        if len(arc["states"]) > 1:
+        if len(edge_states(arc, table)) > 1:
             i = picks[1]
-            for state in arc["states"]:
+            for state in edge_states(arc, table):
                 spread.plot(loads, ps(state["mean"][table][i]), marker=".", linewidth=1, label=state["label"])
             spread.set_title(f"{table}: sample mean per state at {arc['sigma_index_1'][i]:.4g} ns", size=9)
             spread.set_ylabel("delay (ps)", size=8)

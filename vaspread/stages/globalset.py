@@ -3,7 +3,6 @@ import math
 import numpy as np
 
 from .. import decks, grid, montecarlo, runs, shared, spec, statistics
-from ..shared import QUANTITIES
 
 CHECKS = spec.CHECKS_PATH
 EDGES = {"rise": {"delay": "cell_rise", "transition": "rise_transition"},
@@ -50,13 +49,13 @@ def sample(context, cell, points, seeds, purpose="global set"):
 
 def record(point, outcome, seeds):
     """Values in ns of one point over the seeds; the first failed sample fails the point."""
-    values = {quantity: [] for quantity in QUANTITIES}
+    values = {quantity: [] for quantity in point.arc.quantities(point.state)}
     failures = [{"seed": seed, "cause": outcome[seed][point.tag]["failure"],
                  "attempts": outcome[seed][point.tag]["attempts"]}
                 for seed in seeds if "failure" in outcome[seed][point.tag]]
     for seed in seeds:
         if "failure" not in outcome[seed][point.tag]:
-            for quantity in QUANTITIES:
+            for quantity in values:
                 values[quantity].append(outcome[seed][point.tag][quantity] * 1e9)
     result = {"arc": point.arc.name, "state": point.state.label, "values": values, "failures": failures}
     if failures:

@@ -1,6 +1,5 @@
-from .. import grid, montecarlo, runs, shared, stats
+from .. import grid, logic, montecarlo, runs, shared, stats
 from ..interpolate import lookup
-from ..shared import QUANTITIES
 
 
 def run(context, name):
@@ -10,7 +9,11 @@ def run(context, name):
     base = nominal["sigma_axes"]
     maximum = context.spec["grid"]["max_points"]
     bounds = context.spec["bounds"]
-    axes = {arc.name: {"slew": list(base["slew"]), "load": list(base["load"])} for arc in cell.arcs()}
+    groups = logic.axis_groups(cell.arcs())
+    # The arcs of a group hold one axes object, as in the nominal stage.
+    axes = {}
+    for arc in cell.arcs():
+        axes[arc.name] = axes.get(groups[arc.name][0]) or {"slew": list(base["slew"]), "load": list(base["load"])}
     left_out, history, tries = {}, [], {}
     for round_number in range(2 * maximum):
         samples = shared.read_json(shared.BUILD / "samples" / f"{name}.tables.json", "sample")
@@ -29,10 +32,10 @@ def run(context, name):
                 try:
                             tables = {q: [[stats.moments(records[shared.point_key(arc.name, state.label, s, c)]["values"][q],
                                                  "lvf")[1] for c in load_axis] for s in slew_axis]
-                              for q in QUANTITIES}
+                              for q in arc.quantities(state)}
                 except (KeyError, stats.StatisticsError):
                     continue
-                measured = {q: stats.moments(record["values"][q], "unseen")[1] for q in QUANTITIES}
+                measured = {q: stats.moments(record["values"][q], "unseen")[1] for q in tables}
                 miss = lvf_miss(slew_axis, load_axis, tables, measured, record["slew"], record["load"], bounds)
                 if miss:
                     # One axis a round, the slew axis first and then in turn, so that a point
@@ -41,28 +44,32 @@ def run(context, name):
                     order = ("slew", "load") if tries.get(key, 0) % 2 == 0 else ("load", "slew")
                     axis = next((item for item in order if len(axes[arc.name][item]) < maximum), order[0])
                     tries[key] = tries.get(key, 0) + 1
-                    entry = grow.setdefault(arc.name, {"slew": set(), "load": set(), "text": ""})
+                    entry = grow.setdefault(groups[arc.name], {"slew": set(), "load": set(), "text": ""})
                     entry[axis].add(miss[axis])
-                    entry["text"] = f"{state.label} {miss['text']}"
+                    entry["text"] = f"{arc.name} {state.label} {miss['text']}"
         if not grow:
             break
         wanted = []
-        for arc in cell.arcs():
-            if arc.name not in grow:
+        for members, entry in grow.items():
+            members = [arc for arc in cell.arcs() if arc.name in members
+                       and arc.name not in nominal["left_out"] and arc.name not in left_out]
+            if not members:
                 continue
-            entry = grow[arc.name]
-            sizes = {axis: len(axes[arc.name][axis]) + len(entry[axis]) for axis in ("slew", "load")}
+            first = members[0].name
+            sizes = {axis: len(axes[first][axis]) + len(entry[axis]) for axis in ("slew", "load")}
             if max(sizes.values()) > maximum:
-                left_out[arc.name] = f"LVF interpolation misses with {maximum} points an axis: {entry['text']}"
+                for arc in members:
+                    left_out[arc.name] = f"LVF interpolation misses with {maximum} points an axis: {entry['text']}"
                 continue
             for axis in ("slew", "load"):
                 for value in sorted(entry[axis]):
-                    axes[arc.name][axis] = grid.insert(axes[arc.name][axis], value)
-            history.append({"round": round_number + 1, "arc": arc.name, "cause": entry["text"],
-                            "slew": sorted(entry["slew"]), "load": sorted(entry["load"])})
-            wanted += [(arc, state, s, c, "grid") for state in arc.states
-                       for s in axes[arc.name]["slew"] for c in axes[arc.name]["load"]
-                       if shared.point_key(arc.name, state.label, s, c) not in records]
+                    axes[first][axis] = grid.insert(axes[first][axis], value)
+            for arc in members:
+                history.append({"round": round_number + 1, "arc": arc.name, "cause": entry["text"],
+                                "slew": sorted(entry["slew"]), "load": sorted(entry["load"])})
+                wanted += [(arc, state, s, c, "grid") for state in arc.states
+                           for s in axes[arc.name]["slew"] for c in axes[arc.name]["load"]
+                           if shared.point_key(arc.name, state.label, s, c) not in records]
         if wanted:
             nominal = ensure_nominal(context, cell, nominal, [item[:4] for item in wanted])
             count, run_seed = context.spec["samples"]["tables"], context.spec["samples"]["tables_seed"]
@@ -90,8 +97,9 @@ def ensure_nominal(context, cell, nominal, wanted):
 
 
 def lvf_miss(slew_axis, load_axis, tables, measured, slew, load, bounds):
-    """The LVF midpoints to add when a measured sigma (ns) misses the interpolated sigma tables, else None."""
-    for quantity in QUANTITIES:
+    """The LVF midpoints to add when a measured sigma (ns) misses the interpolated sigma tables, else None;
+    tables and measured hold the quantities of one state."""
+    for quantity in tables:
         found = measured[quantity] * 1e3
         estimate = lookup(slew_axis, load_axis, tables[quantity], slew, load) * 1e3
         if abs(estimate - found) > max(bounds["sigma_pct"] / 100 * found, bounds["sigma_ps"]):

@@ -1,6 +1,5 @@
-from .. import grid, runs, shared
+from .. import grid, logic, runs, shared
 from ..interpolate import lookup
-from ..shared import QUANTITIES
 
 
 def run(context, name):
@@ -10,7 +9,11 @@ def run(context, name):
     evaluations = maxload["evaluations"]
     slews, loads = context.axes(name)
     arcs = cell.arcs()
-    axes = {arc.name: {"slew": list(slews), "load": list(loads)} for arc in arcs}
+    groups = logic.axis_groups(arcs)
+    # The arcs of a group hold one axes object, so that a point added for one is added for all.
+    axes = {}
+    for arc in arcs:
+        axes[arc.name] = axes.get(groups[arc.name][0]) or {"slew": list(slews), "load": list(loads)}
     results = {}
     left_out = {}
     margins = {}
@@ -63,7 +66,7 @@ def run(context, name):
             if failure:
                 left_out[arc.name] = f"nominal run failed: {failure}"
                 continue
-            for quantity in QUANTITIES:
+            for quantity in arc.quantities(state):
                 table = shared.table(arc, state, quantity, slew_axis, load_axis, results)
                 estimate = lookup(slew_axis, load_axis, table, s, c)
                 error = abs(estimate - direct[quantity] * 1e9) * 1e3
@@ -82,31 +85,34 @@ def run(context, name):
                     if error > entry["worst"]:
                         entry["worst"] = error
                         entry["worst_share"] = 100 * error / (abs(direct[quantity]) * 1e12)
-        grow = {name: entry for name, entry in grow.items() if name not in full}
+        grow = merged_growth({name: entry for name, entry in grow.items() if name not in full}, groups)
         if not grow:
             break
         new_points = []
         measured_axes = {name: {axis: list(values) for axis, values in entry.items()} for name, entry in axes.items()}
-        for arc in arcs:
-            if arc.name not in grow or arc.name in left_out or arc.name in full:
+        for members, entry in grow.items():
+            members = [arc for arc in arcs if arc.name in members and arc.name not in left_out]
+            if not members:
                 continue
-            entry = grow[arc.name]
+            first = members[0].name
             entry = {**entry, **{axis: [max(entry[axis], key=entry[axis].get)] if entry[axis] else []
                                  for axis in ("slew", "load")}}
-            sizes = {axis: len(axes[arc.name][axis]) + len(entry[axis]) for axis in ("slew", "load")}
+            sizes = {axis: len(axes[first][axis]) + len(entry[axis]) for axis in ("slew", "load")}
             if max(sizes.values()) > maximum:
-                # The axes are full. The arc stays while every midpoint is within the whole bound,
+                # The axes are full. An arc stays while every midpoint is within the whole bound,
                 # and its margin short of the half bound is reported; past the bound it is left out.
-                full[arc.name] = sizes
-                if margins[arc.name]["ratio"] > 1:
-                    left_out[arc.name] = (f"bilinear interpolation misses a direct run by "
-                                          f"{entry['worst']:.2f} ps ({entry['worst_share']:.1f} % of it) "
-                                          f"with {maximum} points an axis")
+                for arc in members:
+                    full[arc.name] = sizes
+                    if margins[arc.name]["ratio"] > 1:
+                        left_out[arc.name] = (f"bilinear interpolation misses a direct run by "
+                                              f"{entry['worst']:.2f} ps ({entry['worst_share']:.1f} % of it) "
+                                              f"with {maximum} points an axis")
                 continue
             for axis in ("slew", "load"):
                 for value in sorted(entry[axis]):
-                    axes[arc.name][axis] = grid.insert(axes[arc.name][axis], value)
-            new_points += grid_points(arc)
+                    axes[first][axis] = grid.insert(axes[first][axis], value)
+            for arc in members:
+                new_points += grid_points(arc)
         simulate_points(new_points, f"refined grid {round_number + 1}", measured_axes)
     else:
         raise shared.FlowError(f"{name}: refinement did not settle")
@@ -128,6 +134,20 @@ def run(context, name):
             "full": {arc: sizes for arc, sizes in full.items()}}
     shared.write_json(shared.BUILD / "nominal" / f"{name}.json", data)
     return data
+
+
+def merged_growth(grow, groups):
+    """Growth entries of the arcs joined per axis group: the midpoints of all members with their largest
+    ratio, and the worst miss among them."""
+    merged = {}
+    for name, entry in grow.items():
+        found = merged.setdefault(groups[name], {"slew": {}, "load": {}, "worst": 0.0, "worst_share": 0.0})
+        for axis in ("slew", "load"):
+            for value, ratio in entry[axis].items():
+                found[axis][value] = max(found[axis].get(value, 0.0), ratio)
+        if entry["worst"] > found["worst"]:
+            found.update(worst=entry["worst"], worst_share=entry["worst_share"])
+    return merged
 
 
 def grid_failure(arc, state, slew_axis, load_axis, results):

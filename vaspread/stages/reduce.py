@@ -1,6 +1,5 @@
 from .. import shared, stats
 from ..checks.unseen import nominal_figure, sample_figure
-from ..shared import QUANTITIES
 
 
 def run(context, name):
@@ -26,10 +25,11 @@ def run(context, name):
         states, means, sigmas, unseen = [], {}, {}, []
         try:
             for state in arc.states:
+                quantities = arc.quantities(state)
                 tables = {q: shared.table(arc, state, q, axes["slew"], axes["load"], nominal["results"])
-                          for q in QUANTITIES}
-                mean = {q: [[0.0] * len(loads) for _ in slews] for q in QUANTITIES}
-                sigma = {q: [[0.0] * len(loads) for _ in slews] for q in QUANTITIES}
+                          for q in quantities}
+                mean = {q: [[0.0] * len(loads) for _ in slews] for q in quantities}
+                sigma = {q: [[0.0] * len(loads) for _ in slews] for q in quantities}
                 for i, s in enumerate(slews):
                     for j, c in enumerate(loads):
                         record = records.get(shared.point_key(arc.name, state.label, s, c))
@@ -40,7 +40,7 @@ def run(context, name):
                             failure = record["failures"][0]
                             raise shared.FlowError(f"{where}: sample seed {failure['seed']} failed after "
                                                    f"{failure['attempts']} runs: {failure['cause']}")
-                        for q in QUANTITIES:
+                        for q in quantities:
                             mean[q][i][j], sigma[q][i][j] = stats.moments(record["values"][q], where)
                 found = [record for record in samples["points"] if record["arc"] == arc.name
                          and record["state"] == state.label and record["kind"] == "unseen"]
@@ -48,9 +48,12 @@ def run(context, name):
                     raise shared.FlowError(f"{arc.name} state {state.label}: no samples at an unseen point")
                 for record in found:
                     unseen.append(sample_figure(arc, state, record, axes, tables, slews, loads, sigma, bounds))
-                states.append({"when": state.when, "sdf_cond": state.sdf_cond, "label": state.label,
-                               "nominal": tables, "mean": mean, "sigma": sigma,
-                               "samples": len(samples["points"][0]["seeds"])})
+                entry = {"when": state.when, "sdf_cond": state.sdf_cond, "label": state.label,
+                         "nominal": tables, "mean": mean, "sigma": sigma,
+                         "samples": len(samples["points"][0]["seeds"])}
+                if arc.three_state:
+                    entry.update(edges=list(arc.output_edges(state)), level=arc.levels[state.label])
+                states.append(entry)
                 means[state.label], sigmas[state.label] = mean, sigma
         except (shared.FlowError, stats.StatisticsError, KeyError) as error:
             left_out[arc.name] = str(error)
@@ -68,16 +71,32 @@ def run(context, name):
         }
         if arc.name in left_out:
             continue
-        arcs.append({"output": arc.output, "related_pin": arc.related_pin, "timing_sense": arc.timing_sense,
-                     "index_1": axes["slew"], "index_2": axes["load"],
-                     "sigma_index_1": slews, "sigma_index_2": loads, "states": states})
+        written = {"output": arc.output, "related_pin": arc.related_pin, "timing_sense": arc.timing_sense,
+                   "index_1": axes["slew"], "index_2": axes["load"],
+                   "sigma_index_1": slews, "sigma_index_2": loads, "states": states}
+        if arc.three_state:
+            written["timing_type"] = arc.timing_type
+        arcs.append(written)
     reduced = {"cell": name, "area": info["area"],
                "pg_pins": dict(cell.pg_pins),
                "inputs": {pin: {key: pins["pins"][pin][key] for key in
                                 ("capacitance", "rise_capacitance", "fall_capacitance")} for pin in cell.inputs},
-               "outputs": {output: {"function": function, "max_capacitance": maxload["max_capacitance"]}
-                           for output, function in cell.outputs.items()},
+               "outputs": {output: outputs_entry(cell, output, pins, maxload) for output in cell.outputs},
                "arcs": arcs}
     shared.write_json(shared.BUILD / "reduced" / f"{name}.json", reduced)
     shared.write_json(shared.BUILD / "figures" / f"{name}.json", figures)
     return reduced, figures
+
+
+def outputs_entry(cell, output, pins, maxload):
+    """Function and maximum load of an output; a three-state output adds its condition and its capacitance
+    with the driver off."""
+    entry = {"function": cell.outputs[output], "max_capacitance": maxload["max_capacitance"]}
+    if output in cell.three_state:
+        if output not in pins["pins"]:
+            raise shared.FlowError(f"{cell.name} {output}: the capacitance stage measured no capacitance with the "
+                                   f"driver off")
+        entry["three_state"] = cell.three_state[output]
+        entry.update({key: pins["pins"][output][key] for key in ("capacitance", "rise_capacitance",
+                                                                 "fall_capacitance")})
+    return entry

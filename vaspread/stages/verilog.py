@@ -1,9 +1,21 @@
 from .. import logic, sdf, shared
 
 
+def left_out(name):
+    """Why a cell gets no model, or None: a model without the path of an arc that the Liberty leaves out
+    would switch that path in no time."""
+    arcs = shared.result("figures", name, "reduce")["left_out"]
+    return f"arcs left out of the Liberty: {', '.join(sorted(arcs))}" if arcs else None
+
+
 def run(context, name):
-    """build/verilog/CELL.v: the catalog's function and each path's min:typ:max at the design point."""
+    """build/verilog/CELL.v: the catalog's function and each path's min:typ:max at the design point, or None
+    and no file when the cell is left out."""
     cell = context.cell(name)
+    path = shared.BUILD / "verilog" / f"{name}.v"
+    if left_out(name):
+        path.unlink(missing_ok=True)
+        return None
     reduced = shared.result("reduced", name, "reduce")
     nominal = shared.result("nominal", name)
     written = {pin: data["function"] for pin, data in reduced["outputs"].items()}
@@ -16,7 +28,6 @@ def run(context, name):
         text = sdf.model(reduced, sdf.design_point(nominal), cell.outputs, cell.three_state)
     except (sdf.SdfError, logic.LogicError) as error:
         raise shared.FlowError(f"{name}: {error}") from error
-    path = shared.BUILD / "verilog" / f"{name}.v"
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_suffix(".part")
     temporary.write_text(text)

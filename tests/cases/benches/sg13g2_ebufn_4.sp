@@ -18,7 +18,8 @@ vrail rail 0 0
 s1 z rail ctl 0 opener
 .model opener sw vt=0.5 vh=0.01 ron=10k roff=1e15
 * Disable runs: the output held by a source 0.12 V short of its driven rail, whose current is the driver's;
-* the delay runs to its last crossing of 10 % of the held current, the transition from 80 % to 20 %.
+* the delay runs to its first crossing of 10 % of the held current after TE_B starts, the transition
+* from 80 % to 20 %.
 vhold hold 0 0
 rh z hold 1e15
 
@@ -77,8 +78,8 @@ let limit = 0.1*held
 let upper = 0.8*held
 let lower = 0.2*held
 echo "@@ BEGIN TE_B_Z_disable.0/rise cell_rise rise_transition"
-meas tran cell_rise trig v(te_b) val=0.6 rise=1 targ i(vhold) val=$&limit cross=LAST
-meas tran rise_transition trig i(vhold) val=$&upper cross=LAST targ i(vhold) val=$&lower cross=LAST
+meas tran cell_rise trig v(te_b) val=0.6 rise=1 targ i(vhold) val=$&limit td=100p cross=1
+meas tran rise_transition trig i(vhold) val=$&upper td=100p cross=1 targ i(vhold) val=$&lower td=100p cross=1
 echo "@@ END TE_B_Z_disable.0/rise"
 destroy all
 
@@ -91,8 +92,8 @@ let limit = 0.1*held
 let upper = 0.8*held
 let lower = 0.2*held
 echo "@@ BEGIN TE_B_Z_disable.1/rise cell_fall fall_transition"
-meas tran cell_fall trig v(te_b) val=0.6 rise=1 targ i(vhold) val=$&limit cross=LAST
-meas tran fall_transition trig i(vhold) val=$&upper cross=LAST targ i(vhold) val=$&lower cross=LAST
+meas tran cell_fall trig v(te_b) val=0.6 rise=1 targ i(vhold) val=$&limit td=100p cross=1
+meas tran fall_transition trig i(vhold) val=$&upper td=100p cross=1 targ i(vhold) val=$&lower td=100p cross=1
 echo "@@ END TE_B_Z_disable.1/rise"
 destroy all
 .endc

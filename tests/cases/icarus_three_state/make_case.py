@@ -54,7 +54,7 @@ def three_state_state(kind, level):
     # Liberty's rise is z to 1 and 0 to z, its fall z to 0 and 1 to z
     edge = "rise" if (kind == "enable") == bool(level) else "fall"
     quantity = f"cell_{edge}"
-    transitions = {f"{edge}_transition": 0.001 * level} if kind == "enable" else {}
+    transitions = {f"{edge}_transition": 0.001 * level if kind == "enable" else 0.004 + 0.001 * level}
     return state(str(level), "A" if level else "!A", {quantity: BASES[kind][quantity]}, transitions,
                  {"edges": [edge], "level": level})
 
@@ -64,7 +64,8 @@ def main():
         "generated_by": GENERATED, "cell": "case_ebufn_1", "area": 12.0,
         "inputs": {"A": {"capacitance": 0.002, "fall_capacitance": 0.002, "rise_capacitance": 0.002},
                    "TE_B": {"capacitance": 0.0031, "fall_capacitance": 0.0031, "rise_capacitance": 0.0031}},
-        "outputs": {"Z": {"function": "A", "three_state": "TE_B", "max_capacitance": 0.4}},
+        "outputs": {"Z": {"function": "A", "three_state": "TE_B", "max_capacitance": 0.4, "capacitance": 0.0034,
+                          "rise_capacitance": 0.0032, "fall_capacitance": 0.0036}},
         "pg_pins": {"VDD": "primary_power", "VSS": "primary_ground"},
         "arcs": [arc("A", "positive_unate", [state("0", "!TE_B", BASES["A"],
                                                    {"rise_transition": 0.0, "fall_transition": 0.002}, {})]),

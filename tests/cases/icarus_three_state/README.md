@@ -108,11 +108,14 @@ test_verilog.py use it too. No number here comes from a simulation or from the k
 | case/reduced/case_ebufn_1.json | make_case.py, made-up numbers | a reduced result: Z = A, three_state TE_B, arcs A_Z_pos (state TE_B low), TE_B_Z_enable and TE_B_Z_disable (states A low and A high, one edge each) |
 | case/nominal/case_ebufn_1.json | make_case.py | `sigma_axes`, the 5-point LVF axes, and `generated_by`; the design point is their index 2 (0.2 ns, 0.02 pF) |
 | case/design.v | written as text | top three_state_design: u0 drives port z and the data input of u1, each with its own enable |
+| make_liberty.py | written as text | the generator of case/case.lib, through our Liberty writer |
+| case/case.lib | make_liberty.py, from case/reduced | library vaspread_case_three_state with case_ebufn_1, for OpenSTA |
 
 - Nominal delay of each table: base + 0.12 s + 1.6 c + 0.5 s c + 0.02 sqrt(s), in ns for slew s in
   ns and load c in pF. The bases are 30 and 34 ps (A to Z rise and fall), 37 and 40 ps (enable,
   z to 1 and z to 0) and 75 and 78 ps (disable, 0 to z and 1 to z). Sample mean 1.01 times nominal,
-  sigma 4% of nominal plus 0.5 ps.
+  sigma 4% of nominal plus 0.5 ps. Transitions are 0.02 + 0.25 s + 1.5 c ns plus a few ps that
+  differ between states. Z has 3.4 fF with its driver off (3.2 fF rise, 3.6 fF fall).
 - At the design point the six triples of the TE_B path are distinct, and their 18 values lie 3 ps
   or more apart:
 
@@ -125,9 +128,12 @@ test_verilog.py use it too. No number here comes from a simulation or from the k
   | 1z | disable, state A high (fall) | 0.128:0.145:0.165 |
   | z0 | enable, state A low (fall) | 0.094:0.107:0.122 |
 
-- The case has no Liberty, so it has no instance SDF and OpenSTA reads neither file.
-- Remake the JSON files with `python tests/cases/icarus_three_state/make_case.py` when the reduced
-  format changes.
+- OpenSTA reads case.lib, the netlist and both SDF files (the design-point one and the instance
+  one at each instance's slew and load). Every entry's min and max must equal the delay OpenSTA
+  annotates from it, except 01 and 10 of the TE_B path. OpenSTA 3.1 has no TE_B to Z arc between
+  driven levels, so it reads neither; the gate notes them and the Icarus gate applies them.
+- Remake the JSON files with `python tests/cases/icarus_three_state/make_case.py` and then case.lib
+  with `python tests/cases/icarus_three_state/make_liberty.py` when the reduced format changes.
 
 ### Formats
 
