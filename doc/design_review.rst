@@ -143,8 +143,14 @@ and names its row in ``signoff/pending``, or says that it has none.
        and high, against ``tests/cases/benches/sg13g2_ebufn_4.sp``) and
        ``test_the_disable_criterion_on_the_wrong_rail_fails``; ``tests/test_tristate.py``
        ``test_an_enable_run_that_starts_enabled_fails`` and
-       ``test_a_disable_run_whose_criterion_never_triggers_fails``. The sampled tables of the
-       three-state arcs are not built yet (``brief:three_state``).
+       ``test_a_disable_run_whose_criterion_never_triggers_fails``. Sampled, under eight draws:
+       ``tests/test_benches.py`` ``test_every_draw_agrees_with_the_hand_written_deck_under_its_seed``
+       and ``test_three_state_sigma_agrees_with_the_hand_written_deck``. Through the flow: the run
+       of xnor2_1 and ebufn_4 (method note, Run of xnor2_1 and ebufn_4) refined both three-state
+       arcs' nominal grids and left them out of the Liberty on interpolation misses
+       (``brief:sg13g2_ebufn_4/TE_B_Z_enable``, ``brief:sg13g2_ebufn_4/TE_B_Z_disable``). In a
+       scratch run with 13 points an axis their samples went through the LVF, reduce and write
+       stages, and the disable arc was written.
 
    * - R9
      - ABC refuses nand4_1 and a221oi_1 alone, and aborts with inv_1 and nand2_1 added. It maps
@@ -304,8 +310,10 @@ and names its row in ``signoff/pending``, or says that it has none.
        hand-made xnor-like case of ``tests/cases/sdf/`` through ``vaspread.checks.sdf case`` and
        the Icarus gate in ``make gates``. On the real sg13g2_xnor2_1 only its benches run so far:
        ``tests/test_benches.py`` compares each sense of A and B at the design point with a
-       hand-written deck, and a swapped sense fails (``test_a_swapped_sense_fails``). Its SDF and
-       model wait for its tables (``brief:cell:sg13g2_xnor2_1``).
+       hand-written deck, and a swapped sense fails (``test_a_swapped_sense_fails``). In the run of
+       xnor2_1 and ebufn_4 (method note, Run of xnor2_1 and ebufn_4) its model was written with
+       edge paths from its own tables, and signoff's liberty check read it against the Liberty. An
+       SDF of a design with xnor2_1 is not written yet (``brief:release_views``).
 
    * - R21
      - Points added in later decks of the same seed parse sample k again, and adding them to the

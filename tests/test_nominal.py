@@ -48,7 +48,12 @@ def test_a_curved_slew_axis_gains_points_and_stays(context, monkeypatch):
 def test_an_axis_that_cannot_reach_the_bound_in_nine_points_leaves_the_arc_out(context, monkeypatch):
     data = nominal_with(context, monkeypatch, 40.0)
     assert set(data["left_out"]) == {"A_Y_neg", "B_Y_neg"}
-    assert all("misses a direct run" in cause for cause in data["left_out"].values())
+    for arc, cause in data["left_out"].items():
+        margin = data["margins"][arc]
+        assert margin["ratio"] > 1
+        assert cause.startswith(f"bilinear interpolation misses a direct run by {margin['error_ps']:.2f} ps against "
+                                f"{margin['error_ps'] / margin['ratio']:.2f} ps ({margin['quantity']}, state "
+                                f"{margin['state']}, ")
 
 
 def test_a_full_axis_within_the_whole_bound_keeps_the_arc(context, monkeypatch):

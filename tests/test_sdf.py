@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from vaspread import interpolate, sdf, spec
-from vaspread.checks import sdf as gate
+from vaspread.checks import annotated, sdf as gate
 from vaspread.triples import triple
 
 CASE = Path(__file__).resolve().parent / "cases" / "sdf"
@@ -339,7 +339,7 @@ def test_three_state_gate_fails_without_its_liberty(tmp_path):
 
 def annotated_inputs(three_state_run, name="three_state_design.instance.sdf"):
     folder = three_state_run["folder"] / "opensta"
-    arcs = gate.read_annotated((folder / "sta" / f"annotated.{name}.txt").read_text())
+    arcs = annotated.read_annotated((folder / "sta" / f"annotated.{name}.txt").read_text())
     _, iopaths = gate.read_sdf((folder / name).read_text())
     # Without the entries OpenSTA cannot read, so that each test sees its own failure only.
     for row in iopaths:
@@ -351,7 +351,7 @@ def annotated_inputs(three_state_run, name="three_state_design.instance.sdf"):
 def test_annotated_delays_pass_without_the_unread_entries(three_state_run):
     iopaths, arcs = annotated_inputs(three_state_run)
     assert len(arcs) == 24
-    assert gate.compare_annotated(iopaths, arcs, []) == {"compared": 24, "failures": [], "notes": []}
+    assert annotated.compare_annotated(iopaths, arcs, []) == {"compared": 24, "failures": [], "notes": []}
 
 
 def test_a_driven_entry_opensta_has_an_arc_for_is_compared(three_state_run):
@@ -360,17 +360,17 @@ def test_a_driven_entry_opensta_has_an_arc_for_is_compared(three_state_run):
     row["01"] = {"min": 0.5, "typ": 0.6, "max": 0.7}
     extra = [{**arc, "output_edge": "rise", "annotated": 0.7 if arc["min_max"] == "max" else 0.5}
              for arc in arcs if (arc["instance"], arc["input"], arc["output_edge"]) == ("u1", "TE_B", "z1")]
-    result = gate.compare_annotated(iopaths, arcs + extra, [])
+    result = annotated.compare_annotated(iopaths, arcs + extra, [])
     assert (result["compared"], result["failures"], result["notes"]) == (26, [], [])
     extra[0]["annotated"] += 0.01
-    assert len(gate.compare_annotated(iopaths, arcs + extra, [])["failures"]) == 1
+    assert len(annotated.compare_annotated(iopaths, arcs + extra, [])["failures"]) == 1
 
 
 def test_a_missing_entry_of_a_two_entry_path_still_fails(three_state_run):
     iopaths, arcs = annotated_inputs(three_state_run)
     arcs = [arc for arc in arcs if not (arc["instance"] == "u1" and arc["input"] == "A"
                                         and arc["output_edge"] == "rise")]
-    result = gate.compare_annotated(iopaths, arcs, [])
+    result = annotated.compare_annotated(iopaths, arcs, [])
     assert result["notes"] == []
     assert [failure.split(":")[0] for failure in result["failures"]] == ["u1 A -> Z rise"]
 
@@ -384,7 +384,7 @@ def test_an_annotated_delay_off_by_its_limit(three_state_run, entry, min_max, sh
                ("u1", row["input"], entry, min_max))
     written = row[entry][min_max]
     arc["annotated"] = written + share * (1e-9 + written * 2.0 ** -22)
-    result = gate.compare_annotated(iopaths, arcs, [])
+    result = annotated.compare_annotated(iopaths, arcs, [])
     assert result["compared"] == 24
     assert len(result["failures"]) == fails
     if fails:
@@ -395,14 +395,14 @@ def test_an_arc_left_unannotated_fails(three_state_run):
     iopaths, arcs = annotated_inputs(three_state_run)
     arc = next(arc for arc in arcs if arc["output_edge"] == "z1" and arc["min_max"] == "min")
     arc["annotated"] = None
-    result = gate.compare_annotated(iopaths, arcs, [])
+    result = annotated.compare_annotated(iopaths, arcs, [])
     assert result["failures"] == [f"{arc['instance']} TE_B -> Z z1: OpenSTA arc TE_B v -> Z Z1 (min) is not annotated"]
 
 
 def test_an_arc_no_entry_stands_for_fails(three_state_run):
     iopaths, arcs = annotated_inputs(three_state_run)
     iopaths = [row for row in iopaths if not (row["instance"] == "u0" and row["input"] == "A")]
-    result = gate.compare_annotated(iopaths, arcs, [])
+    result = annotated.compare_annotated(iopaths, arcs, [])
     assert len(result["failures"]) == 4
     assert all(failure.startswith("u0 A ") and "no written entry stands for it" in failure
                for failure in result["failures"])
@@ -410,8 +410,8 @@ def test_an_arc_no_entry_stands_for_fails(three_state_run):
 
 def test_a_warning_and_an_empty_report_fail(three_state_run):
     iopaths, arcs = annotated_inputs(three_state_run)
-    assert gate.compare_annotated(iopaths, arcs, ["Warning: x"])["failures"] == ["OpenSTA Warning: x"]
-    failures = gate.compare_annotated(iopaths, [], [])["failures"]
+    assert annotated.compare_annotated(iopaths, arcs, ["Warning: x"])["failures"] == ["OpenSTA Warning: x"]
+    failures = annotated.compare_annotated(iopaths, [], [])["failures"]
     assert failures[-1] == "OpenSTA reports no arc" and len(failures) == 1 + 2 * 6
 
 
@@ -423,7 +423,7 @@ def test_a_garbled_annotated_report_fails(three_state_run, old, new):
     text = (three_state_run["folder"] / "opensta" / "sta" / "annotated.three_state_design.sdf.txt").read_text()
     assert old in text
     with pytest.raises(sdf.SdfError):
-        gate.read_annotated(text.replace(old, new, 1))
+        annotated.read_annotated(text.replace(old, new, 1))
 
 
 def test_three_state_entries_off_the_grid_come_from_their_own_state():

@@ -49,13 +49,14 @@ def test_three_state_arcs_and_unate_arcs_stand_alone():
 
 
 @pytest.mark.parametrize("order", [("A_Y_pos", "A_Y_neg"), ("A_Y_neg", "A_Y_pos")])
-def test_growth_of_a_group_keeps_the_largest_ratio_and_the_worst_miss(order):
-    groups = {"A_Y_pos": ("A_Y_pos", "A_Y_neg"), "A_Y_neg": ("A_Y_pos", "A_Y_neg")}
-    entries = {"A_Y_pos": {"slew": {0.1: 0.7}, "load": {}, "worst": 1.5, "worst_share": 3.0},
-               "A_Y_neg": {"slew": {0.1: 0.9, 0.3: 0.6}, "load": {0.02: 0.8}, "worst": 2.5, "worst_share": 4.0}}
-    merged = nominal.merged_growth({name: entries[name] for name in order}, groups)
-    assert merged == {("A_Y_pos", "A_Y_neg"): {"slew": {0.1: 0.9, 0.3: 0.6}, "load": {0.02: 0.8},
-                                               "worst": 2.5, "worst_share": 4.0}}
+def test_growth_of_a_group_keeps_the_largest_ratio_of_each_midpoint(order):
+    groups = {"A_Y_pos": ("A_Y_pos", "A_Y_neg"), "A_Y_neg": ("A_Y_pos", "A_Y_neg"), "B_Y_pos": ("B_Y_pos",)}
+    entries = {"A_Y_pos": {"slew": {0.1: 0.7}, "load": {0.02: 0.95}},
+               "A_Y_neg": {"slew": {0.1: 0.9, 0.3: 0.6}, "load": {0.02: 0.8}},
+               "B_Y_pos": {"slew": {}, "load": {0.05: 0.6}}}
+    merged = nominal.merged_growth({name: entries[name] for name in (*order, "B_Y_pos")}, groups)
+    assert merged == {("A_Y_pos", "A_Y_neg"): {"slew": {0.1: 0.9, 0.3: 0.6}, "load": {0.02: 0.95}},
+                      ("B_Y_pos",): {"slew": {}, "load": {0.05: 0.6}}}
 
 
 # DECKS OF BOTH TEMPLATES

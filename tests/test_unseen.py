@@ -4,10 +4,12 @@ from pathlib import Path
 
 import pytest
 
-from vaspread import kit, liberty, logic
+from vaspread import kit, liberty, logic, spec as specification
 from vaspread.checks import unseen
 from vaspread.checks.unseen import UnseenError
+from vaspread.grid import thirds, unseen_intervals
 from vaspread.interpolate import lookup
+from vaspread.shared import point_key
 
 CASES = Path(__file__).resolve().parent / "cases" / "core" / "unseen"
 CELL = "sg13g2_nand2_1"
@@ -179,3 +181,39 @@ def test_sample_sigma_against_the_written_sigma(case, spread, misses):
     assert bool(failures) == misses
     if misses:
         assert failures[0].startswith(f"{CELL} B_Y_neg sample sigma at 0.12 ns, 0.012 pF cell_fall:")
+
+
+# THREE-STATE GROUPS
+
+def three_state_inputs(values):
+    arc = next(item for item in logic.cell("sg13g2_ebufn_4").arcs() if item.timing_type == "three_state_enable")
+    group = {"nominal": {q: {"index_1": SLEWS, "index_2": LOADS, "values": values[q]} for q in NOMINAL},
+             "late": {q: {"index_1": SLEWS, "index_2": LOADS, "values": SIGMA} for q in NOMINAL}}
+    slew_thirds, load_thirds = thirds(SLEWS), thirds(LOADS)
+    results = {}
+    for i, j in unseen_intervals(len(slew_thirds), len(load_thirds)):
+        s, c = slew_thirds[i], load_thirds[j]
+        for state in arc.states:
+            results[point_key(arc.name, state.label, s, c)] = {
+                q: lookup(SLEWS, LOADS, NOMINAL[q], s, c) * 1e-9 for q in arc.quantities(state)}
+    nominal = {"axes": {arc.name: {"slew": SLEWS, "load": LOADS}}, "results": results}
+    sigma = lookup(SLEWS, LOADS, SIGMA, 0.12, 0.012)
+    samples = [{"arc": arc.name, "state": "1", "kind": "unseen", "slew": 0.12, "load": 0.012, "failures": [],
+                "values": {q: [lookup(SLEWS, LOADS, NOMINAL[q], 0.12, 0.012) + k * sigma for k in (-1, 0, 1)]
+                           for q in ("cell_rise", "rise_transition")}}]
+    return arc, group, nominal, samples
+
+
+def test_a_three_state_group_is_judged_by_the_state_of_each_table():
+    arc, group, nominal, samples = three_state_inputs(NOMINAL)
+    rows = unseen.check_group(specification.load(), group, "sg13g2_ebufn_4", arc, arc.states, nominal, samples)
+    assert {row["quantity"] for row in rows if row["kind"] == "nominal"} == set(NOMINAL)
+    assert {row["quantity"] for row in rows if row["kind"] != "nominal"} == {"cell_rise", "rise_transition"}
+    assert max(row["error_ps"] for row in rows) < 1e-6
+
+
+def test_a_three_state_group_with_its_edges_swapped_misses():
+    swapped = {**NOMINAL, "cell_rise": NOMINAL["cell_fall"], "cell_fall": NOMINAL["cell_rise"]}
+    arc, group, nominal, samples = three_state_inputs(swapped)
+    rows = unseen.check_group(specification.load(), group, "sg13g2_ebufn_4", arc, arc.states, nominal, samples)
+    assert {row["quantity"] for row in rows if row["error_ps"] > row["bound_ps"]} == {"cell_rise", "cell_fall"}

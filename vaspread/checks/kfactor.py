@@ -56,9 +56,10 @@ def main(argv=None):
     parser.add_argument("--folder", default=str(shared.BUILD / "kfactor"))
     parser.add_argument("--pending", default=str(shared.ROOT / "signoff" / "pending"))
     parser.add_argument("--figures", default=str(shared.BUILD / "report" / "kfactor.json"))
+    parser.add_argument("--cells", nargs="*", help="cells to judge (default: the CI set of the catalog)")
     arguments = parser.parse_args(argv)
     try:
-        cells = logic.load_catalog()["ci"]
+        cells = arguments.cells or logic.load_catalog()["ci"]
         failures, rows = check(cells, arguments.folder, pending_rows(arguments.pending))
     except (KfactorError, logic.LogicError, OSError, KeyError, ValueError) as error:
         print(f"kfactor: FAIL {error}")

@@ -78,13 +78,9 @@ def run(context, name):
                 if error > bound / 2:
                     # Only the worst midpoint of each axis joins in a round, so that a full axis
                     # has spent its points where interpolation missed most.
-                    entry = grow.setdefault(arc.name, {"slew": {}, "load": {}, "worst": 0.0,
-                                                       "worst_share": 0.0})
+                    entry = grow.setdefault(arc.name, {"slew": {}, "load": {}})
                     axis, value = ("slew", s) if s not in slew_axis else ("load", c)
                     entry[axis][value] = max(entry[axis].get(value, 0.0), error / bound)
-                    if error > entry["worst"]:
-                        entry["worst"] = error
-                        entry["worst_share"] = 100 * error / (abs(direct[quantity]) * 1e12)
         grow = merged_growth({name: entry for name, entry in grow.items() if name not in full}, groups)
         if not grow:
             break
@@ -103,9 +99,13 @@ def run(context, name):
                 # and its margin short of the half bound is reported; past the bound it is left out.
                 for arc in members:
                     full[arc.name] = sizes
-                    if margins[arc.name]["ratio"] > 1:
+                    margin = margins[arc.name]
+                    if margin["ratio"] > 1:
                         left_out[arc.name] = (f"bilinear interpolation misses a direct run by "
-                                              f"{entry['worst']:.2f} ps ({entry['worst_share']:.1f} % of it) "
+                                              f"{margin['error_ps']:.2f} ps against "
+                                              f"{margin['error_ps'] / margin['ratio']:.2f} ps "
+                                              f"({margin['quantity']}, state {margin['state']}, "
+                                              f"{margin['slew']:g} ns, {margin['load']:g} pF) "
                                               f"with {maximum} points an axis")
                 continue
             for axis in ("slew", "load"):
@@ -137,16 +137,14 @@ def run(context, name):
 
 
 def merged_growth(grow, groups):
-    """Growth entries of the arcs joined per axis group: the midpoints of all members with their largest
-    ratio, and the worst miss among them."""
+    """Growth entries of the arcs joined per axis group: the midpoints of all members, each with its largest
+    ratio of error to bound."""
     merged = {}
     for name, entry in grow.items():
-        found = merged.setdefault(groups[name], {"slew": {}, "load": {}, "worst": 0.0, "worst_share": 0.0})
+        found = merged.setdefault(groups[name], {"slew": {}, "load": {}})
         for axis in ("slew", "load"):
             for value, ratio in entry[axis].items():
                 found[axis][value] = max(found[axis].get(value, 0.0), ratio)
-        if entry["worst"] > found["worst"]:
-            found.update(worst=entry["worst"], worst_share=entry["worst_share"])
     return merged
 
 

@@ -101,7 +101,7 @@ and point. The cell's output reaches its load through a 0 V probe source.
 | run | before the edge | edge | delay | transition |
 |---|---|---|---|---|
 | enable | a 1 mS pull holds Z at the rail opposite to A for the operating point and ramps off from 20 to 40 ps; TE_B moves at 100 ps | TE_B falls | TE_B at 50 % to Z at 50 % | Z from 20 % to 80 % (80 % to 20 % falling), over the slew derate |
-| disable | a source holds Z 10 % of the supply short of A's rail through 1 mOhm, so the driver delivers a steady current | TE_B rises | TE_B at 50 % to the last time the probe current falls through 10 % of its held value | the probe current from 80 % to 20 % of its held value, over the slew derate |
+| disable | a source holds Z 10 % of the supply short of A's rail through 1 mOhm, so the driver delivers a steady current | TE_B rises | TE_B at 50 % to the first time after the edge starts that the probe current falls through 10 % of its held value | the probe current from 80 % to 20 % of its held value (first crossings), over the slew derate |
 
 - An enable run fails when Z is not within 1 % of the opposite rail when TE_B starts to move, so a
   run that starts enabled is refused. signoff's arcs check prepares its enable runs the same way,
@@ -119,6 +119,13 @@ and point. The cell's output reaches its load through a 0 V probe source.
   run. Held near the wrong rail, both disable states move (A low 97.7 ps against 110.8 ps, A high
   26.1 ps against 47.8 ps at 0.216 ns, in a development run on this session's host) and the run
   refuses the level.
+- The disable run times the first crossings after TE_B starts to move, not the last ones. TE_B
+  drives the gate of the upper p-channel device directly, and while it still ramps, its coupling
+  into the node between the stacked devices reaches Z through the device that stays on. With A high
+  at 0.126 ns (development run on this session's host) the current fell through 10 % at 248 ps, rose
+  back to 10 % at 300 ps and fell again when TE_B reached the rail. The last crossing timed that
+  coupling, so the A-high delay jumped from 96.0 ps at 0.126 ns to 42.6 ps at 0.131 ns. With the
+  first crossing it reads 42.9 and 42.6 ps there.
 - signoff's arcs check does not simulate `three_state_disable` (its note: "entry types that are not
   simulated: three_state_disable"), so our criterion has nothing in signoff to agree with. The item
   stands in `signoff/pending` with a `tool:` row, and the comparison with a hand-written deck below
@@ -143,6 +150,31 @@ they read:
 The test holds every edge within 10 % of the average. With the driver left on (TE_B low) the
 measurement fails, because Z no longer follows its source. TE_B itself is measured in the states of
 its three-state arcs (A low and high), since it moves no output level.
+
+## Three-state arcs in the tables
+
+Enable and disable points go through the nominal, sample, LVF and reduce stages like every other
+point, each state measuring the delay and transition of its one edge. `runs.run_points` puts
+combinational points and three-state points in decks of their own templates, the three-state ones a
+deck per output.
+
+- A sampled seed runs one deck per template, each with its first point repeated at the end. Every deck
+  of a seed prints its devices' parameters, and a deck whose draw differs from the seed's first deck
+  fails its points without a retry, because the draw would differ again. Both templates name the same
+  subcircuit in the same place, so they draw alike. `tests/test_three_state_flow.py` runs ebufn_4 under
+  two seeds and checks this in ngspice.
+- Windows. An enable run's window comes from the enable runs around it on the grid, else from the
+  nearest larger point of the state, else from the load search of the output's combinational arcs.
+  A disable run ends three input ramps and 300 ps after the edge at every load, since the held
+  output charges no load. Sample runs of enable stop 1.1 times after the nominal run's last crossing,
+  as combinational ones do.
+- A table of a three-state arc has one state, so its early and late sigma are that state's and its
+  DD is zero. The unseen-point gate compares each table with the one state that measures it, samples
+  included.
+- The two senses of a non-unate pin share their nominal and LVF axes (`logic.axis_groups`). A point
+  that refinement adds for one sense is run for both, so that the `non_unate` group can merge them.
+- A cell with an arc left out of the Liberty gets no Verilog model, because the model would switch
+  that path in no time. The verilog stage says so in a line of its own.
 
 ## Benches in CI
 
@@ -438,6 +470,43 @@ Two other runs measured the time on two cores directly (`taskset -c 0,1`, 2 work
 Monte Carlo tables take most of the run's ngspice time. The machine's speed varied between
 sessions: an earlier run of the first two cells took 113 CPU minutes for decks that took 69 to 73
 minutes in this session, so the two-core figures are measured wall times, not projections.
+
+### Run of xnor2_1 and ebufn_4
+
+The two release cells ran through the whole flow in a development run on this session's host, on a
+clean clone: `python -m vaspread lib --cells sg13g2_xnor2_1 sg13g2_ebufn_4 --jobs 3`, then the
+consistency, unseen-point and k-factor gates on its build and `signoff run signoff/release.toml`. The
+LVF axes are the 5 x 5 ones with their refinement; the pilot of `brief:lvf_pilot` has not landed.
+
+| figure | value |
+|---|---|
+| nominal axes after refinement | xnor2_1 8 x 8 on every arc, both senses of a pin on one pair of axes; ebufn_4 A to Z 8 x 7 |
+| LVF axes | 5 x 5 on every arc written; no LVF refinement was needed |
+| arcs written | xnor2_1 A and B, both senses (four arcs, eight conditional groups and two `non_unate` groups); ebufn_4 A to Z |
+| arcs left out | ebufn_4 `TE_B_Z_enable` (5.09 ps against 3.84 ps, cell_rise, A high, 2.5074 ns, 9.27 fF) and `TE_B_Z_disable` (2.71 ps against 2.15 ps, cell_fall, A high, 0.159 ns, 1 fF), each with 9 points an axis |
+| Verilog models | xnor2_1 only; ebufn_4 has none while its three-state arcs are left out |
+| ordering class | tracking on every arc written |
+| Liberty consistency | 3160 points, none differ |
+| unseen points, nominal | worst 22.6 ps against 43.1 ps (xnor2_1 B to Y negative, cell_rise at 1.74 ns, 48.5 fF) |
+| unseen points, sample sigma | worst 0.241 ps against 0.500 ps (xnor2_1 B to Y positive, fall_transition at 1.33 ns, 8.64 fF) |
+| k-factor fits, 20 | worst 1.22 ps against 9.10 ps (xnor2_1 B to Y negative, fall) |
+| signoff | lock, liberty (xnor2_1 with its model), reference, logic and arcs (60 items) pass; SIGNOFF PASS, with the note that the library leaves out ebufn_4's TE_B arcs |
+| ngspice CPU | 21.9 minutes, of which the table samples took 17.5 |
+
+- The enable delay with A high goes negative at slow TE_B edges. TE_B drives the gate of the upper
+  p-channel device of the output stack directly, so the device conducts while TE_B is still above
+  its 50 % level and Z passes 50 % first. At 1 fF it reads +61 ps at 0.29 ns, -8 ps at 1.17 ns and
+  -226 ps at 2.51 ns. The kit's own table holds 0.0748 ns in every row from 0.33 ns on at its
+  smallest load, so it does not follow this.
+- In a scratch run of the same build with 13 points an axis (over the specification's 9, not
+  committed), the disable arc passed every gate and signoff's arcs check, and the enable arc passed
+  the nominal refinement (0.79 of the bound on 13 x 13 axes) but missed at its unseen point, sample
+  mean 3.13 ps against 2.00 ps (A high, 2.066 ns, 11.0 fF).
+- Under the same draws, ebufn_4's sampled delays and transitions agree with the hand-written deck
+  (`tests/test_benches.py`, eight seeds of run seed 1 at 0.216 ns and 35.25 fF). In a development
+  run the largest difference of one draw was 0.217 ps and the sigmas of the 12 values agreed within
+  0.974 to 1.030 of the hand-written deck's (enable A high rise transition and disable A low rise
+  transition at the ends).
 
 ### Time limit and the reference deck
 
