@@ -474,8 +474,10 @@ minutes in this session, so the two-core figures are measured wall times, not pr
 ### Run of xnor2_1 and ebufn_4
 
 The two release cells ran through the whole flow in a development run on this session's host, on a
-clean clone: `python -m vaspread lib --cells sg13g2_xnor2_1 sg13g2_ebufn_4 --jobs 3`, then the
-consistency, unseen-point and k-factor gates on its build and `signoff run signoff/release.toml`. The
+clean clone of revision 4896164: `python -m vaspread lib --cells sg13g2_xnor2_1 sg13g2_ebufn_4
+--jobs 3`, then the consistency, unseen-point and k-factor gates on its build and `signoff run
+signoff/release.toml`. The same clone at revision 769d074 ran it again from the deck cache, with
+the same figures and the left-out causes as they read now. The
 LVF axes are the 5 x 5 ones with their refinement; the pilot of `brief:lvf_pilot` has not landed.
 
 | figure | value |
