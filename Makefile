@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 LIBRARY := build/lib/vaspread_typ_1p20V_25C.lib
 SIGNOFF_LOG := build/signoff.log
 
-.PHONY: lib test gates report signoff bench fault-seed fault-length fault-write clean
+.PHONY: lib test gates report signoff bench release fault-seed fault-length fault-write clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON_FOR_VENV) -m venv $(VENV)
@@ -57,6 +57,10 @@ signoff:
 	    "SIGNOFF PASS"*) echo "signed off";; \
 	    "SIGNOFF OPEN"*) echo "not signed off: open items stand in signoff/pending";; \
 	    *) echo "signoff failed: $$last"; exit 1;; esac
+
+# The release set at release settings, outside CI: its views go to release/, which CI reads.
+release: $(VENV)/installed
+	$(PYTHON) -m vaspread.release --jobs $(JOBS)
 
 # The frozen reference deck, one run at a time; build/bench.json holds the host's speed factor.
 bench: $(VENV)/installed

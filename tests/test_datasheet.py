@@ -108,3 +108,43 @@ def test_a_missing_kfactor_result_fails_naming_it(fresh_flow):
     with pytest.raises(shared.FlowError, match=f"kfactor/{NAME}.json is missing"):
         datasheet.run(fresh_flow, NAME)
     assert not (shared.BUILD / "datasheet" / f"{NAME}.pdf").exists()
+
+
+# LINES AS OPENSTA READS THE TABLES
+
+def test_fine_loads_hold_every_grid_point_and_split_each_interval_evenly_on_a_log_axis():
+    axis = [0.001, 0.004, 0.1]
+    loads = datasheet.fine_loads(axis, 4)
+    assert len(loads) == 9
+    assert [loads[0], loads[4], loads[8]] == axis
+    assert loads[2] == pytest.approx(0.002, rel=1e-12) and loads[6] == pytest.approx(0.02, rel=1e-12)
+
+
+def test_a_line_between_grid_points_is_the_tables_bilinear_value():
+    # every corner differs; a slew off the grid, a load in the last interval
+    index_1, index_2 = [0.1, 0.3, 0.9], [0.001, 0.01, 0.1]
+    table = [[0.010, 0.020, 0.070], [0.015, 0.028, 0.090], [0.030, 0.050, 0.150]]
+    slew, load = 0.6, 0.055
+    value, = datasheet.curve(index_1, index_2, table, slew, [load])
+    rows = [0.028 + (0.050 - 0.028) * 0.5, 0.090 + (0.150 - 0.090) * 0.5]
+    assert value == pytest.approx(rows[0] + (rows[1] - rows[0]) * 0.5, rel=1e-6)
+    # on a log load axis the line bends between points: halfway in log is not halfway in value
+    middle, = datasheet.curve(index_1, index_2, table, 0.3, [0.01 * 10 ** 0.5])
+    assert middle == pytest.approx(0.028 + (0.090 - 0.028) * (0.01 * 10 ** 0.5 - 0.01) / 0.09, rel=1e-6)
+    assert middle != pytest.approx(0.5 * (0.028 + 0.090), rel=1e-3)
+
+
+def test_the_band_tables_take_each_point_from_its_early_and_late_state():
+    arc = {"related_pin": "B1", "output": "Y", "timing_sense": "negative_unate",
+           "states": [made_up_state("00", "!A1&!A2", 0.0, 0.001), made_up_state("01", "!A1&A2", 0.012, 0.0015)],
+           "index_1": SLEWS, "index_2": LOADS, "sigma_index_1": SLEWS, "sigma_index_2": LOADS}
+    tables = datasheet.band_tables(arc, "cell_rise")
+    early, late = arc["states"]
+    for i in (0, 4):
+        for j in (0, 3):
+            assert tables["early_mean"][i][j] == early["mean"]["cell_rise"][i][j]
+            assert tables["late_mean"][i][j] == late["mean"]["cell_rise"][i][j]
+            assert tables["low"][i][j] == pytest.approx(early["mean"]["cell_rise"][i][j]
+                                                        - 3 * tables["early_sigma"][i][j], abs=1e-15)
+            assert tables["high"][i][j] == pytest.approx(late["mean"]["cell_rise"][i][j]
+                                                         + 3 * tables["late_sigma"][i][j], abs=1e-15)

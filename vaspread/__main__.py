@@ -15,7 +15,10 @@ STAGES = {"prepare": prepare, "maxload": maxload, "nominal": nominal, "capacitan
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="vaspread")
     parser.add_argument("stage", choices=list(STAGES) + ["lib"], help="one stage, or lib for all of them in order")
-    parser.add_argument("--cells", nargs="*", help="cells to run (default: the CI set of the catalog)")
+    parser.add_argument("--cells", nargs="*", help="cells to run (default: the CI or release set of the catalog)")
+    parser.add_argument("--release", action="store_true",
+                        help="release settings: the release's table samples and the independent run at every "
+                             "arc and state")
     parser.add_argument("--jobs", type=int, default=None, help="worker processes (default: one per core)")
     parser.add_argument("--quiet", action="store_true", help="no progress bar")
     parser.add_argument("--arcs", nargs="*", help="sample: only these arcs, merged into the existing samples")
@@ -24,8 +27,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     stages = list(STAGES) if arguments.stage == "lib" else [arguments.stage]
     try:
-        context = shared.Context(workers=arguments.jobs, progress=not arguments.quiet)
-        cells = arguments.cells or context.catalog["ci"]
+        context = shared.Context(workers=arguments.jobs, progress=not arguments.quiet, release=arguments.release)
+        cells = arguments.cells or context.cells
         for stage in stages:
             started = time.monotonic()
             if stage == "prepare":

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import grid, liberty, logic, opensta
-from .checks.dcalc_read import DcalcError, Reader, Report, read_report, unit_scale
+from .checks.dcalc_read import DcalcError, Reader, Report, read_preamble, read_report
 from .interpolate import lookup
 from .spec import ROOT
 from .stats import early_late
@@ -264,12 +264,7 @@ def read_timing(text):
     by instance, from pin, to pin, sense and output edge."""
     reader = Reader(text)
     try:
-        reader.digits = int(reader.expect(r"digits (\d+)", "digits", skip_blank=False).group(1))
-        reader.expect(r"units begin", "units begin")
-        while reader.peek(skip_blank=True) != "units end":
-            quantity, unit = reader.expect(r"(\w+) (\S+)", "unit").groups()
-            reader.units[quantity] = unit_scale(quantity, unit)
-        reader.next("units end", skip_blank=True)
+        read_preamble(reader)
         instances, timing = {}, {}
         while True:
             line = reader.next("an instance, a report or done", skip_blank=True)

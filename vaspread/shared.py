@@ -73,13 +73,27 @@ def edge_extremes(arc, results, slew, load, quantity):
 class Context:
     """Specification, catalog, kit and worker count of one run of the flow."""
 
-    def __init__(self, workers=None, progress=True):
+    def __init__(self, workers=None, progress=True, release=False):
         self.spec = spec.load()
         self.catalog = logic.load_catalog()
         self.kit = Kit(self.catalog["kit"], self.catalog["library"])
         self.workers = workers
         self.progress = progress
+        self.release = release
         self._simulation = None
+
+    @property
+    def table_samples(self):
+        """Samples of the table run: the release's count in a release run, else CI's."""
+        return self.spec["samples"]["release_tables" if self.release else "tables"]
+
+    @property
+    def cells(self):
+        """The cells a run covers when none are named: the catalog's release set or its CI set."""
+        key = "release" if self.release else "ci"
+        if key not in self.catalog:
+            raise FlowError(f"the cell catalog has no {key} list")
+        return list(self.catalog[key])
 
     @property
     def simulation(self):

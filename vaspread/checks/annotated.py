@@ -1,5 +1,5 @@
 from vaspread import sdf
-from vaspread.checks.dcalc_read import DcalcError, Reader, Report, read_report, unit_scale
+from vaspread.checks.dcalc_read import DcalcError, Reader, Report, read_preamble, read_report
 from vaspread.sdf import QUANTITY, SdfError
 
 # OpenSTA's output edge of the 01 and 10 entries. Every other entry is named as OpenSTA names its edge.
@@ -18,14 +18,7 @@ def read_annotated(text):
     reader = Reader(text)
     arcs = []
     try:
-        reader.digits = int(reader.expect(r"digits (\d+)", "digits", skip_blank=False).group(1))
-        reader.expect(r"units begin", "units begin")
-        while reader.peek(skip_blank=True) != "units end":
-            quantity, unit = reader.expect(r"(\w+) (\S+)", "unit").groups()
-            reader.units[quantity] = unit_scale(quantity, unit)
-        reader.next("units end", skip_blank=True)
-        if "time" not in reader.units:
-            raise DcalcError("OpenSTA result gives no time unit")
+        read_preamble(reader, ("time",))
         instances = {}
         while True:
             line = reader.next("an instance, a report or done", skip_blank=True)

@@ -192,8 +192,8 @@ class Reader:
         return value * self.units[quantity]
 
 
-def parse_result(text):
-    reader = Reader(text)
+def read_preamble(reader, needed=("time", "capacitance")):
+    """The digits line and the units block that open every result of our OpenSTA scripts."""
     reader.digits = int(reader.expect(r"digits (\d+)", "digits", skip_blank=False).group(1))
     reader.expect(r"units begin", "units begin")
     while reader.peek(skip_blank=True) != "units end":
@@ -206,9 +206,14 @@ def parse_result(text):
         except DcalcError as error:
             reader.fail(str(error))
     reader.next("units end", skip_blank=True)
-    for quantity in ("time", "capacitance"):
+    for quantity in needed:
         if quantity not in reader.units:
             raise DcalcError(f"OpenSTA result gives no {quantity} unit")
+
+
+def parse_result(text):
+    reader = Reader(text)
+    read_preamble(reader)
 
     cases, reports = set(), []
     mode = case = None

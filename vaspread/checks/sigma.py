@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import spec as specification
+from ..grid import design_index
 from ..spec import ROOT
 from .consistency import ConsistencyError, read_liberty
 
@@ -109,14 +110,41 @@ def table_value(table, slew, load, where):
     return table["values"][i][j]
 
 
-def check(liberty_path, samples_folder, nominal_folder, points_path=POINTS, hand=None, settings=None):
-    """Failures and rows of figures. hand(cell, arc, state, edge, slew, load, delay_ps) gives the hand estimate in ps."""
+def release_points(points, cells, catalog_cell, middle):
+    """The fixed points of the written cells, and the design point (slew and load index middle) of every
+    arc and state they hold."""
+    found = [entry for entry in points if entry["cell"] in cells]
+    listed = {(entry["cell"], entry["arc"], entry["state"], entry["slew_index"], entry["load_index"])
+              for entry in found}
+    for name in sorted(cells):
+        for arc in catalog_cell(name).arcs():
+            if arc.name not in cells[name]:
+                continue
+            for state in arc.states:
+                if (name, arc.name, state.label, *middle) not in listed:
+                    found.append({"cell": name, "arc": arc.name, "state": state.label, "slew_index": middle[0],
+                                  "load_index": middle[1], "role": "state"})
+    return found
+
+
+def check(liberty_path, samples_folder, nominal_folder, points_path=POINTS, hand=None, settings=None,
+          release=False):
+    """Failures and rows of figures. hand(cell, arc, state, edge, slew, load, delay_ps) gives the hand estimate in ps.
+
+    A release library is judged at the fixed points of its cells and at the design point of every arc and
+    state it holds, which the release run's independent samples cover; the counts of the CI lists do not
+    apply to it."""
     spec = specification.load()
     settings = settings or read_settings()
     bounds = spec["bounds"]
     cells = read_liberty(liberty_path)
     points = read_points(points_path)
-    counted(points, spec, settings)
+    if release:
+        from ..logic import cell as catalog_cell
+        middle = tuple(design_index(spec["grid"][f"{axis}_points"]) for axis in ("slew", "load"))
+        points = release_points(points, cells, catalog_cell, middle)
+    else:
+        counted(points, spec, settings)
     failures, rows = [], []
     cache = {}
     for entry in points:
@@ -135,7 +163,8 @@ def check(liberty_path, samples_folder, nominal_folder, points_path=POINTS, hand
         independent_record = cache[(cell, "independent")].get((arc, state, slew, load))
         groups = cells[cell][arc]
         state_group = groups[0] if len(groups) == 1 else group_of(groups, when_of(table_record, nominal, arc, state))
-        for quantity in QUANTITIES:
+        measured = QUANTITIES if table_record is None else [q for q in QUANTITIES if q in table_record["values"]]
+        for quantity in measured:
             label = f"{where} {quantity}"
             table_values = sample_sigma(table_record, quantity, f"{label} (tables)")
             independent_values = sample_sigma(independent_record, quantity, f"{label} (independent)")
@@ -150,9 +179,12 @@ def check(liberty_path, samples_folder, nominal_folder, points_path=POINTS, hand
                 failures.append(f"{label}: the state's early and late sigma differ")
             floor_ps = None
             edge = "rise" if quantity == "cell_rise" else "fall" if quantity == "cell_fall" else None
+            estimate = None
             if edge and hand is not None:
-                delay_ps = float(table_values.mean()) * 1e3
-                floor_ps = FLOOR_SHARE * hand(cell, arc, state, edge, slew, load, delay_ps)
+                estimate = hand(cell, arc, state, edge, slew, load, float(table_values.mean()) * 1e3)
+            # The hand estimate models a switching stack, not a driver that a three-state pin turns on or off.
+            if estimate is not None:
+                floor_ps = FLOOR_SHARE * estimate
                 for run, sigma_ps in (("tables", table_ps), ("independent", independent_ps)):
                     if sigma_ps < floor_ps:
                         failures.append(f"{label}: the {run} sigma {sigma_ps:.3f} ps is under a quarter of "
@@ -235,6 +267,8 @@ def hand_estimator():
             memo[cell] = (context.cell(cell), mismatch.device_sigmas(context.netlist(cell), parameters))
         catalog, sigmas = memo[cell]
         arc = next(item for item in catalog.arcs() if item.name == arc_name)
+        if arc.three_state:
+            return None
         return mismatch.hand_estimate(sigmas, arc, edge, delay_ps, slew * 1e3, thresholds)
 
     return estimate
@@ -247,10 +281,12 @@ def main(argv=None):
     parser.add_argument("--nominal", default="build/nominal")
     parser.add_argument("--points", default=str(POINTS))
     parser.add_argument("--figures", default="build/report/sigma.json")
+    parser.add_argument("--release", action="store_true",
+                        help="a release library: every arc and state at its design point besides the fixed points")
     arguments = parser.parse_args(argv)
     try:
         failures, rows = check(arguments.liberty, arguments.samples, arguments.nominal, arguments.points,
-                               hand_estimator())
+                               hand_estimator(), release=arguments.release)
     except (SigmaError, ConsistencyError, OSError, KeyError, ValueError, StopIteration) as error:
         print(f"sigma: {error!r}")
         return 1

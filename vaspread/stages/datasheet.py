@@ -5,6 +5,7 @@ from matplotlib.backends.backend_pdf import PdfPages
 from matplotlib.figure import Figure
 
 from .. import grid, liberty, shared
+from ..interpolate import lookup
 from ..stats import early_late
 from ..triples import TripleError, edge_states, index_of, triple
 
@@ -14,6 +15,7 @@ EDGES = {"rise": "cell_rise", "fall": "cell_fall"}
 ROLES = {"fast": "Df", "slow": "Ds"}
 COEFFICIENTS = ("D", "A", "B", "X", "Y")
 COLOURS = ("tab:blue", "tab:green", "tab:red")
+FINE = 24                            # plotted loads in each interval of a load axis
 
 
 # RUN IDENTITY
@@ -93,18 +95,37 @@ def largest_delta(ordering, edge):
     return max(points, key=lambda point: point["DD"])
 
 
-def band(arc, table, i):
-    """Early-state mean less three early sigma and late-state mean plus three late sigma over the loads at slew i."""
+def band_tables(arc, table):
+    """Tables on the LVF axes of the early-state mean less three early sigma, the late-state mean plus three
+    late sigma, both means and both sigmas."""
     states = edge_states(arc, table)
     early_sigma, late_sigma = liberty.default_sigma(states, table)
-    low, high, early_mean, late_mean = [], [], [], []
-    for j in range(len(arc["sigma_index_2"])):
-        early, late = early_late([state["mean"][table][i][j] for state in states])
-        early_mean.append(states[early]["mean"][table][i][j])
-        late_mean.append(states[late]["mean"][table][i][j])
-        low.append(early_mean[-1] - 3 * early_sigma[i][j])
-        high.append(late_mean[-1] + 3 * late_sigma[i][j])
-    return low, high, early_mean, late_mean, early_sigma[i], late_sigma[i]
+    found = {name: [] for name in ("low", "high", "early_mean", "late_mean")}
+    for i in range(len(arc["sigma_index_1"])):
+        rows = {name: [] for name in found}
+        for j in range(len(arc["sigma_index_2"])):
+            early, late = early_late([state["mean"][table][i][j] for state in states])
+            rows["early_mean"].append(states[early]["mean"][table][i][j])
+            rows["late_mean"].append(states[late]["mean"][table][i][j])
+            rows["low"].append(rows["early_mean"][-1] - 3 * early_sigma[i][j])
+            rows["high"].append(rows["late_mean"][-1] + 3 * late_sigma[i][j])
+        for name, row in rows.items():
+            found[name].append(row)
+    return {**found, "early_sigma": early_sigma, "late_sigma": late_sigma}
+
+
+def fine_loads(axis, count=FINE):
+    """Loads evenly spaced on the plot's log axis inside each interval, every grid point among them."""
+    found = [axis[0]]
+    for low, high in zip(axis, axis[1:]):
+        found += [low * (high / low) ** (k / count) for k in range(1, count + 1)]
+    found[-1] = axis[-1]
+    return found
+
+
+def curve(index_1, index_2, table, slew, loads):
+    """A table's own bilinear interpolation at one slew over the loads, the value OpenSTA would use."""
+    return [lookup(index_1, index_2, table, slew, load) for load in loads]
 
 
 def picked_slews(arc, design_slew):
@@ -127,35 +148,43 @@ def plot_arc(sheet, cell, arc, design_slew):
     figure.suptitle(f"{cell} {name}: {shown} against load", y=0.975, size=11, weight="bold")
     axes = figure.subplots(3, 2, gridspec_kw={"left": 0.1, "right": 0.97, "top": 0.93, "bottom": 0.08,
                                                 "hspace": 0.38, "wspace": 0.28})
-    loads = arc["sigma_index_2"]
+    loads = fine_loads(arc["sigma_index_2"])
     picks = picked_slews(arc, design_slew)
     for column, (edge, table) in enumerate(EDGES.items()):
         typical = liberty.default_nominal(edge_states(arc, table), table)
+        tables = band_tables(arc, table)
         delay, sigma = axes[0][column], axes[1][column]
         for colour, i in zip(COLOURS, picks):
             slew = arc["sigma_index_1"][i]
-            low, high, early_mean, late_mean, early_sigma, late_sigma = band(arc, table, i)
+            lines = {name: ps(curve(arc["sigma_index_1"], arc["sigma_index_2"], values, slew, loads))
+                     for name, values in tables.items()}
             label = f"{slew:.4g} ns"
-            delay.fill_between(loads, ps(low), ps(high), color=colour, alpha=0.2, linewidth=0)
-            delay.plot(loads, ps(early_mean), color=colour, linestyle="--", linewidth=1)
-            delay.plot(loads, ps(late_mean), color=colour, linewidth=1, label=label)
+            delay.fill_between(loads, lines["low"], lines["high"], color=colour, alpha=0.2, linewidth=0)
+            delay.plot(loads, lines["early_mean"], color=colour, linestyle="--", linewidth=1)
+            delay.plot(loads, lines["late_mean"], color=colour, linewidth=1, label=label)
             if any(abs(slew - value) <= 1e-9 * slew for value in arc["index_1"]):
                 k = min(range(len(arc["index_1"])), key=lambda k: abs(arc["index_1"][k] - slew))
+                nominal_loads = fine_loads(arc["index_2"])
+                delay.plot(nominal_loads, ps(curve(arc["index_1"], arc["index_2"], typical, slew, nominal_loads)),
+                           color=colour, linestyle=":", linewidth=0.8)
                 delay.plot(arc["index_2"], ps(typical[k]), color=colour, linestyle="none", marker=".")
-            sigma.plot(loads, ps(early_sigma), color=colour, linestyle="--", linewidth=1)
-            sigma.plot(loads, ps(late_sigma), color=colour, linewidth=1, label=label)
+            sigma.plot(loads, lines["early_sigma"], color=colour, linestyle="--", linewidth=1)
+            sigma.plot(loads, lines["late_sigma"], color=colour, linewidth=1, label=label)
         delay.set_title(f"{table}: early to late three-sigma band", size=9)
         delay.set_ylabel("delay (ps)", size=8)
         sigma.set_title(f"ocv_sigma_{table}: early dashed, late solid", size=9)
         sigma.set_ylabel("sigma (ps)", size=8)
-        delay.legend(title="input slew; dashed early mean,\nsolid late mean, dots nominal", fontsize=6,
-                     title_fontsize=6, loc="upper left")
+        delay.legend(title="input slew; dashed early mean, solid late\nmean, dots and dotted line nominal",
+                     fontsize=6, title_fontsize=6, loc="upper left")
         sigma.legend(title="input slew", fontsize=6, title_fontsize=6, loc="upper left")
         spread = axes[2][column]
         if len(edge_states(arc, table)) > 1:
             i = picks[1]
             for state in edge_states(arc, table):
-                spread.plot(loads, ps(state["mean"][table][i]), marker=".", linewidth=1, label=state["label"])
+                spread.plot(loads, ps(curve(arc["sigma_index_1"], arc["sigma_index_2"], state["mean"][table],
+                                            arc["sigma_index_1"][i], loads)), linewidth=1, label=state["label"])
+                spread.plot(arc["sigma_index_2"], ps(state["mean"][table][i]), color=spread.lines[-1].get_color(),
+                            linestyle="none", marker=".")
             spread.set_title(f"{table}: sample mean per state at {arc['sigma_index_1'][i]:.4g} ns", size=9)
             spread.set_ylabel("delay (ps)", size=8)
             spread.legend(title="state", fontsize=6, title_fontsize=6, ncol=2, loc="upper left")

@@ -1,23 +1,28 @@
 import tomllib
 
-from .. import montecarlo, shared
+from .. import grid, montecarlo, shared
 from ..spec import ROOT
 
 POINTS = ROOT / "cells" / "sigma_points.toml"
 
 
 def run(context, name):
-    """200 samples under a run seed of their own at the cell's points of the fixed sigma list."""
+    """200 samples under a run seed of their own at the cell's points of the fixed sigma list, and in a
+    release run at the design point of every arc and state as well."""
     cell = context.cell(name)
     nominal = shared.read_json(shared.BUILD / "nominal" / f"{name}.json", "nominal")
     slews, loads = nominal["sigma_axes"]["slew"], nominal["sigma_axes"]["load"]
     count, run_seed = context.spec["samples"]["independent"], context.spec["samples"]["independent_seed"]
+    entries = [(entry["arc"], entry["state"], entry["slew_index"], entry["load_index"]) for entry in sigma_points(name)]
+    if context.release:
+        middle = (grid.design_index(len(slews)), grid.design_index(len(loads)))
+        entries += [(arc.name, state.label, *middle) for arc, state in context.states(cell)]
     wanted = []
-    for entry in sigma_points(name):
-        arc, state = context.find_state(cell, entry["arc"], entry["state"])
+    for arc_name, label, i, j in entries:
+        arc, state = context.find_state(cell, arc_name, label)
         if arc.name in nominal["left_out"]:
             continue
-        item = (arc, state, slews[entry["slew_index"]], loads[entry["load_index"]], "grid")
+        item = (arc, state, slews[i], loads[j], "grid")
         if item not in wanted:
             wanted.append(item)
     return montecarlo.run_samples(context, cell, nominal, wanted, "independent", run_seed, list(range(count)))

@@ -72,7 +72,7 @@ def run(context, name):
                            if shared.point_key(arc.name, state.label, s, c) not in records]
         if wanted:
             nominal = ensure_nominal(context, cell, nominal, [item[:4] for item in wanted])
-            count, run_seed = context.spec["samples"]["tables"], context.spec["samples"]["tables_seed"]
+            count, run_seed = context.table_samples, context.spec["samples"]["tables_seed"]
             montecarlo.run_samples(context, cell, nominal, wanted, "tables", run_seed, list(range(count)), merge=True)
     else:
         raise shared.FlowError(f"{name}: LVF refinement did not settle")

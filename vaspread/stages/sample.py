@@ -2,11 +2,11 @@ from .. import grid, montecarlo, shared
 
 
 def run(context, name):
-    """100 samples of every state at the LVF grid and at one unseen point of the state."""
+    """The table run's samples of every state at the LVF grid and at one unseen point of the state."""
     cell = context.cell(name)
     nominal = shared.read_json(shared.BUILD / "nominal" / f"{name}.json", "nominal")
     slews, loads = nominal["sigma_axes"]["slew"], nominal["sigma_axes"]["load"]
-    count, run_seed = context.spec["samples"]["tables"], context.spec["samples"]["tables_seed"]
+    count, run_seed = context.table_samples, context.spec["samples"]["tables_seed"]
     wanted = []
     for index, (arc, state) in enumerate(context.states(cell)):
         if arc.name in nominal["left_out"]:
@@ -28,5 +28,5 @@ def resample(context, name, arcs=None, design_point=False):
               for s in slews for c in loads]
     if not wanted:
         raise shared.FlowError(f"{name}: no arc matches {arcs}")
-    count, run_seed = context.spec["samples"]["tables"], context.spec["samples"]["tables_seed"]
+    count, run_seed = context.table_samples, context.spec["samples"]["tables_seed"]
     return montecarlo.run_samples(context, cell, nominal, wanted, "tables", run_seed, list(range(count)), merge=True)
