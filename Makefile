@@ -5,6 +5,13 @@ PYTHON := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 LIBRARY := build/lib/vaspread_typ_1p20V_25C.lib
 SIGNOFF_LOG := build/signoff.log
+RELEASE_LOG := build/signoff_release.log
+# Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN (every failure stands in
+# signoff/pending) lets the test pass but is reported as not signed off.
+VERDICT = last=$$(tail -n 1 $(1)); case "$$last" in \
+    "SIGNOFF PASS"*) echo "$(2): signed off";; \
+    "SIGNOFF OPEN"*) echo "$(2): not signed off: open items stand in signoff/pending";; \
+    *) echo "$(2): signoff failed: $$last"; exit 1;; esac
 
 .PHONY: lib test gates report signoff bench release fault-seed fault-length fault-write clean
 
@@ -44,19 +51,18 @@ gates:
 	$(PYTHON) -m vaspread.checks.icarus --case build/sdf_case || status=1; \
 	$(PYTHON) -m vaspread.checks.sdf three-state || status=1; \
 	$(PYTHON) -m vaspread.checks.icarus --case build/three_state_case --three-state || status=1; \
+	$(PYTHON) -m vaspread.checks.release || status=1; \
 	exit $$status
 
 report:
 	$(PYTHON) -m vaspread.report
 
-# Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN (every failure stands in
-# signoff/pending) lets the test pass but is reported as not signed off.
+# The CI library, then the committed release views.
 signoff:
 	set -o pipefail; signoff run signoff/vaspread.toml 2>&1 | tee $(SIGNOFF_LOG)
-	@last=$$(tail -n 1 $(SIGNOFF_LOG)); case "$$last" in \
-	    "SIGNOFF PASS"*) echo "signed off";; \
-	    "SIGNOFF OPEN"*) echo "not signed off: open items stand in signoff/pending";; \
-	    *) echo "signoff failed: $$last"; exit 1;; esac
+	@$(call VERDICT,$(SIGNOFF_LOG),vaspread)
+	set -o pipefail; signoff run signoff/release.toml 2>&1 | tee $(RELEASE_LOG)
+	@$(call VERDICT,$(RELEASE_LOG),release)
 
 # The release set at release settings, outside CI: its views go to release/, which CI reads.
 release: $(VENV)/installed

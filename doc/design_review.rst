@@ -357,9 +357,15 @@ and names its row in ``signoff/pending``, or says that it has none.
    * - R25
      - Committed release outputs go stale while CI stays green.
      - serious
-     - ``release/`` will hold the reduced results and the fingerprints of every deck, checked on
-       every landing.
-     - Not built yet (``brief:release``).
+     - ``release/`` holds the reduced results, and on every landing ``vaspread.checks.release``
+       writes the Liberty and the models again from them and compares each with the committed
+       file, and signoff judges the committed views (``signoff/release.toml``). The fingerprints of
+       the decks are not built yet, so a changed deck template is not caught until the next
+       ``make release``.
+     - ``tests/test_release.py`` (``test_a_writer_that_drops_three_state_fails_the_liberty``,
+       ``test_an_edited_model_fails``, ``test_a_missing_file_fails_naming_it``,
+       ``test_a_cell_left_out_of_the_release_is_reported_not_passed``). The fingerprints stand in
+       ``brief:release``.
 
    * - R26
      - The pilot keeps arcs up to the whole bound on a noisy estimate.

@@ -10,6 +10,7 @@ from .spec import ROOT
 
 FOLDER = ROOT / "release"
 CONFIGURATION = "signoff/release.toml"
+PATH_CASE = ROOT / "tests" / "cases" / "release_path"
 
 
 class ReleaseError(Exception):
@@ -65,7 +66,7 @@ def signoff_verdict(lines):
 def copy_views(cells, library, revision, folder=FOLDER, build=None):
     """The Liberty, the models, the datasheets and the reduced results of the release cells into release/."""
     build = build or shared.BUILD
-    for stale in ("verilog", "datasheet", "reduced", "figures"):
+    for stale in ("verilog", "datasheet", "reduced", "figures", "nominal"):
         shutil.rmtree(folder / stale, ignore_errors=True)
         (folder / stale).mkdir(parents=True)
     liberty = build / "lib" / f"{library}.lib"
@@ -76,6 +77,11 @@ def copy_views(cells, library, revision, folder=FOLDER, build=None):
     for name in cells:
         for kind, suffix in (("reduced", "json"), ("figures", "json"), ("datasheet", "pdf")):
             shutil.copyfile(build / kind / f"{name}.{suffix}", folder / kind / f"{name}.{suffix}")
+        # The models are written at the design point of the nominal stage's LVF axes; nothing else of
+        # the nominal results is kept.
+        nominal = json.loads((build / "nominal" / f"{name}.json").read_text())
+        (folder / "nominal" / f"{name}.json").write_text(
+            json.dumps({"cell": name, "sigma_axes": nominal["sigma_axes"]}, indent=1, sort_keys=True) + "\n")
         model = build / "verilog" / f"{name}.v"
         if model.is_file():
             shutil.copyfile(model, folder / "verilog" / model.name)
@@ -108,7 +114,8 @@ def summary(revision, cells, models, steps, omitted, minutes, wall_minutes, samp
              "| verilog/CELL.v | the model of each cell that has every arc of its function written |",
              "| datasheet/CELL.pdf | the datasheet of each cell |",
              "| reduced/CELL.json | nominal, mean and sigma of every state and point, which the views are written from |",
-             "| figures/CELL.json | ordering, unseen points and the arcs left out, with their causes |", "",
+             "| figures/CELL.json | ordering, unseen points and the arcs left out, with their causes |",
+             "| nominal/CELL.json | the LVF axes of the nominal stage, whose index 2 is the models' design point |", "",
              "## Run", "",
              f"- Cells: {', '.join(cells)}.",
              f"- Table samples: {samples} a state and point, run seed 1; independent run of 200 samples, run seed "
@@ -118,10 +125,12 @@ def summary(revision, cells, models, steps, omitted, minutes, wall_minutes, samp
              f"spend none); wall time of the release {wall_minutes:.1f} minutes.", "",
              "## Arcs left out", ""]
     lines += [f"- {arc}: {cause}" for arc, cause in sorted(omitted.items())] or ["- none"]
-    lines += ["", "## Steps", "", "| step | seconds | last line |", "|---|---|---|"]
+    lines += ["", "## Steps", "", "Every step ended with exit 0; a step that does not stops the release.", "",
+              "| step | seconds | lines naming FAIL | last line |", "|---|---|---|---|"]
     for item in steps:
-        last = item["lines"][-1] if item["lines"] else ""
-        lines.append(f"| {item['name']} | {item['seconds']} | {last.replace('|', '/')} |")
+        last = " ".join(item["lines"][-1].split()) if item["lines"] else ""
+        failed = sum("FAIL" in line for line in item["lines"])
+        lines.append(f"| {item['name']} | {item['seconds']} | {failed} | {last.replace('|', '/')} |")
     return "\n".join(lines) + "\n"
 
 
@@ -152,6 +161,9 @@ def main(argv=None):
         steps.append(step("unseen", python + ["vaspread.checks.unseen", liberty], logs))
         steps.append(step("sigma", python + ["vaspread.checks.sigma", liberty, "--release"], logs))
         steps.append(step("kfactor", python + ["vaspread.checks.kfactor", "--cells", *cells], logs))
+        steps.append(step("path", python + ["vaspread.checks.path", liberty, str(shared.BUILD / "netlists"),
+                                            str(shared.BUILD / "path_release"), *jobs, "--case", str(PATH_CASE)],
+                          logs))
         models = copy_views(cells, library, revision)
         done = step("signoff", ["signoff", "run", CONFIGURATION], logs)
         signoff_verdict(done["lines"])

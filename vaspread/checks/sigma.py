@@ -290,7 +290,7 @@ def main(argv=None):
     except (SigmaError, ConsistencyError, OSError, KeyError, ValueError, StopIteration) as error:
         print(f"sigma: {error!r}")
         return 1
-    print(f"sigma: {len(rows)} comparisons at {len(read_points(arguments.points))} points")
+    print(f"sigma: {len(rows)} comparisons at {len({row['point'] for row in rows})} points")
     print(f"{'point':58s} {'quantity':16s} {'group':14s} {'written':>9s} {'independent':>11s} {'bound':>7s}")
     for row in rows:
         print(f"{row['point']:58s} {row['quantity']:16s} {row['group']:14s} {row['written_ps']:9.3f} "

@@ -16,7 +16,16 @@ make test
 `make lib` creates the Python environment and characterises the default cell set
 (sg13g2_nand4_1, sg13g2_a221oi_1 and the mapping cells sg13g2_inv_1, sg13g2_nand2_1 and
 sg13g2_buf_8) into `build/lib/vaspread_typ_1p20V_25C.lib`.
-`make test` runs the unit tests, our own gates and then `signoff run signoff/vaspread.toml`.
+`make test` runs the unit tests, our own gates and then `signoff run signoff/vaspread.toml` on the
+CI library and `signoff run signoff/release.toml` on the committed release views.
+
+`make release` characterises the release set of `cells/catalog.toml` at release settings (400 table
+samples a state and point, the independent run at every arc and state), runs our gates on it, copies
+the Liberty, the models, the datasheets and the reduced results into `release/` with a generated
+`release/README.md`, and runs `signoff run signoff/release.toml` on them. It runs outside CI (49
+minutes on eight workers in the first release run, method note, Release run), and it refuses a tree
+with uncommitted changes, because the release names the revision it is made from. CI (`vaspread.checks.release` in `make gates`) writes the Liberty
+and the models again from `release/reduced` and fails, naming `make release`, when one differs.
 
 `make bench` runs the frozen reference deck `decks/reference.sp` and writes the host's speed
 factor against the reference figure of `spec/checks.toml` [bench] to `build/bench.json`. It
@@ -53,9 +62,9 @@ with `.venv/bin/python -m vaspread STAGE --cells CELL ... --jobs N`.
 | maxload | `vaspread/stages/maxload.py` | `build/maxload/CELL.json` (the cell's measured `max_capacitance`) |
 | nominal | `vaspread/stages/nominal.py` | `build/nominal/CELL.json` (grid, refinement, unseen points) |
 | capacitance | `vaspread/stages/capacitance.py` | `build/capacitance/CELL.json` |
-| sample | `vaspread/stages/sample.py` | `build/samples/CELL.tables.json` (100 samples, run seed 1) |
+| sample | `vaspread/stages/sample.py` | `build/samples/CELL.tables.json` (100 samples, 400 with `--release`, run seed 1) |
 | lvf | `vaspread/stages/lvf.py` | `build/lvf/CELL.json` (LVF axes), more points in `build/samples/CELL.tables.json` |
-| independent | `vaspread/stages/independent.py` | `build/samples/CELL.independent.json` (200 samples at the fixed sigma points, run seed 2) |
+| independent | `vaspread/stages/independent.py` | `build/samples/CELL.independent.json` (200 samples at the fixed sigma points, and with `--release` at the design point of every arc and state, run seed 2) |
 | globalset | `vaspread/stages/globalset.py` | `build/globalset/CELL.json` (100 samples of `mos_tt_stat` at the design point, run seed 5, reported only) |
 | reduce | `vaspread/stages/reduce.py` | `build/reduced/CELL.json`, `build/figures/CELL.json` |
 | kfactor | `vaspread/stages/kfactor.py` | `build/kfactor/CELL.json` (the paper's delay equation fitted for Df and Ds of every arc and edge) |
@@ -89,3 +98,4 @@ seconds to `build/ngspice_cpu.jsonl`, and the report's section "Run time" sums t
 | `tests/` | unit tests; `cases/` our inputs (among them the hand-written decks of `cases/benches/` that the benches of sg13g2_xnor2_1 and sg13g2_ebufn_4 are compared with), `fixtures/` files from elsewhere, `faults/` planted faults |
 | `doc/` | method note and design review table |
 | `lib/` | committed Liberty sample of the CI cells |
+| `release/` | committed views of the release set, written by `make release` |

@@ -510,6 +510,46 @@ LVF axes are the 5 x 5 ones with their refinement; the pilot of `brief:lvf_pilot
   0.974 to 1.030 of the hand-written deck's (enable A high rise transition and disable A low rise
   transition at the ends).
 
+### Release run
+
+`make release` (`vaspread/release.py`) builds the release set of `cells/catalog.toml` at release
+settings in `build/`: 400 table samples a state and point under run seed 1, and the independent
+200-sample run under run seed 2 at the fixed sigma points and at the design point of every arc and
+state. It then runs the consistency, unseen-point, sigma (`--release`), k-factor and path gates on
+that build, copies the Liberty, the models, the datasheets, the reduced results, the figures and the
+nominal stage's LVF axes into `release/`, writes `release/README.md`, and runs `signoff run
+signoff/release.toml` on the copied views. A step that exits non-zero stops it, and so does a signoff
+verdict other than PASS or OPEN. It refuses a tree with uncommitted changes outside `release/`.
+
+The first release run (revision 3508b78, eight workers on this session's host, its first 100 samples
+of each cell taken from the deck cache of earlier runs) gave:
+
+| figure | value |
+|---|---|
+| wall time | 49 minutes, of which the table samples took 36 and the LVF refinement 9.5 |
+| ngspice CPU of the decks not in the cache | 327 minutes |
+| arcs written | every arc of the seven cells but ebufn_4's enable and disable, left out as in the run of both cells above |
+| Liberty consistency | 20596 points, none differ |
+| sigma against the independent run | 152 comparisons at 36 points, worst 0.282 ps against 0.601 ps (nand4_1 B cell_rise, design point) |
+| unseen points, nominal | worst 5.26 ps against 7.02 ps (nand2_1 A cell_rise at 1.74 ns, 2.21 fF) |
+| unseen points, sample mean and sigma | mean worst 5.79 ps against 13.4 ps (nand4_1 C rise transition); sigma worst 0.461 ps against 0.500 ps (a221oi_1 C1 fall transition at 0.389 ns, 27.3 fF) |
+| k-factor fits, 72 | worst 2.22 ps against 8.71 ps (inv_1 rise) |
+| signoff on `release/` | lock, liberty (with six models), reference, logic and arcs pass; SIGNOFF PASS, noting ebufn_4's TE_B arcs as left out |
+
+- The path gate's release case (`tests/cases/release_path/`: inv_1 into xnor2_1 A with B high, into
+  ebufn_4 A with TE_B low, 50 fF) joined `make release` after that run. Run by hand on the same
+  build, its 100-sample mean read rise -4.89 % and fall -9.46 % against OpenSTA (bound 10 %). OpenSTA
+  times xnor2_1 from its `non_unate` group, the largest of both senses, while the samples see B high
+  only, so the fall sits close to the bound.
+- On every landing `vaspread.checks.release` writes the Liberty and each model again from
+  `release/reduced` and `release/nominal` and compares them with the committed files, line by line.
+  A difference fails and names `make release`. A cell of the release set with no reduced result fails
+  unless `signoff/pending` names it, and a cell with an arc left out must have no model. CI also runs
+  `signoff run signoff/release.toml`, which must end at PASS or OPEN.
+- Not built yet (`brief:release`): the pilot and the same-draw gate in the release run, the deck
+  fingerprints in CI, the SDF of a small release design with its Yosys, `read_sdf` and Icarus gates,
+  and the report's chance-miss and per-stage figures.
+
 ### Time limit and the reference deck
 
 A projection from raw CPU seconds passes or fails with the host's speed, so `.ci/run` now judges
