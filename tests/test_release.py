@@ -80,8 +80,9 @@ def test_the_summary_lists_arcs_left_out_and_every_step(tmp_path):
     omitted = release.left_out(["cell_a"], build)
     steps = [{"name": "flow", "seconds": 60, "lines": ["vaspread datasheet: done in 9 s"]},
              {"name": "signoff", "seconds": 30, "lines": ["SIGNOFF PASS release: 5 passed"]}]
-    text = release.summary("abc1234", ["cell_a"], [], steps, omitted, 12.34, 20.0, 400)
+    text = release.summary("abc1234", ["cell_a"], [], steps, omitted, (12.34, 56), 20.0, 400)
     assert "- cell_a A_Y_neg: unseen point missed" in text
+    assert "ngspice CPU of the 56 decks that ran in this release: 12.3 minutes" in text
     assert "| flow | 60 | 0 | vaspread datasheet: done in 9 s |" in text
     assert "| signoff | 30 | 0 | SIGNOFF PASS release: 5 passed |" in text
     assert "12.3 minutes" in text and "Table samples: 400" in text and "Models: none." in text
@@ -222,3 +223,16 @@ def test_a_cell_with_arcs_left_out_must_have_no_model(tmp_path):
     failures, notes = run_check(folder)
     assert failures == ["case_ebufn_4 has arcs left out, but release/verilog holds a model of it"]
     assert notes == ["case_ebufn_4: left out of the Liberty: TE_B_Z_enable; no model"]
+
+
+def test_the_release_ledger_empty_means_no_deck_ran_and_missing_fails(tmp_path):
+    from vaspread import simulate
+    (tmp_path / simulate.LEDGER).write_text("")
+    assert release.cpu_minutes(tmp_path) == (0.0, 0)
+    (tmp_path / simulate.LEDGER).write_text(
+        '{"label": "a tables", "tag": "a tables samples seed 1", "cpu_seconds": 30.0}\n'
+        '{"label": "a tables", "tag": "a tables samples seed 2", "cpu_seconds": 90.0}\n')
+    assert release.cpu_minutes(tmp_path) == (2.0, 2)
+    (tmp_path / simulate.LEDGER).unlink()
+    with pytest.raises(simulate.SimulationError, match="is missing"):
+        release.cpu_minutes(tmp_path)
