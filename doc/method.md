@@ -546,6 +546,14 @@ of each cell taken from the deck cache of earlier runs) gave:
   A difference fails and names `make release`. A cell of the release set with no reduced result fails
   unless `signoff/pending` names it, and a cell with an arc left out must have no model. CI also runs
   `signoff run signoff/release.toml`, which must end at PASS or OPEN.
+- CPU of that run's own decks by cell (seeds 100 to 399 of the first pass and of the LVF
+  refinement, the rest from the cache): a221oi_1 tables 213 minutes, xnor2_1 39, nand4_1 37,
+  ebufn_4 12, nand2_1 8, buf_8 6.5, inv_1 3; the independent runs 8.6 and the path gate 1.
+- mux4_1, projected from a221oi_1. a221oi_1's tables would take about 284 CPU minutes from an
+  empty cache (213 minutes for three quarters of the seeds). mux4_1 has 64 states against 21 and
+  26 transistors against 10, so its tables alone would take about 870 CPU minutes if a point cost
+  the same, and up to about 1700 if a point cost twice as much. That is 2 to 3.5 hours on eight
+  workers, before its own LVF refinement, which may differ.
 - Not built yet (`brief:release`): the pilot and the same-draw gate in the release run, the deck
   fingerprints in CI, the SDF of a small release design with its Yosys, `read_sdf` and Icarus gates,
   and the report's chance-miss and per-stage figures.
