@@ -234,3 +234,18 @@ def test_a_three_state_output_carries_its_capacitance_with_the_driver_off():
         {"function": "!A", "max_capacitance": 0.1}
     with pytest.raises(shared.FlowError, match="no capacitance with the driver off"):
         reduce.outputs_entry(cell, "Z", {"pins": {}}, {"max_capacitance": 0.3})
+
+
+def test_an_enable_window_off_the_grid_takes_the_nearest_larger_point_even_at_equal_distance(ebufn):
+    context, _, arcs = ebufn
+    arc = arcs["three_state_enable"]
+    state = arc.states[1]
+    results = {point_key(arc.name, state.label, 0.4, 0.02): {"settle_rise": 3e-10, "rise_transition": 4e-11},
+               point_key(arc.name, state.label, 0.2, 0.04): {"settle_rise": 5e-10, "rise_transition": 6e-11},
+               point_key(arc.name, state.label, 0.8, 0.08): {"settle_rise": 9e-10, "rise_transition": 9e-11},
+               point_key(arc.name, state.label, 0.05, 0.005): {"settle_rise": 1e-10, "rise_transition": 2e-11}}
+    point = runs.nominal_point(context, arc, state, 0.2, 0.02, results, [])
+    ramp = context.thresholds.ramp(0.2e-9, "fall")
+    # both points twice as far in one axis lie at equal distance; the first of them in the results is taken
+    assert point.window == pytest.approx(runs.window(ramp + 3e-10, ramp, runs.NOMINAL_MARGIN), rel=1e-9)
+    assert point.transition == 4e-11

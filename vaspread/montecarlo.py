@@ -31,10 +31,10 @@ def sample_points(context, cell, nominal, wanted):
 def three_state_point(context, arc, state, slew, load, reference):
     """An enable run stops a margin after the nominal run's last crossing, or after the input's own crossing
     if that is later; a disable run keeps the nominal window, which follows the input ramp alone."""
+    if arc.timing_type == "three_state_disable":
+        return tristate.disable_point(arc, state, slew * 1e-9, load * 1e-12, context.thresholds)
     probe = tristate.Point(arc, state, slew * 1e-9, load * 1e-12, window=0.0)
-    edge, ramp = probe.output_edge, context.thresholds.ramp(slew * 1e-9, probe.input_edge)
-    if probe.kind == "disable":
-        return tristate.Point(arc, state, slew * 1e-9, load * 1e-12, window=tristate.disable_window(ramp))
+    edge = probe.output_edge
     crossing = decks.input_crossing(probe, context.thresholds, probe.input_edge)
     return tristate.Point(arc, state, slew * 1e-9, load * 1e-12,
                           window=SAMPLE_MARGIN * max(reference[f"cross_{edge}"], crossing) + 20e-12,

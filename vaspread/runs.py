@@ -167,15 +167,19 @@ def three_state_point(context, arc, state, slew, load, results, evaluations, axe
     they exist, else from the nearest larger point of the state, else from the load search of the
     combinational arcs of its output; a disable run's window follows the input ramp alone."""
     thresholds = context.thresholds
+    if arc.timing_type == "three_state_disable":
+        return tristate.disable_point(arc, state, slew * 1e-9, load * 1e-12, thresholds)
     probe = tristate.Point(arc, state, slew * 1e-9, load * 1e-12, window=0.0)
     edge, ramp = probe.output_edge, thresholds.ramp(slew * 1e-9, probe.input_edge)
-    if probe.kind == "disable":
-        return tristate.Point(arc, state, slew * 1e-9, load * 1e-12, window=tristate.disable_window(ramp))
     corners = enclosing(results, arc, state, slew, load, axes) if axes else None
-    nearby = sorted((abs(math.log(float(key.split("|")[2]) / slew)) + abs(math.log(float(key.split("|")[3]) / load)),
-                     value) for key, value in results.items()
-                    if key.startswith(f"{arc.name}|{state.label}|") and "failure" not in value
-                    and float(key.split("|")[2]) >= slew and float(key.split("|")[3]) >= load)
+    nearby = []
+    if not corners:
+        for key, value in results.items():
+            name, label, s, c = key.split("|")
+            s, c = float(s), float(c)
+            if (name, label) == (arc.name, state.label) and "failure" not in value and s >= slew and c >= load:
+                nearby.append((abs(math.log(s / slew)) + abs(math.log(c / load)), value))
+        nearby.sort(key=lambda item: item[0])
     if corners:
         (s0, s1), (c0, c1), values = corners
         table = [[values[0][0][f"settle_{edge}"], values[0][1][f"settle_{edge}"]],

@@ -23,6 +23,12 @@ def disable_window(ramp):
     return 3 * ramp + 300e-12
 
 
+def disable_point(arc, state, slew, load, thresholds):
+    """A disable run at a slew and load in seconds and farads, nominal or sampled alike."""
+    point = Point(arc, state, slew, load, window=0.0)
+    return replace(point, window=disable_window(thresholds.ramp(slew, point.input_edge)))
+
+
 @dataclass
 class Point:
     """One state of a three-state arc at one slew and load: a single run of the related pin's edge."""

@@ -36,19 +36,18 @@ def our_results(context, name, slew, load, model="nominal", seeds=(None,)):
         reference[point.arc.output] = value
 
     thresholds = context.thresholds
-    for arc, state in context.states(cell):
-        if arc.three_state and arc.output not in reference:
-            raise BenchError(f"{name} {arc.name}: no combinational run of {arc.output} to size its window")
     ramp = thresholds.ramp(slew * 1e-9, "rise")
     for arc, state in context.states(cell):
         if not arc.three_state:
             continue
-        edge, value = arc.output_edges(state)[0], reference[arc.output]
+        if arc.output not in reference:
+            raise BenchError(f"{name} {arc.name}: no combinational run of {arc.output} to size its window")
         if arc.timing_type == "three_state_disable":
-            window = tristate.disable_window(ramp)
-        else:
-            window = runs.window(ramp + value[f"settle_{edge}"], ramp, 1.5)
-        points.append(tristate.Point(arc, state, slew * 1e-9, load * 1e-12, window=window,
+            points.append(tristate.disable_point(arc, state, slew * 1e-9, load * 1e-12, thresholds))
+            continue
+        edge, value = arc.output_edges(state)[0], reference[arc.output]
+        points.append(tristate.Point(arc, state, slew * 1e-9, load * 1e-12,
+                                     window=runs.window(ramp + value[f"settle_{edge}"], ramp, 1.5),
                                      transition=value[f"{edge}_transition"]))
     if model != "nominal":
         outcome, _ = runs.run_points(context, cell, points, "bench comparison", model=model, seeds=seeds,

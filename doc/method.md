@@ -537,8 +537,8 @@ of each cell taken from the deck cache of earlier runs) gave:
 | signoff on `release/` | lock, liberty (with six models), reference, logic and arcs pass; SIGNOFF PASS, noting ebufn_4's TE_B arcs as left out |
 
 - The path gate's release case (`tests/cases/release_path/`: inv_1 into xnor2_1 A with B high, into
-  ebufn_4 A with TE_B low, 50 fF) joined `make release` after that run. Run by hand on the same
-  build, its 100-sample mean read rise -4.89 % and fall -9.46 % against OpenSTA (bound 10 %). OpenSTA
+  ebufn_4 A with TE_B low, 50 fF) joined `make release` after that run. Run as a command of its
+  own on the same build, its 100-sample mean read rise -4.89 % and fall -9.46 % against OpenSTA (bound 10 %). OpenSTA
   times xnor2_1 from its `non_unate` group, the largest of both senses, while the samples see B high
   only, so the fall sits close to the bound.
 - On every landing `vaspread.checks.release` writes the Liberty and each model again from
