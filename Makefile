@@ -52,6 +52,9 @@ gates:
 	$(PYTHON) -m vaspread.checks.sdf three-state || status=1; \
 	$(PYTHON) -m vaspread.checks.icarus --case build/three_state_case --three-state || status=1; \
 	$(PYTHON) -m vaspread.checks.release || status=1; \
+	$(PYTHON) -m vaspread.checks.external release/vaspread_typ_1p20V_25C.lib build/external_release --jobs $(JOBS) || status=1; \
+	$(PYTHON) -m vaspread.checks.path release/vaspread_typ_1p20V_25C.lib build/release_netlists build/path_release --jobs $(JOBS) --case tests/cases/release_path --from-kit || status=1; \
+	$(PYTHON) -m vaspread.checks.path release/vaspread_typ_1p20V_25C.lib build/release_netlists build/path_release_light --jobs $(JOBS) --case tests/cases/release_path --constraints light.sdc --from-kit || status=1; \
 	exit $$status
 
 report:

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from vaspread import liberty
-from vaspread.checks import consistency
+from vaspread.checks import consistency, libertyread
 from vaspread.checks.consistency import ConsistencyError
 
 CASES = Path(__file__).resolve().parent / "cases" / "liberty"
@@ -312,16 +312,83 @@ def test_disable_group_without_a_transition_fails(tmp_path, table, sigma_type, l
 def test_disable_group_written_without_transitions_fails(tmp_path, monkeypatch):
     original = liberty.write_group
 
-    def delays_only(out, arc, nominal, early, late, state=None, sense=None):
+    def delays_only(out, arc, output, nominal, early, late, state=None, sense=None):
         if liberty.timing_type(arc) == "three_state_disable":
             nominal = {table: values for table, values in nominal.items() if table.startswith("cell_")}
-        original(out, arc, nominal, early, late, state, sense)
+        original(out, arc, output, nominal, early, late, state, sense)
 
     monkeypatch.setattr(liberty, "write_group", delays_only)
     failures, _ = consistency.check(write_cases(tmp_path), CASES / "reduced")
     assert sorted((failure.arc, failure.table, failure.written) for failure in failures) == \
         sorted(("TE_B_Z_disable", f"single {kind} {table}", "missing") for kind in ("nominal", "early", "late")
                for table in ("rise_transition", "fall_transition"))
+
+
+# LOAD INDEX OF A PIN WITH ITS OWN CAPACITANCE
+
+def test_three_state_tables_on_the_external_load_fail(tmp_path, monkeypatch):
+    """The index as it was written before: the external load alone, under a pin that has a capacitance."""
+    monkeypatch.setattr(liberty, "own_capacitance", lambda output, table: 0.0)
+    failures, _ = consistency.check(write_cases(tmp_path), CASES / "reduced")
+    assert failures and {failure.cell for failure in failures} == {"case_ebufn_4"}
+    assert all(failure.table.endswith("index_2") for failure in failures)
+
+
+def test_rise_and_fall_pin_capacitance_swapped_in_the_index_fails(tmp_path, monkeypatch):
+    def swapped(output, table):
+        other = {"cell_rise": "cell_fall", "cell_fall": "cell_rise", "rise_transition": "fall_transition",
+                 "fall_transition": "rise_transition"}[table]
+        return original(output, other)
+
+    original = liberty.own_capacitance
+    monkeypatch.setattr(liberty, "own_capacitance", swapped)
+    failures, _ = consistency.check(write_cases(tmp_path), CASES / "reduced")
+    labels = {(failure.arc, failure.table) for failure in failures}
+    assert ("A_Z_pos", "single cell_rise index_2") in labels and ("A_Z_pos", "single cell_fall index_2") in labels
+    assert {failure.cell for failure in failures} == {"case_ebufn_4"}
+
+
+@pytest.mark.parametrize("written, kept", [("rise_capacitance : 0.0089;", "rise_capacitance : 0.009;"),
+                                           ("fall_capacitance : 0.0143;", "fall_capacitance : 0.0142;")])
+def test_pin_capacitance_unlike_the_reduced_one_fails(tmp_path, written, kept):
+    text = write_cases(tmp_path).read_text()
+    start = text.index("cell (case_ebufn_4)")
+    assert text.count(written, start) == 1
+    path = tmp_path / "edited.lib"
+    path.write_text(text[:start] + text[start:].replace(written, kept))
+    failures, _ = consistency.check(path, CASES / "reduced")
+    assert any(failure.table.endswith(written.split()[0]) and failure.point == "pin" for failure in failures)
+
+
+def test_one_of_rise_and_fall_capacitance_missing_fails(tmp_path):
+    text = write_cases(tmp_path).read_text()
+    start = text.index("cell (case_ebufn_4)")
+    path = tmp_path / "edited.lib"
+    path.write_text(text[:start] + text[start:].replace("      fall_capacitance : 0.0143;\n", "", 1))
+    with pytest.raises(ConsistencyError, match="rise_capacitance and fall_capacitance"):
+        consistency.check(path, CASES / "reduced")
+
+
+def test_the_reader_gives_every_table_of_z_its_external_loads_and_own_capacitance(tmp_path):
+    cells = consistency.read_liberty(write_cases(tmp_path))
+    data = json.loads((CASES / "reduced" / "case_ebufn_4.json").read_text())
+    arcs = {consistency.reduced_label(item): item for item in data["arcs"]}
+    for label, item in arcs.items():
+        for group in cells["case_ebufn_4"][label]:
+            for table in TABLES:
+                own = 0.0089 if "rise" in table else 0.0143
+                written = group["nominal"][table]
+                assert written["own"] == own and written["load"] == item["index_2"]
+                assert written["index_2"] == [round(load + own, 7) for load in item["index_2"]]
+                for sigma_type in ("early", "late"):
+                    assert group[sigma_type][table]["load"] == item["sigma_index_2"]
+    assert all(table["own"] == 0.0 and table["load"] == table["index_2"]
+               for groups in cells["case_a21oi_1"].values() for group in groups for table in group["nominal"].values())
+
+
+def test_the_external_load_read_back_is_the_printed_load():
+    assert libertyread.external_loads([0.0117136, 0.0166511], 0.0107136) == [0.001, 0.0059375]
+    assert libertyread.external_loads([0.001, 0.2], 0.0) == [0.001, 0.2]
 
 
 # ONE PRINTED UNIT

@@ -98,8 +98,29 @@ def test_the_datasheet_shows_the_arcs_their_fits_and_the_default_group_statement
     assert "0.0987654" not in text
     assert "no equation, the fit misses a withheld point: worst withheld error 3.456 ps" in text
     assert "no equation, the fit failed: nominal run at 0.1728 ns, 0.0103 pF failed: no crossing" in text
-    assert "slew 0.1728 to 0.2699 ns, load 0.0103 to 0.0161 pF" in text
+    assert "slew 0.1728 to 0.2699 ns, external load 0.0103 to 0.0161 pF" in text
     assert "A2_Y_neg (states 10): unseen point missed" in text
+
+
+def test_the_datasheet_says_which_load_it_means(fresh_flow):
+    made_up_build()
+    path = shared.BUILD / "reduced" / f"{NAME}.json"
+    reduced = shared.read_json(path, "reduce")
+    text = flat(subprocess.run(["pdftotext", "-layout", str(datasheet.run(fresh_flow, NAME)), "-"],
+                               capture_output=True, text=True, check=True).stdout)
+    assert "Loads on this sheet are external" in text and "external load (pF)" in text
+    assert "Y has no capacitance of its own" in text and "0.2 " in text.split("max_capacitance", 1)[1][:200]
+
+    # Y as a three-state output of 10.7 fF rising and 9.9 fF falling: max_capacitance 0.2 + 0.0107 pF
+    reduced["outputs"]["Y"].update(three_state="C", capacitance=0.0107, rise_capacitance=0.0107,
+                                   fall_capacitance=0.0099)
+    shared.write_json(path, reduced)
+    text = flat(subprocess.run(["pdftotext", "-layout", str(datasheet.run(fresh_flow, NAME)), "-"],
+                               capture_output=True, text=True, check=True).stdout)
+    assert "Y output 0.010700 0.010700 0.009900 !((A1&A2)|B1) 0.2107" in text
+    assert ("the external load plus 0.010700 pF (Y's rise_capacitance) for a rising output and 0.009900 pF "
+            "(its fall_capacitance) for a falling one. Its max_capacitance is the largest external load, 0.2 pF, "
+            "plus the larger of the two.") in text
 
 
 def test_a_missing_kfactor_result_fails_naming_it(fresh_flow):

@@ -7,7 +7,7 @@ import pytest
 
 from vaspread import liberty, sdf, spec
 from vaspread.checks import dcalc, dcalc_compare, dcalc_read
-from vaspread.checks.consistency import arc_label, read_liberty
+from vaspread.checks.libertyread import arc_label, read_liberty
 from vaspread.checks.path_sta import read_netlist
 from vaspread.spec import ROOT
 

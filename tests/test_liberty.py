@@ -331,7 +331,7 @@ def test_three_state_output(tmp_path):
     body = text[text.index("cell (case_ebufn_4)"):]
     assert ('pin (Z) {\n      direction : output;\n      function : "A";\n      three_state : "TE_B";\n'
             "      capacitance : 0.0117;\n      rise_capacitance : 0.0089;\n      fall_capacitance : 0.0143;\n"
-            "      max_capacitance : 0.21;\n") in body
+            "      max_capacitance : 0.2243;\n") in body
     groups = timing_groups(text, "case_ebufn_4", "A")
     assert len(groups) == 1 and "when :" not in groups[0]
     assert "timing_sense : positive_unate;\n        timing_type : combinational;" in groups[0]
@@ -353,6 +353,57 @@ def test_three_state_output(tmp_path):
             assert table_values(group, table) == printed(state["nominal"][table])
             for sigma_type in ("early", "late"):
                 assert table_values(group, f"ocv_sigma_{table}", sigma_type) == printed(state["sigma"][table])
+
+
+def table_index(group, name, sigma_type=None):
+    for match in re.finditer(r"^\s*(\w+) \(\w+\) \{\n(.*?)\n\s*\}", group, re.M | re.S):
+        body = match.group(2)
+        if match.group(1) == name and (sigma_type is None or f"sigma_type : {sigma_type};" in body):
+            return [float(value) for value in re.search(r'index_2 \("([^"]*)"\)', body).group(1).split(",")]
+    raise AssertionError(f"no table {name} {sigma_type or ''}")
+
+
+# The case's Z has rise_capacitance 0.0089 pF and fall_capacitance 0.0143 pF; its runs' loads start at 0.001,
+# 0.006 (nominal) and 0.001, 0.01 (sigma) and end at 0.21 (A to Z) and 0.2205 (TE_B) pF.
+INDEXED = {
+    "A": {"rise": ([0.0099, 0.0149, 0.2189], [0.0099, 0.0189, 0.2189]),
+          "fall": ([0.0153, 0.0203, 0.2243], [0.0153, 0.0243, 0.2243])},
+    "TE_B": {"rise": ([0.0099, 0.0149, 0.2294], [0.0099, 0.0189, 0.2294]),
+             "fall": ([0.0153, 0.0203, 0.2348], [0.0153, 0.0243, 0.2348])},
+}
+
+
+@pytest.mark.parametrize("pin", INDEXED)
+def test_three_state_tables_are_indexed_on_the_total_output_net_capacitance(tmp_path, pin):
+    """Each table of Z carries the external load plus Z's own capacitance of the table's output edge."""
+    text = liberty.write(header(), cells(), tmp_path / "case.lib", "vaspread_case").read_text()
+    groups = timing_groups(text, "case_ebufn_4", pin)
+    assert groups
+    for group in groups:
+        for table in TABLES:
+            nominal, sigma = INDEXED[pin]["rise" if "rise" in table else "fall"]
+            index = table_index(group, table)
+            assert [index[0], index[1], index[-1]] == nominal
+            for sigma_type in ("early", "late"):
+                index = table_index(group, f"ocv_sigma_{table}", sigma_type)
+                assert [index[0], index[1], index[-1]] == sigma
+
+
+def test_an_output_without_capacitance_keeps_the_external_load_as_its_index(tmp_path):
+    text = liberty.write(header(), cells(), tmp_path / "case.lib", "vaspread_case").read_text()
+    data = arc(cell("case_a21oi_1"), "B1_Y_neg")
+    for group in timing_groups(text, "case_a21oi_1", "B1"):
+        for table in TABLES:
+            assert table_index(group, table) == data["index_2"]
+            assert table_index(group, f"ocv_sigma_{table}", "late") == data["sigma_index_2"]
+
+
+@pytest.mark.parametrize("rise, fall, expected", [(0.0089, 0.0143, 0.2243), (0.0143, 0.0089, 0.2243),
+                                                  (0.0089, 0.0089, 0.2189)])
+def test_max_capacitance_adds_the_larger_pin_capacitance_in_either_order(rise, fall, expected):
+    output = {"three_state": "TE_B", "max_capacitance": 0.21, "rise_capacitance": rise, "fall_capacitance": fall}
+    assert liberty.max_capacitance(output) == expected
+    assert liberty.max_capacitance({"max_capacitance": 0.21}) == 0.21
 
 
 def test_multi_state_arc(tmp_path):

@@ -7,8 +7,9 @@ from types import SimpleNamespace
 import pytest
 
 from vaspread import kit, logic, opensta, simulate, spec
-from vaspread.checks import path, path_sta
+from vaspread.checks import external, path, path_sta
 from vaspread.checks.path_sta import PathError
+from vaspread.stages.prepare import prepare_netlist
 
 CASE = Path(__file__).resolve().parent / "cases" / "path"
 LIBERTY = CASE / "cells.lib"
@@ -458,3 +459,84 @@ def test_the_buffer_case_times_buf_8_into_a_heavy_load():
     assert (top, cells) == ("buffer_path", ["sg13g2_buf_8", "sg13g2_inv_1", "sg13g2_nand2_1"])
     assert (constraints.start, constraints.end, constraints.case) == ("path_in", "path_out", {"stage1_A": 1})
     assert constraints.load == 0.5
+
+
+# RELEASE CASE
+
+RELEASE_CASE = CASE.parent / "release_path"
+RELEASE_LIBERTY = spec.ROOT / "release" / "vaspread_typ_1p20V_25C.lib"
+
+
+def test_the_light_release_case_is_the_release_case_into_5_ff():
+    heavy = (RELEASE_CASE / "path.sdc").read_text().splitlines()
+    light = (RELEASE_CASE / "light.sdc").read_text().splitlines()
+    assert [line for line in heavy if not line.startswith("set_load")] == \
+           [line for line in light if not line.startswith("set_load")]
+    assert path_sta.read_constraints(RELEASE_CASE / "path.sdc").load == 0.05
+    assert path_sta.read_constraints(RELEASE_CASE / "light.sdc").load == 0.005
+    assert sorted(item.name for item in RELEASE_CASE.iterdir()) == ["light.sdc", "path.sdc", "path.v"]
+
+
+def test_opensta_times_the_light_release_case_faster(tmp_path):
+    catalog = logic.load_catalog()
+    top, cells = path_sta.read_netlist(RELEASE_CASE / "path.v")
+    external.kit_netlists(kit.Kit(catalog["kit"], catalog["library"]), cells, tmp_path / "netlists")
+    path_sta.write_subcircuits(tmp_path / "netlists", cells, tmp_path / "cells.subckt")
+    delays = {}
+    for name in ("path.sdc", "light.sdc"):
+        sdc = path.constraints_path(RELEASE_CASE, name)
+        timing = path_sta.run_sta(RELEASE_LIBERTY, RELEASE_CASE / "path.v", top, sdc, tmp_path / "cells.subckt",
+                                  path_sta.read_constraints(sdc), tmp_path / name)
+        delays[name] = timing.delay
+    for edge in path_sta.EDGES:
+        assert 0 < delays["light.sdc"][edge] < delays["path.sdc"][edge]
+
+
+@pytest.mark.parametrize("name", ["", ".", "..", "../path/path.sdc", "/tmp/path.sdc", "sub/light.sdc"])
+def test_the_constraints_must_be_named_inside_the_case_folder(name):
+    with pytest.raises(PathError, match="inside the case folder"):
+        path.constraints_path(RELEASE_CASE, name)
+
+
+def case_copy(tmp_path, name, load):
+    case = tmp_path / "case"
+    case.mkdir()
+    shutil.copy(CASE / "path.v", case / "path.v")
+    text = (CASE / "path.sdc").read_text()
+    assert text.count("set_load 0.01 ") == 1
+    (case / name).write_text(text.replace("set_load 0.01 ", f"set_load {load} "))
+    return case
+
+
+def test_the_gate_times_the_constraints_it_is_given(timed, tmp_path, monkeypatch, capsys):
+    case = case_copy(tmp_path, "other.sdc", 0.02)
+    samples = spec.load()["samples"]["path"]
+    fake_simulation(monkeypatch, spread_outputs(timed.timing, 1.0, 1.0, samples))
+    path.main([str(LIBERTY), str(timed.netlists), str(tmp_path / "out"), "--case", str(case),
+               "--constraints", "other.sdc"])
+    figures = json.loads((tmp_path / "out" / "path.json").read_text())
+    assert figures["constraints"] == str(case / "other.sdc")
+    assert "cload path_out 0 2.000000e-14" in (tmp_path / "out" / "sample.sp").read_text().splitlines()
+    assert figures["edges"]["rise"]["sta_delay_ps"] > timed.timing.delay["rise"] * 1e12
+    assert f"path gate: {case / 'other.sdc'}, {samples} samples" in capsys.readouterr().out
+
+
+def test_missing_constraints_fail_the_gate(timed, tmp_path, monkeypatch, capsys):
+    case = case_copy(tmp_path, "other.sdc", 0.02)
+    fake_simulation(monkeypatch, [])
+    assert path.main([str(LIBERTY), str(timed.netlists), str(tmp_path / "out"), "--case", str(case),
+                      "--constraints", "light.sdc"]) == 1
+    assert f"constraints {case / 'light.sdc'} are missing" in capsys.readouterr().err
+
+
+def test_the_gate_writes_the_case_netlists_from_the_kit(timed, tmp_path, monkeypatch):
+    samples = spec.load()["samples"]["path"]
+    fake_simulation(monkeypatch, spread_outputs(timed.timing, 1.0, 1.0, samples))
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "sg13g2_nand4_1.spice").write_text("stale\n")
+    assert path.main([str(LIBERTY), str(tmp_path / "netlists"), str(tmp_path / "out"), "--from-kit"]) == 0
+    catalog = logic.load_catalog()
+    source = kit.Kit(catalog["kit"], catalog["library"])
+    for cell in CELLS:
+        assert (tmp_path / "netlists" / f"{cell}.spice").read_text() == \
+               prepare_netlist(kit.subcircuit(source.spice, cell))

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from vaspread import liberty, logic, release, sdf, shared
+from vaspread.spec import ROOT
 from vaspread.checks import release as committed
 
 
@@ -185,6 +186,14 @@ def test_a_writer_that_drops_three_state_fails_the_liberty(tmp_path, monkeypatch
     assert failures[0].startswith(f"{LIBRARY}.lib line ") and "three_state" in failures[0]
 
 
+def test_a_writer_that_indexes_a_three_state_output_on_the_external_load_fails(tmp_path, monkeypatch):
+    folder = write_release(tmp_path)
+    monkeypatch.setattr(liberty, "load_index", lambda loads, output, table: [liberty.printed(c) for c in loads])
+    failures, _ = run_check(folder)
+    assert len(failures) == 1
+    assert failures[0].startswith(f"{LIBRARY}.lib line ") and "index_2" in failures[0]
+
+
 def test_an_edited_model_fails(tmp_path):
     folder = write_release(tmp_path)
     model = folder / "verilog" / "case_xnor2_1.v"
@@ -236,3 +245,34 @@ def test_the_release_ledger_empty_means_no_deck_ran_and_missing_fails(tmp_path):
     (tmp_path / simulate.LEDGER).unlink()
     with pytest.raises(simulate.SimulationError, match="is missing"):
         release.cpu_minutes(tmp_path)
+
+
+# GATES
+
+def test_the_release_gates_its_build_and_the_driver_capacitance_after_the_path_gate(tmp_path):
+    build = tmp_path / "build"
+    steps = release.gate_steps("build.lib", ["sg13g2_inv_1"], ["--jobs", "3"], ["python", "-m"], build)
+    names = [name for name, _ in steps]
+    assert names == ["consistency", "unseen", "sigma", "kfactor", "path", "external", "path_light"]
+    commands = dict(steps)
+    assert commands["external"] == ["python", "-m", "vaspread.checks.external", "build.lib", str(build / "external"),
+                                    "--jobs", "3"]
+    assert commands["path"][:6] == ["python", "-m", "vaspread.checks.path", "build.lib", str(build / "netlists"),
+                                    str(build / "path_release")]
+    light = commands["path_light"]
+    assert light[3:5] == ["build.lib", str(build / "netlists")] and str(build / "path_release_light") in light
+    assert light[light.index("--case") + 1] == str(release.PATH_CASE)
+    assert (release.PATH_CASE / light[light.index("--constraints") + 1]).is_file()
+    assert "--constraints" not in commands["path"]
+
+
+def test_ci_gates_the_committed_release_at_both_path_loads_and_at_external_loads():
+    text = (ROOT / "Makefile").read_text()
+    gates = text[text.index("\ngates:"):text.index("exit $$status")]
+    lines = [line.strip() for line in gates.splitlines() if "release/vaspread_typ_1p20V_25C.lib" in line]
+    assert [line.split()[2] for line in lines] == ["vaspread.checks.external", "vaspread.checks.path",
+                                                   "vaspread.checks.path"]
+    assert all(line.endswith("|| status=1; \\") for line in lines)
+    assert "--constraints light.sdc" in lines[2] and "--constraints" not in lines[1]
+    assert all("--case tests/cases/release_path" in line and line.split()[-4] == "--from-kit" for line in lines[1:])
+    assert all(" build/release_netlists " in line for line in lines[1:])

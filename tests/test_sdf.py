@@ -430,10 +430,13 @@ def test_three_state_entries_off_the_grid_come_from_their_own_state():
     cells = three_state_cells()
     reduced = cells["case_ebufn_1"]["reduced"]
     data, enable, disable = reduced["arcs"]
-    # Off both the nominal and the LVF axes, with another slew on each pin
+    # Off both the nominal and the LVF axes, with another slew on each pin. OpenSTA's load is the total
+    # output net capacitance: 9.5 fF external plus Z's 3.2 fF on a rising table (01, 0z, z1) and 3.6 fF
+    # on a falling one (10, 1z, z0).
     slews, loads = {"A": 0.064, "TE_B": 0.13}, {"u0": 0.0095}
+    total = {"rise": 0.0127, "fall": 0.0131, "z1": 0.0127, "0z": 0.0127, "z0": 0.0131, "1z": 0.0131}
     timing = {("u0", arc["related_pin"], "Z", arc["timing_sense"], edge): {"slew": slews[arc["related_pin"]],
-                                                                         "load": loads["u0"], "delay": 0.0}
+                                                                         "load": total[edge], "delay": 0.0}
               for arc, edges in ((data, ("rise", "fall")), (enable, ("z1", "z0")), (disable, ("0z", "1z")))
               for edge in edges}
     _, _, entries = sdf.instance_view({"u0": "case_ebufn_1"}, cells, timing)[0]
@@ -441,7 +444,8 @@ def test_three_state_entries_off_the_grid_come_from_their_own_state():
     assert path.three_state and list(triples) == ENTRIES
 
     def at(arc, quantity, pin):
-        return sdf.triple_at(arc, quantity, slews[pin], loads["u0"])
+        triple = sdf.triple_at(arc, quantity, slews[pin], loads["u0"])
+        return {key: pytest.approx(value, abs=1e-12) for key, value in triple.items()}
     assert triples == {"01": at(data, "cell_rise", "A"), "10": at(data, "cell_fall", "A"),
                        "0z": at(alone(disable, 0), "cell_rise", "TE_B"), "z1": at(alone(enable, 1), "cell_rise", "TE_B"),
                        "1z": at(alone(disable, 1), "cell_fall", "TE_B"), "z0": at(alone(enable, 0), "cell_fall", "TE_B")}

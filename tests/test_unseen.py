@@ -187,8 +187,11 @@ def test_sample_sigma_against_the_written_sigma(case, spread, misses):
 
 def three_state_inputs(values):
     arc = next(item for item in logic.cell("sg13g2_ebufn_4").arcs() if item.timing_type == "three_state_enable")
-    group = {"nominal": {q: {"index_1": SLEWS, "index_2": LOADS, "values": values[q]} for q in NOMINAL},
-             "late": {q: {"index_1": SLEWS, "index_2": LOADS, "values": SIGMA} for q in NOMINAL}}
+    # As read from a Liberty whose Z has its own capacitance: index_2 holds it, load is the external load.
+    own = {"cell_rise": 0.0107, "rise_transition": 0.0107, "cell_fall": 0.0099, "fall_transition": 0.0099}
+    group = {kind: {q: {"index_1": SLEWS, "index_2": [c + own[q] for c in LOADS], "load": LOADS, "own": own[q],
+                        "values": values[q] if kind == "nominal" else SIGMA} for q in NOMINAL}
+             for kind in ("nominal", "late")}
     slew_thirds, load_thirds = thirds(SLEWS), thirds(LOADS)
     results = {}
     for i, j in unseen_intervals(len(slew_thirds), len(load_thirds)):

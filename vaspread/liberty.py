@@ -18,6 +18,10 @@ def number(value):
     return "0" if text in ("-0", "") else text
 
 
+def printed(value):
+    return float(number(value))
+
+
 def header_number(value):
     return str(int(value)) if float(value).is_integer() else repr(float(value))
 
@@ -36,6 +40,29 @@ def load_reduced(folder):
         except json.JSONDecodeError as error:
             raise LibertyError(f"{path.name} does not parse: {error}") from error
     return cells
+
+
+# LOAD INDEX
+# total_output_net_capacitance holds the driving pin's own capacitance too, and OpenSTA adds it. Both
+# terms are printed values, so that a reader gets the printed external load back exactly.
+
+def own_capacitance(output, table):
+    """The output pin's capacitance of the table's output edge in pF, or 0 for a pin written without one."""
+    if "three_state" not in output:
+        return 0.0
+    return printed(output[f"{edge_of(table)}_capacitance"])
+
+
+def load_index(loads, output, table):
+    """A table's index_2: the external loads of the runs, as total output net capacitance."""
+    own = own_capacitance(output, table)
+    return [printed(printed(load) + own) for load in loads]
+
+
+def max_capacitance(output):
+    """max_capacitance as total output net capacitance. OpenSTA checks the larger of the rise and fall
+    totals against it, so the pin's larger capacitance is added to the measured external maximum."""
+    return printed(printed(output["max_capacitance"]) + max(own_capacitance(output, table) for table in TABLES))
 
 
 # DEFAULT GROUP SELECTION
@@ -108,8 +135,9 @@ def write_table(out, name, kind, index_1, index_2, table, sigma_type=None):
     out.close()
 
 
-def write_group(out, arc, nominal, early, late, state=None, sense=None):
-    """One timing group of the tables that nominal holds, in the order of TABLES."""
+def write_group(out, arc, output, nominal, early, late, state=None, sense=None):
+    """One timing group of the tables that nominal holds, in the order of TABLES; output is the reduced
+    output pin the group belongs to."""
     tables = [table for table in TABLES if table in nominal]
     out.open("timing ()")
     out.attribute("related_pin", f'"{arc["related_pin"]}"')
@@ -119,48 +147,49 @@ def write_group(out, arc, nominal, early, late, state=None, sense=None):
         out.attribute("when", f'"{state["when"]}"')
         out.attribute("sdf_cond", f'"{state["sdf_cond"]}"')
     for table in tables:
-        write_table(out, table, DELAY_TEMPLATE, arc["index_1"], arc["index_2"], nominal[table])
+        write_table(out, table, DELAY_TEMPLATE, arc["index_1"], load_index(arc["index_2"], output, table),
+                    nominal[table])
     for table in tables:
         for sigma_type, sigma in (("early", early), ("late", late)):
             write_table(out, f"ocv_sigma_{table}", SIGMA_TEMPLATE, arc["sigma_index_1"],
-                        arc["sigma_index_2"], sigma[table], sigma_type)
+                        load_index(arc["sigma_index_2"], output, table), sigma[table], sigma_type)
     out.close()
 
 
-def write_default(out, arc, states, sense=None):
+def write_default(out, arc, output, states, sense=None):
     nominal = {table: default_nominal(states, table) for table in TABLES}
     early, late = {}, {}
     for table in TABLES:
         early[table], late[table] = default_sigma(states, table)
-    write_group(out, arc, nominal, early, late, sense=sense)
+    write_group(out, arc, output, nominal, early, late, sense=sense)
 
 
-def write_arc(out, arc):
+def write_arc(out, arc, output):
     states = arc["states"]
     if len(states) == 1:
         state = states[0]
-        write_group(out, arc, state["nominal"], state["sigma"], state["sigma"])
+        write_group(out, arc, output, state["nominal"], state["sigma"], state["sigma"])
         return
-    write_default(out, arc, states)
+    write_default(out, arc, output, states)
     for state in states:
-        write_group(out, arc, state["nominal"], state["sigma"], state["sigma"], state)
+        write_group(out, arc, output, state["nominal"], state["sigma"], state["sigma"], state)
 
 
-def write_non_unate(out, members):
+def write_non_unate(out, members, output):
     """The non_unate default group over the states of both senses, then every state as its own group."""
-    write_default(out, members[0], [state for arc in members for state in arc["states"]], "non_unate")
+    write_default(out, members[0], output, [state for arc in members for state in arc["states"]], "non_unate")
     for arc in members:
         for state in arc["states"]:
-            write_group(out, arc, state["nominal"], state["sigma"], state["sigma"], state)
+            write_group(out, arc, output, state["nominal"], state["sigma"], state["sigma"], state)
 
 
-def write_three_state(out, arc):
+def write_three_state(out, arc, output):
     """Each table from the state whose output edge it describes."""
     by_edge = {state["edges"][0]: state for state in arc["states"]}
     tables = [table for edge in EDGES for table in edge_tables(edge)]
     nominal = {table: by_edge[edge_of(table)]["nominal"][table] for table in tables}
     sigma = {table: by_edge[edge_of(table)]["sigma"][table] for table in tables}
-    write_group(out, arc, nominal, sigma, sigma)
+    write_group(out, arc, output, nominal, sigma, sigma)
 
 
 def write_cell(out, reduced):
@@ -189,7 +218,7 @@ def write_cell(out, reduced):
             out.attribute("three_state", f'"{data["three_state"]}"')
             for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
                 out.attribute(key, number(data[key]))
-        out.attribute("max_capacitance", number(data["max_capacitance"]))
+        out.attribute("max_capacitance", number(max_capacitance(data)))
         out.attribute("related_power_pin", f'"{power["primary_power"]}"')
         out.attribute("related_ground_pin", f'"{power["primary_ground"]}"')
         for arc in reduced["arcs"]:
@@ -197,11 +226,11 @@ def write_cell(out, reduced):
                 continue
             members = merged.get((arc["output"], arc["related_pin"]))
             if timing_type(arc) != COMBINATIONAL:
-                write_three_state(out, arc)
+                write_three_state(out, arc, data)
             elif members is None:
-                write_arc(out, arc)
+                write_arc(out, arc, data)
             elif arc is members[0]:
-                write_non_unate(out, members)
+                write_non_unate(out, members, data)
         out.close()
     out.close()
 

@@ -11,6 +11,7 @@ from .spec import ROOT
 FOLDER = ROOT / "release"
 CONFIGURATION = "signoff/release.toml"
 PATH_CASE = ROOT / "tests" / "cases" / "release_path"
+PATH_LIGHT = "light.sdc"             # the release path case into 5 fF
 
 
 class ReleaseError(Exception):
@@ -52,6 +53,23 @@ def step(name, command, log_folder):
     if result.returncode:
         raise ReleaseError(f"{name} failed (exit {result.returncode}), see {shared.shown(log)}")
     return {"name": name, "command": " ".join(command), "seconds": round(elapsed), "lines": lines}
+
+
+def gate_steps(liberty, cells, jobs, python, build=None):
+    """Name and command of each gate the release runs on its build's Liberty, in order."""
+    build = build or shared.BUILD
+    netlists = str(build / "netlists")
+    return [
+        ("consistency", python + ["vaspread.checks.consistency", liberty, str(build / "reduced")]),
+        ("unseen", python + ["vaspread.checks.unseen", liberty]),
+        ("sigma", python + ["vaspread.checks.sigma", liberty, "--release"]),
+        ("kfactor", python + ["vaspread.checks.kfactor", "--cells", *cells]),
+        ("path", python + ["vaspread.checks.path", liberty, netlists, str(build / "path_release"), *jobs,
+                           "--case", str(PATH_CASE)]),
+        ("external", python + ["vaspread.checks.external", liberty, str(build / "external"), *jobs]),
+        ("path_light", python + ["vaspread.checks.path", liberty, netlists, str(build / "path_release_light"),
+                                 *jobs, "--case", str(PATH_CASE), "--constraints", PATH_LIGHT]),
+    ]
 
 
 def signoff_verdict(lines):
@@ -164,14 +182,8 @@ def main(argv=None):
         jobs = ["--jobs", str(arguments.jobs)] if arguments.jobs else []
         liberty = str(shared.BUILD / "lib" / f"{library}.lib")
         steps = [step("flow", python + ["vaspread", "lib", "--release", "--quiet", *jobs], logs)]
-        steps.append(step("consistency", python + ["vaspread.checks.consistency", liberty,
-                                                   str(shared.BUILD / "reduced")], logs))
-        steps.append(step("unseen", python + ["vaspread.checks.unseen", liberty], logs))
-        steps.append(step("sigma", python + ["vaspread.checks.sigma", liberty, "--release"], logs))
-        steps.append(step("kfactor", python + ["vaspread.checks.kfactor", "--cells", *cells], logs))
-        steps.append(step("path", python + ["vaspread.checks.path", liberty, str(shared.BUILD / "netlists"),
-                                            str(shared.BUILD / "path_release"), *jobs, "--case", str(PATH_CASE)],
-                          logs))
+        for name, command in gate_steps(liberty, cells, jobs, python):
+            steps.append(step(name, command, logs))
         models = copy_views(cells, library, revision)
         done = step("signoff", ["signoff", "run", CONFIGURATION], logs)
         signoff_verdict(done["lines"])

@@ -325,15 +325,23 @@ def instance_point(timing, instance, path, entry):
     return timing[key]
 
 
+def external_load(reduced, path, entry, load):
+    """OpenSTA's load of an entry is the total output net capacitance; the reduced tables hold the external
+    load, which is that less the output pin's own capacitance of the entry's table edge."""
+    return load - liberty.own_capacitance(reduced["outputs"][path.output], QUANTITY[entry])
+
+
 def instance_view(instances, cells, timing):
     view = []
     for instance, cell in sorted(instances.items()):
         entries = []
-        for path in paths(cells[cell]["reduced"]):
+        reduced = cells[cell]["reduced"]
+        for path in paths(reduced):
             triples = {}
             for entry, arc in path.arcs.items():
                 point = instance_point(timing, instance, path, entry)
-                triples[entry] = triple_at(arc, QUANTITY[entry], point["slew"], point["load"])
+                load = external_load(reduced, path, entry, point["load"])
+                triples[entry] = triple_at(arc, QUANTITY[entry], point["slew"], load)
             entries.append((path, triples))
         view.append((instance, cell, entries))
     return view

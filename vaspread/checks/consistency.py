@@ -4,15 +4,9 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import LibertyParser
-from liberty.types import EscapedString
-
-from vaspread.liberty import DECIMALS, non_unate_sets
-
-TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
-SIGMA_TYPES = ["early", "late"]
-SENSES = {"positive_unate": "pos", "negative_unate": "neg", "non_unate": "non"}
-THREE_STATE = {"three_state_enable": "enable", "three_state_disable": "disable"}
+from vaspread.checks.libertyread import (SIGMA_TYPES, TABLES, THREE_STATE, LibertyReadError, arc_label, printed,
+                                         read_liberty, table_edge)
+from vaspread.liberty import non_unate_sets
 
 
 class ConsistencyError(Exception):
@@ -33,123 +27,9 @@ class Failure:
                 f"written {self.written}, expected {self.expected}")
 
 
-def printed(value):
-    return float(f"{value:.{DECIMALS}f}")
-
-
-def arc_label(output, related_pin, timing_sense, timing_type="combinational"):
-    if timing_type != "combinational":
-        return f"{related_pin}_{output}_{THREE_STATE.get(timing_type, timing_type)}"
-    return f"{related_pin}_{output}_{SENSES.get(timing_sense, timing_sense)}"
-
-
 def reduced_label(data):
     return arc_label(data["output"], data["related_pin"], data["timing_sense"],
                      data.get("timing_type", "combinational"))
-
-
-# LIBERTY READING
-
-def text_of(value):
-    return value.value if isinstance(value, EscapedString) else str(value)
-
-
-def attribute(group, name, where):
-    found = [item.value for item in group.attributes if item.name == name]
-    if len(found) != 1:
-        raise ConsistencyError(f"{where}: expected one {name}, found {len(found)}")
-    return found[0]
-
-
-def optional_attribute(group, name, where):
-    found = [item.value for item in group.attributes if item.name == name]
-    if len(found) > 1:
-        raise ConsistencyError(f"{where}: {name} is given {len(found)} times")
-    return text_of(found[0]) if found else None
-
-
-def numbers(text, where):
-    try:
-        return [float(item) for item in text_of(text).split(",")]
-    except ValueError as error:
-        raise ConsistencyError(f"{where}: {error}") from error
-
-
-def read_table(group, where):
-    index_1 = attribute(group, "index_1", where)
-    index_2 = attribute(group, "index_2", where)
-    values = attribute(group, "values", where)
-    if not (isinstance(index_1, list) and len(index_1) == 1 and isinstance(index_2, list)
-            and len(index_2) == 1 and isinstance(values, list)):
-        raise ConsistencyError(f"{where}: index_1, index_2 or values is not a quoted list")
-    table = {"index_1": numbers(index_1[0], f"{where} index_1"),
-             "index_2": numbers(index_2[0], f"{where} index_2"),
-             "values": [numbers(row, f"{where} values") for row in values]}
-    if len(table["values"]) != len(table["index_1"]) or \
-            any(len(row) != len(table["index_2"]) for row in table["values"]):
-        raise ConsistencyError(f"{where}: values are not {len(table['index_1'])} x {len(table['index_2'])}")
-    return table
-
-
-def read_group(timing, where, timing_sense):
-    group = {"when": optional_attribute(timing, "when", where), "timing_sense": timing_sense,
-             "nominal": {}, "early": {}, "late": {}}
-    for table in timing.groups:
-        name = table.group_name
-        table_where = f"{where} {name}"
-        if name in TABLES:
-            if name in group["nominal"]:
-                raise ConsistencyError(f"{table_where} is given twice")
-            group["nominal"][name] = read_table(table, table_where)
-        elif name.startswith("ocv_sigma_") and name[len("ocv_sigma_"):] in TABLES:
-            sigma_type = optional_attribute(table, "sigma_type", table_where)
-            if sigma_type not in SIGMA_TYPES:
-                raise ConsistencyError(f"{table_where}: sigma_type {sigma_type!r} is not early or late")
-            base = name[len("ocv_sigma_"):]
-            if base in group[sigma_type]:
-                raise ConsistencyError(f"{table_where} {sigma_type} is given twice")
-            group[sigma_type][base] = read_table(table, f"{table_where} {sigma_type}")
-    return group
-
-
-def parse_library(path, error):
-    """The library group of a Liberty file, parsed strictly; any fault raises error."""
-    path = Path(path)
-    if not path.is_file():
-        raise error(f"Liberty {path} is missing")
-    parser = LibertyParser()
-    parser.strict = True
-    try:
-        library = parser.parse_liberty(path.read_text())
-    except Exception as failure:
-        raise error(f"Liberty {path} does not parse: {failure}") from failure
-    if library.group_name != "library":
-        raise error(f"Liberty {path} has no library group")
-    return library
-
-
-def read_liberty(path):
-    path = Path(path)
-    library = parse_library(path, ConsistencyError)
-    cells = {}
-    for cell in library.get_groups("cell"):
-        if len(cell.args) != 1:
-            raise ConsistencyError(f"Liberty {path}: a cell group has {len(cell.args)} names")
-        name = text_of(cell.args[0])
-        if name in cells:
-            raise ConsistencyError(f"Liberty {path}: cell {name} is given twice")
-        groups = {}
-        for pin in cell.get_groups("pin"):
-            output = text_of(pin.args[0])
-            for timing in pin.get_groups("timing"):
-                where = f"cell {name} pin {output} timing"
-                related_pin = text_of(attribute(timing, "related_pin", where))
-                timing_sense = text_of(attribute(timing, "timing_sense", where))
-                timing_type = optional_attribute(timing, "timing_type", where) or "combinational"
-                key = arc_label(output, related_pin, timing_sense, timing_type)
-                groups.setdefault(key, []).append(read_group(timing, f"{where} {key}", timing_sense))
-        cells[name] = groups
-    return cells
 
 
 # REDUCED DATA
@@ -180,6 +60,24 @@ class Comparison:
     def __init__(self):
         self.failures = []
         self.points = 0
+        self.outputs = {}            # reduced output pins of the cell being compared
+
+    def loads(self, data, loads, table):
+        """index_2 of a table as Liberty defines it: the external loads of the runs plus the output pin's own
+        capacitance of the table's output edge, where the pin has one (a three-state output), both as printed."""
+        output = self.outputs[data["output"]]
+        if "three_state" not in output:
+            return [printed(value) for value in loads]
+        own = printed(output[f"{table_edge(table)}_capacitance"])
+        return [printed(printed(value) + own) for value in loads]
+
+    def own(self, cell, arc, label, written, data, table):
+        """The pin capacitance a reader takes off the written index_2 must be the reduced one."""
+        output = self.outputs[data["output"]]
+        edge = table_edge(table)
+        expected = printed(output[f"{edge}_capacitance"]) if "three_state" in output else 0.0
+        if written["own"] != expected:
+            self.fail(cell, arc, f"{label} {edge}_capacitance", "pin", written["own"], expected)
 
     def fail(self, cell, arc, table, point, written, expected):
         self.failures.append(Failure(cell, arc, table, point, written, expected))
@@ -232,15 +130,16 @@ def complete(comparison, cell, arc, label, group):
 def compare_state(comparison, cell, arc, label, group, data, state, where, tables=TABLES):
     for table in tables:
         nominal = state_tables(state, "nominal", table, data["index_1"], data["index_2"], where)
+        comparison.own(cell, arc, f"{label} {table}", group["nominal"][table], data, table)
         if comparison.axes(cell, arc, f"{label} {table}", group["nominal"][table],
-                           data["index_1"], data["index_2"]):
+                           data["index_1"], comparison.loads(data, data["index_2"], table)):
             comparison.table(cell, arc, f"{label} {table}", group["nominal"][table],
                              [[printed(value) for value in row] for row in nominal])
         sigma = state_tables(state, "sigma", table, data["sigma_index_1"], data["sigma_index_2"], where)
         for sigma_type in SIGMA_TYPES:
             name = f"{label} ocv_sigma_{table} {sigma_type}"
             if comparison.axes(cell, arc, name, group[sigma_type][table],
-                               data["sigma_index_1"], data["sigma_index_2"]):
+                               data["sigma_index_1"], comparison.loads(data, data["sigma_index_2"], table)):
                 comparison.table(cell, arc, name, group[sigma_type][table],
                                  [[printed(value) for value in row] for row in sigma])
 
@@ -253,9 +152,11 @@ def same_axes(tables, index_1, index_2):
 def compare_default(comparison, cell, arc, default, conditional, data, states, where):
     # Conditional groups on the wrong axes are already reported, and nothing is compared against them.
     for table in TABLES:
-        if comparison.axes(cell, arc, f"default {table}", default["nominal"][table],
-                           data["index_1"], data["index_2"]) and \
-                same_axes([group["nominal"][table] for group in conditional], data["index_1"], data["index_2"]):
+        loads = comparison.loads(data, data["index_2"], table)
+        sigma_loads = comparison.loads(data, data["sigma_index_2"], table)
+        comparison.own(cell, arc, f"default {table}", default["nominal"][table], data, table)
+        if comparison.axes(cell, arc, f"default {table}", default["nominal"][table], data["index_1"], loads) and \
+                same_axes([group["nominal"][table] for group in conditional], data["index_1"], loads):
             rows = [group["nominal"][table]["values"] for group in conditional]
             slowest = [[max(values[i][j] for values in rows) for j in range(len(rows[0][0]))]
                        for i in range(len(rows[0]))]
@@ -265,10 +166,9 @@ def compare_default(comparison, cell, arc, default, conditional, data, states, w
                  for state in states]
         for sigma_type, larger in (("late", True), ("early", False)):
             name = f"default ocv_sigma_{table} {sigma_type}"
-            if not comparison.axes(cell, arc, name, default[sigma_type][table],
-                                   data["sigma_index_1"], data["sigma_index_2"]) or \
-                    not same_axes([group[sigma_type][table] for group in conditional],
-                                  data["sigma_index_1"], data["sigma_index_2"]):
+            if not comparison.axes(cell, arc, name, default[sigma_type][table], data["sigma_index_1"], sigma_loads) or \
+                    not same_axes([group[sigma_type][table] for group in conditional], data["sigma_index_1"],
+                                  sigma_loads):
                 continue
             sigmas = [group[sigma_type][table]["values"] for group in conditional]
             expected = [[sigmas[extreme_mean(means, i, j, larger)][i][j] for j in range(len(sigmas[0][0]))]
@@ -339,7 +239,10 @@ def compare_three_state(comparison, cell, data, groups):
 
 
 def check(liberty_path, reduced_dir):
-    cells = read_liberty(liberty_path)
+    try:
+        cells = read_liberty(liberty_path)
+    except LibertyReadError as error:
+        raise ConsistencyError(str(error)) from error
     reduced = read_reduced(reduced_dir)
     comparison = Comparison()
     for name in sorted(cells):
@@ -351,6 +254,7 @@ def check(liberty_path, reduced_dir):
             continue
         groups = dict(cells[name])
         try:
+            comparison.outputs = reduced[name]["outputs"]
             merged = non_unate_sets(reduced[name]["arcs"])
             for data in reduced[name]["arcs"]:
                 members = merged.get((data["output"], data["related_pin"]), [data])

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from vaspread import opensta, spec
-from vaspread.checks.consistency import ConsistencyError, read_liberty
+from vaspread.checks.libertyread import LibertyReadError, read_liberty
 from vaspread.checks.dcalc_compare import compare
 from vaspread.checks.dcalc_read import KINDS, QUANTITIES, DcalcError, liberty_units, library_name, parse_result
 from vaspread.spec import ROOT
@@ -63,11 +63,12 @@ def choose_cases(cells, used):
         tables = cell_tables(cells[cell])
         if not tables:
             continue
-        if any(len(table[axis]) < 2 for table in tables for axis in ("index_1", "index_2")):
+        if any(len(table[axis]) < 2 for table in tables for axis in ("index_1", "load")):
             raise DcalcError(f"a table of {cell} has an axis of fewer than two values")
-        slew, load = interior(tables, "index_1"), interior(tables, "index_2")
+        # set_load gives the external load, so the points are taken on index_2 less the pin's own capacitance.
+        slew, load = interior(tables, "index_1"), interior(tables, "load")
         cases["interior"][cell] = [slew, slew, load, load]
-        cases["last"][cell] = [*last(tables, "index_1", cell), *last(tables, "index_2", cell)]
+        cases["last"][cell] = [*last(tables, "index_1", cell), *last(tables, "load", cell)]
     if not cases["interior"]:
         raise DcalcError("no cell of the netlist has a timing table")
     return cases
@@ -173,7 +174,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         summary = run_gate(arguments.liberty, arguments.netlist, arguments.top, arguments.folder)
-    except (DcalcError, ConsistencyError, spec.SpecError, OSError) as error:
+    except (DcalcError, LibertyReadError, spec.SpecError, OSError) as error:
         print(f"dcalc: FAIL {error}")
         return 1
     arguments.report.parent.mkdir(parents=True, exist_ok=True)

@@ -1,7 +1,7 @@
 import itertools
 import re
 
-from vaspread.checks.consistency import SENSES, THREE_STATE, arc_label
+from vaspread.checks.libertyread import SENSES, THREE_STATE, arc_label
 from vaspread.checks.dcalc_read import LABELS, QUANTITIES, ROLES, DcalcError
 from vaspread.interpolate import InterpolationError, axis_index, lookup
 

@@ -10,7 +10,7 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from vaspread.checks.consistency import parse_library
+from vaspread.checks.libertyread import parse_library
 from liberty.types import EscapedString
 
 CELLS = ["sg13g2_a221oi_1", "sg13g2_nand4_1", "sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_buf_8"]

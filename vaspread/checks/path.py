@@ -8,12 +8,14 @@ from pathlib import Path
 
 import jinja2
 
-from vaspread import kit, logic, simulate, spec
+from vaspread import kit, logic, shared, simulate, spec
+from vaspread.checks.external import kit_netlists
 from vaspread.checks.path_sta import (EDGES, PathError, check_side_sources, path_text, read_constraints,
                                       read_emitted, read_netlist, run_sta, write_subcircuits)
 from vaspread.spec import ROOT
 
 CASE = ROOT / "tests" / "cases" / "path"
+CONSTRAINTS = "path.sdc"
 DECKS = ROOT / "decks"
 RAMP_TOLERANCE = 0.01                # share, emitted input ramp against the input transition
 STEPS_PER_RAMP = 20
@@ -185,8 +187,8 @@ def show(value, digits=2):
 
 
 def report(summary):
-    print(f"path gate: {summary['samples']} samples, seeds {summary['seeds'][0]} to {summary['seeds'][-1]}, "
-          f"mean bound {summary['bound_pct']:g} %")
+    print(f"path gate: {shared.shown(summary['constraints'])}, {summary['samples']} samples, seeds "
+          f"{summary['seeds'][0]} to {summary['seeds'][-1]}, mean bound {summary['bound_pct']:g} %")
     print(f"sigma comparison ({summary['comparison']}), reported and not gated")
     print("edge  STA ps   mean ps  error %  sigma ps  RSS late ps  ratio  STA sigma ps  ratio  mean")
     for edge in EDGES:
@@ -199,7 +201,14 @@ def report(summary):
 
 # GATE
 
-def run_gate(liberty, netlists, output, workers, case=CASE):
+def constraints_path(case, name):
+    """The constraints file of a case, named inside its folder."""
+    if not name or Path(name).name != name or name in (".", ".."):
+        raise PathError(f"constraints {name!r} must name a file inside the case folder {case}")
+    return Path(case) / name
+
+
+def run_gate(liberty, netlists, output, workers, case=CASE, constraints_name=CONSTRAINTS, from_kit=False):
     settings = spec.load()
     samples = settings["samples"]["path"]
     run_seed = read_seed(configuration=settings)
@@ -210,9 +219,12 @@ def run_gate(liberty, netlists, output, workers, case=CASE):
     output = Path(output)
     output.mkdir(parents=True, exist_ok=True)
 
-    netlist, sdc = Path(case) / "path.v", Path(case) / "path.sdc"
+    netlist, sdc = Path(case) / "path.v", constraints_path(case, constraints_name)
     top, cells = read_netlist(netlist)
     constraints = read_constraints(sdc)
+    if from_kit:
+        catalog = logic.load_catalog()
+        kit_netlists(kit.Kit(catalog["kit"], catalog["library"]), cells, netlists, replace=True)
     subckts = output / "cells.subckt"
     write_subcircuits(netlists, cells, subckts)
 
@@ -246,6 +258,7 @@ def run_gate(liberty, netlists, output, workers, case=CASE):
 
     summary = {
         "case": str(case),
+        "constraints": str(sdc),
         "liberty": str(liberty),
         "samples": samples,
         "run_seed": run_seed,
@@ -265,11 +278,16 @@ def main(argv=None):
     parser.add_argument("netlists", type=Path, help="folder of CELL.spice")
     parser.add_argument("output", type=Path, help="output folder, e.g. build/path")
     parser.add_argument("--jobs", type=int, default=None, help="worker processes (default: one per core)")
-    parser.add_argument("--case", type=Path, default=CASE, help="folder holding path.v and path.sdc")
+    parser.add_argument("--case", type=Path, default=CASE, help="folder holding path.v and the constraints")
+    parser.add_argument("--constraints", default=CONSTRAINTS, help=f"constraints file in the case folder "
+                                                                    f"(default: {CONSTRAINTS})")
+    parser.add_argument("--from-kit", action="store_true",
+                        help="write the netlists of the case's cells from the kit's subcircuits first")
     arguments = parser.parse_args(argv)
     try:
-        summary = run_gate(arguments.liberty, arguments.netlists, arguments.output, arguments.jobs, arguments.case)
-    except (PathError, kit.KitError, spec.SpecError, logic.LogicError, simulate.SimulationError,
+        summary = run_gate(arguments.liberty, arguments.netlists, arguments.output, arguments.jobs, arguments.case,
+                           arguments.constraints, arguments.from_kit)
+    except (PathError, kit.KitError, spec.SpecError, logic.LogicError, shared.FlowError, simulate.SimulationError,
             jinja2.TemplateError, OSError, subprocess.SubprocessError) as error:
         print(f"path gate: {error}", file=sys.stderr)
         return 1

@@ -121,7 +121,10 @@ def compare_view(iopaths, instances, cells, bound_ps, timing=None):
             except SdfError as error:
                 failures.append(str(error))
                 continue
-            slew, load = (point["slew"], point["load"]) if point else cells[cell]["design"]
+            if point:
+                slew, load = point["slew"], sdf.external_load(cells[cell]["reduced"], path, edge, point["load"])
+            else:
+                slew, load = cells[cell]["design"]
             ours = sdf.triple_at(arc, quantity, slew, load)
             off = [name for name in KEYS if abs(row[edge][name] - ours[name]) > HALF]
             if off:

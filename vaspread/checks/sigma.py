@@ -9,7 +9,7 @@ import numpy as np
 from .. import spec as specification
 from ..grid import design_index
 from ..spec import ROOT
-from .consistency import ConsistencyError, read_liberty
+from .libertyread import LibertyReadError, read_liberty
 
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 DELAY = {"rise": "cell_rise", "fall": "cell_fall"}
@@ -102,9 +102,11 @@ def group_of(groups, when):
 
 
 def table_value(table, slew, load, where):
+    """The written value at a grid point; load is the external load, which the table's index_2 holds with the
+    pin's own capacitance added."""
     try:
         i = [round(value, 6) for value in table["index_1"]].index(round(slew, 6))
-        j = [round(value, 6) for value in table["index_2"]].index(round(load, 6))
+        j = [round(value, 6) for value in table["load"]].index(round(load, 6))
     except ValueError as error:
         raise SigmaError(f"{where}: {slew:g} ns, {load:g} pF is not a point of the written table") from error
     return table["values"][i][j]
@@ -287,7 +289,7 @@ def main(argv=None):
     try:
         failures, rows = check(arguments.liberty, arguments.samples, arguments.nominal, arguments.points,
                                hand_estimator(), release=arguments.release)
-    except (SigmaError, ConsistencyError, OSError, KeyError, ValueError, StopIteration) as error:
+    except (SigmaError, LibertyReadError, OSError, KeyError, ValueError, StopIteration) as error:
         print(f"sigma: {error!r}")
         return 1
     print(f"sigma: {len(rows)} comparisons at {len({row['point'] for row in rows})} points")

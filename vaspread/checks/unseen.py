@@ -13,7 +13,7 @@ from ..interpolate import lookup
 from ..logic import cell as catalog_cell
 from ..shared import QUANTITIES, point_key, table
 from ..spec import ROOT
-from .consistency import ConsistencyError, read_liberty
+from .libertyread import LibertyReadError, read_liberty
 
 PENDING = ROOT / "signoff" / "pending"
 
@@ -59,8 +59,9 @@ def check_group(spec, group, cell, catalog_arc, states, nominal, samples):
         if not holding[quantity]:
             raise UnseenError(f"{cell} {arc}: no state measures {quantity}")
         table = group["nominal"][quantity]
-        # The Liberty prints its axes to 0.1 fs and 0.1 aF; the points are those of the runs' own axes.
-        for written, measured in ((table["index_1"], axes["slew"]), (table["index_2"], axes["load"])):
+        # The Liberty prints its axes to 0.1 fs and 0.1 aF; the points are those of the runs' own axes, at the
+        # external load, which is index_2 less the pin's own capacitance.
+        for written, measured in ((table["index_1"], axes["slew"]), (table["load"], axes["load"])):
             if len(written) != len(measured) or any(abs(a - b) > 1e-6 for a, b in zip(written, measured)):
                 raise UnseenError(f"{cell} {arc} {quantity}: the written axes are not those of the nominal runs")
         slew_thirds, load_thirds = thirds(axes["slew"]), thirds(axes["load"])
@@ -73,7 +74,7 @@ def check_group(spec, group, cell, catalog_arc, states, nominal, samples):
                     raise UnseenError(f"{cell} {arc} {state.label}: no nominal run at {s:g} ns, {c:g} pF")
                 direct.append(result[quantity] * 1e12)
             value = max(direct)
-            estimate = lookup(table["index_1"], table["index_2"], table["values"], s, c) * 1e3
+            estimate = lookup(table["index_1"], table["load"], table["values"], s, c) * 1e3
             rows.append({"kind": "nominal", "point": f"{s:g} ns, {c:g} pF", "quantity": quantity,
                          "error_ps": abs(estimate - value), "bound_ps": bound(spec, value, "unseen_pct", "unseen_ps")})
     for quantity in QUANTITIES:
@@ -88,12 +89,12 @@ def check_group(spec, group, cell, catalog_arc, states, nominal, samples):
             values = np.asarray(record["values"][quantity]) * 1e3
             mean, sigma = float(values.mean()), float(values.std(ddof=1))
             table = group["nominal"][quantity]
-            estimate = lookup(table["index_1"], table["index_2"], table["values"], record["slew"], record["load"]) * 1e3
+            estimate = lookup(table["index_1"], table["load"], table["values"], record["slew"], record["load"]) * 1e3
             rows.append({"kind": "sample mean", "point": f"{record['slew']:g} ns, {record['load']:g} pF",
                          "quantity": quantity, "error_ps": abs(estimate - mean),
                          "bound_ps": bound(spec, mean, "unseen_pct", "unseen_ps")})
             table = group["late"][quantity]
-            estimate = lookup(table["index_1"], table["index_2"], table["values"], record["slew"], record["load"]) * 1e3
+            estimate = lookup(table["index_1"], table["load"], table["values"], record["slew"], record["load"]) * 1e3
             rows.append({"kind": "sample sigma", "point": f"{record['slew']:g} ns, {record['load']:g} pF",
                          "quantity": quantity, "error_ps": abs(estimate - sigma),
                          "bound_ps": bound(spec, sigma, "sigma_pct", "sigma_ps")})
@@ -215,7 +216,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         failures, summary = check(arguments.liberty, arguments.nominal, arguments.samples, arguments.pending)
-    except (UnseenError, ConsistencyError, OSError, KeyError, ValueError) as error:
+    except (UnseenError, LibertyReadError, OSError, KeyError, ValueError) as error:
         print(f"unseen: {error!r}")
         return 1
     print(f"{'cell':18s} {'arc':10s} {'kind':13s} {'points':>6s} {'worst at':22s} {'quantity':16s} {'error':>8s} {'bound':>8s}")

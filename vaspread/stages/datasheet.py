@@ -195,7 +195,7 @@ def plot_arc(sheet, cell, arc, design_slew):
     for axis in axes.flat:
         if axis.axison:
             axis.set_xscale("log")
-            axis.set_xlabel("load (pF)", size=8)
+            axis.set_xlabel("external load (pF)", size=8)
             axis.tick_params(labelsize=7)
             axis.grid(True, which="both", linewidth=0.3, alpha=0.5)
     sheet.close()
@@ -206,7 +206,7 @@ def plot_arc(sheet, cell, arc, design_slew):
 def fit_lines(fit, kfactor):
     units, slews, loads = kfactor["units"], kfactor["slews"], kfactor["loads"]
     where = f"{ROLES[fit['role']]}, output {fit['edge']}, state {fit['state']}"
-    domain = (f"domain: slew {slews[0]:.4g} to {slews[-1]:.4g} ns, load {loads[0]:.4g} to {loads[-1]:.4g} pF "
+    domain = (f"domain: slew {slews[0]:.4g} to {slews[-1]:.4g} ns, external load {loads[0]:.4g} to {loads[-1]:.4g} pF "
               f"(TRd {kfactor['design']['slew']:.4g} ns, CLd {kfactor['design']['load']:.4g} pF)")
     if "failure" in fit:
         return [f"{where}: no equation, the fit failed: {fit['failure']}", domain]
@@ -243,7 +243,7 @@ def arc_text(sheet, arc, figure, fits, kfactor, design):
     sheet.text("Largest DD over the LVF grid per output edge, with 3 (sigma early + sigma late) at that point:")
     sheet.table(["edge", "DD ps", "limit ps", "early state", "late state", "ordering holds everywhere"], rows)
     sheet.gap()
-    sheet.text(f"min:typ:max at the design point, input slew {design[0]:.6g} ns, load {design[1]:.6g} pF:")
+    sheet.text(f"min:typ:max at the design point, input slew {design[0]:.6g} ns, external load {design[1]:.6g} pF:")
     for table in EDGES.values():
         try:
             values = triple(arc, table, *design)
@@ -272,6 +272,21 @@ def default_group_statement():
 
 # TITLE PAGE
 
+def load_lines(outputs):
+    """What the loads of this sheet and the Liberty's max_capacitance mean, per output."""
+    lines = ["Loads on this sheet are external: the capacitance on the output net besides the output pin itself."]
+    for pin, item in outputs.items():
+        if "three_state" not in item:
+            lines.append(f"{pin} has no capacitance of its own, so its max_capacitance, as total output net "
+                         f"capacitance, is also its largest external load.")
+            continue
+        lines.append(f"The Liberty indexes the tables of {pin} on the total output net capacitance: the external "
+                     f"load plus {item['rise_capacitance']:.6f} pF ({pin}'s rise_capacitance) for a rising output and "
+                     f"{item['fall_capacitance']:.6f} pF (its fall_capacitance) for a falling one. Its "
+                     f"max_capacitance is the largest external load, {item['max_capacitance']:.6g} pF, plus the "
+                     f"larger of the two.")
+    return lines
+
 def title_page(sheet, name, samples, info, reduced, figures, design):
     sheet.text(name, size=18, weight="bold")
     sheet.gap(4)
@@ -283,15 +298,19 @@ def title_page(sheet, name, samples, info, reduced, figures, design):
     sheet.text(f"Area {reduced['area']:.4f} um^2. Capacitances in pF.")
     rows = [[pin, "input", f"{item['capacitance']:.6f}", f"{item['rise_capacitance']:.6f}",
              f"{item['fall_capacitance']:.6f}", "", ""] for pin, item in reduced["inputs"].items()]
-    rows += [[pin, "output", "", "", "", item["function"], f"{item['max_capacitance']:.6g}"]
-             for pin, item in reduced["outputs"].items()]
+    for pin, item in reduced["outputs"].items():
+        own = [f"{item[key]:.6f}" if "three_state" in item else ""
+               for key in ("capacitance", "rise_capacitance", "fall_capacitance")]
+        rows.append([pin, "output", *own, item["function"], f"{liberty.max_capacitance(item):.6g}"])
     sheet.table(["pin", "direction", "capacitance", "rise_capacitance", "fall_capacitance", "function",
                  "max_capacitance"], rows)
+    for line in load_lines(reduced["outputs"]):
+        sheet.text(line, size=8)
 
     # ARCS
     sheet.heading("Arcs")
-    sheet.text(f"Design point: input slew {design[0]:.6g} ns, load {design[1]:.6g} pF. DD is the largest over "
-               f"the LVF grid per output edge.")
+    sheet.text(f"Design point: input slew {design[0]:.6g} ns, external load {design[1]:.6g} pF. DD is the "
+               f"largest over the LVF grid per output edge.")
     written = {liberty.arc_name(arc) for arc in reduced["arcs"]}
     rows = []
     for item in info["arcs"]:

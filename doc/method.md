@@ -151,6 +151,36 @@ The test holds every edge within 10 % of the average. With the driver left on (T
 measurement fails, because Z no longer follows its source. TE_B itself is measured in the states of
 its three-state arcs (A low and high), since it moves no output level.
 
+### Load index of Z
+
+Liberty's `total_output_net_capacitance` is the capacitance of the whole net, the driving pin's own
+included, and OpenSTA computes it so: with `set_load 0.0023` at Z it reads the tables at 0.0130136 pF
+for a rising output and 0.0122091 pF for a falling one. Our benches put the external capacitor alone at
+Z, so the writer indexes every table of Z on the total.
+
+- The `index_2` of a rising-output table (`cell_rise`, `rise_transition` and their `ocv_sigma_*`) is
+  each external load of the runs plus Z's `rise_capacitance`, that of a falling-output table the same
+  plus its `fall_capacitance`. Both terms are added as printed, so a reader that takes the pin's
+  capacitance off `index_2` gets the printed external load back exactly. The kit's own sg13g2_ebufn_4
+  tables are indexed on the total as well.
+- `max_capacitance` of Z is the measured external maximum plus the larger of the two capacitances,
+  because OpenSTA checks the larger of the rise and fall totals against it. On the release Liberty an
+  external load of 1.2321 pF met it and 1.2322 pF violated it (OpenSTA 3.1, `report_check_types
+  -max_capacitance`, a development run in this session).
+- The runs, the reduced results, the Verilog models and the datasheets keep the external load. Our
+  gates that read the Liberty take Z's capacitance off `index_2` before they compare with a run, and the
+  instance SDF takes it off the load that OpenSTA reports. The datasheet names its loads as external
+  and gives Z's capacitances and the Liberty's `max_capacitance` beside them.
+- The external-load gate (`vaspread/checks/external.py`) checks the index through OpenSTA. It reads one
+  instance of a cell with `set_input_transition` and `set_load`, and compares the delay and slew of
+  `report_dcalc` with a direct nominal run of the kit netlist into the same capacitor, at 5 % or 2 ps.
+  Its rows (`spec/checks.toml` [external_load]) are ebufn_4 A to Z with TE_B low, and inv_1 and buf_8,
+  whose outputs have no capacitance of their own, each at 0.041 ns and 2.3 fF, 0.3 ns and 30 fF, and
+  2.0 ns and 150 fF. It runs on the committed release in CI and on the build in `make release`.
+- signoff's arcs check runs a table's `index_2` as the external capacitor, also at Z, so it counts Z's
+  capacitance twice. Its ebufn_4 A to Z items stand open under a `tool:` row of `signoff/pending`, and
+  the external-load gate stands in for them.
+
 ## Three-state arcs in the tables
 
 Enable and disable points go through the nominal, sample, LVF and reduce stages like every other
@@ -430,6 +460,8 @@ writer picks them (`vaspread/triples.py`).
 | sensitivity: each device's `delvto`, `factuo`, `w`, `l` moved by one kit sigma in nominal runs, root-sum-square against the table sigma | 30 % both ways | `spec/checks.toml` |
 | steps: nine fixed points (the last buf_8 at 2.51 ns and 5.0 pF), the table run's first 25 draws against the same draws run again at a quarter of the step | mean 1 % or 0.4 ps; sigma 5 % or 0.1 ps (a fifth of the unseen-point and sigma bounds) | `spec/checks.toml` |
 | path, `write_path_spice`, 100 samples (run seed 4), on three netlists: the Yosys-mapped design (select to gated_path through nand2_1, inv_1 and nand2_1), a hand-written four-stage path (nand4_1 and a221oi_1 C1), and a hand-written three-stage path whose buf_8 drives 0.5 pF | mean within 10 % of OpenSTA | `tests/cases/mapped_path/`, `tests/cases/path/`, `tests/cases/buffer_path/` |
+| path on the committed release: inv_1 into xnor2_1 A (B high) into ebufn_4 A (TE_B low), into 50 fF and into 5 fF at the port, 100 samples (run seed 4) | mean within 10 % of OpenSTA | `tests/cases/release_path/` (`path.sdc`, `light.sdc`) |
+| external load: one instance in OpenSTA at an input transition and `set_load`, `report_dcalc` delay and slew against a direct nominal run into the same capacitor, on the committed release | 5 % or 2 ps | `spec/checks.toml` [external_load] |
 | k-factor: every arc, edge and Df or Ds state, the fit at its 8 withheld points against direct nominal runs | 5 % or 2 ps; a missed fit stands in `signoff/pending` | `vaspread/stages/kfactor.py` |
 | operating points: sample 0 of every cell with a deck option, the table deck with and without it | every measured time within 0.001 ps | `cells/catalog.toml` |
 
