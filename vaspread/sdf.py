@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import grid, liberty, logic, opensta
-from .checks.dcalc_read import DcalcError, Reader, Report, read_preamble, read_report
+from .checks.dcalc_read import DcalcError, read_instance_reports
 from .interpolate import lookup
 from .spec import ROOT
 from .stats import early_late
@@ -262,32 +262,19 @@ def run_sta(mode, liberty_path, netlist, top, folder, sdf_path=None):
 def read_timing(text):
     """Instances with their cells, and OpenSTA's slew (ns), load (pF) and delay (ns) of each default arc,
     by instance, from pin, to pin, sense and output edge."""
-    reader = Reader(text)
     try:
-        read_preamble(reader)
-        instances, timing = {}, {}
-        while True:
-            line = reader.next("an instance, a report or done", skip_blank=True)
-            words = line.split()
-            if line == "done":
-                break
-            if len(words) == 3 and words[0] == "instance":
-                instances[words[1]] = words[2]
-            elif len(words) == 6 and words[0] == "report" and words[1] == "max" and words[2] in instances:
-                report = Report("scalar", "sdf", *words[1:])
-                read_report(reader, report)
-                for block in [block for block in report.blocks if not block.cond]:
-                    for arc in block.arcs:
-                        key = (report.instance, report.from_pin, report.to_pin, block.sense, arc.output_edge)
-                        if key in timing:
-                            reader.fail(f"{' '.join(key)} is reported twice")
-                        table = arc.tables["Delay"]
-                        timing[key] = {"slew": table.slew / 1e-9, "load": table.load / 1e-12,
-                                       "delay": table.value / 1e-9}
-            else:
-                reader.fail("line is not understood")
+        instances, reports = read_instance_reports(text)
     except DcalcError as error:
         raise SdfError(str(error)) from error
+    timing = {}
+    for report in reports:
+        for block in [block for block in report.blocks if not block.cond]:
+            for arc in block.arcs:
+                key = (report.instance, report.from_pin, report.to_pin, block.sense, arc.output_edge)
+                if key in timing:
+                    raise SdfError(f"OpenSTA result: {' '.join(key)} is reported twice")
+                table = arc.tables["Delay"]
+                timing[key] = {"slew": table.slew / 1e-9, "load": table.load / 1e-12, "delay": table.value / 1e-9}
     return instances, timing
 
 

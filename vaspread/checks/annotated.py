@@ -1,5 +1,5 @@
 from vaspread import sdf
-from vaspread.checks.dcalc_read import DcalcError, Reader, Report, read_preamble, read_report
+from vaspread.checks.dcalc_read import DcalcError, read_instance_reports
 from vaspread.sdf import QUANTITY, SdfError
 
 # OpenSTA's output edge of the 01 and 10 entries. Every other entry is named as OpenSTA names its edge.
@@ -15,36 +15,19 @@ INPUT_EDGES = {"posedge": "rise", "negedge": "fall"}
 def read_annotated(text):
     """Every arc of report_dcalc -max and -min after read_sdf, with the delay (ns) it was annotated with,
     or None where report_dcalc prints no annotated value."""
-    reader = Reader(text)
-    arcs = []
     try:
-        read_preamble(reader, ("time",))
-        instances = {}
-        while True:
-            line = reader.next("an instance, a report or done", skip_blank=True)
-            words = line.split()
-            if line == "done":
-                break
-            if len(words) == 3 and words[0] == "instance" and instances.get(words[1], words[2]) == words[2]:
-                instances[words[1]] = words[2]
-            elif len(words) == 6 and words[0] == "report" and words[1] in ("max", "min") and \
-                    instances.get(words[2]) == words[3]:
-                report = Report("scalar", "sdf", *words[1:])
-                read_report(reader, report)
-                for block in report.blocks:
-                    for arc in block.arcs:
-                        arcs.append({"instance": report.instance, "input": arc.from_pin, "output": arc.to_pin,
-                                     "input_edge": arc.input_edge, "output_edge": arc.output_edge,
-                                     "min_max": report.min_max, "sense": block.sense, "role": block.role,
-                                     "cond": block.cond,
-                                     "annotated": None if arc.annotated is None else arc.annotated / 1e-9})
-            else:
-                reader.fail("line is not understood")
-        if reader.peek(skip_blank=True) is not None:
-            reader.next("", skip_blank=True)
-            reader.fail("line after done")
+        _, reports = read_instance_reports(text, ("max", "min"), ("time",))
     except DcalcError as error:
         raise SdfError(str(error)) from error
+    arcs = []
+    for report in reports:
+        for block in report.blocks:
+            for arc in block.arcs:
+                arcs.append({"instance": report.instance, "input": arc.from_pin, "output": arc.to_pin,
+                             "input_edge": arc.input_edge, "output_edge": arc.output_edge,
+                             "min_max": report.min_max, "sense": block.sense, "role": block.role,
+                             "cond": block.cond,
+                             "annotated": None if arc.annotated is None else arc.annotated / 1e-9})
     return arcs
 
 

@@ -341,3 +341,28 @@ def read_table(reader):
     if value != table_value:
         reader.fail(f"{label} differs from the table value")
     return Table(label, slew, load, index_1, index_2, values, value)
+
+
+def read_instance_reports(text, min_maxes=("max",), needed=("time", "capacitance")):
+    """Instances with their cells, and every report of sta/sdf.tcl's timing or annotated mode."""
+    reader = Reader(text)
+    read_preamble(reader, needed)
+    instances, reports = {}, []
+    while True:
+        line = reader.next("an instance, a report or done", skip_blank=True)
+        words = line.split()
+        if line == "done":
+            break
+        if len(words) == 3 and words[0] == "instance" and instances.get(words[1], words[2]) == words[2]:
+            instances[words[1]] = words[2]
+        elif len(words) == 6 and words[0] == "report" and words[1] in min_maxes and \
+                instances.get(words[2]) == words[3]:
+            report = Report("scalar", "sdf", *words[1:])
+            read_report(reader, report)
+            reports.append(report)
+        else:
+            reader.fail("line is not understood")
+    if reader.peek(skip_blank=True) is not None:
+        reader.next("", skip_blank=True)
+        reader.fail("line after done")
+    return instances, reports

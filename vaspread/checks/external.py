@@ -8,7 +8,8 @@ from pathlib import Path
 from .. import decks, kit, logic, opensta, runs, shared, simulate, spec
 from ..stages.prepare import prepare_netlist
 from ..spec import ROOT
-from .dcalc_read import DcalcError, Reader, Report, liberty_units, read_preamble, read_report
+from .dcalc_read import DcalcError, liberty_units, read_instance_reports
+from .steps import worst_of
 
 TCL = ROOT / "sta" / "sdf.tcl"
 FOLDER = shared.BUILD / "external"
@@ -102,15 +103,6 @@ def compare(sta_ps, direct_ps, bounds):
             "ratio": abs(error) / bound, "passed": abs(error) <= bound}
 
 
-def worst_of(rows):
-    """The row nearest to or furthest past its bound; ties go to the earlier row."""
-    found = None
-    for row in rows:
-        if found is None or row["ratio"] > found["ratio"]:
-            found = row
-    return found
-
-
 def verdict(rows, failures):
     missed = [row for row in rows if not row["passed"]]
     other = f"{len(failures)} failure{'' if len(failures) == 1 else 's'} to run"
@@ -170,29 +162,10 @@ def netlist_text(cell):
 
 def read_timing(text):
     """Instances with their cells, and every report of sta/sdf.tcl's timing mode."""
-    reader = Reader(text)
-    instances, reports = {}, []
     try:
-        read_preamble(reader)
-        while True:
-            line = reader.next("an instance, a report or done", skip_blank=True)
-            words = line.split()
-            if line == "done":
-                break
-            if len(words) == 3 and words[0] == "instance":
-                instances[words[1]] = words[2]
-            elif len(words) == 6 and words[0] == "report" and words[1] == "max" and words[2] in instances:
-                report = Report("scalar", "external", *words[1:])
-                read_report(reader, report)
-                reports.append(report)
-            else:
-                reader.fail("line is not understood")
-        if reader.peek(skip_blank=True) is not None:
-            reader.next("", skip_blank=True)
-            reader.fail("line after done")
+        return read_instance_reports(text)
     except DcalcError as error:
         raise ExternalError(str(error)) from error
-    return instances, reports
 
 
 def input_edges(arc, state):
