@@ -689,3 +689,10 @@ and names its row in ``signoff/pending``, or says that it has none.
        ``build/path_buffer``, report section "Path through the netlist with the buffer").
      - The path gate in ``make gates``; ``tests/test_path.py``
        ``test_the_buffer_case_times_buf_8_into_a_heavy_load``.
+
+   * - N16
+     - sg13g2_ebufn_4's A to Z tables omitted Z's own capacitance, so OpenSTA read them 10 fF too
+       far out.
+     - none given
+     - Indexed on external load plus Z's capacitance per edge.
+     - External-load gate; 5 fF release path case.

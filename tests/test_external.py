@@ -15,6 +15,7 @@ LISTED = [(cell, arc, state, slew, load)
           for cell, arc, state in (("sg13g2_ebufn_4", "A_Z_pos", "0"), ("sg13g2_inv_1", "A_Y_neg", "-"),
                                    ("sg13g2_buf_8", "A_X_pos", "-"))
           for slew, load in ((0.041, 0.0023), (0.3, 0.030), (2.0, 0.150))]
+LISTED[3:3] = [("sg13g2_ebufn_4", "A_Z_pos", "0", 0.09018, 0.00347), ("sg13g2_ebufn_4", "A_Z_pos", "0", 1.933, 0.02486)]
 
 
 def bounds():
@@ -132,7 +133,7 @@ def test_nothing_compared_or_a_failure_to_run_fails():
 
 # SETTINGS
 
-def test_the_rows_are_the_listed_cells_at_three_points():
+def test_the_rows_are_the_listed_cells_and_points():
     assert [(row.cell, row.arc, row.state, row.slew, row.load) for row in external.read_rows()] == LISTED
 
 
@@ -249,7 +250,7 @@ def test_no_report_of_the_arc_fails(timed):
      "0 unconditional arcs A rise to Z rise"),
     ("A v -> Z v", "A ^ -> Z v", "0 unconditional arcs A fall to Z fall"),
     ("instance u sg13g2_ebufn_4", "instance u sg13g2_ebufn_8", "line is not understood|not sg13g2_ebufn_4"),
-    ("Table value = 0.094", "Table value = 0.095", "differs from the table value"),
+    ("Table value = 0.0", "Table value = 1.0", "differs from the table value"),
     ("input_net_transition = 0.041000001", "input_net_transition = 0.051000001", "input transition"),
     ("dcalc end\n", "", "dcalc end"),
     ("done\n", "done\nextra\n", "line after done"),
@@ -346,7 +347,8 @@ def test_the_gate_prints_a_row_per_value_and_exits_non_zero_on_a_miss(build, for
     assert {line.split()[-1] for line in values if not line.startswith("sg13g2_ebufn_4 ")} == {"pass"}
     assert printed[-1].startswith("external load: FAIL, ")
     assert external.main([str(forms["total"]), str(tmp_path / "out"), "--jobs", "3"]) == 0
-    assert capsys.readouterr().out.splitlines()[-1].startswith("external load: PASS, 36 values within bound")
+    assert capsys.readouterr().out.splitlines()[-1].startswith(
+        f"external load: PASS, {len(LISTED) * len(shared.QUANTITIES)} values within bound")
 
 
 @pytest.mark.parametrize("failing", ["external load estimate", "external load"])

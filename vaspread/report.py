@@ -12,7 +12,10 @@ from .spec import ROOT
 
 REPORT = BUILD / "report" / "report.md"
 PATHS = [("mapped design", "path_mapped", "tests/cases/mapped_path/"), ("hand-written netlist", "path", "tests/cases/path/"),
-         ("netlist with the buffer", "path_buffer", "tests/cases/buffer_path/")]
+         ("netlist with the buffer", "path_buffer", "tests/cases/buffer_path/"),
+         ("release path into 50 fF", "path_release", "tests/cases/release_path/ with path.sdc"),
+         ("release path into 5 fF", "path_release_light", "tests/cases/release_path/ with light.sdc")]
+EXTERNAL = BUILD / "external_release" / "external.json"
 
 
 def table(headers, rows):
@@ -31,6 +34,20 @@ def revision():
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
     return (result.stdout.strip() or "no commit") + (" with uncommitted changes" if dirty else "")
+
+
+def external_row(figures):
+    """The gate row of the external-load gate on the committed release."""
+    rows, failures = figures["rows"], figures["failures"]
+    if not rows:
+        return ["OpenSTA at external loads against direct runs, committed release", "nothing compared", "", "fail"]
+    worst = max(rows, key=lambda row: row["ratio"])
+    missed = sum(not row["passed"] for row in rows)
+    bounds = figures["bounds"]
+    return ["OpenSTA at external loads against direct runs, committed release",
+            f"{len(rows)} values, worst {worst['error_ps']:+.2f} ps at {worst['where']} {worst['quantity']}",
+            f"{bounds['unseen_pct']:g} % or {bounds['unseen_ps']:g} ps",
+            "pass" if not missed and not failures else f"{missed + len(failures)} failures"]
 
 
 def applied_parameters(context, cells):
@@ -211,6 +228,9 @@ def main(argv=None):
         gates.append([f"path mean against OpenSTA, {label}",
                       ", ".join(f"{edge} {item['error_pct']:+.2f} %" for edge, item in path["edges"].items()),
                       f"{path['bound_pct']} %", "pass" if all(i["pass"] for i in path["edges"].values()) else "fail"])
+    external = optional(EXTERNAL)
+    if external:
+        gates.append(external_row(external))
     dcalc = optional(BUILD / "report" / "dcalc.json")
     if dcalc:
         worst = max((abs(item["difference_ps"]) for item in dcalc["worst"].values() if item), default=math.nan)

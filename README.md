@@ -22,10 +22,13 @@ CI library and `signoff run signoff/release.toml` on the committed release views
 `make release` characterises the release set of `cells/catalog.toml` at release settings (400 table
 samples a state and point, the independent run at every arc and state), runs our gates on it, copies
 the Liberty, the models, the datasheets and the reduced results into `release/` with a generated
-`release/README.md`, and runs `signoff run signoff/release.toml` on them. It runs outside CI (49
-minutes on eight workers in the first release run, method note, Release run), and it refuses a tree
-with uncommitted changes, because the release names the revision it is made from. CI (`vaspread.checks.release` in `make gates`) writes the Liberty
-and the models again from `release/reduced` and fails, naming `make release`, when one differs.
+`release/README.md`, and runs `signoff run signoff/release.toml` on them. It runs outside CI (449
+ngspice CPU minutes from an empty deck cache, 85 minutes on seven workers, method note, Release run),
+and it refuses a tree with uncommitted changes, because the release names the revision it is made
+from. CI (`vaspread.checks.release` in `make gates`) writes the Liberty and the models again from
+`release/reduced` and fails, naming `make release`, when one differs. It also times the committed
+Liberty in OpenSTA at external loads against direct ngspice runs (`vaspread.checks.external`) and
+runs the release path case into 50 fF and 5 fF.
 
 `make bench` runs the frozen reference deck `decks/reference.sp` and writes the host's speed
 factor against the reference figure of `spec/checks.toml` [bench] to `build/bench.json`. It

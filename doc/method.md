@@ -176,10 +176,27 @@ Z, so the writer indexes every table of Z on the total.
   `report_dcalc` with a direct nominal run of the kit netlist into the same capacitor, at 5 % or 2 ps.
   Its rows (`spec/checks.toml` [external_load]) are ebufn_4 A to Z with TE_B low, and inv_1 and buf_8,
   whose outputs have no capacitance of their own, each at 0.041 ns and 2.3 fF, 0.3 ns and 30 fF, and
-  2.0 ns and 150 fF. It runs on the committed release in CI and on the build in `make release`.
+  2.0 ns and 150 fF, and ebufn_4 at two more points below. It runs on the committed release in CI and on
+  the build in `make release`.
 - signoff's arcs check runs a table's `index_2` as the external capacitor, also at Z, so it counts Z's
   capacitance twice. Its ebufn_4 A to Z items stand open under a `tool:` row of `signoff/pending`, and
-  the external-load gate stands in for them.
+  the external-load gate stands in for them. Two of the gate's rows lie at the slews of signoff's
+  points between the grid points, at its index less Z's capacitance.
+
+The gate on the committed release Liberty (revision f607848), in a development run of this session,
+passed all 44 values; the worst was buf_8 cell_rise at 0.3 ns and 30 fF, 0.56 of the bound. The rows
+of ebufn_4 A to Z:
+
+| slew, external load | OpenSTA's load, rise and fall | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|---|
+| 0.041 ns, 2.3 fF | 13.01, 12.21 fF | 75.70 against 75.86 ps | 84.37 against 84.53 ps | 22.23 against 22.22 ps | 21.90 against 21.95 ps |
+| 0.09018 ns, 3.47 fF | 14.18, 13.38 fF | 99.60 against 100.09 ps | 107.25 against 107.64 ps | 24.80 against 24.49 ps | 23.58 against 23.54 ps |
+| 0.3 ns, 30 fF | 40.71, 39.91 fF | 211.14 against 213.20 ps | 211.92 against 214.48 ps | 79.31 against 78.78 ps | 62.46 against 62.32 ps |
+| 1.933 ns, 24.86 fF | 35.57, 34.77 fF | 429.91 against 436.61 ps | 413.30 against 419.91 ps | 116.82 against 117.96 ps | 107.27 against 108.54 ps |
+| 2.0 ns, 150 fF | 160.71, 159.91 fF | 624.14 against 627.90 ps | 564.04 against 569.49 ps | 330.30 against 326.52 ps | 241.86 against 238.04 ps |
+
+At 14.18 fF rising and 34.77 fF falling, signoff reads the same table values (99.6 and 413.3 ps) and
+compares them with ngspice runs into 14.18 and 34.77 fF external (118.3 and 435.6 ps).
 
 ## Three-state arcs in the tables
 
@@ -547,45 +564,48 @@ LVF axes are the 5 x 5 ones with their refinement; the pilot of `brief:lvf_pilot
 `make release` (`vaspread/release.py`) builds the release set of `cells/catalog.toml` at release
 settings in `build/`: 400 table samples a state and point under run seed 1, and the independent
 200-sample run under run seed 2 at the fixed sigma points and at the design point of every arc and
-state. It then runs the consistency, unseen-point, sigma (`--release`), k-factor and path gates on
-that build, copies the Liberty, the models, the datasheets, the reduced results, the figures and the
-nominal stage's LVF axes into `release/`, writes `release/README.md`, and runs `signoff run
+state. It then runs the consistency, unseen-point, sigma (`--release`), k-factor, path (the release
+path case into 50 fF) and external-load gates and the release path case into 5 fF on that build,
+copies the Liberty, the models, the datasheets, the reduced results, the figures and the nominal
+stage's LVF axes into `release/`, writes `release/README.md`, and runs `signoff run
 signoff/release.toml` on the copied views. A step that exits non-zero stops it, and so does a signoff
 verdict other than PASS or OPEN. It refuses a tree with uncommitted changes outside `release/`.
 
-The first release run (revision 3508b78, eight workers on this session's host, its first 100 samples
-of each cell taken from the deck cache of earlier runs) gave:
+The committed views come from the release run at revision f607848, on seven workers of this session's
+host, which other runs shared. It started from an empty deck cache. The first invocation was stopped
+after 24 minutes to take that revision, and the second resumed from its cache.
 
 | figure | value |
 |---|---|
-| wall time | 49 minutes, of which the table samples took 36 and the LVF refinement 9.5 |
-| ngspice CPU of the decks not in the cache | 327 minutes |
+| wall time | 85 minutes in both invocations; the second took 60.7, of which the flow took 59.8 |
+| ngspice CPU | 449 minutes for 7018 decks: a221oi_1 tables 272, xnor2_1 57, nand4_1 49, ebufn_4 15, nand2_1 11, buf_8 10.5, inv_1 5, independent runs 13, path gate 2 (both cases) |
 | arcs written | every arc of the seven cells but ebufn_4's enable and disable, left out as in the run of both cells above |
 | Liberty consistency | 20596 points, none differ |
 | sigma against the independent run | 152 comparisons at 36 points, worst 0.282 ps against 0.601 ps (nand4_1 B cell_rise, design point) |
 | unseen points, nominal | worst 5.26 ps against 7.02 ps (nand2_1 A cell_rise at 1.74 ns, 2.21 fF) |
 | unseen points, sample mean and sigma | mean worst 5.79 ps against 13.4 ps (nand4_1 C rise transition); sigma worst 0.461 ps against 0.500 ps (a221oi_1 C1 fall transition at 0.389 ns, 27.3 fF) |
 | k-factor fits, 72 | worst 2.22 ps against 8.71 ps (inv_1 rise) |
-| signoff on `release/` | lock, liberty (with six models), reference, logic and arcs pass; SIGNOFF PASS, noting ebufn_4's TE_B arcs as left out |
+| path, release case into 50 fF, against OpenSTA | rise -1.55 %, fall -4.98 % (bound 10 %) |
+| path, release case into 5 fF, against OpenSTA | rise -2.07 %, fall -6.35 % (bound 10 %) |
+| external load, 36 values of its nine rows | worst 0.56 of the bound (buf_8 cell_rise at 0.3 ns, 30 fF, -4.19 ps against 7.52 ps); ebufn_4 worst 0.32 (fall transition at 2.0 ns, 150 fF, +3.82 ps against 11.90 ps) |
+| signoff on `release/` | lock, liberty (with six models), reference and logic pass; arcs OPEN, 340 of 345 items, the five open ones ebufn_4 A to Z under the `tool:` row of its load index (section Load index of Z); noting ebufn_4's TE_B arcs as left out |
 
-- The path gate's release case (`tests/cases/release_path/`: inv_1 into xnor2_1 A with B high, into
-  ebufn_4 A with TE_B low, 50 fF) joined `make release` after that run. Run as a command of its
-  own on the same build, its 100-sample mean read rise -4.89 % and fall -9.46 % against OpenSTA (bound 10 %). OpenSTA
-  times xnor2_1 from its `non_unate` group, the largest of both senses, while the samples see B high
-  only, so the fall sits close to the bound.
+- The reduced results, figures, LVF axes and models of this run equal, byte for byte, those committed
+  before from the first release run (revision 3508b78, views written again at 9a6035b), so no table
+  value moved. Only the Liberty's A to Z index and `max_capacitance` of ebufn_4 and the datasheets
+  changed.
+- OpenSTA times xnor2_1 from its `non_unate` group, the larger of both senses, while the path samples
+  see B high only, so the path case's falling input stays the one nearer the bound.
 - On every landing `vaspread.checks.release` writes the Liberty and each model again from
   `release/reduced` and `release/nominal` and compares them with the committed files, line by line.
   A difference fails and names `make release`. A cell of the release set with no reduced result fails
   unless `signoff/pending` names it, and a cell with an arc left out must have no model. CI also runs
-  `signoff run signoff/release.toml`, which must end at PASS or OPEN.
-- CPU of that run's own decks by cell (seeds 100 to 399 of the first pass and of the LVF
-  refinement, the rest from the cache): a221oi_1 tables 213 minutes, xnor2_1 39, nand4_1 37,
-  ebufn_4 12, nand2_1 8, buf_8 6.5, inv_1 3; the independent runs 8.6 and the path gate 1.
-- mux4_1, projected from a221oi_1. a221oi_1's tables would take about 284 CPU minutes from an
-  empty cache (213 minutes for three quarters of the seeds). mux4_1 has 64 states against 21 and
-  26 transistors against 10, so its tables alone would take about 870 CPU minutes if a point cost
-  the same, and up to about 1700 if a point cost twice as much. That is 2 to 3.5 hours on eight
-  workers, before its own LVF refinement, which may differ.
+  `signoff run signoff/release.toml`, which must end at PASS or OPEN, the external-load gate and the
+  release path case into 50 fF and 5 fF on the committed Liberty.
+- mux4_1, projected from a221oi_1, whose tables took 272 CPU minutes here. mux4_1 has 64 states
+  against 21 and 26 transistors against 10, so its tables alone would take about 830 CPU minutes if a
+  point cost the same, and up to about 1650 if a point cost twice as much. That is 2 to 3.5 hours on
+  eight workers, before its own LVF refinement, which may differ.
 - Not built yet (`brief:release`): the pilot and the same-draw gate in the release run, the deck
   fingerprints in CI, the SDF of a small release design with its Yosys, `read_sdf` and Icarus gates,
   and the report's chance-miss and per-stage figures.
