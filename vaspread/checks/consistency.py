@@ -4,9 +4,9 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from vaspread.checks.libertyread import (SIGMA_TYPES, TABLES, THREE_STATE, LibertyReadError, arc_label, printed,
-                                         read_liberty, table_edge)
-from vaspread.liberty import non_unate_sets
+from vaspread.checks.libertyread import (SIGMA_TYPES, TABLES, THREE_STATE, LibertyReadError, arc_label, read_liberty,
+                                         table_edge)
+from vaspread.liberty import non_unate_sets, printed
 
 
 class ConsistencyError(Exception):

@@ -15,10 +15,6 @@ class LibertyReadError(Exception):
     pass
 
 
-def printed(value):
-    return float(f"{value:.{DECIMALS}f}")
-
-
 def arc_label(output, related_pin, timing_sense, timing_type="combinational"):
     if timing_type != "combinational":
         return f"{related_pin}_{output}_{THREE_STATE.get(timing_type, timing_type)}"
