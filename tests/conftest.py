@@ -1,8 +1,8 @@
 import pytest
 
 from vaspread import shared, simulate
-from vaspread.kit import read_header, subcircuit
-from vaspread.stages.prepare import prepare_netlist
+from vaspread.kit import read_header
+from vaspread.stages.prepare import write_netlists
 
 
 @pytest.fixture
@@ -30,7 +30,5 @@ def a221oi(context):
 
 
 def add_netlist(context, name):
-    path = shared.BUILD / "netlists" / f"{name}.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(prepare_netlist(subcircuit(context.kit.spice, name)))
+    write_netlists(context.kit, [name], shared.BUILD / "netlists")
     return context.cell(name)

@@ -7,9 +7,9 @@ from types import SimpleNamespace
 import pytest
 
 from vaspread import kit, logic, opensta, simulate, spec
-from vaspread.checks import external, path, path_sta
+from vaspread.checks import path, path_sta
 from vaspread.checks.path_sta import PathError
-from vaspread.stages.prepare import prepare_netlist
+from vaspread.stages.prepare import prepare_netlist, write_netlists
 
 CASE = Path(__file__).resolve().parent / "cases" / "path"
 LIBERTY = CASE / "cells.lib"
@@ -480,7 +480,7 @@ def test_the_light_release_case_is_the_release_case_into_5_ff():
 def test_opensta_times_the_light_release_case_faster(tmp_path):
     catalog = logic.load_catalog()
     top, cells = path_sta.read_netlist(RELEASE_CASE / "path.v")
-    external.kit_netlists(kit.Kit(catalog["kit"], catalog["library"]), cells, tmp_path / "netlists")
+    write_netlists(kit.Kit(catalog["kit"], catalog["library"]), cells, tmp_path / "netlists")
     path_sta.write_subcircuits(tmp_path / "netlists", cells, tmp_path / "cells.subckt")
     delays = {}
     for name in ("path.sdc", "light.sdc"):
@@ -540,3 +540,16 @@ def test_the_gate_writes_the_case_netlists_from_the_kit(timed, tmp_path, monkeyp
     for cell in CELLS:
         assert (tmp_path / "netlists" / f"{cell}.spice").read_text() == \
                prepare_netlist(kit.subcircuit(source.spice, cell))
+
+
+def test_netlists_from_the_kit_replace_a_file_only_when_asked_and_a_cell_the_kit_lacks_fails(tmp_path):
+    catalog = logic.load_catalog()
+    source = kit.Kit(catalog["kit"], catalog["library"])
+    stale = tmp_path / "sg13g2_inv_1.spice"
+    stale.write_text("stale\n")
+    write_netlists(source, ["sg13g2_inv_1"], tmp_path, replace=False)
+    assert stale.read_text() == "stale\n"
+    write_netlists(source, ["sg13g2_inv_1"], tmp_path)
+    assert stale.read_text() == prepare_netlist(kit.subcircuit(source.spice, "sg13g2_inv_1"))
+    with pytest.raises(kit.KitError):
+        write_netlists(source, ["nokit_inv_1"], tmp_path)

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import decks, kit, logic, opensta, runs, shared, simulate, spec
-from ..stages.prepare import prepare_netlist
+from ..stages import prepare
 from ..spec import ROOT
 from .dcalc_read import DcalcError, liberty_units, read_instance_reports
 from .steps import worst_of
@@ -118,24 +118,10 @@ def verdict(rows, failures):
 
 # KIT NETLISTS
 
-def kit_netlists(source, names, folder, replace=False):
-    """The kit's subcircuit of each cell as the prepare stage writes it; a file already there stays unless
-    replace is given."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for name in names:
-        path = folder / f"{name}.spice"
-        if replace or not path.is_file():
-            path.write_text(prepare_netlist(kit.subcircuit(source.spice, name)))
-
-
 def ensure_header(context):
     """The kit's header under the build folder, as the prepare stage writes it, when no flow has run."""
-    path = shared.BUILD / "kit" / "header.json"
-    if not path.is_file():
-        header = kit.read_header(context.kit.liberty(context.catalog["header"]))
-        header["library"] = context.catalog["header"]
-        shared.write_json(path, header)
+    if not (shared.BUILD / "kit" / "header.json").is_file():
+        prepare.write_header(context)
 
 
 def check_header(context, liberty):
@@ -297,7 +283,8 @@ def run_gate(liberty, output, workers=None, rows_path=spec.CHECKS_PATH, spec_pat
     context = shared.Context(workers=workers, progress=False)
     planned = plan(context, rows)
     ensure_header(context)
-    kit_netlists(context.kit, sorted({row.cell for row in rows}), shared.BUILD / "netlists")
+    prepare.write_netlists(context.kit, sorted({row.cell for row in rows}), shared.BUILD / "netlists",
+                           replace=False)
     check_header(context, liberty)
     try:
         units = liberty_units(liberty)

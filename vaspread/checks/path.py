@@ -9,7 +9,7 @@ from pathlib import Path
 import jinja2
 
 from vaspread import kit, logic, shared, simulate, spec
-from vaspread.checks.external import kit_netlists
+from vaspread.stages.prepare import write_netlists
 from vaspread.checks.path_sta import (EDGES, PathError, check_side_sources, path_text, read_constraints,
                                       read_emitted, read_netlist, run_sta, write_subcircuits)
 from vaspread.spec import ROOT
@@ -224,7 +224,7 @@ def run_gate(liberty, netlists, output, workers, case=CASE, constraints_name=CON
     constraints = read_constraints(sdc)
     if from_kit:
         catalog = logic.load_catalog()
-        kit_netlists(kit.Kit(catalog["kit"], catalog["library"]), cells, netlists, replace=True)
+        write_netlists(kit.Kit(catalog["kit"], catalog["library"]), cells, netlists)
     subckts = output / "cells.subckt"
     write_subcircuits(netlists, cells, subckts)
 

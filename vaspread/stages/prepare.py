@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 from .. import shared
 from ..kit import lef_area, read_header, subcircuit
@@ -6,21 +7,33 @@ from ..kit import lef_area, read_header, subcircuit
 
 def run(context, cells):
     """The kit's Liberty header, each cell's subcircuit and area, and its arcs and states."""
-    header = read_header(context.kit.liberty(context.catalog["header"]))
-    header["library"] = context.catalog["header"]
-    shared.write_json(shared.BUILD / "kit" / "header.json", header)
+    write_header(context)
+    write_netlists(context.kit, cells, shared.BUILD / "netlists")
     for name in cells:
         cell = context.cell(name)
-        text = prepare_netlist(subcircuit(context.kit.spice, name))
-        path = shared.BUILD / "netlists" / f"{name}.spice"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
         arcs = cell.arcs()
         shared.write_json(shared.BUILD / "cells" / f"{name}.json", {
             "cell": name,
             "area": lef_area(context.kit.lef, name),
             "arcs": [{"name": arc.name, "states": [state.label for state in arc.states]} for arc in arcs],
         })
+
+
+def write_header(context):
+    header = read_header(context.kit.liberty(context.catalog["header"]))
+    header["library"] = context.catalog["header"]
+    shared.write_json(shared.BUILD / "kit" / "header.json", header)
+
+
+def write_netlists(source, names, folder, replace=True):
+    """The kit's subcircuit of each cell, checked, as FOLDER/CELL.spice; without replace a file already there
+    stays."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in names:
+        path = folder / f"{name}.spice"
+        if replace or not path.is_file():
+            path.write_text(prepare_netlist(subcircuit(source.spice, name)))
 
 
 def prepare_netlist(text):
